@@ -1,0 +1,133 @@
+# ------------------------------------------------------------------
+# design.py   sized design file, read and written
+# ------------------------------------------------------------------
+import math
+import tomllib
+from pathlib import Path
+
+from . import SickleError
+
+SWITCHES = ("bt", "c8", "fine", "out")
+SWITCH_KEYS = ("n_w_um", "n_l_um", "p_w_um", "p_l_um", "n_fingers", "p_fingers",
+               "tie_n_w_um", "tie_n_l_um", "tie_p_w_um", "tie_p_l_um")
+WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
+L_MIN_UM = 0.15
+L_LEAK_UM = 0.35
+
+# ==================================================================
+# Schema
+# ==================================================================
+
+SCHEMA = {
+    "resistor": ("model", "width_um", "unit_length_um", "r7_length_um", "rx_length_um"),
+    "string": ("ra_ohm", "r_ohm", "r7_ohm", "rx_ohm", "fine_units", "dummies"),
+    "logic": ("n_w_um", "n_l_um", "p_w_um", "p_l_um"),
+}
+
+
+def _positive(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SickleError(f"{what} must be a positive number, not {value!r}")
+    return value
+
+
+def check(design, where="design"):
+    """Refuses a design that is incomplete or breaks a sizing rule."""
+    for group, keys in SCHEMA.items():
+        table = design.get(group)
+        if not isinstance(table, dict):
+            raise SickleError(f"{where}: the table [{group}] is missing")
+        for key in keys:
+            if key not in table:
+                raise SickleError(f"{where}: [{group}] lacks {key}")
+            if key != "model":
+                _positive(table[key], f"{where}: [{group}] {key}")
+    resistor, string = design["resistor"], design["string"]
+    if resistor["width_um"] not in WIDTHS_UM:
+        raise SickleError(f"{where}: resistor width {resistor['width_um']} um is none of the kit's {WIDTHS_UM}")
+    model = f"sky130_fd_pr__res_xhigh_po_{resistor['width_um']:.2f}".replace(".", "p")
+    if resistor["model"] != model:
+        raise SickleError(f"{where}: resistor model {resistor['model']!r} does not match width {resistor['width_um']} um ({model})")
+    for key in ("fine_units", "dummies"):
+        if not isinstance(string[key], int):
+            raise SickleError(f"{where}: [string] {key} must be a whole number")
+    if string["r7_ohm"] >= string["r_ohm"]:
+        raise SickleError(f"{where}: r7 ({string['r7_ohm']:.0f} ohm) must be shorter than r ({string['r_ohm']:.0f} ohm)")
+    switches = design.get("switch")
+    if not isinstance(switches, dict):
+        raise SickleError(f"{where}: the table [switch] is missing")
+    for name in SWITCHES:
+        table = switches.get(name)
+        if not isinstance(table, dict):
+            raise SickleError(f"{where}: the table [switch.{name}] is missing")
+        for key in SWITCH_KEYS:
+            if key not in table:
+                raise SickleError(f"{where}: [switch.{name}] lacks {key}")
+            _positive(table[key], f"{where}: [switch.{name}] {key}")
+        for key in ("n_l_um", "p_l_um", "tie_n_l_um", "tie_p_l_um"):
+            if table[key] < L_MIN_UM:
+                raise SickleError(f"{where}: [switch.{name}] {key} = {table[key]} um is below the kit's 0.15 um")
+        if table["tie_p_l_um"] < L_LEAK_UM:
+            raise SickleError(f"{where}: [switch.{name}] body-tie pfet L = {table['tie_p_l_um']} um; it can hold an n-well at VDD, so it needs 0.35 um or more")
+    for name in ("c8", "fine", "out"):
+        if switches[name]["p_l_um"] < L_LEAK_UM:
+            raise SickleError(f"{where}: [switch.{name}] pfet L = {switches[name]['p_l_um']} um; its off source can sit at VDD, so it needs 0.35 um or more")
+    if design["logic"]["p_l_um"] < L_LEAK_UM:
+        raise SickleError(f"{where}: logic pfet L = {design['logic']['p_l_um']} um; it needs 0.35 um or more against leakage")
+    return design
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SickleError(f"design file {path} does not exist")
+    try:
+        design = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SickleError(f"{path}: not readable as TOML ({error})") from None
+    return check(design, str(path))
+
+
+# ==================================================================
+# Writer
+# ==================================================================
+
+def _value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return repr(round(value, 6))
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    raise SickleError(f"can't write {value!r} to a design file")
+
+
+def _table(lines, name, table):
+    scalars = {key: value for key, value in table.items() if not isinstance(value, dict)}
+    if scalars:
+        lines.append(f"[{name}]")
+        width = max(len(key) for key in scalars)
+        lines.extend(f"{key:<{width}} = {_value(value)}" for key, value in scalars.items())
+        lines.append("")
+    for key, value in table.items():
+        if isinstance(value, dict):
+            _table(lines, f"{name}.{key}", value)
+
+
+def dumps(design, command):
+    check(design)
+    lines = ["# " + "-" * 66, "# design.toml   DAC6 sizes, generated by `" + command + "`",
+             "# " + "-" * 66, "# Regenerate with the command above rather than editing by hand.", ""]
+    for name, table in design.items():
+        _table(lines, name, table)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def write(path, design, command):
+    text = dumps(design, command)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
