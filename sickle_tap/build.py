@@ -7,7 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import ROOT, SickleError, cells as registry, design as design_file
+from . import SickleError, cells as registry, design as design_file
 
 MAGIC_TIMEOUT_S = 600
 
@@ -54,11 +54,16 @@ def run_magic(script, folder, log):
     return result.returncode
 
 
-def schematics(design, folder):
-    """Writes cells/NAME.spice for every cell and returns the cells."""
+def schematics(design, folder, only=()):
+    """Writes cells/NAME.spice for every cell, or those named, and returns them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    found = registry.cells(design)
+    found = registry.cells(design, only)
+    if only:
+        unknown = set(only) - {cell.name for cell in found}
+        if unknown:
+            raise SickleError(f"no cell named {', '.join(sorted(unknown))}")
+        found = [cell for cell in found if cell.name in only]
     for cell in found:
         (folder / f"{cell.name}.spice").write_text(cell.schematic)
     return found
@@ -83,12 +88,7 @@ def layout(cell, build):
 
 def build(design_path, cells_folder="cells", build_folder="build", workers=2, only=()):
     design = design_file.load(design_path)
-    found = schematics(design, ROOT / cells_folder if not Path(cells_folder).is_absolute() else cells_folder)
-    if only:
-        unknown = set(only) - {cell.name for cell in found}
-        if unknown:
-            raise SickleError(f"no cell named {', '.join(sorted(unknown))}")
-        found = [cell for cell in found if cell.name in only]
+    found = schematics(design, cells_folder, only)
     build = Path(build_folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         for gds in pool.map(lambda cell: layout(cell, build), found):

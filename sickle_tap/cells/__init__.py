@@ -1,7 +1,10 @@
 # ------------------------------------------------------------------
 # cells/__init__.py   registry of the generated DAC6 cells
 # ------------------------------------------------------------------
+import importlib
 from dataclasses import dataclass
+
+MODULES = {"dac6_rarray": "rarray", "dac6_sw": "switch", "dac6_dec": "decoder"}
 
 
 @dataclass(frozen=True)
@@ -12,10 +15,11 @@ class Cell:
     layout: str
 
 
-def cells(design):
-    """Every central cell of the design, with its schematic netlist and its Magic Tcl body."""
-    from . import decoder, rarray, switch
+def cells(design, only=()):
+    """The central cells with their schematic netlists and Magic Tcl bodies, all or those named."""
     found = []
-    for module in (rarray, switch, decoder):
-        found.extend(module.cells(design))
+    for prefix, module in MODULES.items():
+        if only and not any(name.startswith(prefix) for name in only):
+            continue
+        found.extend(importlib.import_module(f"{__name__}.{module}").cells(design))
     return found
