@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------
+# Makefile   set-up, generation, sign-off and tests of DAC6
+# ------------------------------------------------------------------
+PYTHON  ?= python3
+VENV    := .venv
+BIN     := $(VENV)/bin
+TOOL    := $(BIN)/sickle-tap
+WORKERS ?= 2
+
+.PHONY: all venv tools lock netlists layout build characterise size signoff test clean
+
+all: signoff
+
+# ==================================================================
+# Set-up
+# ==================================================================
+
+$(BIN)/activate: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(BIN)/activate
+
+tools:
+	@for tool in magic netgen ngspice xschem openvaf signoff; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool is not on PATH"; exit 1; }; \
+	done
+	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT does not hold sky130A"; exit 1; }
+
+# Developers only; CI compares the lock through signoff run.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# ==================================================================
+# Generation
+# ==================================================================
+
+build: venv tools
+	$(TOOL) build --workers $(WORKERS)
+
+netlists layout: build
+
+characterise: venv tools
+	$(TOOL) characterise --workers $(WORKERS)
+
+size: characterise
+	$(TOOL) size
+
+# ==================================================================
+# Sign-off and tests
+# ==================================================================
+
+signoff: build
+	signoff run signoff/dac6.toml
+
+test: venv tools
+	$(BIN)/python -m pytest -q
+
+clean:
+	rm -rf build

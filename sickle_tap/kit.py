@@ -1,0 +1,125 @@
+# ------------------------------------------------------------------
+# kit.py   xhigh_po constants read from the kit's model cards
+# ------------------------------------------------------------------
+import math
+import os
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from . import SickleError
+
+DEVICE = "sky130_fd_pr__res_xhigh_po"
+NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """The card's xhigh_po equations, at tnom and with the corner factor applied."""
+    sheet_ohm: dict            # rs by res corner (typ, low, high)
+    head_factor: dict          # sw_poly_head_res by res corner
+    head_ohm_um: float         # rhead0 numerator
+    head_width_um: float       # rhead0 width offset
+    length_offset_um: float    # leff = l - offset
+    width_offset_um: float     # weff = w - offset
+    narrow_um: float           # current-crowding width limit
+    narrow_slope: float        # current-crowding coefficient
+    tc1_base: float            # body tc1 = tc1_base + tc1_slope * rs
+    tc1_slope: float
+    tc2: float
+    tnom: float
+    mismatch: float            # sw_mm_sky130_fd_pr__res_xhigh_po
+
+    def card_factor(self, temp, res="typ"):
+        """Body resistance at temp over its tnom value, by the card's tc1 and tc2."""
+        rs = self.sheet_ohm[res]
+        delta = temp - self.tnom
+        return 1.0 + (self.tc1_base + self.tc1_slope * rs) * delta + self.tc2 * delta * delta
+
+    def _weff(self, width):
+        return width - self.width_offset_um - self.narrow_slope * max(self.narrow_um - width, 0.0)
+
+    def head(self, width, res="typ"):
+        return self.head_factor[res] * self.head_ohm_um / (self._weff(width) + self.head_width_um)
+
+    def body(self, length, width, res="typ"):
+        return self.sheet_ohm[res] * (length - self.length_offset_um) / self._weff(width)
+
+    def unit(self, length, width, res="typ", temp=None):
+        """Two heads and the body; with temp, the body carries the card's coefficient."""
+        factor = 1.0 if temp is None else self.card_factor(temp, res)
+        return 2 * self.head(width, res) + self.body(length, width, res) * factor
+
+    def length(self, ohm, width, res="typ"):
+        """Drawn length of a unit of this resistance at tnom."""
+        body = ohm - 2 * self.head(width, res)
+        if body <= 0:
+            raise SickleError(f"{ohm:.0f} ohm is below the two heads of a {width} um xhigh_po unit")
+        return body * self._weff(width) / self.sheet_ohm[res] + self.length_offset_um
+
+    def sigma(self, length, width):
+        """Relative body mismatch of one unit, one sigma."""
+        return self.mismatch / math.sqrt(width * length)
+
+
+def models_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SickleError("PDK_ROOT is not set, so the kit's model cards can't be read")
+    folder = Path(root, "sky130A/libs.tech/combined")
+    if not folder.is_dir():
+        raise SickleError(f"the kit's combined models are not in {folder}")
+    return folder
+
+
+def _find(pattern, text, what, path):
+    match = re.search(pattern, text, re.S)
+    if not match:
+        raise SickleError(f"{path}: can't find {what}; the model card is not in the form this tool reads")
+    return [float(group) for group in match.groups()]
+
+
+def _read(path):
+    if not path.is_file():
+        raise SickleError(f"the kit's model file {path} does not exist")
+    return path.read_text(errors="replace")
+
+
+@lru_cache(maxsize=4)
+def resistor(folder=None):
+    folder = Path(folder) if folder else models_folder()
+    library = _read(folder / "sky130.lib.spice")
+    corner_factor = _find(r"\.param\s+corner_factor\s*=\s*" + NUMBER, _read(folder / "continuous/sky130.lib.spice")
+                          if (folder / "continuous/sky130.lib.spice").is_file() else library, "corner_factor", folder)[0]
+    sheet, head = {}, {}
+    for res, name in (("typ", "nom"), ("low", "low"), ("high", "high")):
+        path = folder / f"continuous/parameters_res_{name}.spice"
+        text = _read(path)
+        base, step = _find(rf"{DEVICE}_rs\s*=\s*\{{\s*{NUMBER}\s*\+\s*corner_factor\s*\*\s*{NUMBER}\s*\}}", text,
+                           f"{DEVICE}_rs", path)
+        sheet[res] = base + corner_factor * step
+        base, step = _find(rf"sw_poly_head_res\s*=\s*\{{\s*{NUMBER}\s*\+\s*corner_factor\s*\*\s*{NUMBER}\s*\}}", text,
+                           "sw_poly_head_res", path)
+        head[res] = base + corner_factor * step
+    path = folder / "continuous/models_resistors.spice"
+    text = _read(path)
+    start = text.find(f".subckt  {DEVICE} ")
+    if start < 0:
+        start = text.find(f".subckt {DEVICE} ")
+    end = text.find(f".ends {DEVICE}", start)
+    if start < 0 or end < 0:
+        raise SickleError(f"{path}: no subcircuit {DEVICE}")
+    card = text[start:end]
+    length_offset, = _find(r"leff\s*=\s*\{\s*l\s*-\s*" + NUMBER, card, "leff", path)
+    width_offset, = _find(r"weff\s*=\s*\{\s*w\s*-\s*" + NUMBER, card, "weff", path)
+    head_ohm, slope, narrow, head_width = _find(
+        r"rhead0\s*=\s*\{\s*" + NUMBER + r"\s*/\s*\(\s*weff\s*-\s*" + NUMBER + r"\s*\*\s*max\(\s*" + NUMBER
+        + r"\s*-\s*w\s*,\s*0\s*\)\s*\+\s*" + NUMBER, card, "rhead0", path)
+    tc1_base, tc1_slope, tc2, tnom = _find(
+        r"\.model\s+resbody\s+r\s+tc1\s*=\s*\{\s*" + NUMBER + r"\s*-\s*" + NUMBER + rf"\s*\*\s*sw_{DEVICE}_rs\s*\}}\s*tc2\s*=\s*"
+        + NUMBER + r"\s*tnom\s*=\s*" + NUMBER, card, "the resbody temperature coefficients", path)
+    path = folder / "continuous/models_global.spice"
+    mismatch, = _find(rf"sw_mm_{DEVICE}\s*=\s*{NUMBER}", _read(path), f"sw_mm_{DEVICE}", path)
+    return Resistor(sheet, head, head_ohm, head_width, length_offset, width_offset, narrow, slope,
+                    tc1_base, -tc1_slope, tc2, tnom, mismatch)

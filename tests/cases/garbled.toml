@@ -1,0 +1,3 @@
+kind = "analog"
+kit = "sky130
+[[corner]]

@@ -1,0 +1,48 @@
+# sickle-tap
+
+sickle-tap sizes, generates and signs off the trim divider of a SKY130 brown-out detector. The divider is a tapped resistor string across the supply, and a trim code selects the tap that the comparator sees. The tool derives the divider from equations, refines it with optuna over batch ngspice runs, writes the schematic netlists and the Magic layout of every cell, and hands the result to `signoff run`.
+
+The first block is DAC6, a 6-bit two-stage resistor-string DAC with a compensated fine string and bulk-switched transmission gates. Its specification is signoff/dac6.limits.toml, an exact copy of the locked table, which the tool and the sign-off both read.
+
+## 1. Use
+
+The main job builds every netlist and layout of DAC6 from the committed design file and signs it off.
+
+    make signoff
+
+The tests are run as follows.
+
+    make test
+
+Both commands create the virtual environment in .venv and install the package and its Python packages (numpy, scipy, optuna, Jinja2, spicelib and pytest from PyPI) before they start. All of these are served under their own names, so no substitute is used.
+
+## 2. Sign-off
+
+The project's sign-off is the machine's `signoff` command, run as `signoff run signoff/dac6.toml`. Only a last line of SIGNOFF PASS means that DAC6 is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending with its reason, and the block is not signed off while that list holds a row.
+
+## 3. Tools
+
+The following tools must be on the machine. A missing one stops `make` with a line that names it.
+
+| Tool | Used for |
+|---|---|
+| Magic | layout from the generated Tcl, GDS, extraction |
+| netgen | LVS, through `signoff` |
+| ngspice | characterisation, tests and benches |
+| xschem | schematic symbols |
+| OpenVAF | the Verilog-A model |
+| signoff | drc, lvs, pex, the specification rows and the faults |
+
+The kit is sky130A under $PDK_ROOT.
+
+## 4. Steps
+
+The steps of the flow are subcommands of `sickle-tap`, as given in the following table.
+
+| Step | Command | Writes |
+|---|---|---|
+| Characterise | `sickle-tap characterise` | switch curves per corner, build/characterise/switches.json |
+| Size | `sickle-tap size` | designs/dac6/design.toml |
+| Build | `sickle-tap build` | cells/*.spice, build/tcl, build/gds |
+
+The design file and the cell netlists are generated and committed. After a change of the equations or the curves, `make size build` regenerates both.
