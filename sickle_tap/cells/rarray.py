@@ -1,7 +1,285 @@
 # ------------------------------------------------------------------
-# rarray.py   placeholder until the cell is written
+# rarray.py   DAC6 resistor array, netlist and layout
 # ------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+from .. import SickleError
+from .. import design as design_file
+from ..cli import DESIGN
+from ..templates import render
+from . import Cell
+
+NAME = "dac6_rarray"
+COARSE_UNITS   = 8
+FINE_RESISTORS = 8
+PORTS = ("VN", *(f"C{k}" for k in range(1, COARSE_UNITS + 1)), "VP",
+         "FB", *(f"F{k}" for k in range(1, FINE_RESISTORS)), "FT", "VSS")
+
+# ==================================================================
+# Geometry (um)
+# ==================================================================
+
+# The xhigh_po generator adds END_UM to l at each end and spaces units by its res_spacing
+END_UM         = 2.08
+UNIT_SPACE_UM  = 0.48
+HEAD_UM        = 1.08
+
+RING_UM        = 0.6
+RING_SPACE_UM  = 1.0
+CONTACT_UM     = 0.17
+CLEAR_UM       = 0.3
+WIRE_UM        = 0.32
+TRACK_PITCH_UM = 0.6
+TRACK_SPACE_UM = 0.4
+LANE_PITCH_UM  = 0.72
+LANES          = (1, -1, 2, -2, 3, -3)
+LENGTH_MIN_UM  = 0.5
+TIE_UM         = 1.4
+GRID_UM        = 0.005
+LENGTH_STEP_UM = 0.01
+SIDES          = ("bottom", "top")
+
+
+@dataclass
+class Unit:
+    name: str
+    string: str
+    length: float
+    low: str
+    high: str
+    flipped: bool = False
+    column: int = 0
+
+    def net(self, side):
+        low_side = "top" if self.flipped else "bottom"
+        return self.low if side == low_side else self.high
+
+
+@dataclass
+class Net:
+    name: str
+    ends: list = field(default_factory=list)
+    lane: tuple = None
+    tracks: dict = field(default_factory=dict)
+
+
+def _grid(value):
+    return round(round(value / GRID_UM) * GRID_UM, 3)
+
+
+def _length(value):
+    """A unit length on the step that the generator draws, so that netlist and layout agree."""
+    return round(round(value / LENGTH_STEP_UM) * LENGTH_STEP_UM, 2)
+
+
+# ==================================================================
+# Units
+# ==================================================================
+
+def strings(design):
+    """The coarse and fine strings, each in series order from its low end."""
+    resistor, fine_units = design["resistor"], design["string"]["fine_units"]
+    unit = _length(resistor["unit_length_um"])
+
+    coarse = [Unit(f"XRC{k}", "coarse", unit, f"C{k}" if k else "VN", f"C{k + 1}") for k in range(COARSE_UNITS)]
+    coarse.append(Unit("XRX", "coarse", _length(resistor["rx_length_um"]), f"C{COARSE_UNITS}", "VP"))
+
+    fine = []
+    for k in range(FINE_RESISTORS - 1):
+        nodes = [f"F{k}" if k else "FB"]
+        nodes += [f"MID{k}" if fine_units == 2 else f"MID{k}_{j}" for j in range(1, fine_units)]
+        nodes.append(f"F{k + 1}" if k + 1 < FINE_RESISTORS else "FT")
+        fine += [Unit(f"XRF{k}_{j}", "fine", unit, nodes[j], nodes[j + 1]) for j in range(fine_units)]
+    last = FINE_RESISTORS - 1
+    fine.append(Unit(f"XRF{last}", "fine", _length(resistor["r7_length_um"]), f"F{last}", "FT"))
+    return coarse, fine
+
+
+def row(design):
+    """Every unit of the array from left to right, dummies included."""
+    coarse, fine = strings(design)
+    for series in (coarse, fine):
+        for index, unit in enumerate(series):
+            unit.flipped = index % 2 == 1
+
+    # Each string is spread evenly along the row, so a gradient reaches both alike
+    keyed = [((index + 0.5) / len(series), order, unit)
+             for order, series in enumerate((coarse, fine)) for index, unit in enumerate(series)]
+    active = [unit for *_, unit in sorted(keyed, key=lambda item: item[:2])]
+
+    count, length = design["string"]["dummies"], _length(design["resistor"]["unit_length_um"])
+    dummies = [Unit(f"XRD{k}", "dummy", length, "VSS", "VSS") for k in range(2 * count)]
+    units = dummies[:count] + active + dummies[count:]
+    short = [unit.name for unit in units if unit.length < LENGTH_MIN_UM]
+    if short:
+        raise SickleError(f"resistor units {', '.join(short)} are shorter than the kit's {LENGTH_MIN_UM} um")
+    for column, unit in enumerate(units):
+        unit.column = column
+    return units
+
+
+# ==================================================================
+# Routing
+# ==================================================================
+
+def _nets(units):
+    nets = {}
+    for unit in units:
+        if unit.string != "dummy":
+            for side in SIDES:
+                nets.setdefault(unit.net(side), Net(unit.net(side))).ends.append((unit.column, side))
+    return nets
+
+
+def _lanes(nets, units, centres, width):
+    """Gives each port, and each net with ends on both sides, a vertical met2 lane over the nearest unit."""
+    lanes = [lane for lane in LANES if abs(lane) * LANE_PITCH_UM + WIRE_UM / 2 <= width / 2 - CLEAR_UM]
+    taken = set()
+    active = [unit.column for unit in units if unit.string != "dummy"]
+    for net in nets.values():
+        if net.name not in PORTS and len({side for _, side in net.ends}) < 2:
+            continue
+        target = sum(centres[column] for column, _ in net.ends) / len(net.ends)
+        free = ((column, lane) for column in sorted(active, key=lambda column: abs(centres[column] - target))
+                for lane in lanes if (column, lane) not in taken)
+        net.lane = next(free, None)
+        if net.lane is None:
+            raise SickleError(f"the resistor array has no free lane for net {net.name} over units {width} um wide")
+        taken.add(net.lane)
+
+
+def _lane_x(net, centres):
+    column, lane = net.lane
+    return centres[column] + lane * LANE_PITCH_UM
+
+
+def _span(net, side, centres):
+    xs = [centres[column] for column, end in net.ends if end == side]
+    if xs and net.lane:
+        xs.append(_lane_x(net, centres))
+    return (min(xs) - WIRE_UM / 2, max(xs) + WIRE_UM / 2) if xs else None
+
+
+def _tracks(nets, side, centres):
+    """Packs one channel's met1 wires onto tracks by the left-edge rule and returns the track count."""
+    spans = sorted((_span(net, side, centres), net.name) for net in nets.values() if _span(net, side, centres))
+    ends = []
+    for (start, stop), name in spans:
+        track = next((index for index, right in enumerate(ends) if right + TRACK_SPACE_UM <= start), len(ends))
+        if track == len(ends):
+            ends.append(stop)
+        ends[track] = stop
+        nets[name].tracks[side] = track
+    return len(ends)
+
+
+# ==================================================================
+# Layout
+# ==================================================================
+
+def geometry(design):
+    """Devices, painted shapes, vias and port labels of the array, in um."""
+    width = design["resistor"]["width_um"]
+    pitch = width + UNIT_SPACE_UM
+    units = row(design)
+    left = RING_UM + RING_SPACE_UM
+    centres = [left + unit.column * pitch + width / 2 for unit in units]
+
+    nets = _nets(units)
+    _lanes(nets, units, centres, width)
+    counts = {side: _tracks(nets, side, centres) for side in SIDES}
+
+    # Rows from the bottom: ring, bottom channel, units, top channel, ring
+    first = {"bottom": RING_UM + CLEAR_UM + WIRE_UM / 2}
+    unit_y = first["bottom"] + (counts["bottom"] - 1) * TRACK_PITCH_UM + WIRE_UM / 2 + CLEAR_UM
+    first["top"] = unit_y + max(unit.length for unit in units) + 2 * END_UM + CLEAR_UM + WIRE_UM / 2
+    height = first["top"] + (counts["top"] - 1) * TRACK_PITCH_UM + WIRE_UM / 2 + CLEAR_UM + RING_UM
+    total = 2 * left + len(units) * pitch - UNIT_SPACE_UM
+
+    def track_y(net, side):
+        return first[side] + net.tracks[side] * TRACK_PITCH_UM
+
+    def head_y(unit, side):
+        return unit_y + (HEAD_UM if side == "bottom" else unit.length + 2 * END_UM - HEAD_UM)
+
+    shapes, vias = [], []
+
+    def paint(layer, x1, y1, x2, y2):
+        shapes.append((layer, *map(_grid, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))))
+
+    def via(x, y):
+        vias.append(tuple(map(_grid, (x - WIRE_UM / 2, y - WIRE_UM / 2, x + WIRE_UM / 2, y + WIRE_UM / 2))))
+
+    # Guard ring, its contacts kept clear of the corners
+    inset = (RING_UM - CONTACT_UM) / 2
+    for x1, y1, x2, y2, across in ((0, 0, total, RING_UM, True), (0, height - RING_UM, total, height, True),
+                                   (0, 0, RING_UM, height, False), (total - RING_UM, 0, total, height, False)):
+        for layer in ("psd", "li", "metal1"):
+            paint(layer, x1, y1, x2, y2)
+        trim_x, trim_y = (RING_UM + inset, inset) if across else (inset, RING_UM + inset)
+        for layer in ("psc", "viali"):
+            paint(layer, x1 + trim_x, y1 + trim_y, x2 - trim_x, y2 - trim_y)
+
+    # Dummies tied to the ring at both heads
+    count = design["string"]["dummies"]
+    for outer, inner, edge in ((0, count - 1, 0), (len(units) - 1, len(units) - count, total)):
+        if count:
+            reach = centres[inner] + (width / 2 if edge == 0 else -width / 2)
+            for side in SIDES:
+                y = head_y(units[outer], side)
+                paint("metal1", edge, y - TIE_UM / 2, reach, y + TIE_UM / 2)
+
+    # Head stubs, tracks and lanes
+    for net in nets.values():
+        for column, side in net.ends:
+            x, y, to = centres[column], head_y(units[column], side), track_y(net, side)
+            via(x, y)
+            via(x, to)
+            paint("metal2", x - WIRE_UM / 2, y, x + WIRE_UM / 2, to)
+        for side in net.tracks:
+            start, stop = _span(net, side, centres)
+            paint("metal1", start, track_y(net, side) - WIRE_UM / 2, stop, track_y(net, side) + WIRE_UM / 2)
+        if net.lane:
+            x = _lane_x(net, centres)
+            ys = [track_y(net, side) for side in net.tracks]
+            for y in ys:
+                via(x, y)
+            paint("metal2", x - WIRE_UM / 2, 0 if net.name in PORTS else min(ys), x + WIRE_UM / 2, max(ys))
+
+    # Taps at the bottom edge on met2, VSS on the ring's left side
+    labels = []
+    for index, port in enumerate(PORTS, start=1):
+        if port == "VSS":
+            box = (0, height / 2 - 1, RING_UM, height / 2 + 1)
+        else:
+            x = _lane_x(nets[port], centres)
+            box = (x - WIRE_UM / 2, 0, x + WIRE_UM / 2, RING_UM)
+        labels.append((port, "metal1" if port == "VSS" else "metal2", *map(_grid, box), index))
+
+    devices = [(unit.name, _grid(centres[unit.column] - width / 2), _grid(unit_y), unit.length,
+                _grid(centres[unit.column] + width / 2), _grid(unit_y + unit.length + 2 * END_UM)) for unit in units]
+    return {"units": units, "nets": nets, "devices": devices, "shapes": shapes, "vias": vias, "labels": labels,
+            "width": _grid(total), "height": _grid(height)}
+
+
+# ==================================================================
+# Cell
+# ==================================================================
+
+def schematic(design):
+    order = {"coarse": 0, "fine": 1, "dummy": 2}
+    units = sorted(row(design), key=lambda unit: (order[unit.string], unit.column))
+    return render(f"{NAME}.spice.j2", cell=NAME, source=DESIGN, ports=PORTS, model=design["resistor"]["model"],
+                  units=units)
+
+
+def layout(design):
+    drawn = geometry(design)
+    resistor = design["resistor"]
+    return render(f"{NAME}.tcl.j2", model=resistor["model"], unit_width=resistor["width_um"], grid=GRID_UM,
+                  devices=drawn["devices"], shapes=drawn["shapes"], vias=drawn["vias"], labels=drawn["labels"])
 
 
 def cells(design):
-    return []
+    design_file.check(design)
+    return [Cell(NAME, PORTS, schematic(design), layout(design))]

@@ -1,0 +1,99 @@
+.. ------------------------------------------------------------------
+.. design_review.rst   findings on DAC6 and what covers them
+.. ------------------------------------------------------------------
+
+=======================
+DAC6 design review table
+=======================
+
+1. Sources
+==========
+
+The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
+
+2. Findings
+===========
+
+The findings, their fixes and their coverage are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 22 6 24 30
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The output switch leaks past the leakage row in high impedance.
+     - W = 4 um, L = 0.15 um pfet, OUT at VP, code 0, 85 C: 12 nA at tt and 147 nA at ff against 10 nA.
+     - high
+     - Output pfet at L = 0.35 um (design file rule, refused below). Sizing refuses an output switch above 5 nA at ff and 85 C. Characterise records off current at 85 C and 125 C.
+     - tests/test_design.py (L just under 0.35 um refused), tests/test_size.py (4.99 nA passes, 5.01 nA refused), tests/test_characterise.py (one-device probe, L = 0.15 um case over budget), doc/switch_cells.md. The leakage row needs the leak bench (pending).
+   * - 2
+     - Off switches leak into the taps at ff_hot.
+     - The off top switch at C8 leaks 1.3 uA to 1.7 uA into FT at 125 C. INL reaches 0.48 to 0.67 LSB.
+     - high
+     - C8 top switch (cell dac6_sw_c8), output switch, fine switches, body ties and logic pfets at L = 0.35 um. The nodal solver of the divider takes a current into any tap.
+     - tests/test_divider.py (an injected current moves its tap). The off-current term of the prediction, its fault and the inl, dnl and prediction rows at ff_hot need the predict step and the dc bench (pending).
+   * - 3
+     - The current budget misses leakage.
+     - Decoders with L = 0.15 um pfets draw 2 x 2.06 uA at ff_hot, 28.2 uA in all against 25 uA.
+     - high
+     - Logic and body-tie pfets at L = 0.35 um. Ra is sized for 25 uA less a 1 uA leakage allowance at the card's resistance.
+     - tests/test_size.py (minimum Ra against the hand figure of 1.98 V / (8 x 24 uA x 0.85 x 0.795)). The idd and idd_tc rows need the dc bench (pending).
+   * - 4
+     - ngspice drops the xhigh_po body temperature coefficient.
+     - One 5.73 um x 45.8 um unit reads 16.18 kohm at -40 C, 27 C and 125 C alike.
+     - high
+     - Ra is sized with the card's tc1 and tc2 read from the kit's model card. The idd_tc and settling_tc rows carry the card factor.
+     - tests/test_kit.py (card factor against an ngspice run of a plain resistor with the card's tc1 and tc2 at 125 C, within 1 %). The rows need the dc and tran benches (pending).
+   * - 5
+     - An opened drain on one device of a fine switch is not caught at tt.
+     - With the nfet drain of fine switch 4 open, INL is 0.31 LSB at tt.
+     - medium
+     - The fault opens both drains of fine switch 4. The single-device open is kept as a listed case.
+     - Not built yet. The fault needs the dac6 top layout and the dc bench (pending row plan:fault:fine4_open).
+   * - 6
+     - The optimiser trades a binding row for a stretch row.
+     - Maximising the smallest margin over all rows raises Ra until settling fails at ss_cold.
+     - medium
+     - Binding rows only are scored, and stretch rows break ties.
+     - Not built yet. The refine step is pending (plan:step:refine).
+   * - 7
+     - The worst switch-to-string crossing was not a corner.
+     - At ss, -40 C, 1.62 V and low resistance a W = 6.4 um switch reaches 0.283 LSB DNL.
+     - medium
+     - The specification table holds ss_cold_lowres. Sizing reads every corner from the table and holds the bottom and top switch within 3 kohm at every one.
+     - tests/test_spec.py (the corner list equals the table's), tests/test_size.py (a switch over 3 kohm at one corner is widened), doc/switch_cells.md. The dnl row needs the dc bench (pending).
+   * - 8
+     - The CI time budget did not close.
+     - About 250 ngspice starts at 5 s to 13 s each, and an op loop that failed to converge at 19 of 64 codes.
+     - medium
+     - One .dc continuation sweep per bench run, two ngspice runs at a time, stage times printed by CI.
+     - .ci/run prints the time of each stage, and doc/ci_budget.md records them. The dc sweep comes with the dc bench.
+   * - 9
+     - Separate deep n-wells make the block larger than the area row.
+     - 25 self-contained switch cells pitch at 10.4 um to 11.7 um, a box near 29,000 um2.
+     - medium
+     - The switch cells are drawn so that a row shares one deep n-well, with the pfet n-wells 4.5 um away.
+     - The switch cells pass drc alone in `signoff run`. The area row and the box estimate against the built layout need the dac6 top level (pending).
+   * - S1
+     - Mismatch is sampled only at tt, so corner error and mismatch are never added.
+     - A design with 0.30 LSB nominal INL at ss_cold_lowres and sigma 0.08 LSB passes every row and still fails real parts.
+     - medium
+     - Sizing adds 5 sigma of mismatch to each corner's own nominal INL and DNL and refuses a design over the binding limit.
+     - tests/test_size.py (the sum at ss_cold_lowres just under and just over 0.5 LSB). Own mismatch rows at the other corners need the dc bench (pending row plan:mc_corners).
+   * - S2
+     - The supply current figures can leave out the VDD current.
+     - 19.5 uA from VP and 0.9 uA from VDD at ff_hot print 24.4 uA by the card, where the block draws 25.3 uA.
+     - medium
+     - The dc bench will print idd_ua = I(VP) + I(VDD) and idd_tc_ua = I(VP) / card factor + I(VDD) for each code, and take the largest. Sizing already keeps the leakage allowance outside the card factor.
+     - Not built yet. The dc bench and its test with a non-zero VDD current come with the dac6 top level (pending rows dac6:spec:idd and dac6:spec:idd_tc).
+
+3. Parts that held
+==================
+
+The compensation makes the transfer exact for constant switches, with an offset of 8 Rb / (Ra + F) LSB. This is checked by tests/test_divider.py against the nodal solution and against an ngspice run of the same ideal network at one code. The plain string's fine and boundary steps of 1 - 7/(8K) and about 1 + 7/K LSB are checked in the same file.
