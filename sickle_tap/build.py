@@ -2,24 +2,17 @@
 # build.py   netlists, Magic Tcl and GDS of every cell
 # ------------------------------------------------------------------
 import concurrent.futures
-import os
 import shutil
 import subprocess
 from pathlib import Path
 
-from . import SickleError, cells as registry, design as design_file
+from . import SickleError, cells as registry, design as design_file, kit
 
 MAGIC_TIMEOUT_S = 600
 
 
 def magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SickleError("PDK_ROOT is not set, so the kit's sky130A.magicrc can't be found")
-    path = Path(root, "sky130A/libs.tech/magic/sky130A.magicrc")
-    if not path.is_file():
-        raise SickleError(f"the kit's Magic start-up file {path} does not exist")
-    return path
+    return kit.pdk_path("libs.tech/magic/sky130A.magicrc", "the kit's Magic start-up file")
 
 
 def wrap(cell, gds):

@@ -63,14 +63,19 @@ class Resistor:
         return self.mismatch / math.sqrt(width * length)
 
 
-def models_folder():
+def pdk_path(relative, what):
+    """A path under the kit's sky130A folder, which must exist."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise SickleError("PDK_ROOT is not set, so the kit's model cards can't be read")
-    folder = Path(root, "sky130A/libs.tech/combined")
-    if not folder.is_dir():
-        raise SickleError(f"the kit's combined models are not in {folder}")
-    return folder
+        raise SickleError(f"PDK_ROOT is not set, so {what} can't be found")
+    path = Path(root, "sky130A", relative)
+    if not path.exists():
+        raise SickleError(f"{what} is not at {path}")
+    return path
+
+
+def models_folder():
+    return pdk_path("libs.tech/combined", "the kit's combined model cards")
 
 
 def _find(pattern, text, what, path):
