@@ -27,7 +27,7 @@ def wrap(cell, gds):
         f"load {cell.name}",
         cell.layout.rstrip(),
         f"select top cell",
-        f"save {cell.name}",
+        "writeall force",
         f"gds write {gds}",
         "quit -noprompt",
         "",

@@ -1,7 +1,373 @@
 # ------------------------------------------------------------------
-# switch.py   placeholder until the cell is written
+# switch.py   bulk-switched transmission gate cells
 # ------------------------------------------------------------------
+from dataclasses import dataclass
+
+from .. import SickleError
+from ..design import SWITCHES
+from ..templates import render
+from . import Cell
+
+PORTS = ("A", "B", "EN", "ENB", "VDD", "VSS")
+SOURCE = "designs/dac6/design.toml"
+RULE = "-" * 66
+GRID_UM = 0.005
+
+# ==================================================================
+# Kit rules, um
+# ==================================================================
+
+RING_OUT_UM        = 0.40   # n-well past the deep n-well edge
+RING_IN_UM         = 1.03   # n-well inside the deep n-well edge
+DNWELL_NWELL_UM    = 4.5    # deep n-well to an n-well of another net
+NWELL_EDGE_UM      = 0.70   # switched n-well to the cell side, half the n-well spacing and more
+NDIFF_NWELL_UM     = 0.34
+WELL_MARGIN_UM     = 0.20
+DIFF_SPACE_UM      = 0.30
+POLY_SPACE_UM      = 0.21
+ROW_MARGIN_UM      = 0.10
+TAP_UM             = 0.41   # tap diffusion around one contact
+TAP_EDGE_UM        = 0.20   # tap strip to the cell side
+TAP_INSET_UM       = 0.12   # tap past its contact, licon.7
+CONTACT_UM         = 0.17
+LI_REACH_UM        = 0.08
+VIA_UM             = 0.26   # via1 as Magic draws it, cut and metal
+VIA_REACH_UM       = 0.03
+COLUMN_UM          = 0.26
+COLUMN_EDGE_UM     = 0.14   # met1 column to the cell side, so that neighbours keep met1 spacing
+COLUMN_SPACE_UM    = 0.20
+STRIPE_UM          = 0.23   # met1 over one column of contacts
+BAR_UM             = 0.32   # met2 over one via1 with its reach
+BAR_INSET_UM       = 0.16   # via1 pad inside the finger's end
+RAIL_UM            = 0.48
+LABEL_UM           = 0.50
+MIN_FINGER_UM      = 0.80   # room for the A and B bars on one finger
+
+# ==================================================================
+# Device generator geometry, um
+# ==================================================================
+
+# These follow sky130::mos_device in the kit's sky130A.tcl. Several
+# fingers of a short gate are spread to its min_effl of 0.185 um, and
+# Magic rounds the half of it up to 0.095 um.
+GATE_TO_CONTACT_UM = 0.145
+DIFF_PAST_UM       = 0.145
+FINGER_HALF_UM     = 0.095
+GATE_PAD_UM        = {"nfet": 0.275, "pfet": 0.32}
+PAD_HALF_UM        = 0.165
+LI_HALF_UM         = 0.085
+
+GENERATOR = {"nfet": "sky130::sky130_fd_pr__nfet_01v8", "pfet": "sky130::sky130_fd_pr__pfet_01v8"}
+
+
+def units(value_um):
+    return round(value_um / GRID_UM)
+
+
+def microns(value):
+    return f"{value * GRID_UM:.3f}".rstrip("0").rstrip(".")
+
+
+# ==================================================================
+# Devices
+# ==================================================================
+
+@dataclass(frozen=True)
+class Mos:
+    """One generated transistor; sizes and places in grid units."""
+    name: str
+    kind: str
+    width: int        # one finger
+    length: int
+    fingers: int
+    x: int = 0
+    y: int = 0
+
+    @property
+    def pitch(self):
+        half = self.length // 2
+        if self.fingers > 1:
+            half = max(half, units(FINGER_HALF_UM))
+        return 2 * (half + units(GATE_TO_CONTACT_UM))
+
+    @property
+    def half_width(self):
+        return self.fingers * self.pitch // 2 + units(DIFF_PAST_UM)
+
+    @property
+    def contacts(self):
+        return [self.x + (2 * index - self.fingers) * self.pitch // 2 for index in range(self.fingers + 1)]
+
+    @property
+    def bottom(self):
+        return self.y - self.width // 2
+
+    @property
+    def top(self):
+        return self.y + self.width // 2
+
+    @property
+    def pad_reach(self):
+        return units(GATE_PAD_UM[self.kind] + PAD_HALF_UM)
+
+    def pad_li(self, side):
+        """y span of the gate contacts' li on the top (+1) or bottom (-1)."""
+        centre = (self.top + units(GATE_PAD_UM[self.kind])) if side > 0 else (self.bottom - units(GATE_PAD_UM[self.kind]))
+        return centre - units(LI_HALF_UM), centre + units(LI_HALF_UM)
+
+    def at(self, x, y):
+        return Mos(self.name, self.kind, self.width, self.length, self.fingers, x, y)
+
+    def tcl(self):
+        return (f"{GENERATOR[self.kind]} {self.name} w {microns(self.width)} l {microns(self.length)} "
+                f"nf {self.fingers} guard 0 viagate 0")
+
+
+def on_grid(value_um, what):
+    """A size in grid units; odd units would put the generator's halves off the grid."""
+    value = value_um / GRID_UM
+    if abs(value - round(value)) > 1e-6 or round(value) % 2:
+        raise SickleError(f"{what} = {value_um:g} um is not on the 0.01 um grid")
+    return round(value)
+
+
+def devices(table, name):
+    where = f"[switch.{name}]"
+    for key in ("n_fingers", "p_fingers"):
+        if not isinstance(table[key], int) or table[key] < 1:
+            raise SickleError(f"{where} {key} must be a whole number of at least 1, not {table[key]!r}")
+    main_n = on_grid(table["n_w_um"] / table["n_fingers"], f"{where} nfet finger width")
+    main_p = on_grid(table["p_w_um"] / table["p_fingers"], f"{where} pfet finger width")
+    for width, kind in ((main_n, "nfet"), (main_p, "pfet")):
+        if width < units(MIN_FINGER_UM):
+            raise SickleError(f"{where} {kind} fingers are {microns(width)} um wide; "
+                              f"the cell needs {MIN_FINGER_UM} um or more for its two bars")
+    size = {key: on_grid(table[key], f"{where} {key}") for key in
+            ("n_l_um", "p_l_um", "tie_n_w_um", "tie_n_l_um", "tie_p_w_um", "tie_p_l_um")}
+    return {
+        "XMN":  Mos("XMN", "nfet", main_n, size["n_l_um"], table["n_fingers"]),
+        "XMP":  Mos("XMP", "pfet", main_p, size["p_l_um"], table["p_fingers"]),
+        "XTNA": Mos("XTNA", "nfet", size["tie_n_w_um"], size["tie_n_l_um"], 1),
+        "XTNS": Mos("XTNS", "nfet", size["tie_n_w_um"], size["tie_n_l_um"], 1),
+        "XTPA": Mos("XTPA", "pfet", size["tie_p_w_um"], size["tie_p_l_um"], 1),
+        "XTPD": Mos("XTPD", "pfet", size["tie_p_w_um"], size["tie_p_l_um"], 1),
+    }
+
+
+# ==================================================================
+# Floor plan
+# ==================================================================
+
+@dataclass
+class Drawing:
+    width: int
+    height: int
+    devices: list
+    shapes: list
+    labels: list
+
+    def paint(self, layer, x0, y0, x1, y1):
+        self.shapes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def label(self, name, layer, x0, y0, x1, y1):
+        self.labels.append((name, layer, x0, y0, x1, y1, PORTS.index(name) + 1))
+
+
+def _tie_row(left, right):
+    """Two ties with a well tap between them; returns the row width and the parts' offsets."""
+    tap = units(TAP_UM)
+    space = units(DIFF_SPACE_UM)
+    width = 2 * left.half_width + space + tap + space + 2 * right.half_width
+    return width, -width // 2 + left.half_width, width // 2 - right.half_width
+
+
+def heights(all_devices):
+    """Row positions shared by every size, so that the cells abut in one row."""
+    def most(name, what):
+        return max(getattr(group[name], what) for group in all_devices)
+
+    gap_n = most("XTNA", "pad_reach") + units(POLY_SPACE_UM + ROW_MARGIN_UM) + most("XMN", "pad_reach")
+    gap_p = most("XTPA", "pad_reach") + units(POLY_SPACE_UM + ROW_MARGIN_UM) + most("XMP", "pad_reach")
+    rows = {}
+    rows["nw_bottom"] = 0
+    rows["mp_bottom"] = most("XMP", "pad_reach") + units(WELL_MARGIN_UM)
+    rows["mp_top"] = rows["mp_bottom"] + most("XMP", "width")
+    rows["tp_bottom"] = rows["mp_top"] + gap_p
+    rows["tp_top"] = rows["tp_bottom"] + most("XTPA", "width")
+    rows["nw_top"] = rows["tp_top"] + most("XTPA", "pad_reach") + units(WELL_MARGIN_UM)
+    rows["dnwell_bottom"] = rows["nw_top"] + units(DNWELL_NWELL_UM)
+    rows["tn_bottom"] = rows["dnwell_bottom"] + units(RING_IN_UM + NDIFF_NWELL_UM) + most("XTNA", "pad_reach")
+    rows["tn_top"] = rows["tn_bottom"] + most("XTNA", "width")
+    rows["mn_bottom"] = rows["tn_top"] + gap_n
+    rows["mn_top"] = rows["mn_bottom"] + most("XMN", "width")
+    rows["dnwell_top"] = rows["mn_top"] + units(NDIFF_NWELL_UM + RING_IN_UM)
+    rows["top"] = rows["dnwell_top"] + units(RING_OUT_UM)
+    ring = rows["dnwell_bottom"]
+    rows["vdd"] = ring + (units(RING_IN_UM) - units(RING_OUT_UM)) // 2
+    rows["vss"] = ring - units(RING_OUT_UM) - units(DIFF_SPACE_UM) - units(RAIL_UM) // 2
+    rows["b"] = rows["vss"] - units(RAIL_UM) - units(RAIL_UM)
+    return rows
+
+
+def layout(group, rows):
+    main_n, main_p = group["XMN"], group["XMP"]
+    row_n, tna_x, tns_x = _tie_row(group["XTNA"], group["XTNS"])
+    row_p, tpd_x, tpa_x = _tie_row(group["XTPD"], group["XTPA"])
+    side = units(RING_IN_UM + NDIFF_NWELL_UM)
+    inner = max(2 * main_n.half_width, 2 * main_p.half_width, row_n, row_p)
+    width = 2 * side + inner + inner % 2
+    middle = width // 2
+    drawing = Drawing(width, rows["top"], [], [], [])
+
+    def centre(bottom, top):
+        return (bottom + top) // 2
+
+    # Columns
+    column = units(COLUMN_UM)
+    edge = units(COLUMN_EDGE_UM)
+    step = column + units(COLUMN_SPACE_UM)
+    en_x, a_x = edge + column // 2, edge + step + column // 2
+    link_x, enb_x = width - edge - step - column // 2, width - edge - column // 2
+
+    # Devices
+    mn = main_n.at(middle, centre(rows["mn_bottom"], rows["mn_bottom"] + main_n.width))
+    mp = main_p.at(middle, centre(rows["mp_top"] - main_p.width, rows["mp_top"]))
+    tn_y = centre(rows["tn_bottom"], rows["tn_bottom"] + group["XTNA"].width)
+    tp_y = centre(rows["tp_top"] - group["XTPA"].width, rows["tp_top"])
+    tna = group["XTNA"].at(middle + tna_x, tn_y)
+    tns = group["XTNS"].at(middle + tns_x, tn_y)
+    tpd = group["XTPD"].at(middle + tpd_x, tp_y)
+    tpa = group["XTPA"].at(middle + tpa_x, tp_y)
+    drawing.devices.extend([mn, mp, tna, tns, tpd, tpa])
+
+    half_column, half_via, half_bar = column // 2, units(VIA_UM) // 2, units(BAR_UM) // 2
+    half_contact, half_stripe = units(CONTACT_UM) // 2, units(STRIPE_UM) // 2
+    reach = units(VIA_REACH_UM)
+
+    def via(x, y):
+        drawing.paint("metal1", x - half_via, y - half_bar, x + half_via, y + half_bar)
+        drawing.paint("via1", x - half_via, y - half_via, x + half_via, y + half_via)
+
+    def mcon(x, y):
+        drawing.paint("mcon", x - half_contact, y - half_contact, x + half_contact, y + half_contact)
+
+    def bar(x0, x1, y):
+        drawing.paint("metal2", x0 - half_via - reach, y - half_bar, x1 + half_via + reach, y + half_bar)
+
+    def wire(x0, x1, y):
+        drawing.paint("metal1", x0, y - half_stripe, x1, y + half_stripe)
+
+    def riser(x, y0, y1):
+        drawing.paint("metal1", x - half_stripe, y0, x + half_stripe, y1)
+
+    def gate(device, side, column_x):
+        bottom, top = device.pad_li(side)
+        drawing.paint("li", min(device.contacts[0], column_x - half_column), bottom,
+                      max(device.contacts[-1], column_x + half_column), top)
+        mcon(column_x, centre(bottom, top))
+
+    # Wells
+    dnwell_bottom, dnwell_top = rows["dnwell_bottom"], rows["dnwell_top"]
+    ring_in, ring_out = units(RING_IN_UM), units(RING_OUT_UM)
+    drawing.paint("dnwell", 0, dnwell_bottom, width, dnwell_top)
+    drawing.paint("nwell", -ring_out, dnwell_bottom - ring_out, width + ring_out, dnwell_bottom + ring_in)
+    drawing.paint("nwell", -ring_out, dnwell_top - ring_in, width + ring_out, dnwell_top + ring_out)
+    drawing.paint("nwell", -ring_out, dnwell_bottom, ring_in, dnwell_top)
+    drawing.paint("nwell", width - ring_in, dnwell_bottom, width + ring_out, dnwell_top)
+    drawing.paint("nwell", units(NWELL_EDGE_UM), rows["nw_bottom"], width - units(NWELL_EDGE_UM), rows["nw_top"])
+
+    # Rails and the B line
+    rail = units(RAIL_UM) // 2
+    for name, y in (("VDD", rows["vdd"]), ("VSS", rows["vss"]), ("B", rows["b"])):
+        drawing.paint("metal2", 0, y - rail, width, y + rail)
+        drawing.label(name, "metal2", 0, y - rail, width, y + rail)
+
+    # Ring and substrate taps
+    tap_edge, half_tap, inset = units(TAP_EDGE_UM), units(TAP_UM) // 2, units(TAP_INSET_UM)
+    li_half = half_contact + units(LI_REACH_UM)
+    for kind, contact, y in (("nsd", "nsc", rows["vdd"]), ("psd", "psc", rows["vss"])):
+        drawing.paint(kind, tap_edge, y - half_tap, width - tap_edge, y + half_tap)
+        drawing.paint(contact, tap_edge + inset, y - half_contact, width - tap_edge - inset, y + half_contact)
+        drawing.paint("li", tap_edge + inset - units(LI_REACH_UM), y - half_contact,
+                      width - tap_edge - inset + units(LI_REACH_UM), y + half_contact)
+
+    # Columns: EN, A, the B link, ENB
+    for x in (en_x, a_x, enb_x):
+        drawing.paint("metal1", x - half_column, 0, x + half_column, rows["top"])
+    inset_n, inset_p = max(units(BAR_INSET_UM), main_n.width // 4), max(units(BAR_INSET_UM), main_p.width // 4)
+    a_bar_n, b_bar_n = mn.bottom + inset_n, mn.top - inset_n
+    a_bar_p, b_bar_p = mp.bottom + inset_p, mp.top - inset_p
+    drawing.paint("metal1", link_x - half_column, b_bar_p - half_bar, link_x + half_column, b_bar_n + half_bar)
+    for name, x in (("A", a_x), ("EN", en_x), ("ENB", enb_x)):
+        drawing.label(name, "metal1", x - half_column, 0, x + half_column, units(LABEL_UM))
+    via(link_x, rows["b"])
+
+    # Main gate, A and B bars
+    for device, a_y, b_y in ((mn, a_bar_n, b_bar_n), (mp, a_bar_p, b_bar_p)):
+        a_side, b_side = device.contacts[0::2], device.contacts[1::2]
+        bar(a_x, a_side[-1], a_y)
+        bar(b_side[0], link_x, b_y)
+        for x in a_side + [a_x]:
+            via(x, a_y)
+        for x in b_side + [link_x]:
+            via(x, b_y)
+    for side in (1, -1):
+        gate(mn, side, en_x)
+        gate(mp, side, enb_x)
+
+    # Well ties: PW between XTNA and XTNS, NW between XTPD and XTPA
+    for left, right, y, kind, contact in ((tna, tns, tn_y, "psd", "psc"), (tpd, tpa, tp_y, "nsd", "nsc")):
+        tap_x = centre(left.x + left.half_width, right.x - right.half_width)
+        half_height = max(left.width // 2, half_tap)
+        drawing.paint(kind, tap_x - half_tap, y - half_height, tap_x + half_tap, y + half_height)
+        drawing.paint(contact, tap_x - half_contact, y - half_contact, tap_x + half_contact, y + half_contact)
+        drawing.paint("li", tap_x - half_contact, y - li_half, tap_x + half_contact, y + li_half)
+        mcon(tap_x, y)
+        wire(left.contacts[1], right.contacts[0], y)
+
+    # XTNA to A in met1, XTPA to A in met2 across XTPD
+    wire(a_x, tna.contacts[0], tn_y)
+    bar(a_x, tpa.contacts[1], tp_y)
+    via(a_x, tp_y)
+    via(tpa.contacts[1], tp_y)
+
+    # Tie gates toward the gap: XTNA, XTPD on EN and XTNS, XTPA on ENB
+    gate(tna, -1, en_x)
+    gate(tns, -1, enb_x)
+    gate(tpd, 1, en_x)
+    gate(tpa, 1, enb_x)
+
+    # XTNS down to VSS and XTPD up to VDD
+    vss_x, vdd_x = tns.contacts[1], tpd.contacts[0]
+    riser(vss_x, rows["vss"] - half_via - reach, tns.top)
+    mcon(vss_x, rows["vss"])
+    via(vss_x, rows["vss"])
+    riser(vdd_x, tpd.bottom, rows["vdd"] + half_via + reach)
+    mcon(vdd_x, rows["vdd"])
+    via(vdd_x, rows["vdd"])
+    return drawing
+
+
+# ==================================================================
+# Cells
+# ==================================================================
+
+def _size(device):
+    return {"w": microns(device.width * device.fingers), "l": microns(device.length), "nf": device.fingers}
 
 
 def cells(design):
-    return []
+    tables = design["switch"]
+    groups = {name: devices(tables[name], name) for name in SWITCHES}
+    rows = heights(list(groups.values()))
+    found = []
+    for name in SWITCHES:
+        group = groups[name]
+        cell = f"dac6_sw_{name}"
+        schematic = render("dac6_sw.spice.j2", rule=RULE, cell=cell, source=SOURCE,
+                           n=_size(group["XMN"]), p=_size(group["XMP"]),
+                           tie_n=_size(group["XTNA"]), tie_p=_size(group["XTPA"]))
+        drawing = layout(group, rows)
+        body = render("dac6_sw.tcl.j2", drawing=drawing)
+        found.append(Cell(cell, PORTS, schematic, body))
+    return found
