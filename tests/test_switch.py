@@ -57,9 +57,9 @@ def test_device_sizes_follow_the_design(cells, design):
         assert devices["XMN"][5] == {"w": table["n_w_um"], "l": table["n_l_um"], "nf": table["n_fingers"]}
         assert devices["XMP"][5] == {"w": table["p_w_um"], "l": table["p_l_um"], "nf": table["p_fingers"]}
         assert devices["XTNA"][:4] == ("PW", "EN", "A", "PW")
-        assert devices["XTNS"][:4] == ("PW", "ENB", "VSS", "PW")
+        assert devices["XTNS"][:4] == ("PW", "ENB", "VSS", "VSS")
         assert devices["XTPA"][:4] == ("NW", "ENB", "A", "NW")
-        assert devices["XTPD"][:4] == ("NW", "EN", "VDD", "NW")
+        assert devices["XTPD"][:4] == ("NW", "EN", "VDD", "VDD")
         for tie in ("XTNA", "XTNS"):
             assert devices[tie][5] == {"w": table["tie_n_w_um"], "l": table["tie_n_l_um"], "nf": 1}
         for tie in ("XTPA", "XTPD"):
@@ -83,10 +83,15 @@ def test_on_and_off_resistance_at_mid_rail(tmp_path, cells):
     output = ngspice("\n".join(lines), tmp_path)
     ohms = {case: printed(output, f"r{index}") for index, case in enumerate(cases)}
 
-    assert 200 < ohms["dac6_sw_bt", "en enb"] < 5e3
-    assert 200 < ohms["dac6_sw_c8", "en enb"] < 5e3
-    assert 300 < ohms["dac6_sw_fine", "en enb"] < 20e3
-    assert 300 < ohms["dac6_sw_out", "en enb"] < 20e3
+    # tt gave 178, 195, 791 and 782 ohm with the bodies tied from outside the
+    # switched wells; each window is half to twice that, so a factor of 2 in
+    # width, length or a lost device fails.  The square-law figure with no
+    # mobility loss, about 60 ohm for bt (250 uA/V2, W/L = 107, 0.45 V over
+    # threshold, pfet in parallel), lies below every window.
+    assert 90 < ohms["dac6_sw_bt", "en enb"] < 360
+    assert 100 < ohms["dac6_sw_c8", "en enb"] < 400
+    assert 400 < ohms["dac6_sw_fine", "en enb"] < 1600
+    assert 400 < ohms["dac6_sw_out", "en enb"] < 1600
     assert ohms["dac6_sw_bt", "enb en"] > 1e6
 
 
@@ -100,6 +105,24 @@ def test_every_size_shares_one_height(design):
     drawings = [switch.layout(group, rows) for group in groups]
     assert len({drawing.height for drawing in drawings}) == 1
     assert rows["dnwell_bottom"] - rows["nw_top"] >= switch.units(switch.DNWELL_NWELL_UM)
+
+
+def test_off_ties_sit_outside_the_wells_they_tie(design):
+    # Inside a switched well, the rail diffusion of an off tie would
+    # forward-bias into a body that follows A while the switch is on.
+    groups = [switch.devices(design["switch"][name], name) for name in switch.SWITCHES]
+    rows = switch.heights(groups)
+    ring_in = switch.units(switch.RING_IN_UM)
+    for group in groups:
+        drawing = switch.layout(group, rows)
+        placed = {device.name: device for device in drawing.devices}
+        tns, tpd = placed["XTNS"], placed["XTPD"]
+        assert tns.bottom - rows["nw_top"] >= switch.units(switch.NDIFF_NWELL_UM)
+        assert tns.top < rows["dnwell_bottom"]
+        assert rows["band_bottom"] + switch.units(switch.PDIFF_NWELL_UM) <= tpd.bottom
+        assert tpd.top < rows["vdd"] < rows["dnwell_bottom"] + ring_in
+        assert rows["dnwell_bottom"] + ring_in <= placed["XTNA"].bottom
+        assert rows["nw_bottom"] <= placed["XTPA"].bottom and placed["XTPA"].top <= rows["nw_top"]
 
 
 def test_more_fingers_widen_the_cell(design):

@@ -22,6 +22,7 @@ RING_IN_UM         = 1.03   # n-well inside the deep n-well edge
 DNWELL_NWELL_UM    = 4.5    # deep n-well to an n-well of another net
 NWELL_EDGE_UM      = 0.70   # switched n-well to the cell side, half the n-well spacing and more
 NDIFF_NWELL_UM     = 0.34
+PDIFF_NWELL_UM     = 0.18   # n-well past a p diffusion
 WELL_MARGIN_UM     = 0.20
 DIFF_SPACE_UM      = 0.30
 POLY_SPACE_UM      = 0.21
@@ -37,6 +38,7 @@ COLUMN_UM          = 0.26
 COLUMN_EDGE_UM     = 0.14   # met1 column to the cell side, so that neighbours keep met1 spacing
 COLUMN_SPACE_UM    = 0.20
 STRIPE_UM          = 0.23   # met1 over one column of contacts
+MCON_END_UM        = 0.06   # met1 past an mcon at both ends of one direction, met1.5
 BAR_UM             = 0.32   # met2 over one via1 with its reach
 BAR_INSET_UM       = 0.16   # via1 pad inside the finger's end
 RAIL_UM            = 0.48
@@ -174,11 +176,8 @@ class Drawing:
 
 
 def _tie_row(left, right):
-    """Two ties with a well tap between them; returns the row width and the parts' offsets."""
-    tap = units(TAP_UM)
-    space = units(DIFF_SPACE_UM)
-    width = 2 * left.half_width + space + tap + space + 2 * right.half_width
-    return width, -width // 2 + left.half_width, width // 2 - right.half_width
+    """Width of two ties with a well tap between them, which sets the width of every size."""
+    return 2 * left.half_width + 2 * units(DIFF_SPACE_UM) + units(TAP_UM) + 2 * right.half_width
 
 
 def heights(all_devices):
@@ -186,8 +185,10 @@ def heights(all_devices):
     def most(name, what):
         return max(getattr(group[name], what) for group in all_devices)
 
-    gap_n = most("XTNA", "pad_reach") + units(POLY_SPACE_UM + ROW_MARGIN_UM) + most("XMN", "pad_reach")
-    gap_p = most("XTPA", "pad_reach") + units(POLY_SPACE_UM + ROW_MARGIN_UM) + most("XMP", "pad_reach")
+    clear = units(POLY_SPACE_UM + ROW_MARGIN_UM)
+    half_tap = units(TAP_UM) // 2
+    gap_n = most("XTNA", "pad_reach") + clear + most("XMN", "pad_reach")
+    gap_p = most("XTPA", "pad_reach") + clear + most("XMP", "pad_reach")
     rows = {}
     rows["nw_bottom"] = 0
     rows["mp_bottom"] = most("XMP", "pad_reach") + units(WELL_MARGIN_UM)
@@ -195,26 +196,38 @@ def heights(all_devices):
     rows["tp_bottom"] = rows["mp_top"] + gap_p
     rows["tp_top"] = rows["tp_bottom"] + most("XTPA", "width")
     rows["nw_top"] = rows["tp_top"] + most("XTPA", "pad_reach") + units(WELL_MARGIN_UM)
-    rows["dnwell_bottom"] = rows["nw_top"] + units(DNWELL_NWELL_UM)
+
+    # The off ties sit between the two well rows, outside the wells they
+    # tie. Inside them, their rail diffusions would forward-bias into a
+    # body that follows A while the switch is on.
+    rows["tns_bottom"] = max(rows["nw_top"] - units(WELL_MARGIN_UM) + clear + most("XTNS", "pad_reach"),
+                             rows["nw_top"] + units(NDIFF_NWELL_UM))
+    rows["tns_top"] = rows["tns_bottom"] + most("XTNS", "width")
+    rows["vss"] = rows["tns_top"] + most("XTNS", "pad_reach") + clear + half_tap
+    lowest_tpd = rows["vss"] + half_tap + clear + most("XTPD", "pad_reach")
+    below_vdd = half_tap + clear + most("XTPD", "pad_reach") + most("XTPD", "width")
+    ring_offset = (units(RING_IN_UM) - units(RING_OUT_UM)) // 2
+    rows["dnwell_bottom"] = max(rows["nw_top"] + units(DNWELL_NWELL_UM), lowest_tpd + below_vdd - ring_offset)
+    rows["vdd"] = rows["dnwell_bottom"] + ring_offset
+    rows["tpd_top"] = rows["vdd"] - half_tap - clear - most("XTPD", "pad_reach")
+    rows["tpd_bottom"] = rows["tpd_top"] - most("XTPD", "width")
+    rows["band_bottom"] = rows["tpd_bottom"] - units(PDIFF_NWELL_UM + WELL_MARGIN_UM)
+    rows["b"] = rows["vss"] - 2 * units(RAIL_UM)
+
     rows["tn_bottom"] = rows["dnwell_bottom"] + units(RING_IN_UM + NDIFF_NWELL_UM) + most("XTNA", "pad_reach")
     rows["tn_top"] = rows["tn_bottom"] + most("XTNA", "width")
     rows["mn_bottom"] = rows["tn_top"] + gap_n
     rows["mn_top"] = rows["mn_bottom"] + most("XMN", "width")
     rows["dnwell_top"] = rows["mn_top"] + units(NDIFF_NWELL_UM + RING_IN_UM)
     rows["top"] = rows["dnwell_top"] + units(RING_OUT_UM)
-    ring = rows["dnwell_bottom"]
-    rows["vdd"] = ring + (units(RING_IN_UM) - units(RING_OUT_UM)) // 2
-    rows["vss"] = ring - units(RING_OUT_UM) - units(DIFF_SPACE_UM) - units(RAIL_UM) // 2
-    rows["b"] = rows["vss"] - units(RAIL_UM) - units(RAIL_UM)
     return rows
 
 
 def layout(group, rows):
     main_n, main_p = group["XMN"], group["XMP"]
-    row_n, tna_x, tns_x = _tie_row(group["XTNA"], group["XTNS"])
-    row_p, tpd_x, tpa_x = _tie_row(group["XTPD"], group["XTPA"])
     side = units(RING_IN_UM + NDIFF_NWELL_UM)
-    inner = max(2 * main_n.half_width, 2 * main_p.half_width, row_n, row_p)
+    inner = max(2 * main_n.half_width, 2 * main_p.half_width,
+                _tie_row(group["XTNA"], group["XTNS"]), _tie_row(group["XTPD"], group["XTPA"]))
     width = 2 * side + inner + inner % 2
     middle = width // 2
     drawing = Drawing(width, rows["top"], [], [], [])
@@ -229,20 +242,32 @@ def layout(group, rows):
     en_x, a_x = edge + column // 2, edge + step + column // 2
     link_x, enb_x = width - edge - step - column // 2, width - edge - column // 2
 
+    half_column, half_via, half_bar = column // 2, units(VIA_UM) // 2, units(BAR_UM) // 2
+    half_contact, half_stripe = units(CONTACT_UM) // 2, units(STRIPE_UM) // 2
+    half_tap = units(TAP_UM) // 2
+    reach = units(VIA_REACH_UM)
+    clear_metal = half_via + units(COLUMN_SPACE_UM) + half_via
+
     # Devices
     mn = main_n.at(middle, centre(rows["mn_bottom"], rows["mn_bottom"] + main_n.width))
     mp = main_p.at(middle, centre(rows["mp_top"] - main_p.width, rows["mp_top"]))
-    tn_y = centre(rows["tn_bottom"], rows["tn_bottom"] + group["XTNA"].width)
-    tp_y = centre(rows["tp_top"] - group["XTPA"].width, rows["tp_top"])
-    tna = group["XTNA"].at(middle + tna_x, tn_y)
-    tns = group["XTNS"].at(middle + tns_x, tn_y)
-    tpd = group["XTPD"].at(middle + tpd_x, tp_y)
-    tpa = group["XTPA"].at(middle + tpa_x, tp_y)
+    tna = group["XTNA"]
+    tna = tna.at(side + tna.half_width, centre(rows["tn_bottom"], rows["tn_bottom"] + tna.width))
+    tpd = group["XTPD"]
+    tpd = tpd.at(a_x + clear_metal + tpd.pitch // 2, centre(rows["tpd_top"] - tpd.width, rows["tpd_top"]))
+    tns = group["XTNS"]
+    tns = tns.at(link_x - clear_metal - tns.pitch // 2, centre(rows["tns_bottom"], rows["tns_bottom"] + tns.width))
+    nw_tap_x = tpd.contacts[1]
+    tpa = group["XTPA"]
+    tpa = tpa.at(nw_tap_x + half_tap + units(DIFF_SPACE_UM) + tpa.half_width,
+                 centre(rows["tp_top"] - tpa.width, rows["tp_top"]))
+    pw_tap_x = tna.x + tna.half_width + units(DIFF_SPACE_UM) + half_tap
     drawing.devices.extend([mn, mp, tna, tns, tpd, tpa])
 
-    half_column, half_via, half_bar = column // 2, units(VIA_UM) // 2, units(BAR_UM) // 2
-    half_contact, half_stripe = units(CONTACT_UM) // 2, units(STRIPE_UM) // 2
-    reach = units(VIA_REACH_UM)
+    # Room for the tie risers beside the columns and each other
+    if tns.contacts[0] - tpd.contacts[1] < clear_metal or pw_tap_x + half_tap > tns.contacts[0] \
+            or tpa.contacts[1] + clear_metal > link_x or tpa.x + tpa.half_width > width - units(NWELL_EDGE_UM + PDIFF_NWELL_UM):
+        raise SickleError(f"the body ties of a {microns(width)} um switch cell do not fit beside its columns")
 
     def via(x, y):
         drawing.paint("metal1", x - half_via, y - half_bar, x + half_via, y + half_bar)
@@ -266,11 +291,18 @@ def layout(group, rows):
                       max(device.contacts[-1], column_x + half_column), top)
         mcon(column_x, centre(bottom, top))
 
-    # Wells
+    def tap(kind, contact, x, y, half_height):
+        li_half = half_contact + units(LI_REACH_UM)
+        drawing.paint(kind, x - half_tap, y - half_height, x + half_tap, y + half_height)
+        drawing.paint(contact, x - half_contact, y - half_contact, x + half_contact, y + half_contact)
+        drawing.paint("li", x - half_contact, y - li_half, x + half_contact, y + li_half)
+        mcon(x, y)
+
+    # Wells, with the n-well band at VDD below the ring for XTPD
     dnwell_bottom, dnwell_top = rows["dnwell_bottom"], rows["dnwell_top"]
     ring_in, ring_out = units(RING_IN_UM), units(RING_OUT_UM)
     drawing.paint("dnwell", 0, dnwell_bottom, width, dnwell_top)
-    drawing.paint("nwell", -ring_out, dnwell_bottom - ring_out, width + ring_out, dnwell_bottom + ring_in)
+    drawing.paint("nwell", -ring_out, rows["band_bottom"], width + ring_out, dnwell_bottom + ring_in)
     drawing.paint("nwell", -ring_out, dnwell_top - ring_in, width + ring_out, dnwell_top + ring_out)
     drawing.paint("nwell", -ring_out, dnwell_bottom, ring_in, dnwell_top)
     drawing.paint("nwell", width - ring_in, dnwell_bottom, width + ring_out, dnwell_top)
@@ -282,9 +314,8 @@ def layout(group, rows):
         drawing.paint("metal2", 0, y - rail, width, y + rail)
         drawing.label(name, "metal2", 0, y - rail, width, y + rail)
 
-    # Ring and substrate taps
-    tap_edge, half_tap, inset = units(TAP_EDGE_UM), units(TAP_UM) // 2, units(TAP_INSET_UM)
-    li_half = half_contact + units(LI_REACH_UM)
+    # VDD tap in the band and substrate tap at VSS
+    tap_edge, inset = units(TAP_EDGE_UM), units(TAP_INSET_UM)
     for kind, contact, y in (("nsd", "nsc", rows["vdd"]), ("psd", "psc", rows["vss"])):
         drawing.paint(kind, tap_edge, y - half_tap, width - tap_edge, y + half_tap)
         drawing.paint(contact, tap_edge + inset, y - half_contact, width - tap_edge - inset, y + half_contact)
@@ -315,36 +346,33 @@ def layout(group, rows):
         gate(mn, side, en_x)
         gate(mp, side, enb_x)
 
-    # Well ties: PW between XTNA and XTNS, NW between XTPD and XTPA
-    for left, right, y, kind, contact in ((tna, tns, tn_y, "psd", "psc"), (tpd, tpa, tp_y, "nsd", "nsc")):
-        tap_x = centre(left.x + left.half_width, right.x - right.half_width)
-        half_height = max(left.width // 2, half_tap)
-        drawing.paint(kind, tap_x - half_tap, y - half_height, tap_x + half_tap, y + half_height)
-        drawing.paint(contact, tap_x - half_contact, y - half_contact, tap_x + half_contact, y + half_contact)
-        drawing.paint("li", tap_x - half_contact, y - li_half, tap_x + half_contact, y + li_half)
-        mcon(tap_x, y)
-        wire(left.contacts[1], right.contacts[0], y)
+    # Well taps: PW beside XTNA, NW beside XTPA
+    tap("psd", "psc", pw_tap_x, tna.y, max(tna.width // 2, half_tap))
+    tap("nsd", "nsc", nw_tap_x, tpa.y, max(tpa.width // 2, half_tap))
 
-    # XTNA to A in met1, XTPA to A in met2 across XTPD
-    wire(a_x, tna.contacts[0], tn_y)
-    bar(a_x, tpa.contacts[1], tp_y)
-    via(a_x, tp_y)
-    via(tpa.contacts[1], tp_y)
+    # XTNA joins A to PW, XTPA joins A to NW in met2
+    wire(a_x, tna.contacts[0], tna.y)
+    wire(tna.contacts[1], tns.contacts[0], tna.y)
+    wire(nw_tap_x - half_contact - units(MCON_END_UM), tpa.contacts[0], tpa.y)
+    bar(a_x, tpa.contacts[1], tpa.y)
+    via(a_x, tpa.y)
+    via(tpa.contacts[1], tpa.y)
 
-    # Tie gates toward the gap: XTNA, XTPD on EN and XTNS, XTPA on ENB
+    # XTNS joins PW to VSS from the substrate, XTPD joins NW to VDD from the band
+    riser(tns.contacts[0], tns.bottom, tna.y + half_stripe)
+    riser(tns.contacts[1], tns.top, rows["vss"] + half_bar)
+    mcon(tns.contacts[1], rows["vss"])
+    via(tns.contacts[1], rows["vss"])
+    riser(tpd.contacts[1], tpa.y - half_stripe, tpd.top)
+    riser(tpd.contacts[0], tpd.top, rows["vdd"] + half_bar)
+    mcon(tpd.contacts[0], rows["vdd"])
+    via(tpd.contacts[0], rows["vdd"])
+
+    # Tie gates: XTNA, XTPD on EN and XTNS, XTPA on ENB
     gate(tna, -1, en_x)
     gate(tns, -1, enb_x)
-    gate(tpd, 1, en_x)
+    gate(tpd, -1, en_x)
     gate(tpa, 1, enb_x)
-
-    # XTNS down to VSS and XTPD up to VDD
-    vss_x, vdd_x = tns.contacts[1], tpd.contacts[0]
-    riser(vss_x, rows["vss"] - half_via - reach, tns.top)
-    mcon(vss_x, rows["vss"])
-    via(vss_x, rows["vss"])
-    riser(vdd_x, tpd.bottom, rows["vdd"] + half_via + reach)
-    mcon(vdd_x, rows["vdd"])
-    via(vdd_x, rows["vdd"])
     return drawing
 
 
