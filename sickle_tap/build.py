@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 from . import SickleError, cells as registry, design as design_file, kit
+from .templates import render
 
 MAGIC_TIMEOUT_S = 600
 
@@ -64,6 +65,10 @@ def schematics(design, folder, only=()):
 
 def layout(cell, build):
     tcl, mag, gds = build / "tcl", build / "mag" / cell.name, build / "gds"
+
+    # Magic's load reads a .mag left by an earlier build and the script
+    # would paint over it, so each cell starts from an empty folder.
+    shutil.rmtree(mag, ignore_errors=True)
     for folder in (tcl, mag, gds):
         folder.mkdir(parents=True, exist_ok=True)
     target = (gds / f"{cell.name}.gds").resolve()
@@ -79,9 +84,23 @@ def layout(cell, build):
     return target
 
 
-def build(design_path, cells_folder="cells", build_folder="build", workers=2, only=()):
+def benches(design, folder):
+    """Writes the benches whose plain devices follow the design's sizes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    switches = [dict(design["switch"][name], name=name) for name in design_file.SWITCHES]
+    path = folder / "switch.sp"
+    path.write_text(render("switch_bench.sp.j2", source="designs/dac6/design.toml", switches=switches))
+    return [path]
+
+
+def build(design_path, cells_folder="cells", build_folder="build", workers=2, only=(), benches_folder="benches"):
+    """Netlists, benches and layouts; with `only`, the named cells alone and no bench."""
     design = design_file.load(design_path)
     found = schematics(design, cells_folder, only)
+    if not only:
+        for path in benches(design, benches_folder):
+            print(f"wrote {path}", flush=True)
     build = Path(build_folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         for gds in pool.map(lambda cell: layout(cell, build), found):

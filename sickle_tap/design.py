@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import SickleError
 
-SWITCHES = ("bt", "c8", "fine", "out")
+SWITCHES = ("bot", "top", "fine", "out")
 SWITCH_KEYS = ("n_w_um", "n_l_um", "p_w_um", "p_l_um", "n_fingers", "p_fingers",
                "tie_n_w_um", "tie_n_l_um", "tie_p_w_um", "tie_p_l_um")
 WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
@@ -20,7 +20,7 @@ L_LEAK_UM = 0.35
 
 SCHEMA = {
     "resistor": ("model", "width_um", "unit_length_um", "r7_length_um", "rx_length_um"),
-    "string": ("ra_ohm", "r_ohm", "r7_ohm", "rx_ohm", "fine_units", "dummies"),
+    "string": ("ra_ohm", "r_ohm", "r7_ohm", "rx_ohm", "fine_units", "r7_pieces", "dummies"),
     "logic": ("n_w_um", "n_l_um", "p_w_um", "p_l_um"),
 }
 
@@ -48,7 +48,7 @@ def check(design, where="design"):
     model = f"sky130_fd_pr__res_xhigh_po_{resistor['width_um']:.2f}".replace(".", "p")
     if resistor["model"] != model:
         raise SickleError(f"{where}: resistor model {resistor['model']!r} does not match width {resistor['width_um']} um ({model})")
-    for key in ("fine_units", "dummies"):
+    for key in ("fine_units", "r7_pieces", "dummies"):
         if not isinstance(string[key], int):
             raise SickleError(f"{where}: [string] {key} must be a whole number")
     if string["r7_ohm"] >= string["r_ohm"]:
@@ -69,7 +69,7 @@ def check(design, where="design"):
                 raise SickleError(f"{where}: [switch.{name}] {key} = {table[key]} um is below the kit's 0.15 um")
         if table["tie_p_l_um"] < L_LEAK_UM:
             raise SickleError(f"{where}: [switch.{name}] body-tie pfet L = {table['tie_p_l_um']} um; it can hold an n-well at VDD, so it needs 0.35 um or more")
-    for name in ("c8", "fine", "out"):
+    for name in ("top", "fine", "out"):
         if switches[name]["p_l_um"] < L_LEAK_UM:
             raise SickleError(f"{where}: [switch.{name}] pfet L = {switches[name]['p_l_um']} um; its off source can sit at VDD, so it needs 0.35 um or more")
     if design["logic"]["p_l_um"] < L_LEAK_UM:

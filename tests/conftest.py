@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sickle_tap import spec as spec_file
+from sickle_tap import characterise, spec as spec_file
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -54,14 +54,14 @@ def fake_curves(spec, peak=None, leak=1e-9):
     peak = peak or {"tt": 1500.0, "ss_cold": 4000.0, "ff_hot": 1000.0, "ss_cold_lowres": 4200.0}
     curves = {"corners": {}, "off": {}}
     for corner in spec.corners:
-        volts = [round(value, 3) for value in np.arange(0.0, corner.vdd + 1e-9, 0.1)] + [corner.vdd]
+        volts = characterise.taps(corner.vdd)
         ohms = [peak[corner.name] * (1 - 0.5 * abs(volt - corner.vdd / 2) / (corner.vdd / 2)) for volt in volts]
         curves["corners"][corner.name] = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
                                           "res": corner.res,
-                                          "switches": {name: {"v": volts, "ron_ohm": ohms} for name in ("bt", "c8", "fine", "out")}}
+                                          "switches": {name: {"v": volts, "ron_ohm": ohms} for name in ("bot", "top", "fine", "out")}}
     for temp in (85, 125):
-        volts = [round(value, 3) for value in np.arange(0.0, 1.98 + 1e-9, 0.1)]
+        volts = characterise.taps(1.98)
         curves["off"][f"ff_{temp}"] = {"process": "ff", "vdd": 1.98, "temp": temp, "switches": {
             name: {"v": volts, "ioff_b0_a": [leak] * len(volts), "ioff_bvdd_a": [-leak] * len(volts)}
-            for name in ("bt", "c8", "fine", "out")}}
+            for name in ("bot", "top", "fine", "out")}}
     return curves

@@ -56,10 +56,10 @@ def _broken(design, group, key, value, switch=None):
     ("string", None, "ra_ohm", "16k", "positive"),
     ("string", None, "r7_ohm", 1e9, "shorter than r"),
     ("string", None, "fine_units", 2.0, "whole number"),
-    ("switch", "bt", "n_l_um", 0.149, "below the kit"),
+    ("switch", "bot", "n_l_um", 0.149, "below the kit"),
     ("switch", "fine", "tie_p_l_um", 0.349, "0.35 um or more"),
     ("switch", "out", "p_l_um", 0.349, "0.35 um or more"),
-    ("switch", "c8", "p_l_um", 0.15, "0.35 um or more"),
+    ("switch", "top", "p_l_um", 0.15, "0.35 um or more"),
     ("logic", None, "p_l_um", 0.349, "0.35 um or more"),
     ("switch", "out", "n_fingers", None, "lacks n_fingers"),
 ])
@@ -71,14 +71,14 @@ def test_rules_just_past_refused(design, group, switch, key, value, message):
 def test_rules_at_the_edge_pass(design):
     edge = _broken(design, "switch", "tie_p_l_um", 0.35, "out")
     edge = _broken(edge, "logic", "p_l_um", 0.35)
-    edge = _broken(edge, "switch", "n_l_um", 0.15, "bt")
+    edge = _broken(edge, "switch", "n_l_um", 0.15, "bot")
     design_file.check(edge)
 
 
 def test_missing_switch_table(design):
     broken = copy.deepcopy(design)
-    del broken["switch"]["c8"]
-    with pytest.raises(SickleError, match=r"\[switch.c8\] is missing"):
+    del broken["switch"]["top"]
+    with pytest.raises(SickleError, match=r"\[switch.top\] is missing"):
         design_file.check(broken)
 
 

@@ -34,11 +34,12 @@ def test_units_and_ports(design):
 
     instances = _instances(cell.schematic)
     fine_units, dummies = design["string"]["fine_units"], design["string"]["dummies"]
-    assert len(instances) == 8 + 1 + 7 * fine_units + 1 + 2 * dummies
+    pieces = design["string"]["r7_pieces"]
+    assert len(instances) == 8 + 1 + 7 * fine_units + pieces + 2 * dummies
     assert all(words[3] == "VSS" and words[4] == design["resistor"]["model"] for words in instances)
     assert sum(words[1:3] == ["VSS", "VSS"] for words in instances) == 2 * dummies
     lengths = Counter(words[5] for words in instances)
-    assert sorted(lengths.values()) == [1, 1, 8 + 7 * fine_units + 2 * dummies]
+    assert sorted(lengths.values()) == sorted([1, pieces, 8 + 7 * fine_units + 2 * dummies])
 
 
 def test_every_unit_drawn_once(design):
@@ -54,7 +55,10 @@ def test_row_order(design):
     dummies = design["string"]["dummies"]
     assert {unit.string for unit in units[:dummies] + units[-dummies:]} == {"dummy"}
     kinds = "".join(unit.string[0] for unit in units[dummies:-dummies])
-    assert kinds.count("c") == 9 and "cc" not in kinds and "fff" not in kinds
+    # The fine units fill the ten gaps around the nine coarse ones evenly
+    fine = kinds.count("f")
+    longest = max(len(run) for run in kinds.split("c"))
+    assert kinds.count("c") == 9 and "cc" not in kinds and longest == -(-fine // 10)
 
     # Taps of each string reach the bottom edge left to right in tap order
     drawn = rarray.geometry(design)
@@ -71,7 +75,7 @@ def test_length_changes_layout(design):
     before, after = rarray.cells(design)[0], rarray.cells(longer)[0]
     assert before.layout != after.layout
     assert "l=50.0" in after.schematic
-    assert rarray.geometry(longer)["height"] == pytest.approx(rarray.geometry(design)["height"] + 4.2)
+    assert rarray.geometry(longer)["height"] == pytest.approx(rarray.geometry(design)["height"] + 50.0 - design["resistor"]["unit_length_um"])
 
 
 def test_missing_key(tmp_path, design):

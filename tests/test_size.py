@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from sickle_tap import SickleError, design as design_file, kit, size
+from sickle_tap import SickleError, characterise, design as design_file, kit, size
 
 from conftest import DESIGN, fake_curves
 
@@ -33,9 +33,12 @@ def test_first_cut_by_hand(spec, resistor, switches):
     sized = size.first_cut(spec, resistor, fake_curves(spec), switches)
     string, record = sized["string"], sized["first_cut"]
     assert string["ra_ohm"] == pytest.approx(1.05 * 1.98 / (8 * 24e-6 * 0.85 * 0.795), rel=1e-3)
-    assert string["r_ohm"] == pytest.approx(2 * string["ra_ohm"], rel=1e-4)
-    assert string["rx_ohm"] == pytest.approx(string["ra_ohm"] / 16, rel=1e-4)
-    assert string["r7_ohm"] == pytest.approx(string["ra_ohm"] - record["rb_mean_tt_ohm"] - record["rt_mean_tt_ohm"], rel=1e-4)
+    # K = 23: r = (Ra + 23 Ra) / 8 = 3 Ra, Rx = Ra^2 / 24 Ra, r7 = 23 Ra - 21 Ra - Rb - Rt
+    assert string["r_ohm"] == pytest.approx(3 * string["ra_ohm"], rel=1e-4)
+    assert string["rx_ohm"] == pytest.approx(string["ra_ohm"] / 24, rel=1e-4)
+    assert string["r7_ohm"] == pytest.approx(2 * string["ra_ohm"] - record["rb_mean_tt_ohm"] - record["rt_mean_tt_ohm"], rel=1e-4)
+    assert string["r7_pieces"] == 2
+    assert sized["resistor"]["r7_length_um"] == pytest.approx(resistor.length(string["r7_ohm"] / 2, 5.73), abs=0.01)
     assert sized["resistor"]["width_um"] == 5.73
     assert sized["resistor"]["unit_length_um"] == pytest.approx(45.4, abs=0.5)
     # coarse mid-scale sigma is about 11.3 times the unit's, 0.032 LSB for this unit
@@ -56,7 +59,22 @@ def test_worst_resistance_either_order(spec):
     corners = spec.corners[:2]
     for first, second in ((1000.0, 5000.0), (5000.0, 1000.0)):
         curves = fake_curves(spec, {"tt": first, "ss_cold": second, "ff_hot": 1.0, "ss_cold_lowres": 1.0})
-        assert size.worst_resistance(curves, corners, "bt", [0.5]) == pytest.approx(5000.0, rel=0.02)
+        assert size.worst_resistance(curves, corners, "bot", [0.5]) == pytest.approx(5000.0, rel=0.02)
+
+
+def test_worst_resistance_sees_a_peak_between_taps_and_not_past_them(spec):
+    corners = spec.corners[:1]
+    curves = fake_curves(spec, {"tt": 1000.0, "ss_cold": 1.0, "ff_hot": 1.0, "ss_cold_lowres": 1.0})
+    entry = curves["corners"]["tt"]["switches"]["bot"]
+    vdd = spec.corners[0].vdd
+    between = entry["v"].index(characterise.taps(vdd)[round(0.30 * vdd / characterise.STEP_V)])
+    past = entry["v"].index(characterise.taps(vdd)[round(0.95 * vdd / characterise.STEP_V)])
+    entry["ron_ohm"][between] = 2500.0
+    entry["ron_ohm"][past] = 9000.0
+    taps = [m / 8 for m in range(8)]
+    assert size.worst_resistance(curves, corners, "bot", taps) == 2500.0
+    entry["ron_ohm"][between] = 1000.0
+    assert size.worst_resistance(curves, corners, "bot", taps) == pytest.approx(1000.0, rel=0.01)
 
 
 def test_output_leakage_just_past_budget(spec, resistor, switches):
@@ -76,25 +94,42 @@ def test_output_leakage_sign_either_way(spec):
 def test_bottom_switch_widened(spec, resistor, switches):
     peak = {"tt": 1500.0, "ss_cold": 4000.0, "ff_hot": 1000.0, "ss_cold_lowres": 6000.0}
     sized = size.first_cut(spec, resistor, fake_curves(spec, peak), switches)
-    assert sized["switch"]["bt"]["n_w_um"] > switches["bt"]["n_w_um"]
+    assert sized["switch"]["bot"]["n_w_um"] > switches["bot"]["n_w_um"]
     assert sized["first_cut"]["rb_worst_ohm"] <= size.RB_BUDGET_OHM
 
 
 def test_mismatch_added_to_each_corner(spec, resistor, switches, monkeypatch):
+    # With the top switch held at its drawn width, the INL of the worst
+    # corner plus SIGMA_AIM sigma must stay within LIMIT_SHARE of inl_mc.
+    monkeypatch.setattr(size, "TOP_STEPS", 0)
     curves = fake_curves(spec)
     record = size.first_cut(spec, resistor, curves, switches)["first_cut"]
-    nominal = max(figures["inl_lsb"] for figures in record["corner"].values())
-    edge = (spec.row("inl_mc").max - nominal) / record["inl_sigma_lsb"]
+    worst = max(record["corner"], key=lambda name: record["corner"][name]["inl_lsb"])
+    nominal = record["corner"][worst]["inl_lsb"]
+    assert worst.startswith("ss_cold_lowres")
+    edge = (size.LIMIT_SHARE * spec.row("inl_mc").max - nominal) / record["inl_sigma_lsb"]
     monkeypatch.setattr(size, "SIGMA_AIM", edge * 0.99)
-    size.first_cut(spec, resistor, curves, switches)
+    assert size.first_cut(spec, resistor, curves, switches)["first_cut"]["limit_share_at"].startswith("inl_mc at ss_cold_lowres")
     monkeypatch.setattr(size, "SIGMA_AIM", edge * 1.01)
-    with pytest.raises(SickleError, match="ss_cold_lowres.*sigma of mismatch"):
+    with pytest.raises(SickleError, match=r"reaches 8\d% \(inl_mc at ss_cold_lowres"):
         size.first_cut(spec, resistor, curves, switches)
+
+
+def test_top_switch_widened_until_the_corners_fit(spec, resistor, switches):
+    # The fake curves peak at 4.2 kohm at ss_cold_lowres, which the drawn
+    # top switch can't hold within the share; each step widens it.
+    sized = size.first_cut(spec, resistor, fake_curves(spec), switches)
+    assert sized["switch"]["top"]["n_w_um"] >= switches["top"]["n_w_um"]
+    assert sized["first_cut"]["limit_share"] <= size.LIMIT_SHARE
+    worse = fake_curves(spec, {"tt": 1500.0, "ss_cold": 4000.0, "ff_hot": 1000.0, "ss_cold_lowres": 8000.0})
+    wider = size.first_cut(spec, resistor, worse, switches)["switch"]["top"]
+    assert wider["n_w_um"] > sized["switch"]["top"]["n_w_um"]
+    assert wider["p_w_um"] / wider["n_w_um"] == pytest.approx(switches["top"]["p_w_um"] / switches["top"]["n_w_um"], rel=0.05)
 
 
 def test_garbled_curves(spec, resistor, switches):
     curves = fake_curves(spec)
-    curves["corners"]["ss_cold"]["switches"]["bt"]["ron_ohm"][3] = math.nan
+    curves["corners"]["ss_cold"]["switches"]["bot"]["ron_ohm"][3] = math.nan
     with pytest.raises(SickleError, match="garbled"):
         size.first_cut(spec, resistor, curves, switches)
     curves = fake_curves(spec)

@@ -40,7 +40,7 @@ def transistors(text):
 # ==================================================================
 
 def test_four_cells_with_their_ports(cells):
-    assert sorted(cells) == ["dac6_sw_bt", "dac6_sw_c8", "dac6_sw_fine", "dac6_sw_out"]
+    assert sorted(cells) == ["dac6_sw_bot", "dac6_sw_fine", "dac6_sw_out", "dac6_sw_top"]
     for name, cell in cells.items():
         assert cell.ports == PORTS
         assert f".subckt {name} {' '.join(PORTS)}" in cell.schematic
@@ -49,7 +49,7 @@ def test_four_cells_with_their_ports(cells):
 
 
 def test_device_sizes_follow_the_design(cells, design):
-    for size in ("bt", "c8", "fine", "out"):
+    for size in ("bot", "top", "fine", "out"):
         table = design["switch"][size]
         devices = transistors(cells[f"dac6_sw_{size}"].schematic)
         assert devices["XMN"][:5] == ("A", "EN", "B", "PW", "sky130_fd_pr__nfet_01v8")
@@ -73,7 +73,7 @@ def test_on_and_off_resistance_at_mid_rail(tmp_path, cells):
         (tmp_path / f"{name}.spice").write_text(cell.schematic)
         lines.append(f".include {tmp_path / name}.spice")
     lines += ["vdd vdd 0 1.8", "vss vss 0 0", "ven en 0 1.8", "venb enb 0 0"]
-    cases = [(name, "en enb") for name in cells] + [("dac6_sw_bt", "enb en")]
+    cases = [(name, "en enb") for name in cells] + [("dac6_sw_bot", "enb en")]
     for index, (name, gates) in enumerate(cases):
         lines += [f"va{index} a{index} 0 0.9", f"vb{index} b{index} 0 0.89",
                   f"x{index} a{index} b{index} {gates} vdd vss {name}"]
@@ -83,16 +83,18 @@ def test_on_and_off_resistance_at_mid_rail(tmp_path, cells):
     output = ngspice("\n".join(lines), tmp_path)
     ohms = {case: printed(output, f"r{index}") for index, case in enumerate(cases)}
 
-    # tt gave 178, 195, 791 and 782 ohm with the bodies tied from outside the
-    # switched wells; each window is half to twice that, so a factor of 2 in
-    # width, length or a lost device fails.  The square-law figure with no
-    # mobility loss, about 60 ohm for bt (250 uA/V2, W/L = 107, 0.45 V over
-    # threshold, pfet in parallel), lies below every window.
-    assert 90 < ohms["dac6_sw_bt", "en enb"] < 360
-    assert 100 < ohms["dac6_sw_c8", "en enb"] < 400
-    assert 400 < ohms["dac6_sw_fine", "en enb"] < 1600
-    assert 400 < ohms["dac6_sw_out", "en enb"] < 1600
-    assert ohms["dac6_sw_bt", "enb en"] > 1e6
+    # tt gave 112, 56, 791 and 782 ohm for bot, top, fine and out as sized
+    # in designs/dac6/design.toml (bodies tied from outside the switched
+    # wells); each window runs from just over half to just under twice
+    # that, so a factor of 2 in width, length or a lost device fails.  The
+    # square-law figure with no mobility loss (250 uA/V2, 0.45 V over
+    # threshold, nfet alone) is 56 ohm for bot and 26 ohm for top, under
+    # the windows' lower ends as a real switch must be.
+    assert 60 < ohms["dac6_sw_bot", "en enb"] < 220
+    assert 30 < ohms["dac6_sw_top", "en enb"] < 110
+    assert 400 < ohms["dac6_sw_fine", "en enb"] < 1550
+    assert 400 < ohms["dac6_sw_out", "en enb"] < 1550
+    assert ohms["dac6_sw_bot", "enb en"] > 1e6
 
 
 # ==================================================================
@@ -131,14 +133,17 @@ def test_more_fingers_widen_the_cell(design):
         return switch.layout(groups[1], switch.heights(groups)).width
 
     wider = copy.deepcopy(design["switch"])
-    wider["c8"].update(p_w_um=48.0, p_fingers=12)
-    assert width(wider) == width(design["switch"]) + 4 * switch.Mos("XMP", "pfet", 800, 70, 12).pitch
-    body = next(cell.layout for cell in switch.cells({**design, "switch": wider}) if cell.name == "dac6_sw_c8")
-    assert "XMP w 4 l 0.35 nf 12" in body
+    top = wider["top"]
+    finger = top["p_w_um"] / top["p_fingers"]
+    top.update(p_w_um=top["p_w_um"] + 4 * finger, p_fingers=top["p_fingers"] + 4)
+    pitch = switch.Mos("XMP", "pfet", switch.units(finger), switch.units(top["p_l_um"]), top["p_fingers"]).pitch
+    assert width(wider) == width(design["switch"]) + 4 * pitch
+    body = next(cell.layout for cell in switch.cells({**design, "switch": wider}) if cell.name == "dac6_sw_top")
+    assert f"XMP w {finger:g} l 0.35 nf {top['p_fingers']}" in body
 
 
 def test_fingers_off_the_grid_are_refused(design):
     broken = copy.deepcopy(design)
-    broken["switch"]["bt"].update(n_fingers=3)
+    broken["switch"]["bot"].update(n_w_um=16.0, n_fingers=3)
     with pytest.raises(SickleError, match="not on the 0.01 um grid"):
         switch.cells(broken)

@@ -90,8 +90,13 @@ def strings(design):
         nodes += [f"MID{k}" if fine_units == 2 else f"MID{k}_{j}" for j in range(1, fine_units)]
         nodes.append(f"F{k + 1}" if k + 1 < FINE_RESISTORS else "FT")
         fine += [Unit(f"XRF{k}_{j}", "fine", unit, nodes[j], nodes[j + 1]) for j in range(fine_units)]
-    last = FINE_RESISTORS - 1
-    fine.append(Unit(f"XRF{last}", "fine", _length(resistor["r7_length_um"]), f"F{last}", "FT"))
+    last, pieces = FINE_RESISTORS - 1, design["string"]["r7_pieces"]
+    nodes = [f"F{last}"] + [f"MID{last}_{j}" for j in range(1, pieces)] + ["FT"]
+    r7 = _length(resistor["r7_length_um"])
+    if pieces == 1:
+        fine.append(Unit(f"XRF{last}", "fine", r7, f"F{last}", "FT"))
+    else:
+        fine += [Unit(f"XRF{last}_{j}", "fine", r7, nodes[j], nodes[j + 1]) for j in range(pieces)]
     return coarse, fine
 
 

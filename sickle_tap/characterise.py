@@ -1,0 +1,346 @@
+# ------------------------------------------------------------------
+# characterise.py   switch curves per corner from ngspice
+# ------------------------------------------------------------------
+import concurrent.futures
+import json
+import math
+import os
+import queue
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from . import SickleError, cells as registry, design as design_file, kit, spec as spec_file
+from .spec import Corner
+from .templates import render
+
+SWITCHES = design_file.SWITCHES
+STEP_V = 0.01                   # the sizing grid; the signoff bench keeps 0.1 V
+DROP_V = 0.01
+LEAK_TOLERANCE = 0.01
+OFF_PROCESS = "ff"
+OFF_TEMPS = (85, 125)
+NGSPICE_TIMEOUT_S = 600
+
+SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set rndseed=1")
+
+# ==================================================================
+# Model loading
+# ==================================================================
+
+def library():
+    return kit.pdk_path("libs.tech/combined/sky130.lib.spice", "the kit's model library")
+
+
+def section(path, name):
+    """The cards of one .lib section, include paths made whole and called sections written out."""
+    path = Path(path)
+    match = re.search(rf"^\.lib[ \t]+{re.escape(name)}[ \t]*$(.*?)^\.endl\b", path.read_text(), re.S | re.M)
+    if match is None:
+        raise SickleError(f"{path} has no section {name!r}")
+    lines = []
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if not words or not line.startswith("."):
+            continue
+        if words[0] == ".lib" and len(words) == 3:
+            lines.extend(section(path.parent / words[1], words[2]))
+        elif words[0] == ".include" and len(words) == 2:
+            lines.append(f".include {path.parent / words[1]}")
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def models(corner, path=None):
+    """The lines that load the transistor, resistor and capacitor models of a corner."""
+    path = Path(path) if path else library()
+    if corner.res == "typ" and corner.cap == "typ":
+        return [f".lib {path} {corner.process}"]
+
+    # The kit pairs non-typical passives with typical transistors only,
+    # so the process section is copied with its passive files swapped.
+    text = "\n".join(section(path, corner.process))
+    if "res_nom" not in text or "res_typical__cap_typical" not in text:
+        raise SickleError(f"section {corner.process} of {path} names no passive corner to replace")
+    text = text.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
+    text = text.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}")
+    return text.split("\n")
+
+
+# ==================================================================
+# Sweep points
+# ==================================================================
+
+def taps(vdd):
+    points = []
+    while STEP_V * len(points) < vdd - 1e-9:
+        points.append(round(STEP_V * len(points), 9))
+    return points + [vdd]
+
+
+# ==================================================================
+# ngspice runs
+# ==================================================================
+
+_ERROR = re.compile(r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|iteration limit reached|timestep too small|"
+                    r"no such command|is not a valid .* line|undefined parameter|unable to open|unknown subckt|"
+                    r"could not find a valid modelname|too (few|many) parameters|no such vector|singular matrix|"
+                    r"failed to converge|non-convergence", re.I | re.M)
+
+
+def spiceinit(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    return folder
+
+
+def ngspice(deck, name, folder, outputs=()):
+    """Runs one deck in its own folder and refuses it on any error or missing output."""
+    if shutil.which("ngspice") is None:
+        raise SickleError("ngspice is not on PATH")
+    folder = spiceinit(folder)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+
+    # HOME is pointed at the run folder so that no user start-up file
+    # changes the run.
+    environment = dict(os.environ, HOME=str(folder.resolve()), SPICE_USERINIT_DIR=str(folder.resolve()))
+    with open(log, "w") as out:
+        try:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                    env=environment, timeout=NGSPICE_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise SickleError(f"ngspice did not finish {name} within {NGSPICE_TIMEOUT_S} s; see {log}") from None
+    text = log.read_text(errors="replace")
+    found = [line.strip() for line in text.split("\n") if _ERROR.search(line)]
+    if result.returncode != 0 or found:
+        reason = "; ".join(found[:3]) or f"exit code {result.returncode}"
+        raise SickleError(f"ngspice failed on {name}: {reason}; see {log}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise SickleError(f"ngspice wrote no {output} for {name}; see {log}")
+    return text
+
+
+def table(path, names, points):
+    """Columns of a wrdata file by vector name, each checked for length and finite values."""
+    path = Path(path)
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if not lines:
+        raise SickleError(f"{path} is empty")
+    header = [word.lower() for word in lines[0]]
+    rows = lines[1:]
+    if len(rows) != len(points):
+        raise SickleError(f"{path} holds {len(rows)} points where {len(points)} were swept")
+    columns = {}
+    for name in names:
+        if name.lower() not in header:
+            raise SickleError(f"{path} has no column {name}")
+        index = header.index(name.lower())
+        try:
+            values = [float(row[index]) for row in rows]
+        except (ValueError, IndexError):
+            raise SickleError(f"{path}: column {name} is not a list of numbers") from None
+        if not all(map(math.isfinite, values)):
+            raise SickleError(f"{path}: column {name} holds a value that is not finite")
+        columns[name] = values
+    swept = columns.get("v(tap)")
+    if swept is not None and any(abs(value - point) > 1e-6 for value, point in zip(swept, points)):
+        raise SickleError(f"{path}: the tap voltages {swept} are not the points asked for {points}")
+    return columns
+
+
+# ==================================================================
+# Decks
+# ==================================================================
+
+def on_resistance(corner, netlists, folder):
+    """{switch: {"v": [...], "ron_ohm": [...]}} at one corner, with 10 mV across each switch."""
+    points = taps(corner.vdd)
+    name = f"ron_{corner.name}"
+    data = f"{name}.txt"
+    deck = render("characterise_ron.sp.j2", title=f"on-resistance of the switches at {corner.name}",
+                  models=models(corner), temp=corner.temp, vdd=corner.vdd, netlists=list(netlists.values()),
+                  switches=list(netlists), step=STEP_V, drop=DROP_V, points=len(points), data=data)
+    ngspice(deck, name, folder, [data])
+    names = ["v(tap)"] + [f"i(v{side}_{switch})" for switch in netlists for side in "ab"]
+    columns = table(Path(folder, data), names, points)
+    curves = {}
+    for switch in netlists:
+        entering, leaving = columns[f"i(va_{switch})"], [-value for value in columns[f"i(vb_{switch})"]]
+        for volt, into_a, out_of_b in zip(points, entering, leaving):
+            if out_of_b <= 0:
+                raise SickleError(f"{name}: switch {switch} carries no current from A to B at {volt} V; see {folder}")
+
+            # A body junction that conducts to a rail takes current from
+            # A that never reaches B, so 10 mV over the A current would
+            # read low. The two must agree.
+            if abs(into_a - out_of_b) > LEAK_TOLERANCE * out_of_b:
+                raise SickleError(f"{name}: switch {switch} at {volt} V takes {into_a:.4g} A into A but passes "
+                                  f"{out_of_b:.4g} A out of B, so a body junction conducts to or from a rail; see {folder}")
+        curves[switch] = {"v": points, "ron_ohm": [DROP_V / value for value in leaving]}
+    return curves
+
+
+def off_current(corner, netlists, folder, temps=OFF_TEMPS):
+    """{temp: {switch: {"v", "ioff_b0_a", "ioff_bvdd_a"}}}, amperes into A, switch off."""
+    points = taps(corner.vdd)
+    name = f"off_{corner.name}"
+    data = [f"{name}_{temp}.txt" for temp in temps]
+    deck = render("characterise_off.sp.j2", title=f"off current of the switches at {corner.name}",
+                  models=models(corner), temps=list(temps), vdd=corner.vdd, netlists=list(netlists.values()),
+                  switches=list(netlists), step=STEP_V, points=len(points), data=data)
+    ngspice(deck, name, folder, data)
+    found = {}
+    for temp, output in zip(temps, data):
+        names = ["v(tap)"] + [f"i(va_{side}_{switch})" for switch in netlists for side in ("b0", "bvdd")]
+        columns = table(Path(folder, output), names, points)
+        found[temp] = {switch: {"v": points, "ioff_b0_a": columns[f"i(va_b0_{switch})"],
+                                "ioff_bvdd_a": columns[f"i(va_bvdd_{switch})"]} for switch in netlists}
+    return found
+
+
+# ==================================================================
+# Whole step
+# ==================================================================
+
+def switch_netlists(design):
+    """{switch: subcircuit text} of the four switch cells, as the generator writes them."""
+    found = {cell.name: cell.schematic for cell in registry.cells(design, ("dac6_sw",))}
+    missing = [switch for switch in SWITCHES if f"dac6_sw_{switch}" not in found]
+    if missing:
+        raise SickleError(f"the switch generator gives no cell for {', '.join('dac6_sw_' + name for name in missing)}")
+    return {switch: found[f"dac6_sw_{switch}"] for switch in SWITCHES}
+
+
+def off_corner(spec):
+    for corner in spec.corners:
+        if corner.process == OFF_PROCESS:
+            return corner
+    raise SickleError(f"{spec.path}: no corner at the {OFF_PROCESS} process to take the off-current supply from")
+
+
+def characterise(spec, netlists, folder, workers=2):
+    """Runs every deck, at most `workers` at once, each worker in its own run folder."""
+    if workers < 1:
+        raise SickleError(f"workers must be 1 or more, not {workers}")
+    folders = queue.Queue()
+    for index in range(workers):
+        folders.put(spiceinit(Path(folder, f"worker{index + 1}")))
+    supply = off_corner(spec)
+    leak = Corner(OFF_PROCESS, OFF_PROCESS, supply.vdd, OFF_TEMPS[0])
+
+    def job(describe, function, *arguments):
+        run = folders.get()
+        start = time.monotonic()
+        try:
+            result = function(*arguments, run)
+        except SickleError:
+            print(f"characterise: {describe} failed after {time.monotonic() - start:.1f} s ({run})", flush=True)
+            raise
+        finally:
+            folders.put(run)
+        print(f"characterise: {describe} in {time.monotonic() - start:.1f} s ({run})", flush=True)
+        return result
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        ron = {corner.name: pool.submit(job, f"on-resistance at {corner.name}", on_resistance, corner, netlists)
+               for corner in spec.corners}
+        off = pool.submit(job, f"off current at {OFF_PROCESS}, {supply.vdd} V, {' and '.join(map(str, OFF_TEMPS))} C",
+                          off_current, leak, netlists)
+        concurrent.futures.wait([*ron.values(), off])
+        for future in [*ron.values(), off]:
+            future.result()
+
+    result = {"corners": {}, "off": {}}
+    for corner in spec.corners:
+        result["corners"][corner.name] = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+                                          "res": corner.res, "cap": corner.cap, "switches": ron[corner.name].result()}
+    for temp, switches in off.result().items():
+        result["off"][f"{OFF_PROCESS}_{temp}"] = {"process": OFF_PROCESS, "vdd": supply.vdd, "temp": temp,
+                                                  "switches": switches}
+    return result
+
+
+# ==================================================================
+# Curve file
+# ==================================================================
+
+def _numbers(values, what, positive=False):
+    if not isinstance(values, list) or len(values) < 2:
+        raise SickleError(f"{what} must be a list of two or more numbers")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SickleError(f"{what} holds {value!r}, which is not a finite number")
+        if positive and value <= 0:
+            raise SickleError(f"{what} holds {value!r}, which is not positive")
+    return values
+
+
+def _entry(entry, what, keys):
+    if not isinstance(entry, dict):
+        raise SickleError(f"{what} is not a table")
+    for key in keys:
+        if key not in entry:
+            raise SickleError(f"{what} lacks {key}")
+    return entry
+
+
+def _curves(switches, what, vdd, figures, positive):
+    _entry(switches, what, SWITCHES)
+    for switch in SWITCHES:
+        curve = _entry(switches[switch], f"{what} {switch}", ("v",) + figures)
+        volts = _numbers(curve["v"], f"{what} {switch} v")
+        if volts[0] != 0 or abs(volts[-1] - vdd) > 1e-9 or any(b <= a for a, b in zip(volts, volts[1:])):
+            raise SickleError(f"{what} {switch}: v must rise from 0 to vdd ({vdd} V)")
+        for figure in figures:
+            if len(_numbers(curve[figure], f"{what} {switch} {figure}", positive)) != len(volts):
+                raise SickleError(f"{what} {switch}: {figure} and v differ in length")
+
+
+def read(path, spec=None):
+    """The switch curves, refused when garbled or incomplete, or when a corner of `spec` is missing."""
+    path = Path(path)
+    if not path.is_file():
+        raise SickleError(f"switch curves {path} do not exist; run sickle-tap characterise")
+    try:
+        curves = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SickleError(f"{path}: not readable as JSON ({error})") from None
+    _entry(curves, str(path), ("corners", "off"))
+    corners = _entry(curves["corners"], f"{path}: corners", ())
+    if not corners:
+        raise SickleError(f"{path}: no corner is given")
+    for name, corner in corners.items():
+        what = f"{path}: corner {name}"
+        _entry(corner, what, ("process", "vdd", "temp", "res", "switches"))
+        _curves(corner["switches"], what, corner["vdd"], ("ron_ohm",), positive=True)
+    off = _entry(curves["off"], f"{path}: off", [f"{OFF_PROCESS}_{temp}" for temp in OFF_TEMPS])
+    for name, entry in off.items():
+        what = f"{path}: off {name}"
+        _entry(entry, what, ("process", "vdd", "temp", "switches"))
+        _curves(entry["switches"], what, entry["vdd"], ("ioff_b0_a", "ioff_bvdd_a"), positive=False)
+    if spec is not None:
+        missing = [corner.name for corner in spec.corners if corner.name not in corners]
+        if missing:
+            raise SickleError(f"{path}: no curves at corner {', '.join(missing)} of {spec.path}")
+    return curves
+
+
+def main(spec_path, design_path, output, workers=2):
+    spec = spec_file.load(spec_path)
+    netlists = switch_netlists(design_file.load(design_path))
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.unlink(missing_ok=True)
+    result = characterise(spec, netlists, output.parent, workers)
+    output.write_text(json.dumps(result, indent=1) + "\n")
+    read(output, spec)
+    print(f"characterise: wrote {output}", flush=True)
+    return result

@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------
+# test_build.py   Magic layout runs of the build step
+# ------------------------------------------------------------------
+import shutil
+
+import pytest
+
+from conftest import DESIGN, ngspice, printed
+from sickle_tap import build, design as design_file, kit
+
+
+def shapes(folder, cell):
+    """Every line of a .mag file but its timestamp, and the cells it uses."""
+    lines = (folder / f"{cell}.mag").read_text().splitlines()
+    return sorted(line for line in lines if not line.startswith("timestamp"))
+
+
+def test_second_build_replaces_the_first(tmp_path):
+    # A .mag left by an earlier build of other sizes must not be loaded
+    # and painted over.
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    wider = design_file.load(DESIGN)
+    wider["logic"]["n_w_um"] = 1.0
+    path = tmp_path / "wider.toml"
+    design_file.write(path, wider, "tests/test_build.py")
+    build.build(path, tmp_path / "cells", tmp_path / "reused", 1, ["dac6_dec8"])
+    build.build(DESIGN, tmp_path / "cells", tmp_path / "reused", 1, ["dac6_dec8"])
+    build.build(DESIGN, tmp_path / "cells", tmp_path / "fresh", 1, ["dac6_dec8"])
+    for cell in ("dac6_dec8", "dac6_inv", "dac6_nand3"):
+        reused, fresh = (tmp_path / kind / "mag" / "dac6_dec8" for kind in ("reused", "fresh"))
+        assert shapes(reused, cell) == shapes(fresh, cell)
+
+
+def test_switch_bench_runs_on_the_schematics(tmp_path):
+    # The bench is generated, so it is run once here at tt on the
+    # schematic netlists; signoff runs it on the extracted ones.
+    design = design_file.load(DESIGN)
+    path, = build.benches(design, tmp_path)
+    cells = build.schematics(design, tmp_path / "cells", [f"dac6_sw_{name}" for name in design_file.SWITCHES])
+    library = kit.pdk_path("libs.tech/combined/sky130.lib.spice", "the kit's model library")
+    deck = path.read_text().split("\n", 1)
+    includes = [f".lib {library} tt"] + [f".include {tmp_path / 'cells' / cell.name}.spice" for cell in cells]
+    output = ngspice("\n".join([deck[0], *includes, deck[1]]), tmp_path)
+    for name in design_file.SWITCHES:
+        assert 0 < printed(output, f"ron_{name}_max_ohm") < 1e4
+        assert printed(output, f"ron_{name}_plain_max_ohm") > printed(output, f"ron_{name}_min_ohm")
+        assert printed(output, f"ion_{name}_lost_max_ua") < 0.01
+        assert 0 < printed(output, f"ioff_{name}_b0_85c_na") < printed(output, f"ioff_{name}_b0_125c_na")
