@@ -2,14 +2,14 @@
 .. design_review.rst   findings on DAC6 and what covers them
 .. ------------------------------------------------------------------
 
-=======================
+========================
 DAC6 design review table
-=======================
+========================
 
 1. Sources
 ==========
 
-The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
+The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, each by the run or test that the row names. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
 
 2. Findings
 ===========
@@ -31,12 +31,12 @@ The findings, their fixes and their coverage are listed in the following table.
      - W = 4 um, L = 0.15 um pfet, OUT at VP, code 0, 85 C: 12 nA at tt and 147 nA at ff against 10 nA.
      - high
      - Output pfet at L = 0.35 um (design file rule, refused below). Sizing refuses an output switch above 5 nA at ff and 85 C. Characterise records off current at 85 C and 125 C.
-     - tests/test_design.py (L just under 0.35 um refused), tests/test_size.py (4.99 nA passes, 5.01 nA refused), tests/test_characterise.py (one-device probe, L = 0.15 um case over budget), doc/switch_cells.md. The leakage row needs the leak bench (pending).
+     - tests/test_design.py (L just under 0.35 um refused), tests/test_size.py (4.99 nA passes, 5.01 nA refused), tests/test_characterise.py (one-device probe, L = 0.15 um case over budget), the project rows sw_out_leak_b0 and sw_out_leak_bvdd of signoff/dac6.toml (switch bench on the extracted cell, 5 nA at 85 C at every corner), doc/switch_cells.md. The leakage row needs the leak bench (pending).
    * - 2
      - Off switches leak into the taps at ff_hot.
      - The off top switch at C8 leaks 1.3 uA to 1.7 uA into FT at 125 C. INL reaches 0.48 to 0.67 LSB.
      - high
-     - C8 top switch (cell dac6_sw_c8), output switch, fine switches, body ties and logic pfets at L = 0.35 um. The nodal solver of the divider takes a current into any tap.
+     - All eight top switches (cell dac6_sw_top), output switch, fine switches, body ties and logic pfets at L = 0.35 um. The nodal solver of the divider takes a current into any tap. See also R2.
      - tests/test_divider.py (an injected current moves its tap). The off-current term of the prediction, its fault and the inl, dnl and prediction rows at ff_hot need the predict step and the dc bench (pending).
    * - 3
      - The current budget misses leakage.
@@ -67,7 +67,7 @@ The findings, their fixes and their coverage are listed in the following table.
      - At ss, -40 C, 1.62 V and low resistance a W = 6.4 um switch reaches 0.283 LSB DNL.
      - medium
      - The specification table holds ss_cold_lowres. Sizing reads every corner from the table and holds the bottom and top switch within 3 kohm at every one.
-     - tests/test_spec.py (the corner list equals the table's), tests/test_size.py (a switch over 3 kohm at one corner is widened), doc/switch_cells.md. The dnl row needs the dc bench (pending).
+     - tests/test_spec.py (the corner list equals the table's), tests/test_size.py (a switch over 3 kohm at one corner is widened, a peak between taps is seen), the project row sw_rb of signoff/dac6.toml (extracted bottom switch within 3 kohm at every corner), doc/switch_cells.md. The dnl row needs the dc bench (pending).
    * - 8
      - The CI time budget did not close.
      - About 250 ngspice starts at 5 s to 13 s each, and an op loop that failed to converge at 19 of 64 codes.
@@ -79,19 +79,55 @@ The findings, their fixes and their coverage are listed in the following table.
      - 25 self-contained switch cells pitch at 10.4 um to 11.7 um, a box near 29,000 um2.
      - medium
      - The switch cells are drawn so that a row shares one deep n-well, with the pfet n-wells 4.5 um away.
-     - The switch cells pass drc alone in `signoff run`. The area row and the box estimate against the built layout need the dac6 top level (pending).
+     - The switch cells pass drc alone in `signoff run`. A row of the four sizes abutted in Magic (bot, top, fine, out, bot, out) gave no error under Magic's full rules, run once by hand and not in CI. The area row and the box estimate against the built layout need the dac6 top level (pending).
    * - S1
      - Mismatch is sampled only at tt, so corner error and mismatch are never added.
      - A design with 0.30 LSB nominal INL at ss_cold_lowres and sigma 0.08 LSB passes every row and still fails real parts.
      - medium
-     - Sizing adds 5 sigma of mismatch to each corner's own nominal INL and DNL and refuses a design over the binding limit.
-     - tests/test_size.py (the sum at ss_cold_lowres just under and just over 0.5 LSB). Own mismatch rows at the other corners need the dc bench (pending row plan:mc_corners).
+     - Sizing adds 5 sigma of mismatch to each corner's own nominal INL and DNL, widens the top switch until every corner's sum is within 80 % of the mismatch row, and refuses a design where no width reaches that.
+     - tests/test_size.py (the sum at ss_cold_lowres just under and just over 80 % of 0.5 LSB, with the top switch held). Own mismatch rows at the other corners need the dc bench (pending row plan:mc_corners).
    * - S2
      - The supply current figures can leave out the VDD current.
      - 19.5 uA from VP and 0.9 uA from VDD at ff_hot print 24.4 uA by the card, where the block draws 25.3 uA.
      - medium
      - The dc bench will print idd_ua = I(VP) + I(VDD) and idd_tc_ua = I(VP) / card factor + I(VDD) for each code, and take the largest. Sizing already keeps the leakage allowance outside the card factor.
      - Not built yet. The dc bench and its test with a non-zero VDD current come with the dac6 top level (pending rows dac6:spec:idd and dac6:spec:idd_tc).
+   * - R1
+     - The off-state body ties forward-bias into the wells they tie.
+     - XTNS (VSS) and XTPD (VDD) drawn inside the switched p-well and n-well: with the switch on and A above 0.6 V, 23.6 uA at tt and 89.2 uA at ff_hot enter A without reaching B (switch bench, commit bbe33b8).
+     - high
+     - XTNS in the substrate with its body at VSS, XTPD in an n-well band at VDD beside the ring (commit 30d7a46). The characterise step refuses a cell whose A and B currents differ by more than 1 %.
+     - tests/test_switch.py (tie placement and bodies), tests/test_characterise.py (100 kohm leak refused), doc/switch_cells.md Section 5 (at most 8.3e-5 uA after the fix).
+   * - R2
+     - The top switches at C1 to C7 leak into the taps in segment 7.
+     - With the bottom cell (pfet L = 0.15 um) as top switch, FT near VP puts every off top pfet's source near VDD: 0.15 LSB INL at ff and 85 C and 0.71 LSB at 125 C by the characterised curves in the divider equations.
+     - high
+     - A top switch cell, dac6_sw_top, with its pfet at L = 0.35 um serves all eight top switches; sizing widens it until the corners fit (commit 712779e).
+     - tests/test_design.py (top pfet under 0.35 um refused), tests/test_size.py (top switch widened). The INL and DNL rows at ff_hot need the dc bench (pending).
+   * - R3
+     - The bottom switches keep L = 0.15 um and leak with FB near C7.
+     - An off bottom switch with A at C7 and B at VSS draws 58.9 nA at ff and 125 C. Taken in every off bottom switch of every segment, the divider equations give 0.14 LSB INL and 0.15 LSB DNL, an upper bound.
+     - medium
+     - None yet. The bound is inside the limits; the dc bench on the extracted block at ff_hot gives the figure.
+     - Still open. doc/switch_cells.md Section 4; the dnl and inl rows at ff_hot need the dc bench (pending).
+   * - R4
+     - The fine and output switches are slow near mid-rail at ss_cold.
+     - Extracted fine switch 100 kohm and output switch 65.6 kohm at 1.0 V, ss_cold, against the 18 kohm that the plan's settling estimate took for a W = 4 um switch.
+     - medium
+     - None yet. The tran bench judges settling at ss_cold; the fine and output switches are widened there if it fails.
+     - Still open. Pending rows dac6:spec:settling and dac6:spec:settling_tc.
+   * - R5
+     - A 0.1 V sweep under-reads the mid-rail peak.
+     - Bottom switch at ss_cold: 2.24 kohm at 1.0 V in 0.1 V steps, 2.78 kohm at 0.96 V in 10 mV steps.
+     - medium
+     - The characterise step sweeps in 10 mV steps, and sizing takes the largest sample between the taps as well as the taps.
+     - tests/test_characterise.py (sweep points), tests/test_size.py (a peak between taps is seen, one past the last tap is not).
+   * - R6
+     - A rebuild painted over the previous layout.
+     - Magic's load read the .mag left by an earlier build; after a resize the decoder failed drc and lvs with every output shorted.
+     - high
+     - The build step empties each cell's Magic folder before it runs.
+     - tests/test_build.py (a build over one of other sizes equals a fresh build).
 
 3. Parts that held
 ==================
