@@ -14,7 +14,7 @@ The tests are run as follows.
 
     make test
 
-Both commands create the virtual environment in .venv and install the package and its Python packages (numpy, scipy, optuna, Jinja2, spicelib and pytest from PyPI) before they start. All of these are served under their own names, so no substitute is used.
+Both commands create the virtual environment in .venv and install the package and its Python packages (numpy, scipy, optuna, Jinja2, spicelib and pytest from PyPI) before they start. All of these are served under their own names, so no substitute is used. The plot script doc/switch_cells_plot.py also imports matplotlib, which spicelib installs with itself (extra `doc` of the package).
 
 ## 2. Sign-off
 
@@ -43,6 +43,6 @@ The steps of the flow are subcommands of `sickle-tap`, as given in the following
 |---|---|---|
 | Characterise | `sickle-tap characterise` | switch curves per corner, build/characterise/switches.json |
 | Size | `sickle-tap size` | designs/dac6/design.toml |
-| Build | `sickle-tap build` | cells/*.spice, build/tcl, build/gds |
+| Build | `sickle-tap build` | cells/*.spice, benches/switch.sp, build/tcl, build/gds |
 
-The design file and the cell netlists are generated and committed. After a change of the equations or the curves, `make size build` regenerates both.
+The design file, the cell netlists and the switch bench are generated and committed. After a change of the equations, `make size build` regenerates them. Sizing scales the characterised switch curves to the widths that it chooses, so `make size` is repeated until the design file no longer changes; the committed design took three passes.
