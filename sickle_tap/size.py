@@ -16,7 +16,7 @@ CURRENT_MARGIN = 0.05          # Ra above its minimum
 K_FIRST = 23                   # F / Ra, gives r = 3 Ra
 FINE_UNITS = 3
 DUMMIES = 2
-RB_BUDGET_OHM = 3000.0         # bottom and top switch, worst tap and corner
+RB_BUDGET_OHM = 3000.0         # bottom switch, worst tap and corner
 OUT_LEAK_BUDGET_A = 5.0e-9     # output switch off current at ff and 85 C
 SIGMA_AIM = 5.0
 NOMINAL_ALLOWANCE_LSB = 0.08   # INL left for switches before mismatch

@@ -4,8 +4,8 @@
 
 The stage times below were printed by .ci/run on a clean clone of main at commit af47277, run as
 
-    git clone /work/main /tmp/ci
-    env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" HOME=/tmp/ci_home CI=true taskset -c 0,1 .ci/run
+    git clone CHECKOUT ci && cd ci
+    env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" HOME=$(mktemp -d) CI=true taskset -c 0,1 .ci/run
 
 so that it ran on 2 cores with an empty HOME. The run ended in SIGNOFF OPEN with exit code 0 after 81 s of wall time. The signoff stage runs drc, lvs and pex of the six central cells and the switch bench at four corners (three project rows). The characterise step is not part of CI: it ran in 6 s with two workers when the design was sized, and the tests run it at one corner.
 
