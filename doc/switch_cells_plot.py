@@ -17,7 +17,7 @@ RUNS = ROOT / "build/switch_bench/spec/switch"
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_lowres")
 SWITCHES = ("bot", "top", "fine", "out")
 FIGURE = re.compile(r"^ron_(bot|top|fine|out)_(plain_)?(\d+)mv_ohm = (\S+)$", re.M)
-OFF = re.compile(r"^ioff_(bot|top|fine|out)_(b0|bvdd)_(\d+)c_na = (\S+)$", re.M)
+OFF = re.compile(r"^ioff_(bot|top|fine|out)_(plain_)?(b0|bvdd)_(\d+)c_na = (\S+)$", re.M)
 
 
 def curves(log):
@@ -43,13 +43,15 @@ def tables():
         for volt in sorted(columns[0]):
             print(f"| {volt:.2f} | " + " | ".join(kohm(column[volt]) for column in columns) + " |")
     print("\nOff current, nA, larger of |I(A)| and |I(B)| over the sweep:\n")
-    print("| Corner | Cell | 85 C, B at VSS | 85 C, B at VDD | 125 C, B at VSS | 125 C, B at VDD |")
-    print("|---|---|---:|---:|---:|---:|")
+    print("| Corner | Cell | 85 C, B at VSS | 85 C, B at VDD | 125 C, B at VSS | 125 C, B at VDD "
+          "| plain, 85 C, B at VSS | plain, 85 C, B at VDD | plain, 125 C, B at VSS | plain, 125 C, B at VDD |")
+    print("|---|---|" + "---:|" * 8)
     for corner in CORNERS:
-        values = {(switch, side, int(temp)): float(value)
-                  for switch, side, temp, value in OFF.findall((RUNS / corner / "run.log").read_text())}
+        values = {(switch, bool(plain), side, int(temp)): float(value)
+                  for switch, plain, side, temp, value in OFF.findall((RUNS / corner / "run.log").read_text())}
         for switch in SWITCHES:
-            cells = [values.get((switch, side, temp)) for temp in (85, 125) for side in ("b0", "bvdd")]
+            cells = [values.get((switch, plain, side, temp))
+                     for plain in (False, True) for temp in (85, 125) for side in ("b0", "bvdd")]
             if None in cells:
                 sys.exit(f"the {corner} log lacks an off current of {switch}")
             print(f"| {corner} | {switch} | " + " | ".join(f"{value:.3g}" for value in cells) + " |")

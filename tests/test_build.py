@@ -47,3 +47,4 @@ def test_switch_bench_runs_on_the_schematics(tmp_path):
         assert printed(output, f"ron_{name}_plain_max_ohm") > printed(output, f"ron_{name}_min_ohm")
         assert printed(output, f"ion_{name}_lost_max_ua") < 0.01
         assert 0 < printed(output, f"ioff_{name}_b0_85c_na") < printed(output, f"ioff_{name}_b0_125c_na")
+        assert 0 < printed(output, f"ioff_{name}_plain_bvdd_85c_na") < printed(output, f"ioff_{name}_plain_bvdd_125c_na")
