@@ -28,13 +28,13 @@ Sizing widens the bottom switch until its largest resistance at the taps C0 to C
 
 ## 2. Measurement
 
-The testbench benches/switch.sp is written by `sickle-tap build` from the design file. It holds each cell beside a plain transmission gate of the same devices, with the nfet body at VSS and the pfet body at VDD. The tap (A) is swept from 0 V to VDD in 0.1 V steps with VDD as the last point, and B is held 10 mV below A. The on-resistance is 10 mV divided by the current out of B. Current that enters A and does not leave at B is printed as ion_CELL_lost_max_ua. For the off current, EN is low, B is held at VSS and then at VDD, and the tap is swept again. The figure is the larger of |I(A)| and |I(B)| over the whole sweep, so it covers OUT at either rail whichever side of the output switch OUT is on. The off sweep is repeated at 85 C and at 125 C in the same ngspice run.
+The testbench benches/switch.sp is written by `sickle-tap build` from the design file. It holds each cell beside a plain transmission gate of the same devices, with the nfet body at VSS and the pfet body at VDD, both on and off. The tap (A) is swept from 0 V to VDD in 0.1 V steps with VDD as the last point, and B is held 10 mV below A. The on-resistance is 10 mV divided by the current out of B. Current that enters A and does not leave at B is printed as ion_CELL_lost_max_ua. For the off current, EN is low, B is held at VSS and then at VDD, and the tap is swept again. The figure is the larger of |I(A)| and |I(B)| over the whole sweep, so it covers OUT at either rail whichever side of the output switch OUT is on. The off sweep is repeated at 85 C and at 125 C in the same ngspice run.
 
 Every figure in Sections 3 and 4 was printed by
 
     signoff sim signoff/dac6.toml switch --corner tt,ss_cold,ff_hot,ss_cold_lowres -j 2 --out build/switch_bench
 
-on the netlists that signoff extracted from build/gds/dac6_sw_*.gds, generated from designs/dac6/design.toml at commit 712779e. The tables and the plot were written from the bench logs by `python doc/switch_cells_plot.py`. The cells hold no resistor, so ss_cold and ss_cold_lowres printed identical figures and share one table below. The 10 mV figures quoted beside them come from `sickle-tap characterise` at the same commit, which simulates the schematic netlists.
+on the netlists that signoff extracted from build/gds/dac6_sw_*.gds, generated from designs/dac6/design.toml at commit 712779e (on-resistance) and 50c672b (off current, where the bench gained the plain gates' off current; the cells and the on-resistance figures did not change). The tables and the plot were written from the bench logs by `python doc/switch_cells_plot.py`. The cells hold no resistor, so ss_cold and ss_cold_lowres printed identical figures and share one table below. The 10 mV figures quoted beside them come from `sickle-tap characterise` at the same commit, which simulates the schematic netlists.
 
 ## 3. On-resistance
 
@@ -119,26 +119,26 @@ The peak near mid-rail at ss_cold is narrower than the 0.1 V step. The 10 mV swe
 
 ## 4. Off current
 
-The off current at each corner is given in the following table, in nA.
+The off current at each corner is given in the following table, in nA, for each cell and for the plain gate of the same devices beside it. The cells leak up to 49 % more than the plain gates (output switch at ss and 125 C, 0.251 nA against 0.169 nA), and the bottom cell 2 % less at ss. The cells hold four body-tie devices that the plain gates lack; this bench does not separate their share.
 
-| Corner | Cell | 85 C, B at VSS | 85 C, B at VDD | 125 C, B at VSS | 125 C, B at VDD |
-|---|---|---:|---:|---:|---:|
-| tt | bot | 66.9 | 66.9 | 347 | 347 |
-| tt | top | 0.309 | 0.317 | 2.14 | 2.02 |
-| tt | fine | 0.101 | 0.101 | 0.566 | 0.555 |
-| tt | out | 0.101 | 0.104 | 0.567 | 0.591 |
-| ss_cold | bot | 4.27 | 4.27 | 36.6 | 36.5 |
-| ss_cold | top | 0.229 | 0.235 | 1.6 | 1.49 |
-| ss_cold | fine | 0.0337 | 0.0338 | 0.223 | 0.216 |
-| ss_cold | out | 0.0337 | 0.0367 | 0.223 | 0.251 |
-| ff_hot | bot | 957 | 957 | 3.99e+03 | 3.99e+03 |
-| ff_hot | top | 0.375 | 0.384 | 2.63 | 2.45 |
-| ff_hot | fine | 0.386 | 0.377 | 1.88 | 1.81 |
-| ff_hot | out | 0.386 | 0.381 | 1.88 | 1.85 |
-| ss_cold_lowres | bot | 4.27 | 4.27 | 36.6 | 36.5 |
-| ss_cold_lowres | top | 0.229 | 0.235 | 1.6 | 1.49 |
-| ss_cold_lowres | fine | 0.0337 | 0.0338 | 0.223 | 0.216 |
-| ss_cold_lowres | out | 0.0337 | 0.0367 | 0.223 | 0.251 |
+| Corner | Cell | 85 C, B at VSS | 85 C, B at VDD | 125 C, B at VSS | 125 C, B at VDD | plain, 85 C, B at VSS | plain, 85 C, B at VDD | plain, 125 C, B at VSS | plain, 125 C, B at VDD |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | bot | 66.9 | 66.9 | 347 | 347 | 66.9 | 66.9 | 347 | 347 |
+| tt | top | 0.309 | 0.317 | 2.14 | 2.02 | 0.281 | 0.281 | 1.82 | 1.82 |
+| tt | fine | 0.101 | 0.101 | 0.566 | 0.555 | 0.0958 | 0.0958 | 0.503 | 0.503 |
+| tt | out | 0.101 | 0.104 | 0.567 | 0.591 | 0.096 | 0.096 | 0.504 | 0.504 |
+| ss_cold | bot | 4.27 | 4.27 | 36.6 | 36.5 | 4.35 | 4.35 | 37 | 37 |
+| ss_cold | top | 0.229 | 0.235 | 1.6 | 1.49 | 0.211 | 0.211 | 1.34 | 1.34 |
+| ss_cold | fine | 0.0337 | 0.0338 | 0.223 | 0.216 | 0.0299 | 0.0299 | 0.169 | 0.169 |
+| ss_cold | out | 0.0337 | 0.0367 | 0.223 | 0.251 | 0.03 | 0.03 | 0.169 | 0.169 |
+| ff_hot | bot | 957 | 957 | 3.99e+03 | 3.99e+03 | 946 | 946 | 3.95e+03 | 3.95e+03 |
+| ff_hot | top | 0.375 | 0.384 | 2.63 | 2.45 | 0.327 | 0.327 | 2.17 | 2.17 |
+| ff_hot | fine | 0.386 | 0.377 | 1.88 | 1.81 | 0.369 | 0.369 | 1.75 | 1.75 |
+| ff_hot | out | 0.386 | 0.381 | 1.88 | 1.85 | 0.37 | 0.37 | 1.75 | 1.75 |
+| ss_cold_lowres | bot | 4.27 | 4.27 | 36.6 | 36.5 | 4.35 | 4.35 | 37 | 37 |
+| ss_cold_lowres | top | 0.229 | 0.235 | 1.6 | 1.49 | 0.211 | 0.211 | 1.34 | 1.34 |
+| ss_cold_lowres | fine | 0.0337 | 0.0338 | 0.223 | 0.216 | 0.0299 | 0.0299 | 0.169 | 0.169 |
+| ss_cold_lowres | out | 0.0337 | 0.0367 | 0.223 | 0.251 | 0.03 | 0.03 | 0.169 | 0.169 |
 
 The bottom switch leaks 957 nA at ff and 85 C only with one side at VDD, which does not occur in DAC6: its A side is a tap from C0 to C7 and its B side is FB, which stays at or below C7. With A at C7 (1.73 V at 1.98 V) and B at VSS, the characterise step gives 8.1 nA at 85 C and 58.9 nA at 125 C. Taking that current in every off bottom switch of every segment, in the direction that loads FB, the divider equations give 0.14 LSB INL and 0.15 LSB DNL at 125 C, which is an upper bound. The dc bench on the extracted block at ff_hot will give the figure (signoff/pending).
 
