@@ -141,7 +141,7 @@ def widen(width, fingers, worst, budget):
 
 
 def scaled(table, factor):
-    """Both widths of a switch times factor, rounded up to whole steps per finger; returns the table and the n factor."""
+    """A copy of a switch table with both widths times factor, rounded up to whole steps per finger."""
     table = dict(table)
     for side in ("n", "p"):
         step = FINGER_STEP_UM * table[f"{side}_fingers"]
@@ -159,13 +159,13 @@ def string_at(spec, resistor, curves, ra, bottom_scale, top_scale):
     if not math.isclose(r, FINE_UNITS * ra, rel_tol=1e-9):
         raise SickleError(f"r = {r:.0f} ohm is not {FINE_UNITS} units of Ra = {ra:.0f} ohm at K = {K_FIRST}")
 
+    # r7 longer than a unit is drawn as equal pieces in series, each
+    # with its own heads, so the array keeps one row height.
+    r7_pieces = max(1, math.ceil(r7 / ra - 1e-9))
     chosen = None
     stretch = min(row.max for row in spec.rows if row.figure == "dc.inl_lsb" and row.max is not None)
     for width in design_file.WIDTHS_UM:
         unit_length = resistor.length(ra, width)
-        # r7 longer than a unit is drawn as equal pieces in series, each
-        # with its own heads, so the array keeps one row height.
-        r7_pieces = max(1, math.ceil(r7 / ra - 1e-9))
         r7_length, rx_length = resistor.length(r7 / r7_pieces, width), resistor.length(rx, width)
         inl_sigma, dnl_sigma = mismatch_sigma(resistor, width, unit_length, ra, [r] * 7 + [r7], rx,
                                               r7_length, rx_length, rb_mean, rt_mean, r7_pieces=r7_pieces)
@@ -271,7 +271,7 @@ def main(spec_path, design_path, curves_path):
     from . import characterise
     spec = spec_file.load(spec_path)
     current = design_file.load(design_path)
-    curves = characterise.read(curves_path)
+    curves = characterise.read(curves_path, spec)
     sized = first_cut(spec, kit.resistor(), curves, current["switch"])
     design_file.write(design_path, sized, "sickle-tap size")
     record = sized["first_cut"]

@@ -84,19 +84,16 @@ def strings(design):
     coarse = [Unit(f"XRC{k}", "coarse", unit, f"C{k}" if k else "VN", f"C{k + 1}") for k in range(COARSE_UNITS)]
     coarse.append(Unit("XRX", "coarse", _length(resistor["rx_length_um"]), f"C{COARSE_UNITS}", "VP"))
 
+    def chain(index, count, length, low, high):
+        """One fine resistor as `count` equal units in series."""
+        nodes = [low] + [f"MID{index}_{j}" for j in range(1, count)] + [high]
+        return [Unit(f"XRF{index}_{j}", "fine", length, nodes[j], nodes[j + 1]) for j in range(count)]
+
     fine = []
     for k in range(FINE_RESISTORS - 1):
-        nodes = [f"F{k}" if k else "FB"]
-        nodes += [f"MID{k}" if fine_units == 2 else f"MID{k}_{j}" for j in range(1, fine_units)]
-        nodes.append(f"F{k + 1}" if k + 1 < FINE_RESISTORS else "FT")
-        fine += [Unit(f"XRF{k}_{j}", "fine", unit, nodes[j], nodes[j + 1]) for j in range(fine_units)]
-    last, pieces = FINE_RESISTORS - 1, design["string"]["r7_pieces"]
-    nodes = [f"F{last}"] + [f"MID{last}_{j}" for j in range(1, pieces)] + ["FT"]
-    r7 = _length(resistor["r7_length_um"])
-    if pieces == 1:
-        fine.append(Unit(f"XRF{last}", "fine", r7, f"F{last}", "FT"))
-    else:
-        fine += [Unit(f"XRF{last}_{j}", "fine", r7, nodes[j], nodes[j + 1]) for j in range(pieces)]
+        fine += chain(k, fine_units, unit, f"F{k}" if k else "FB", f"F{k + 1}")
+    last = FINE_RESISTORS - 1
+    fine += chain(last, design["string"]["r7_pieces"], _length(resistor["r7_length_um"]), f"F{last}", "FT")
     return coarse, fine
 
 
