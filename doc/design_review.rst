@@ -9,7 +9,7 @@ DAC6 design review table
 1. Sources
 ==========
 
-The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, each by the run or test that the row names. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
+The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, and R7 to R9 while the dac6 top level was assembled, each by the run or test that the row names. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
 
 2. Findings
 ===========
@@ -37,25 +37,25 @@ The findings, their fixes and their coverage are listed in the following table.
      - The off top switch at C8 leaks 1.3 uA to 1.7 uA into FT at 125 C. INL reaches 0.48 to 0.67 LSB.
      - high
      - All eight top switches (cell dac6_sw_top), output switch, fine switches, body ties and logic pfets at L = 0.35 um. The nodal solver of the divider takes a current into any tap. See also R2.
-     - tests/test_divider.py (an injected current moves its tap). The off-current term of the prediction, its fault and the inl, dnl and prediction rows at ff_hot need the predict step and the dc bench (pending).
+     - tests/test_divider.py (an injected current moves its tap). The inl and dnl rows at ff_hot on the extracted block give 0.031 LSB and 0.039 LSB (run R-DC below). The off-current term of the prediction, its fault and the prediction row need the predict step (pending).
    * - 3
      - The current budget misses leakage.
      - Decoders with L = 0.15 um pfets draw 2 x 2.06 uA at ff_hot, 28.2 uA in all against 25 uA.
      - high
      - Logic and body-tie pfets at L = 0.35 um. Ra is sized for 25 uA less a 1 uA leakage allowance at the card's resistance.
-     - tests/test_size.py (minimum Ra against the hand figure of 1.98 V / (8 x 24 uA x 0.85 x 0.795)). The idd and idd_tc rows need the dc bench (pending).
+     - tests/test_size.py (minimum Ra against the hand figure of 1.98 V / (8 x 24 uA x 0.85 x 0.795)). The idd and idd_tc rows on the extracted block, with both decoders and the HIZ_N driver, give 18.29 uA and 23.01 uA at ff_hot against 25 uA (run R-DC).
    * - 4
      - ngspice drops the xhigh_po body temperature coefficient.
      - One 5.73 um x 45.8 um unit reads 16.18 kohm at -40 C, 27 C and 125 C alike.
      - high
      - Ra is sized with the card's tc1 and tc2 read from the kit's model card. The idd_tc and settling_tc rows carry the card factor.
-     - tests/test_kit.py (card factor against an ngspice run of a plain resistor with the card's tc1 and tc2 at 125 C, within 1 %). The rows need the dc and tran benches (pending).
+     - tests/test_kit.py (card factor against an ngspice run of a plain resistor with the card's tc1 and tc2 at 125 C, within 1 %), tests/test_linearity.py (factor 0.795 at ff_hot by hand). The idd_tc row gives 23.01 uA at ff_hot, where the simulated idd is 18.29 uA (run R-DC). The settling_tc row needs the tran bench (pending).
    * - 5
      - An opened drain on one device of a fine switch is not caught at tt.
      - With the nfet drain of fine switch 4 open, INL is 0.31 LSB at tt.
      - medium
      - The fault opens both drains of fine switch 4. The single-device open is kept as a listed case.
-     - Not built yet. The fault needs the dac6 top layout and the dc bench (pending row plan:fault:fine4_open).
+     - Fault entry fine4_open of signoff/dac6.toml (tests/faults/fine4_open.patch leaves out the via that joins the A column, and so both drains, of fine switch 4 to tap F4). It fails spec:inl at all four corners with 28 LSB to 52 LSB, and `sickle-tap linearity` on its tt run names INL outside the limit at exactly codes 4, 12, 20, 28, 36, 44, 52 and 60 (OUT floats near 0.898 V there). The single-device open was run once by benches/fine4_nfet_open.py on the extracted netlists of run R-DC, with the main nfet's drain of XF4 moved off F4. It is caught at every corner, because the remaining pfet cannot pass taps near VN: INL at code 4 is +8.60 LSB at tt, +17.61 LSB at ss_cold and ss_cold_lowres, and -1.07 LSB at ff_hot. Codes 36 to 60 stay within 0.05 LSB at every corner. This is a listed case and gates nothing.
    * - 6
      - The optimiser trades a binding row for a stretch row.
      - Maximising the smallest margin over all rows raises Ra until settling fails at ss_cold.
@@ -72,14 +72,14 @@ The findings, their fixes and their coverage are listed in the following table.
      - The CI time budget did not close.
      - About 250 ngspice starts at 5 s to 13 s each, and an op loop that failed to converge at 19 of 64 codes.
      - medium
-     - One .dc continuation sweep per bench run, two ngspice runs at a time, stage times printed by CI.
-     - .ci/run prints the time of each stage, and doc/ci_budget.md records them. The dc sweep comes with the dc bench.
+     - One ngspice run per corner or sample, two ngspice runs at a time, stage times printed by CI. The dc bench solves its 64 codes in one run, but by one op per code from gmin stepping rather than one .dc sweep (see R7).
+     - .ci/run prints the time of each stage, and doc/ci_budget.md records them.
    * - 9
      - Separate deep n-wells make the block larger than the area row.
      - 25 self-contained switch cells pitch at 10.4 um to 11.7 um, a box near 29,000 um2.
      - medium
      - The switch cells are drawn so that a row shares one deep n-well, with the pfet n-wells 4.5 um away.
-     - The switch cells pass drc alone in `signoff run`. A row of the four sizes abutted in Magic (bot, top, fine, out, bot, out) gave no error under Magic's full rules, run once by hand and not in CI. The area row and the box estimate against the built layout need the dac6 top level (pending).
+     - The area row on the dac6 layout: 22,251 um2 against 25,000 um2, drc, lvs and pex clean, with the 25 switch cells in one deep n-well joined across the three gaps between groups (run R-DC). tests/test_top.py holds sizing's box estimate (22,302 um2) within 10 % of the floor plan and the floor plan within 1 um of the box that Magic reads from the built cell. The plan's 15 % margin is not kept (R9).
    * - S1
      - Mismatch is sampled only at tt, so corner error and mismatch are never added.
      - A design with 0.30 LSB nominal INL at ss_cold_lowres and sigma 0.08 LSB passes every row and still fails real parts.
@@ -91,7 +91,7 @@ The findings, their fixes and their coverage are listed in the following table.
      - 19.5 uA from VP and 0.9 uA from VDD at ff_hot print 24.4 uA by the card, where the block draws 25.3 uA.
      - medium
      - The dc bench will print idd_ua = I(VP) + I(VDD) and idd_tc_ua = I(VP) / card factor + I(VDD) for each code, and take the largest. Sizing already keeps the leakage allowance outside the card factor.
-     - Not built yet. The dc bench and its test with a non-zero VDD current come with the dac6 top level (pending rows dac6:spec:idd and dac6:spec:idd_tc).
+     - benches/dc.py through sickle_tap/linearity.py, with tests/test_linearity.py (19.5 uA from VP and 0.9 uA from VDD give 20.4 uA and 19.5 / 0.795 + 0.9 = 25.275 uA; worst code picked in both orders). The idd and idd_tc rows are measured on the extracted block (run R-DC).
    * - R1
      - The off-state body ties forward-bias into the wells they tie.
      - XTNS (VSS) and XTPD (VDD) drawn inside the switched p-well and n-well: with the switch on and A above 0.6 V, 23.6 uA at tt and 89.2 uA at ff_hot enter A without reaching B (switch bench, commit bbe33b8).
@@ -108,8 +108,8 @@ The findings, their fixes and their coverage are listed in the following table.
      - The bottom switches keep L = 0.15 um and leak with FB near C7.
      - An off bottom switch with A at C7 and B at VSS draws 58.9 nA at ff and 125 C. Taken in every off bottom switch of every segment, the divider equations give 0.14 LSB INL and 0.15 LSB DNL, an upper bound.
      - medium
-     - None yet. The bound is inside the limits; the dc bench on the extracted block at ff_hot gives the figure.
-     - Still open. doc/switch_cells.md Section 4; the dnl and inl rows at ff_hot need the dc bench (pending).
+     - None. The dc bench on the extracted block at ff_hot, where the bottom switches leak most, gives 0.031 LSB INL and 0.039 LSB DNL, inside the bound and the limits.
+     - Closed by run R-DC (inl and dnl rows at ff_hot). doc/switch_cells.md Section 4 has the bound.
    * - R4
      - The fine and output switches are slow near mid-rail at ss_cold.
      - Extracted fine switch 100 kohm and output switch 65.6 kohm at 1.0 V, ss_cold, against the 18 kohm that the plan's settling estimate took for a W = 4 um switch.
@@ -128,8 +128,67 @@ The findings, their fixes and their coverage are listed in the following table.
      - high
      - The build step empties each cell's Magic folder before it runs.
      - tests/test_build.py (a build over one of other sizes equals a fresh build).
+   * - R7
+     - The dc sweep of the block settles on false solutions.
+     - One .dc sweep of the code on the extracted block at tt gave 19 of 64 codes with OUT at -1.85 V or 3.80 V and 0.1 A to 0.16 A through VP. At those points C8 sat near 15 V to 75 V. The 1.8 um Rx unit's body expression, 1.1228 - 0.1228 sqrt(1 + (1.304 V Efac)^2), has a pole near 15 V across it, beyond which its resistance is negative. An op loop from plain Newton gave false codes in every one of 56 runs, and one op per code from gmin stepping still gave a false code in 5 of 200 mismatch samples, again through Rx. Four parallel Rx units of 7.49 um also gave 5 of 200.
+     - high
+     - The dc bench solves each code by op from gmin stepping. A solution with OUT more than 50 mV off the rails, or more than 1 mA from VP or VDD, cannot be the block's, so the code is solved again by source stepping, and the bench logs that line. Rx stays one 1.8 um unit.
+     - Run R-DC: of 204 runs, 5 re-solved one code each (tt samples, codes 8 to 41) and every figure is physical, the largest INL over 200 samples being 0.103 LSB. The fault entries each fail their row at every corner.
+   * - R8
+     - ngspice's HSPICE compatibility mode adds false solutions.
+     - signoff sets `ngbehavior=hsa` for sky130. With it, the op loop from gmin stepping gave false codes in 6 of 56 runs of the extracted block (4 corners and 52 samples); without it, in none of the same 56. Where both converge the outputs agree within 5 nV at tt.
+     - medium
+     - signoff/dac6.toml unsets the mode through its [spice] init list. The switch bench and every other simulation run in the same mode.
+     - Run R-DC, and the 56-run comparison on the extracted netlists of an earlier build of the same block, run once and not in CI.
+   * - R9
+     - The block keeps less than the plan's 15 % area margin.
+     - K = 23 makes the array 12,237 um2 against the plan's 9,100 um2, and the whole box is 22,251 um2, 11 % inside the 25,000 um2 row.
+     - low
+     - None yet. The area row is met, and the switch row leaves about 19 um of the array's width unused beside it.
+     - Pending row plan:area_margin.
 
-3. Parts that held
+3. Run R-DC
+===========
+
+Run R-DC is `signoff run signoff/dac6.toml -j 7` on the layout committed with this table, at the four corners of the specification table and 200 mismatch samples at tt. Its figures on the extracted block are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - INL (LSB)
+     - DNL (LSB)
+     - Missing codes
+     - idd (uA)
+     - idd_tc (uA)
+   * - tt
+     - 0.013
+     - 0.005
+     - 0
+     - 14.05
+     - 14.12
+   * - ss_cold
+     - 0.062
+     - 0.102
+     - 0
+     - 11.00
+     - 9.31
+   * - ff_hot
+     - 0.031
+     - 0.039
+     - 0
+     - 18.29
+     - 23.01
+   * - ss_cold_lowres
+     - 0.088
+     - 0.139
+     - 0
+     - 14.87
+     - 12.80
+
+Over the 30 samples of the mismatch rows the largest INL is 0.094 LSB and the largest DNL 0.012 LSB, and over 200 samples the largest INL is 0.103 LSB. Sizing's own figures for ss_cold_lowres as simulated, 0.093 LSB INL and 0.139 LSB DNL, lie within 0.006 LSB of the bench.
+
+4. Parts that held
 ==================
 
 The compensation makes the transfer exact for constant switches, with an offset of 8 Rb / (Ra + F) LSB. This is checked by tests/test_divider.py against the nodal solution and against an ngspice run of the same ideal network at one code. The plain string's fine and boundary steps of 1 - 7/(8K) and about 1 + 7/K LSB are checked in the same file.

@@ -84,6 +84,23 @@ def layout(cell, build):
     return target
 
 
+def bbox(cell, build="build"):
+    """Width and height in um of a built cell, as Magic reads its .mag."""
+    folder = Path(build, "mag", cell).resolve()
+    if not (folder / f"{cell}.mag").is_file():
+        raise SickleError(f"{cell} is not built in {folder}")
+    script = folder / "bbox.tcl"
+    script.write_text(f"load {cell}\nselect top cell\nputs \"bbox [box values] [cif scale out]\"\nquit -noprompt\n")
+    log = Path(build, "log", f"bbox_{cell}.log")
+    log.parent.mkdir(parents=True, exist_ok=True)
+    code = run_magic(script, folder, log)
+    found = [line.split()[1:] for line in log.read_text(errors="replace").splitlines() if line.startswith("bbox ")]
+    if code != 0 or len(found) != 1 or len(found[0]) != 5:
+        raise SickleError(f"Magic gave no box for {cell}; see {log}")
+    x0, y0, x1, y1, scale = map(float, found[0])
+    return (x1 - x0) * scale, (y1 - y0) * scale
+
+
 def benches(design, folder):
     """Writes the benches whose plain devices follow the design's sizes."""
     folder = Path(folder)

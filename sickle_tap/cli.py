@@ -25,6 +25,39 @@ def _characterise(args):
     characterise.main(args.spec, args.design, args.output, args.workers)
 
 
+def _linearity(args):
+    from . import kit, linearity, spec as spec_file
+    spec = spec_file.load(args.spec)
+    corner = spec.corner(args.corner)
+    limits = {}
+    for name in ("inl", "dnl", "missing_codes"):
+        limits[name] = spec.row(name).max
+        if limits[name] is None:
+            raise SickleError(f"{spec.path}: row {name} has no max")
+    temp = corner.temp if args.temp is None else args.temp
+    sweep = linearity.read_sweep(args.sweep)
+    factor = kit.resistor().card_factor(temp, corner.res)
+    result = linearity.figures(sweep, factor)
+    text, offending = linearity.report(sweep, limits["inl"], limits["dnl"])
+
+    print(text)
+    print()
+    print(f"{'figure':<14}{'value':>10}  at code")
+    for name, code in (("inl_lsb", "inl_code"), ("dnl_lsb", "dnl_code"), ("missing_codes", None),
+                       ("idd_ua", "idd_code"), ("idd_tc_ua", "idd_tc_code")):
+        value = result[name]
+        shown = f"{value:>10d}" if isinstance(value, int) else f"{value:>10.4f}"
+        print(f"{name:<14}{shown}" + (f"  {result[code]}" if code else ""))
+    print(f"card factor {factor:.5f} at {temp:g} C with res {corner.res}")
+    print()
+    if result["missing_codes"] > limits["missing_codes"]:
+        print(f"{result['missing_codes']} missing codes, over the limit of {limits['missing_codes']:g}")
+    if offending:
+        print(f"codes outside a limit: {', '.join(map(str, offending))}")
+    else:
+        print(f"every code is within INL {limits['inl']:g} LSB, DNL {limits['dnl']:g} LSB and has no missing step")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="sickle-tap", description="Sizes, generates and signs off the DAC6 trim divider.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -49,6 +82,13 @@ def parser():
     step.add_argument("--workers", type=int, default=2)
     step.add_argument("--cell", action="append", default=[], help="build only this cell (repeatable)")
     step.set_defaults(run=_build)
+
+    step = commands.add_parser("linearity", help="per-code INL, DNL and current of one dc sweep")
+    step.add_argument("sweep", help="the dc bench's dc.txt")
+    step.add_argument("--spec", default=SPEC)
+    step.add_argument("--corner", required=True)
+    step.add_argument("--temp", type=float, help="degrees C, the corner's own by default")
+    step.set_defaults(run=_linearity)
     return top
 
 

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 import numpy as np
 
-from . import SickleError
+from . import SickleError, linearity
 
 CODES = 64
 SEGMENTS = 8
@@ -110,7 +110,4 @@ def errors(volts, vp, vn):
     volts = np.asarray(volts, float)
     if volts.shape != (CODES,) or not np.all(np.isfinite(volts)):
         raise SickleError(f"a transfer needs {CODES} finite voltages")
-    lsb = (vp - vn) / CODES
-    inl = (volts - vn) / lsb - np.arange(CODES)
-    dnl = np.diff(volts) / lsb - 1.0
-    return inl, dnl
+    return linearity.errors(volts, vp, vn)

@@ -255,7 +255,7 @@ def first_cut(spec, resistor, curves, switches):
 
     width = found["width"]
     model = f"sky130_fd_pr__res_xhigh_po_{width:.2f}".replace(".", "p")
-    return {
+    sized = {
         "resistor": {"model": model, "width_um": width, "unit_length_um": round(found["unit_length"], 2),
                      "r7_length_um": round(found["r7_length"], 2), "rx_length_um": round(found["rx_length"], 2)},
         "string": {"ra_ohm": round(ra, 1), "r_ohm": round(found["r"], 1), "r7_ohm": round(found["r7"], 1),
@@ -265,6 +265,9 @@ def first_cut(spec, resistor, curves, switches):
         "logic": dict(LOGIC),
         "first_cut": record,
     }
+    box_width, box_height = box_estimate(sized)
+    record["box_estimate_um2"] = box_width * box_height
+    return sized
 
 
 def main(spec_path, design_path, curves_path):
@@ -277,4 +280,32 @@ def main(spec_path, design_path, curves_path):
     record = sized["first_cut"]
     print(f"Ra {sized['string']['ra_ohm']:.0f} ohm ({record['ra_min_ohm']:.0f} ohm minimum at {record['current_corner']}), "
           f"width {sized['resistor']['width_um']} um, unit {sized['resistor']['unit_length_um']} um, "
-          f"INL sigma {record['inl_sigma_lsb']:.3f} LSB; wrote {design_path}")
+          f"INL sigma {record['inl_sigma_lsb']:.3f} LSB, box about {record['box_estimate_um2']:.0f} um2; wrote {design_path}")
+
+# ==================================================================
+# Bounding box
+# ==================================================================
+
+# Taps of both strings alternate along the array, and each switch group
+# lies under about a third of it, so about half of the tap nets cross
+# any one line of the upper channel. Every coarse select line spans the
+# bottom and top groups, so the lower channel holds all of them.
+UPPER_TRACKS = math.ceil((9 + 8 + 2) / 2)
+LOWER_TRACKS = 2 * 8
+
+
+def box_estimate(design):
+    """Width and height of the whole block in um, from its cells and the tracks of its two channels."""
+    from .cells import decoder, rarray, switch, top
+    array = rarray.geometry(design)
+    widths, rows = switch.outline(design)
+    row_height = rows["top"] * top.GRID_NM / 1000
+    row_length = (sum(widths[kind] for _, kind in top.ROW if kind) * top.GRID_NM + 4 * top.GROUP_GAP) / 1000
+    _, decoder_height, _ = decoder.outline(design)
+
+    def channel(tracks):
+        return (2 * top.CLEAR + (tracks - 1) * top.PITCH) / 1000
+
+    width = max(array["width"], row_length + (top.ROW_LEFT + 2 * top.STRAP) / 1000)
+    height = array["height"] + channel(UPPER_TRACKS) + row_height + channel(LOWER_TRACKS) + decoder_height
+    return width, height

@@ -25,7 +25,7 @@ def design():
 
 @pytest.fixture(scope="module")
 def cell(design):
-    (found,) = decoder.cells(design)
+    found, _ = decoder.cells(design)
     return found
 
 

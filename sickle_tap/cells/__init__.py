@@ -4,7 +4,8 @@
 import importlib
 from dataclasses import dataclass
 
-MODULES = {"dac6_rarray": "rarray", "dac6_sw": "switch", "dac6_dec": "decoder"}
+TOP = "dac6"
+MODULES = {"rarray": ("dac6_rarray",), "switch": ("dac6_sw",), "decoder": ("dac6_dec", "dac6_drv"), "top": (TOP,)}
 
 
 @dataclass(frozen=True)
@@ -15,11 +16,15 @@ class Cell:
     layout: str
 
 
+def _named(prefix, name):
+    return name == prefix if prefix == TOP else name.startswith(prefix)
+
+
 def cells(design, only=()):
-    """The central cells with their schematic netlists and Magic Tcl bodies, all or those named."""
+    """The DAC6 cells with their schematic netlists and Magic Tcl bodies, all or those named."""
     found = []
-    for prefix, module in MODULES.items():
-        if only and not any(name.startswith(prefix) for name in only):
+    for module, prefixes in MODULES.items():
+        if only and not any(_named(prefix, name) for prefix in prefixes for name in only):
             continue
         found.extend(importlib.import_module(f"{__name__}.{module}").cells(design))
     return found

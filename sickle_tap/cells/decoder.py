@@ -9,6 +9,8 @@ from ..templates import render
 from . import Cell
 
 NAME = "dac6_dec8"
+DRIVER = "dac6_drv"
+DRIVER_PORTS = ("A", "Y", "VDD", "VSS")
 BITS = 3
 CODES = 1 << BITS
 INPUTS = tuple(f"A{bit}" for bit in range(BITS))
@@ -231,6 +233,20 @@ def nand3(plan):
     return drawing, {"inputs": inputs, "out": (output, plan.p_centre), "link": (column[0], plan.middle)}
 
 
+def _rails(top, plan, width):
+    """Supply rails with their taps and the n-well, across a row of the given width."""
+    for name, y, diff, cut in (("VSS", 0, "psubdiff", "psc"), ("VDD", plan.vdd, "nsubdiff", "nsc")):
+        top.rect("metal1", 0, y - RAIL_WIDTH // 2, width, y + RAIL_WIDTH // 2)
+        top.labels.append((name, "metal1", (0, y - RAIL_WIDTH // 2, PAD, y + RAIL_WIDTH // 2)))
+        start, end = WELL_OVER_DIFF, width - WELL_OVER_DIFF
+        top.rect(diff, start, y - TAP_HEIGHT // 2, end, y + TAP_HEIGHT // 2)
+        top.rect("locali", start, y - CONTACT // 2, end, y + CONTACT // 2)
+        for x in range(start + TAP_PITCH // 2, end - CONTACT, TAP_PITCH):
+            top.square(cut, x, y, CONTACT)
+            top.square("mcon", x, y, CONTACT)
+    top.rect("nwell", 0, plan.well_bottom, width, plan.well_top)
+
+
 # ==================================================================
 # Decoder
 # ==================================================================
@@ -287,17 +303,7 @@ def layout(design):
         top.rect("metal2", x - WIRE // 2, y, x + WIRE - WIRE // 2, plan.top)
         top.labels.append((name, "metal2", (x - WIRE // 2, plan.top - PAD, x + WIRE - WIRE // 2, plan.top)))
 
-    # rails, taps and well
-    for name, y, diff, cut in (("VSS", 0, "psubdiff", "psc"), ("VDD", plan.vdd, "nsubdiff", "nsc")):
-        top.rect("metal1", 0, y - RAIL_WIDTH // 2, plan.width, y + RAIL_WIDTH // 2)
-        top.labels.append((name, "metal1", (0, y - RAIL_WIDTH // 2, PAD, y + RAIL_WIDTH // 2)))
-        start, end = WELL_OVER_DIFF, plan.width - WELL_OVER_DIFF
-        top.rect(diff, start, y - TAP_HEIGHT // 2, end, y + TAP_HEIGHT // 2)
-        top.rect("locali", start, y - CONTACT // 2, end, y + CONTACT // 2)
-        for x in range(start + TAP_PITCH // 2, end - CONTACT, TAP_PITCH):
-            top.square(cut, x, y, CONTACT)
-            top.square("mcon", x, y, CONTACT)
-    top.rect("nwell", 0, plan.well_bottom, plan.width, plan.well_top)
+    _rails(top, plan, plan.width)
 
     # lower-left corner to the origin
     lift = -plan.bottom
@@ -306,6 +312,37 @@ def layout(design):
     pins.update({name: (0, plan.track_y[name] + lift) for name in INPUTS})
     pins.update({"VSS": (0, lift), "VDD": (0, plan.vdd + lift)})
     return plan, [inv, nand], top, pins
+
+
+def driver(design):
+    """One inverter on the decoder's rows, the driver of HIZ_N, drawn flat."""
+    plan = Plan(design["logic"])
+    inv, inv_pins = inverter(plan)
+    top = Drawing(DRIVER)
+    x = plan.column(0)
+    top.devices = [{**device, "x": device["x"] + x} for device in inv.devices]
+    top.rects = [(layer, x0 + x, y0, x1 + x, y1) for layer, x0, y0, x1, y1 in inv.rects]
+    width = 2 * plan.margin + 2 * plan.pitch
+
+    # The input is taken one pitch right of the gate, so that the two
+    # pins can rise side by side in met2.
+    gate_x, gate_y = inv_pins["in"]
+    input_x = x + gate_x + plan.pitch
+    top.rect("metal1", x + gate_x, gate_y - PAD // 2, input_x, gate_y + PAD // 2)
+    top.via(input_x, gate_y)
+    out_x, out_y = inv_pins["out"]
+    pins = {"A": (input_x, gate_y), "Y": (x + out_x, out_y)}
+    for name, (pin_x, pin_y) in pins.items():
+        top.labels.append((name, "metal2", (pin_x - PAD // 2, pin_y - PAD // 2, pin_x + PAD // 2, pin_y + PAD // 2)))
+    _rails(top, plan, width)
+
+    # Same rail heights as the decoder, so the two abut
+    lift = -plan.bottom
+    top.lift(lift)
+    top.devices = [{**device, "y": device["y"] + lift} for device in top.devices]
+    pins = {name: (pin_x, pin_y + lift) for name, (pin_x, pin_y) in pins.items()}
+    pins.update({"VSS": (0, lift), "VDD": (0, plan.vdd + lift)})
+    return plan, top, pins, width
 
 
 def outline(design):
@@ -345,4 +382,10 @@ def cells(design):
     plan, subcells, top, pins = layout(design)
     ports = {name: index + 1 for index, name in enumerate(PORTS)}
     tcl = render(f"{NAME}.tcl.j2", subcells=[_units(cell) for cell in subcells], top=_units(top), ports=ports)
-    return [Cell(NAME, PORTS, schematic(design), tcl)]
+    _, drv, _, _ = driver(design)
+    logic = design["logic"]
+    drv_tcl = render(f"{NAME}.tcl.j2", subcells=[], top=_units(drv),
+                     ports={name: index + 1 for index, name in enumerate(DRIVER_PORTS)})
+    drv_spice = render(f"{DRIVER}.spice.j2", cell=DRIVER, source=DESIGN, ports=DRIVER_PORTS,
+                       n_w=logic["n_w_um"], n_l=logic["n_l_um"], p_w=logic["p_w_um"], p_l=logic["p_l_um"])
+    return [Cell(NAME, PORTS, schematic(design), tcl), Cell(DRIVER, DRIVER_PORTS, drv_spice, drv_tcl)]

@@ -223,6 +223,21 @@ def heights(all_devices):
     return rows
 
 
+def columns(width):
+    """x of the EN, A, B link and ENB met1 columns in a cell of the given width, grid units."""
+    column, edge = units(COLUMN_UM), units(COLUMN_EDGE_UM)
+    step = column + units(COLUMN_SPACE_UM)
+    return {"EN": edge + column // 2, "A": edge + step + column // 2,
+            "LINK": width - edge - step - column // 2, "ENB": width - edge - column // 2}
+
+
+def outline(design):
+    """Width of each switch cell and the row heights they share, grid units."""
+    groups = {name: devices(design["switch"][name], name) for name in SWITCHES}
+    rows = heights(list(groups.values()))
+    return {name: layout(group, rows).width for name, group in groups.items()}, rows
+
+
 def layout(group, rows):
     main_n, main_p = group["XMN"], group["XMP"]
     side = units(RING_IN_UM + NDIFF_NWELL_UM)
@@ -237,10 +252,7 @@ def layout(group, rows):
 
     # Columns
     column = units(COLUMN_UM)
-    edge = units(COLUMN_EDGE_UM)
-    step = column + units(COLUMN_SPACE_UM)
-    en_x, a_x = edge + column // 2, edge + step + column // 2
-    link_x, enb_x = width - edge - step - column // 2, width - edge - column // 2
+    en_x, a_x, link_x, enb_x = (columns(width)[name] for name in ("EN", "A", "LINK", "ENB"))
 
     half_column, half_via, half_bar = column // 2, units(VIA_UM) // 2, units(BAR_UM) // 2
     half_contact, half_stripe = units(CONTACT_UM) // 2, units(STRIPE_UM) // 2

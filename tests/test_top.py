@@ -1,0 +1,148 @@
+# ------------------------------------------------------------------
+# test_top.py   DAC6 top level, netlist, channels and floor plan
+# ------------------------------------------------------------------
+import shutil
+
+import pytest
+
+from conftest import DESIGN
+from sickle_tap import SickleError, build, design as design_file, size
+from sickle_tap.cells import TOP, cells as registry, top
+from sickle_tap.cells.top import Net, Pin
+
+PORTS = ["VP", "VN", "VDD", "VSS", "D5", "D4", "D3", "D2", "D1", "D0", "HIZ_N", "OUT"]
+
+
+@pytest.fixture(scope="module")
+def design():
+    return design_file.load(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def plan(design):
+    return top.floorplan(design)
+
+
+def instances(netlist):
+    return {words[0]: words[1:] for words in (line.split() for line in netlist.splitlines()) if words and words[0][0] == "X"}
+
+# ==================================================================
+# Netlist
+# ==================================================================
+
+
+def test_ports_and_instances():
+    netlist = top.schematic()
+    assert f".subckt dac6 {' '.join(PORTS)}" in netlist
+    found = instances(netlist)
+    cells = [words[-1] for words in found.values()]
+    assert cells.count("dac6_sw_bot") == cells.count("dac6_sw_top") == cells.count("dac6_sw_fine") == 8
+    assert cells.count("dac6_sw_out") == cells.count("dac6_rarray") == cells.count("dac6_drv") == 1
+    assert cells.count("dac6_dec8") == 2
+    assert " m=" not in netlist
+
+
+def test_each_segment_closes_its_own_taps():
+    found = instances(top.schematic())
+    for m in range(8):
+        low = "VN" if m == 0 else f"C{m}"
+        assert found[f"XB{m}"][:4] == [low, "FB", f"CY{m}", f"CYB{m}"]
+        assert found[f"XT{m}"][:4] == [f"C{m + 1}", "FT", f"CY{m}", f"CYB{m}"]
+        assert found[f"XF{m}"][:4] == ["FB" if m == 0 else f"F{m}", "X", f"FY{m}", f"FYB{m}"]
+    assert found["XO"][:4] == ["X", "OUT", "HIZ_N", "HIZ_NB"]
+
+    # D5 is the MSB, so the coarse decoder takes D3 as its A0
+    assert found["XDC"][:3] == ["D3", "D4", "D5"] and found["XDF"][:3] == ["D0", "D1", "D2"]
+
+
+def test_registry_names_the_top_cell_exactly(design):
+    assert [cell.name for cell in registry(design, ["dac6"])] == [TOP]
+    assert TOP not in [cell.name for cell in registry(design, ["dac6_sw"])]
+
+# ==================================================================
+# Channel router
+# ==================================================================
+
+
+def test_tracks_follow_the_left_edge_rule():
+    nets = [Net("a", [Pin(0, "low", 0), Pin(2000, "high", 0)]), Net("b", [Pin(3000, "low", 0), Pin(5000, "high", 0)]),
+            Net("c", [Pin(1000, "low", 0), Pin(4000, "high", 0)])]
+    assert top.assign(nets, "test") == 2
+    assert {net.name: net.track for net in nets} == {"a": 0, "b": 0, "c": 1}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_low_pin_under_a_high_pin_puts_its_net_lower(order):
+    # Net "up" rises from the low edge right under net "down"'s drop, so
+    # it must take the lower track whichever net is listed first.
+    up = Net("up", [Pin(1000, "low", 0), Pin(5000, "low", 0)])
+    down = Net("down", [Pin(1100, "high", 0), Pin(0, "low", 0)])
+    nets = [[up, down][index] for index in order]
+    top.assign(nets, "test")
+    assert up.track < down.track
+
+
+def test_two_pins_on_one_edge_too_close_are_refused():
+    nets = [Net("a", [Pin(0, "low", 0), Pin(3000, "high", 0)]),
+            Net("b", [Pin(top.PITCH - 10, "low", 0), Pin(5000, "high", 0)])]
+    with pytest.raises(SickleError, match="closer than one pitch on the same edge"):
+        top.assign(nets, "test")
+    nets[1].pins[0] = Pin(top.PITCH, "low", 0)
+    top.assign(nets, "test")
+
+
+def test_drops_that_block_each_other_are_refused():
+    a = Net("a", [Pin(0, "low", 0), Pin(3000, "high", 0)])
+    b = Net("b", [Pin(100, "high", 0), Pin(3100, "low", 0)])
+    with pytest.raises(SickleError, match="block each other"):
+        top.assign([a, b], "test")
+
+
+def test_single_pin_nets_take_no_track():
+    nets = [Net("lone", [Pin(0, "high", 0)]), Net("pair", [Pin(0, "low", 0), Pin(900, "high", 0)])]
+    assert top.assign(nets, "test") == 1
+    assert nets[0].track is None
+
+
+def test_close_drops_of_one_net_share_a_via():
+    drawing = top.Drawing()
+    net = Net("n", [Pin(0, "low", -1000), Pin(200, "high", 2000)], track=0)
+    top.draw_channel(drawing, [net], 0)
+    assert sum(1 for layer, *_ in drawing.rects if layer == "via1") == 1
+
+# ==================================================================
+# Floor plan
+# ==================================================================
+
+
+def test_every_tap_reaches_its_switches(plan):
+    upper = {net.name: net for net in plan["upper"]}
+    for m in range(1, 8):
+        assert len(upper[f"C{m}"].pins) == 3
+    assert len(upper["VN"].pins) == 2 and len(upper["C8"].pins) == 2
+    assert len(upper["FB"].pins) == 3 and len(upper["X"].pins) == 2
+    lower = {net.name: net for net in plan["lower"]}
+    assert all(len(lower[f"CY{m}"].pins) == 3 and len(lower[f"FYB{m}"].pins) == 2 for m in range(8))
+    assert all(net.track is not None for net in plan["upper"] + plan["lower"] if len(net.pins) > 1)
+
+
+def test_block_is_within_the_area_row(plan):
+    assert plan["width"] * plan["height"] / 1e6 < 25000
+
+
+def test_estimate_is_within_ten_percent_of_the_floor_plan(design, plan):
+    width, height = size.box_estimate(design)
+    built = plan["width"] * plan["height"] / 1e6
+    assert abs(width * height / built - 1) < 0.10
+
+
+def test_floor_plan_is_the_built_box(design, tmp_path):
+    # Magic's box of the written layout, which signoff's area figure
+    # also measures, against the floor plan's outline
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    build.build(DESIGN, tmp_path / "cells", tmp_path / "build", 1, ["dac6"])
+    width, height = build.bbox("dac6", tmp_path / "build")
+    plan = top.floorplan(design)
+    assert width == pytest.approx(plan["width"] / 1000, abs=1.0)
+    assert height == pytest.approx(plan["height"] / 1000, abs=1.0)

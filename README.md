@@ -44,5 +44,8 @@ The steps of the flow are subcommands of `sickle-tap`, as given in the following
 | Characterise | `sickle-tap characterise` | switch curves per corner, build/characterise/switches.json |
 | Size | `sickle-tap size` | designs/dac6/design.toml |
 | Build | `sickle-tap build` | cells/*.spice, benches/switch.sp, build/tcl, build/gds |
+| Linearity | `sickle-tap linearity SWEEP --corner NAME` | nothing; prints INL and DNL per code of one dc bench run and names the codes outside a limit |
 
-The design file, the cell netlists and the switch bench are generated and committed. After a change of the equations, `make size build` regenerates them. Sizing scales the characterised switch curves to the widths that it chooses, so `make size` is repeated until the design file no longer changes; the committed design took three passes.
+The design file, the cell netlists and the switch bench are generated and committed. After a change of the equations, `make size build` regenerates them. Sizing scales the characterised switch curves to the widths that it chooses, so `make size` is repeated until the design file no longer changes; the committed design took three passes, and one more after Rx became four parallel units.
+
+The block's own top cell, dac6, holds the resistor array, the switch row in one deep n-well, the two decoders and the HIZ_N driver, all generated from the design file. The dc bench (benches/dc.sp, hand-written) solves each of the 64 codes from gmin stepping and its post script, benches/dc.py, prints the INL, DNL, missing-code and supply-current figures. A sweep written by that bench, such as build/signoff/dac6/spec/dc/tt/dc.txt, can be read code by code with `sickle-tap linearity`.
