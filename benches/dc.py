@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# dc.py   INL, DNL and supply current of the dc sweep
+# dc.py   INL, DNL and supply current of the dc bench
 # ------------------------------------------------------------------
 import math
 import os

@@ -1,12 +1,8 @@
 # ------------------------------------------------------------------
 # fine4_nfet_open.py   fine switch 4 with its nfet drain open
 # ------------------------------------------------------------------
-"""Runs the dc bench once per corner on signoff's extracted DAC6 with the
-drain of fine switch 4's main nfet disconnected from tap F4, and prints
-the figures. The pfet of the switch still joins F4 to X.
-
-    .venv/bin/python benches/fine4_nfet_open.py [build/signoff/dac6]
-"""
+# Run after `signoff run`, whose extracted netlists and dc decks it reuses:
+#     .venv/bin/python benches/fine4_nfet_open.py [build/signoff/dac6]
 import re
 import shutil
 import subprocess

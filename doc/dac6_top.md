@@ -1,0 +1,41 @@
+# DAC6 top level
+
+## 1. Design
+
+The dac6 cell assembles the resistor array, the 25 switch cells, the two 1-of-8 decoders and the HIZ_N driver. Every part and every wire of it is written by `sickle-tap build` from designs/dac6/design.toml, so a change of size rebuilds the whole layout. The ports are listed in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| VP, VN | supply | Top and bottom of the coarse string |
+| VDD, VSS | supply | Decoders, driver, well ties, array guard ring (VSS) |
+| D5 to D0 | input | Code, D5 is the MSB |
+| HIZ_N | input | Output switch on while high |
+| OUT | output | Tap voltage |
+
+Segment m closes bottom switch XBm (Cm to FB) and top switch XTm (Cm+1 to FT) from coarse decoder output CYm, and fine switch XFk joins Fk to X from fine decoder output FYk. The output switch XO joins X to OUT, and the driver XI (one inverter on the decoders' rows) gives HIZ_NB.
+
+## 2. Floor plan
+
+The parts are stacked from the bottom edge as given in the following table. The figures are those of the committed design file.
+
+| Part | Height (um) | Contents |
+|---|---:|---|
+| Decoders and driver | 6.55 | coarse decoder at x = 2.8 um, fine decoder and driver from x = 154.54 um |
+| Lower channel | 7.62 | 16 met1 tracks, the select lines to EN and ENB |
+| Switch row | 25.76 | XB0 to XB7, XT0 to XT7, XF0 to XF7 and XO from x = 1.5 um, in one deep n-well |
+| Upper channel | 4.40 | 9 met1 tracks, the taps to the switch A columns |
+| Resistor array | 53.77 | 36 columns, 226.28 um wide |
+
+The box is 226.28 um by 98.10 um, 22,198 um2 by the floor plan and 22,251 um2 as signoff measures the GDS. Sizing's estimate, which gives each channel a track count from its nets rather than routing it, is 22,302 um2.
+
+Abutted switch cells of one group share their B rail. A gap of 1 um after each group cuts B, and there a met1 riser takes FB, FT, X or OUT up from the B rail. The deep n-well, the n-well ring and the VDD and VSS rails are painted across the three gaps inside the row, so the 25 cells sit in one deep n-well split by n-well strips. Each channel is routed with horizontal met1 tracks and vertical met2 drops by the constrained left-edge rule, and the row and the fine decoder are shifted in 50 nm steps to the placement with the fewest tracks. VSS is joined by a met2 strap on the left edge and VDD by one on the right.
+
+The built layout is shown below (doc/dac6_layout_plot.py on build/gds/dac6.gds).
+
+![dac6 layout](dac6_layout.png)
+
+## 3. DC bench
+
+benches/dc.sp holds VP and VDD at the corner's supply from separate sources, drives D5 to D0 from behavioural bit sources of one code source, and leaves OUT unloaded. Each of the 64 codes is solved by op from gmin stepping in one ngspice run. A solution with OUT more than 50 mV off the rails, or more than 1 mA from VP or VDD, is not a state of this block, so that code is solved again by source stepping and the log says so. The reasons are review rows R7 and R8 of doc/design_review.rst.
+
+The post script benches/dc.py reads the bench's table with sickle_tap/linearity.py and prints inl_lsb, dnl_lsb, missing_codes, idd_ua and idd_tc_ua. The last divides the VP current, and not the VDD current, by the model card's body factor at the corner's temperature and sheet resistance. The figures of run R-DC are in doc/design_review.rst, Section 3.
