@@ -146,3 +146,8 @@ def test_floor_plan_is_the_built_box(design, tmp_path):
     plan = top.floorplan(design)
     assert width == pytest.approx(plan["width"] / 1000, abs=1.0)
     assert height == pytest.approx(plan["height"] / 1000, abs=1.0)
+
+
+def test_box_of_a_cell_not_built_is_refused(tmp_path):
+    with pytest.raises(SickleError, match="not built"):
+        build.bbox("dac6", tmp_path)
