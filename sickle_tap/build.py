@@ -2,11 +2,12 @@
 # build.py   netlists, Magic Tcl and GDS of every cell
 # ------------------------------------------------------------------
 import concurrent.futures
+import math
 import shutil
 import subprocess
 from pathlib import Path
 
-from . import SickleError, cells as registry, design as design_file, kit
+from . import SickleError, cells as registry, design as design_file, kit, settling
 from .templates import render
 
 MAGIC_TIMEOUT_S = 600
@@ -101,14 +102,63 @@ def bbox(cell, build="build"):
     return (x1 - x0) * scale, (y1 - y0) * scale
 
 
+# The tran bench: each code is held this long unless the design's
+# sizing record gives a settling estimate, in which case the hold is
+# HOLD_PER_SETTLE times the slowest corner's estimate.
+HOLD_NS = 3000
+HOLD_MIN_NS = 2000
+HOLD_PER_SETTLE = 3.0
+HOLD_STEP_NS = 500
+EDGE_NS = 1
+TMAX_NS = 20
+LOAD_PF = 1.0                  # the settling row's load, "into 1 pF"
+PROBE_HZ = "1meg"
+POINTS_PER_LINE = 6
+
+
+def hold_ns(design):
+    """Hold of each code in the tran bench, from the sizing record's slowest estimate where there is one."""
+    estimates = design.get("first_cut", {}).get("settle")
+    if not estimates:
+        return HOLD_NS
+    try:
+        slowest = max(float(figures["settle_ns"]) for figures in estimates.values())
+    except (TypeError, ValueError, KeyError, AttributeError):
+        raise SickleError("the design's [first_cut.settle] tables are garbled; run sickle-tap size again") from None
+    return max(HOLD_MIN_NS, math.ceil(HOLD_PER_SETTLE * slowest / HOLD_STEP_NS) * HOLD_STEP_NS)
+
+
+def steps(values, hold, edge):
+    """PWL points of a value held for `hold` ns each, moving over `edge` ns at the start of each hold."""
+    points = [(0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            points += [(index * hold, values[index - 1]), (index * hold + edge, values[index])]
+    points.append((len(values) * hold, values[-1]))
+    text = [f"{time}n {value}" for time, value in points]
+    return ["  ".join(text[start:start + POINTS_PER_LINE]) for start in range(0, len(text), POINTS_PER_LINE)]
+
+
+def tran_bench(design, source="designs/dac6/design.toml", codes=None, tmax_ns=TMAX_NS):
+    """The tran deck; codes and tmax_ns replace the bench's sequence and time step for a check run."""
+    codes = settling.sequence() if codes is None else list(codes)
+    hold = hold_ns(design)
+    bits = [{"index": bit, "lines": steps([(code >> bit) & 1 for code in codes], hold, EDGE_NS)} for bit in range(6)]
+    return render("tran.sp.j2", source=source, bits=bits, code_lines=steps(codes, hold, EDGE_NS), holds=len(codes),
+                  hold_ns=hold, edge_ns=EDGE_NS, stop_ns=len(codes) * hold, tmax_ns=tmax_ns, load_pf=LOAD_PF,
+                  probe_hz=PROBE_HZ)
+
+
 def benches(design, folder):
-    """Writes the benches whose plain devices follow the design's sizes."""
+    """Writes the benches that follow the design: the switch bench's plain devices and the tran bench."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     switches = [dict(design["switch"][name], name=name) for name in design_file.SWITCHES]
     path = folder / "switch.sp"
     path.write_text(render("switch_bench.sp.j2", source="designs/dac6/design.toml", switches=switches))
-    return [path]
+    tran = folder / "tran.sp"
+    tran.write_text(tran_bench(design))
+    return [path, tran]
 
 
 def build(design_path, cells_folder="cells", build_folder="build", workers=2, only=(), benches_folder="benches"):

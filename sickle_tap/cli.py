@@ -15,6 +15,11 @@ def _size(args):
     size.main(args.spec, args.design, args.switches)
 
 
+def _estimate(args):
+    from . import size
+    size.estimate_main(args.spec, args.design, args.switches)
+
+
 def _build(args):
     from . import build
     build.build(args.design, args.cells, args.build, args.workers, args.cell)
@@ -74,6 +79,12 @@ def parser():
     step.add_argument("--design", default=DESIGN)
     step.add_argument("--switches", default="build/characterise/switches.json")
     step.set_defaults(run=_size)
+
+    step = commands.add_parser("estimate", help="settling estimate of the design as it stands, per corner")
+    step.add_argument("--spec", default=SPEC)
+    step.add_argument("--design", default=DESIGN)
+    step.add_argument("--switches", default="build/characterise/switches.json")
+    step.set_defaults(run=_estimate)
 
     step = commands.add_parser("build", help="netlists, Magic Tcl and GDS of every cell")
     step.add_argument("--design", default=DESIGN)

@@ -88,21 +88,48 @@ def solve(m, vp, vn, coarse, fine, rx, rb, rt, inject=None):
     return result
 
 
+def _segment(m, vp, vn, coarse, fine, rx, rb, rt, inject=None):
+    """Nodes of segment m with the bottom and top switch resistances taken at the tap voltages they see."""
+    bottom, top = rb, rt
+    nodes = None
+    for _ in range(4 if callable(rb) or callable(rt) else 1):
+        guess = nodes or {f"C{m}": vn + (vp - vn) * m / 8, f"C{m + 1}": vn + (vp - vn) * (m + 1) / 8}
+        bottom = rb(guess[f"C{m}"], m) if callable(rb) else rb
+        top = rt(guess[f"C{m + 1}"], m) if callable(rt) else rt
+        nodes = solve(m, vp, vn, coarse, fine, rx, bottom, top, inject and inject(m))
+    return nodes, bottom, top
+
+
 def transfer(vp, vn, coarse, fine, rx, rb, rt, inject=None, string_current=False):
     """Output of all 64 codes; rb and rt may be callables of the tap voltage and segment."""
     out = np.empty(CODES)
     drawn = np.empty(SEGMENTS)
     for m in range(SEGMENTS):
-        bottom, top = rb, rt
-        nodes = None
-        for _ in range(4 if callable(rb) or callable(rt) else 1):
-            guess = nodes or {f"C{m}": vn + (vp - vn) * m / 8, f"C{m + 1}": vn + (vp - vn) * (m + 1) / 8}
-            bottom = rb(guess[f"C{m}"], m) if callable(rb) else rb
-            top = rt(guess[f"C{m + 1}"], m) if callable(rt) else rt
-            nodes = solve(m, vp, vn, coarse, fine, rx, bottom, top, inject and inject(m))
+        nodes, _, _ = _segment(m, vp, vn, coarse, fine, rx, rb, rt, inject)
         out[SEGMENTS * m:SEGMENTS * (m + 1)] = [nodes[f"F{k}"] for k in range(SEGMENTS)]
         drawn[m] = (vp - nodes["C8"]) / rx
     return (out, drawn) if string_current else out
+
+
+PROBE_A = 1e-6
+
+
+def output_resistance(vp, vn, coarse, fine, rx, rb, rt):
+    """Resistance of the string at the selected fine tap of every code, in ohms.
+
+    It is the rise of the tap's voltage per ampere injected into it, with
+    the bottom and top switches held at the resistance of their
+    operating point; the network is linear there, so the figure does
+    not depend on the probe current.
+    """
+    result = np.empty(CODES)
+    for m in range(SEGMENTS):
+        nodes, bottom, top = _segment(m, vp, vn, coarse, fine, rx, rb, rt)
+        for k in range(SEGMENTS):
+            tap = f"F{k}"
+            pushed = solve(m, vp, vn, coarse, fine, rx, bottom, top, {tap: PROBE_A})
+            result[SEGMENTS * m + k] = (pushed[tap] - nodes[tap]) / PROBE_A
+    return result
 
 
 def errors(volts, vp, vn):
@@ -111,3 +138,111 @@ def errors(volts, vp, vn):
     if volts.shape != (CODES,) or not np.all(np.isfinite(volts)):
         raise SickleError(f"a transfer needs {CODES} finite voltages")
     return linearity.errors(volts, vp, vn)
+
+# ==================================================================
+# Step response of the string with its capacitance
+# ==================================================================
+
+JUNCTION_F_PER_UM = 0.7e-15    # drain or source of a switch, per um of gate width, junction and overlap
+
+
+def _rc(m, k, vp, vn, string, r_fine, r_out, rb, rt, caps):
+    """Conductance matrix, source vector, node capacitances and node names with code 8m + k selected.
+
+    string holds coarse (8 ohms), fine (8 ohms), rx (ohm), pieces (units
+    in each fine resistor), cap_coarse, cap_fine (8 farads each, a whole
+    resistor's body) and cap_rx. caps holds the junction of one bot,
+    top, fine and out switch and the load on OUT, in farads. The body
+    capacitance of each unit sits half at each of its ends, as in the
+    kit's card.
+    """
+    chain = []
+    for index in range(SEGMENTS):
+        chain.append(f"F{index}")
+        chain.extend(f"F{index}_{piece}" for piece in range(1, string["pieces"][index]))
+    chain.append("FT")
+    names = [f"C{index}" for index in range(1, SEGMENTS + 1)] + chain + ["X", "OUT"]
+    number = {name: index for index, name in enumerate(names)}
+    conductance = np.zeros((len(names), len(names)))
+    current = np.zeros(len(names))
+    capacitance = np.zeros(len(names))
+
+    def branch(a, b, ohm, farad=0.0):
+        g = 1.0 / ohm
+        for node, other in ((a, b), (b, a)):
+            if node in number:
+                conductance[number[node], number[node]] += g
+                capacitance[number[node]] += farad / 2
+                if other in number:
+                    conductance[number[node], number[other]] -= g
+                else:
+                    current[number[node]] += g * (vn if other == "C0" else vp)
+
+    for index in range(SEGMENTS):
+        branch(f"C{index}", f"C{index + 1}", string["coarse"][index], string["cap_coarse"][index])
+    branch("C8", "VP", string["rx"], string["cap_rx"])
+    position = 0
+    for index in range(SEGMENTS):
+        pieces = string["pieces"][index]
+        for piece in range(pieces):
+            branch(chain[position], chain[position + 1], string["fine"][index] / pieces,
+                   string["cap_fine"][index] / pieces)
+            position += 1
+    branch(f"C{m}", "F0", rb)
+    branch(f"C{m + 1}", "FT", rt)
+    branch(f"F{k}", "X", r_fine)
+    branch("X", "OUT", r_out)
+
+    # Switch junctions: C1..C7 carry a bottom switch, C1..C8 a top one;
+    # all bottom switches meet at F0 and all top ones at FT.
+    for index in range(1, SEGMENTS + 1):
+        capacitance[number[f"C{index}"]] += caps["top"] + (caps["bot"] if index < SEGMENTS else 0.0)
+    capacitance[number["F0"]] += SEGMENTS * caps["bot"]
+    capacitance[number["FT"]] += SEGMENTS * caps["top"]
+    for index in range(SEGMENTS):
+        capacitance[number[f"F{index}"]] += caps["fine"]
+    capacitance[number["X"]] += SEGMENTS * caps["fine"] + caps["out"]
+    capacitance[number["OUT"]] += caps["load"]
+
+    # Every net that the layout routes (the coarse and fine taps, FT and
+    # X) carries its wiring; the pieces inside a fine resistor do not.
+    for name in names:
+        if name != "OUT" and "_" not in name:
+            capacitance[number[name]] += caps["wire"]
+    if np.any(capacitance <= 0):
+        raise SickleError("every node of the string needs some capacitance for its step response")
+    return conductance, current, capacitance, number
+
+
+def step_out(before, after, vp, vn, string, switch_at, caps, points=3000, span=14.0):
+    """OUT against time after the code steps from `before` to `after`, from the settled state of `before`.
+
+    switch_at(code, volts) gives (rb, rt, r_fine, r_out) for a code at
+    the node voltages of its settled state; the switches keep the
+    resistance of their final operating point through the step. The
+    time runs to `span` times the slowest time constant.
+    """
+    states = []
+    for code in (before, after):
+        m, k = divmod(code, SEGMENTS)
+        volts = None
+        for _ in range(4):
+            rb, rt, r_fine, r_out = switch_at(code, volts)
+            conductance, current, capacitance, number = _rc(m, k, vp, vn, string, r_fine, r_out, rb, rt, caps)
+            solved = np.linalg.solve(conductance, current)
+            volts = dict(zip(number, solved))
+        states.append((conductance, capacitance, solved, number))
+    (_, _, start, _), (conductance, capacitance, final, number) = states
+
+    # With D the node capacitances, D^-1/2 G D^-1/2 is symmetric and its
+    # eigenvalues are the network's inverse time constants.
+    scale = 1.0 / np.sqrt(capacitance)
+    rates, modes = np.linalg.eigh(conductance * scale[:, None] * scale[None, :])
+    if rates.min() <= 0:
+        raise SickleError("the string's RC network has a mode that does not decay")
+    weights = modes.T @ ((start - final) / scale)
+    out = number["OUT"]
+    amplitude = scale[out] * modes[out, :] * weights
+    time = np.linspace(0.0, span / rates.min(), points)
+    wave = final[out] + np.exp(-np.outer(time, rates)) @ amplitude
+    return time, wave

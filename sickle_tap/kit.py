@@ -30,6 +30,9 @@ class Resistor:
     tc2: float
     tnom: float
     mismatch: float            # sw_mm_sky130_fd_pr__res_xhigh_po
+    cap_pf_um2: float          # crpf_precision of the body's poly-to-substrate capacitor
+    cap_length_um: float       # the capacitor is weff by l plus this
+    cap_factor: dict           # sw_fox_poly_cap by cap corner (typ, low, high)
 
     def card_factor(self, temp, res="typ"):
         """Body resistance at temp over its tnom value, by the card's tc1 and tc2."""
@@ -57,6 +60,10 @@ class Resistor:
         if body <= 0:
             raise SickleError(f"{ohm:.0f} ohm is below the two heads of a {width} um xhigh_po unit")
         return body * self._weff(width) / self.sheet_ohm[res] + self.length_offset_um
+
+    def substrate_cap(self, length, width, cap="typ"):
+        """Capacitance of one unit's body to the substrate in farads, half at each end in the card."""
+        return (length + self.cap_length_um) * self._weff(width) * self.cap_pf_um2 * 1e-12 * self.cap_factor[cap]
 
     def sigma(self, length, width):
         """Relative body mismatch of one unit, one sigma."""
@@ -124,7 +131,19 @@ def resistor(folder=None):
     tc1_base, tc1_slope, tc2, tnom = _find(
         r"\.model\s+resbody\s+r\s+tc1\s*=\s*\{\s*" + NUMBER + r"\s*-\s*" + NUMBER + rf"\s*\*\s*sw_{DEVICE}_rs\s*\}}\s*tc2\s*=\s*"
         + NUMBER + r"\s*tnom\s*=\s*" + NUMBER, card, "the resbody temperature coefficients", path)
+    cap_length, = _find(r"cap_p2ps\s+w\s*=\s*\{\s*weff\s*\}\s*l\s*=\s*\{\s*l\s*\+\s*" + NUMBER, card,
+                        "the body's substrate capacitor", path)
     path = folder / "continuous/models_global.spice"
     mismatch, = _find(rf"sw_mm_{DEVICE}\s*=\s*{NUMBER}", _read(path), f"sw_mm_{DEVICE}", path)
+    path = folder / "continuous/models_capacitors.spice"
+    text = _read(path)
+    start = text.find("sky130_fd_pr__model__parasitic__cap_p2ps ")
+    cap_pf_um2, = _find(r"crpf_precision\s*=\s*" + NUMBER, text[start:] if start >= 0 else "", "crpf_precision", path)
+    cap_factor = {}
+    for cap, name in (("typ", "nom"), ("low", "low"), ("high", "high")):
+        path = folder / f"continuous/parameters_cap_{name}.spice"
+        base, step = _find(rf"sw_fox_poly_cap\s*=\s*\{{\s*{NUMBER}\s*\+\s*corner_factor\s*\*\s*{NUMBER}\s*\}}",
+                           _read(path), "sw_fox_poly_cap", path)
+        cap_factor[cap] = base + corner_factor * step
     return Resistor(sheet, head, head_ohm, head_width, length_offset, width_offset, narrow, slope,
-                    tc1_base, -tc1_slope, tc2, tnom, mismatch)
+                    tc1_base, -tc1_slope, tc2, tnom, mismatch, cap_pf_um2, cap_length, cap_factor)

@@ -36,7 +36,7 @@ def test_switch_bench_runs_on_the_schematics(tmp_path):
     # The bench is generated, so it is run once here at tt on the
     # schematic netlists; signoff runs it on the extracted ones.
     design = design_file.load(DESIGN)
-    path, = build.benches(design, tmp_path)
+    path, _ = build.benches(design, tmp_path)
     cells = build.schematics(design, tmp_path / "cells", [f"dac6_sw_{name}" for name in design_file.SWITCHES])
     library = kit.pdk_path("libs.tech/combined/sky130.lib.spice", "the kit's model library")
     deck = path.read_text().split("\n", 1)

@@ -41,9 +41,9 @@ def sweep(tmp_path, **given):
     return linearity.read_sweep(write(tmp_path, columns(**given)))
 
 
-def post(folder, corner="ff_hot", temp="125"):
-    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner, "SIGNOFF_TEMP": temp,
-                   "SIGNOFF_VDD": "1.98"}
+def post(folder, res="low", temp="125"):
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "ff_hot", "SIGNOFF_TEMP": temp,
+                   "SIGNOFF_RES": res, "SIGNOFF_VDD": "1.98"}
     return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True,
                           timeout=60)
 
@@ -216,10 +216,10 @@ def test_moving_rail_refused(tmp_path):
         linearity.figures(linearity.read_sweep(write(tmp_path, table)), 1.0)
 
 
-@pytest.mark.parametrize("corner, temp", [("nocorner", "125"), ("ff_hot", ""), ("ff_hot", "hot")])
-def test_post_script_bad_setting(tmp_path, corner, temp):
+@pytest.mark.parametrize("res, temp", [("nokit", "125"), ("", "125"), ("low", ""), ("low", "hot"), ("low", "nan")])
+def test_post_script_bad_setting(tmp_path, res, temp):
     write(tmp_path, columns())
-    result = post(tmp_path, corner, temp)
+    result = post(tmp_path, res, temp)
     assert result.returncode == 1 and result.stderr.startswith("dc.py:")
     assert judged(result.stdout) == {}
 

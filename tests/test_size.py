@@ -21,6 +21,15 @@ def switches():
     return design_file.load(DESIGN)["switch"]
 
 
+@pytest.fixture(autouse=True)
+def loose_settling(monkeypatch):
+    # These tests hold the current, linearity and leakage rules; with the
+    # fake curves no switch widths settle within the rows, so the
+    # settling rows are taken as loose here. test_size_settling.py holds
+    # the settling rule itself.
+    monkeypatch.setattr(size, "settling_rows", lambda spec: (1e9, 1e9))
+
+
 def test_minimum_ra_by_hand(spec, resistor):
     ra, corner, limit = size.minimum_ra(spec, resistor)
     hand = 1.98 / (8 * 24e-6 * 0.85 * 0.795)
