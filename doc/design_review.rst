@@ -9,7 +9,7 @@ DAC6 design review table
 1. Sources
 ==========
 
-The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, and R7 to R9 while the dac6 top level was assembled, each by the run or test that the row names. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
+The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, and R10 to R12 while the settling and leakage rows were measured, each by the run or test that the row names. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
 
 2. Findings
 ===========
@@ -49,7 +49,7 @@ The findings, their fixes and their coverage are listed in the following table.
      - One 5.73 um x 45.8 um unit reads 16.18 kohm at -40 C, 27 C and 125 C alike.
      - high
      - Ra is sized with the card's tc1 and tc2 read from the kit's model card. The idd_tc and settling_tc rows carry the card factor.
-     - tests/test_kit.py (card factor against an ngspice run of a plain resistor with the card's tc1 and tc2 at 125 C, within 1 %), tests/test_linearity.py (factor 0.795 at ff_hot by hand). The idd_tc row gives 23.01 uA at ff_hot, where the simulated idd is 18.29 uA (run R-DC). The settling_tc row needs the tran bench (pending).
+     - tests/test_kit.py (card factor against an ngspice run of a plain resistor with the card's tc1 and tc2 at 125 C, within 1 %), tests/test_linearity.py (factor 0.795 at ff_hot by hand). The idd_tc row gives 23.01 uA at ff_hot, where the simulated idd is 18.29 uA (run R-DC). The settling_tc row applies the same factor to the tran bench's figure: 1495 ns at ss_cold against 1265 ns as simulated (run R-TRAN).
    * - 5
      - An opened drain on one device of a fine switch is not caught at tt.
      - With the nfet drain of fine switch 4 open, INL is 0.31 LSB at tt.
@@ -108,14 +108,14 @@ The findings, their fixes and their coverage are listed in the following table.
      - The bottom switches keep L = 0.15 um and leak with FB near C7.
      - An off bottom switch with A at C7 and B at VSS draws 58.9 nA at ff and 125 C. Taken in every off bottom switch of every segment, the divider equations give 0.14 LSB INL and 0.15 LSB DNL, an upper bound.
      - medium
-     - None. The dc bench on the extracted block at ff_hot, where the bottom switches leak most, gives 0.031 LSB INL and 0.039 LSB DNL, inside the bound and the limits.
-     - Closed by run R-DC (inl and dnl rows at ff_hot). doc/switch_cells.md Section 4 has the bound.
+     - None. The dc bench on the extracted block at ff_hot, where the bottom switches leak most, gives 0.031 LSB INL and 0.039 LSB DNL, inside the bound and the limits. At the crossing of fast transistors at 125 C with a 1.62 V supply it gives 0.053 LSB INL and 0.060 LSB DNL.
+     - Closed by run R-DC (inl and dnl rows at ff_hot) and the crossing runs of "DAC6 settling and output leakage", Section 6. doc/switch_cells.md Section 4 has the bound.
    * - R4
      - The fine and output switches are slow near mid-rail at ss_cold.
      - Extracted fine switch 100 kohm and output switch 65.6 kohm at 1.0 V, ss_cold, against the 18 kohm that the plan's settling estimate took for a W = 4 um switch.
      - medium
-     - None yet. The tran bench judges settling at ss_cold; the fine and output switches are widened there if it fails.
-     - Still open. Pending rows dac6:spec:settling and dac6:spec:settling_tc.
+     - Not fixed. The tran bench on the extracted block settles in 1265 ns at ss_cold (code 43), 1495 ns with the card, against the 1000 ns rows. Sizing now estimates settling and widens these two switches, and no width up to eight times the drawn one brings the estimate within 80 % of the rows (best 1438 ns with the card at ss_cold). With K = 15, a 2.85 um resistor and low-Vt nfets the estimate still takes 94 % of the rows.
+     - Still open, measured by the tran bench (run R-TRAN). Pending rows dac6:spec:settling and dac6:spec:settling_tc; the attempts are in "DAC6 settling and output leakage", Section 7.
    * - R5
      - A 0.1 V sweep under-reads the mid-rail peak.
      - Bottom switch at ss_cold: 2.24 kohm at 1.0 V in 0.1 V steps, 2.78 kohm at 0.96 V in 10 mV steps.
@@ -146,6 +146,24 @@ The findings, their fixes and their coverage are listed in the following table.
      - low
      - None yet. The area row is met, and the switch row leaves about 19 um of the array's width unused beside it.
      - Pending row plan:area_margin.
+   * - R10
+     - A single-pole settling estimate reads far too fast.
+     - The string's output resistance and the switches into 1.05 pF give 577 ns at tt for the committed design, against 892 ns from the tran bench. Each xhigh_po unit carries 28.5 fF of body capacitance to the substrate in the kit's card, 655 fF over the fine string, charged through the same resistance.
+     - high
+     - Sizing solves each step exactly as an RC network with the bodies' capacitance, the switch junctions and wiring allowances, from the settled state of the far code, and uses the settling module's definition on the result.
+     - tests/test_size_settling.py (single pole by hand, body capacitance slows the step), run R-TRAN beside the estimate (5 % to 15 % high at the four corners, "DAC6 settling and output leakage", Section 3).
+   * - R11
+     - Settling misses the rows at ss_cold and at a cold crossing.
+     - Tran bench 1265 ns at ss_cold, 1495 ns with the card factor of 1.18; 968 ns and 1125 ns at ss_cold_lowres; 1049 ns and 1240 ns with fast transistors and high resistance at -40 C.
+     - high
+     - Not fixed in this design. Widening the fine and output switches, K = 15 and a narrower resistor were tried by the estimate, and low-Vt nfets in those switches by characterised curves ("DAC6 settling and output leakage", Section 7). None reaches the 80 % that sizing asks for.
+     - Pending rows dac6:spec:settling, dac6:spec:settling_tc and plan:crossing:ff_highres_cold.
+   * - R12
+     - The tran bench's supply came from its own deck in a reused run.
+     - benches/tran_step_check.py first prepended signoff's header to the generated deck, whose .param vdd=1.8 then overrode the corner's 1.62 V; code 43 ended 4.8 LSB off and settled in 1053 ns instead of 1267 ns.
+     - medium
+     - The check leaves the deck's own .param vdd out, as signoff does. Every hold of the tran bench must end within 4 LSB of its code's voltage, or the post script fails.
+     - tests/test_settling.py (a hold far off its code is refused), the step check of "DAC6 settling and output leakage", Section 4.
 
 3. Run R-DC
 ===========
@@ -188,7 +206,43 @@ Run R-DC is `signoff run signoff/dac6.toml -j 7` on the layout committed with th
 
 Over the 30 samples of the mismatch rows the largest INL is 0.094 LSB and the largest DNL 0.012 LSB, and over 200 samples the largest INL is 0.103 LSB. Sizing's own figures for ss_cold_lowres as simulated, 0.093 LSB INL and 0.139 LSB DNL, lie within 0.006 LSB of the bench.
 
-4. Parts that held
+4. Run R-TRAN
+=============
+
+Run R-TRAN is `signoff sim signoff/dac6.toml tran leak -j 6` at commit 6b99e64, on the extracted block of the committed layout. Its figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_ns (slowest code)
+     - settle_tc_ns
+     - leak_na at 85 C
+     - c_out_ff
+   * - tt
+     - 891.6 (28)
+     - 891.6
+     - 0.098
+     - 13.7
+   * - ss_cold
+     - 1265.0 (43)
+     - 1494.8
+     - 0.032
+     - 14.1
+   * - ff_hot
+     - 729.3 (28)
+     - 729.3
+     - 0.370
+     - 13.5
+   * - ss_cold_lowres
+     - 967.7 (43)
+     - 1124.7
+     - 0.032
+     - 14.1
+
+The leakage and c_out rows are met at every corner, and the settling rows are missed at ss_cold, and settling_tc also at ss_cold_lowres (R11).
+
+5. Parts that held
 ==================
 
 The compensation makes the transfer exact for constant switches, with an offset of 8 Rb / (Ra + F) LSB. This is checked by tests/test_divider.py against the nodal solution and against an ngspice run of the same ideal network at one code. The plain string's fine and boundary steps of 1 - 7/(8K) and about 1 + 7/K LSB are checked in the same file.

@@ -43,9 +43,14 @@ The steps of the flow are subcommands of `sickle-tap`, as given in the following
 |---|---|---|
 | Characterise | `sickle-tap characterise` | switch curves per corner, build/characterise/switches.json |
 | Size | `sickle-tap size` | designs/dac6/design.toml |
-| Build | `sickle-tap build` | cells/*.spice, benches/switch.sp, build/tcl, build/gds |
+| Estimate | `sickle-tap estimate` | nothing; prints the settling estimate of the design as it stands at each corner |
+| Build | `sickle-tap build` | cells/*.spice, benches/switch.sp, benches/tran.sp, build/tcl, build/gds |
 | Linearity | `sickle-tap linearity SWEEP --corner NAME` | nothing; prints INL and DNL per code of one dc bench run and names the codes outside a limit |
 
-The design file, the cell netlists and the switch bench are generated and committed. After a change of the equations, `make size build` regenerates them. Sizing scales the characterised switch curves to the widths that it chooses, so `make size` is repeated until the design file no longer changes; the committed design took three passes, and one more after Rx became four parallel units.
+The design file, the cell netlists, the switch bench and the tran bench are generated and committed. After a change of the equations, `make size build` regenerates them. Sizing scales the characterised switch curves to the widths that it chooses, so `make size` is repeated until the design file no longer changes.
+
+Sizing holds the settling rows by an estimate of every code's step ("DAC6 settling and output leakage", Section 2). No width of the fine and output switches brings the committed string within the share of the rows that it asks for, so `sickle-tap size` now stops with that message and writes nothing. The committed design file is the one it wrote before it held settling, and the settling rows stand in signoff/pending.
 
 The block's own top cell, dac6, holds the resistor array, the switch row in one deep n-well, the two decoders and the HIZ_N driver, all generated from the design file. The dc bench (benches/dc.sp, hand-written) solves each of the 64 codes from gmin stepping and its post script, benches/dc.py, prints the INL, DNL, missing-code and supply-current figures. A sweep written by that bench, such as build/signoff/dac6/spec/dc/tt/dc.txt, can be read code by code with `sickle-tap linearity`.
+
+The tran bench (benches/tran.sp) enters each code from the farther of codes 0 and 63 into 1 pF, and its post script, benches/tran.py, prints the settling figures through sickle_tap/settling.py. The leak bench (benches/leak.sp, hand-written) holds OUT at either rail with the output switch off. Three studies run outside CI after a signoff run or sim: benches/tran_step_check.py repeats the slowest code at a tenth of the time step, signoff/crossings.toml adds three corners for `signoff sim`, and doc/settling_attempts.py with doc/lvt_curves.py evaluates the settling estimate of variants of the string and switches.
