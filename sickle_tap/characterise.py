@@ -206,6 +206,38 @@ def off_current(corner, netlists, folder, temps=OFF_TEMPS):
     return found
 
 
+LEAK_POINTS = 37                # each side from 0 to vdd
+
+
+def leak_grid(corner, netlists, folder):
+    """{switch: {"v": [...], "into_a", "into_b": rows by A, columns by B}}, amperes, switch off.
+
+    Both sides are swept from 0 to vdd, so that an off switch's current
+    can be taken at the voltages its two nodes hold in the string.
+    """
+    step = corner.vdd / (LEAK_POINTS - 1)
+    points = [round(step * index, 9) for index in range(LEAK_POINTS)]
+    name = f"leak_{corner.name}"
+    data = f"{name}.txt"
+    deck = render("characterise_leak.sp.j2", title=f"off current of the switches over both sides at {corner.name}",
+                  models=models(corner), temp=corner.temp, vdd=corner.vdd, netlists=list(netlists.values()),
+                  switches=list(netlists), step=f"{step:.9g}", data=data)
+    ngspice(deck, name, folder, [data])
+    names = ["v(side_a)", "v(side_b)"] + [f"i({side}_{switch})" for switch in netlists for side in ("va", "vb")]
+    grid = [(a, b) for b in points for a in points]
+    columns = table(Path(folder, data), names, grid)
+    for index, (a, b) in enumerate(grid):
+        if abs(columns["v(side_a)"][index] - a) > 1e-6 or abs(columns["v(side_b)"][index] - b) > 1e-6:
+            raise SickleError(f"{name}: point {index} is at A = {columns['v(side_a)'][index]} V, "
+                              f"B = {columns['v(side_b)'][index]} V, not at {a} V and {b} V")
+    found = {}
+    for switch in netlists:
+        into_a = [[columns[f"i(va_{switch})"][b * LEAK_POINTS + a] for b in range(LEAK_POINTS)] for a in range(LEAK_POINTS)]
+        into_b = [[columns[f"i(vb_{switch})"][b * LEAK_POINTS + a] for b in range(LEAK_POINTS)] for a in range(LEAK_POINTS)]
+        found[switch] = {"v": points, "into_a": into_a, "into_b": into_b}
+    return found
+
+
 # ==================================================================
 # Whole step
 # ==================================================================

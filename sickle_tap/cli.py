@@ -20,6 +20,11 @@ def _estimate(args):
     size.estimate_main(args.spec, args.design, args.switches)
 
 
+def _thesis(args):
+    from . import thesis
+    print(thesis.report())
+
+
 def _build(args):
     from . import build
     build.build(args.design, args.cells, args.build, args.workers, args.cell)
@@ -93,6 +98,9 @@ def parser():
     step.add_argument("--workers", type=int, default=2)
     step.add_argument("--cell", action="append", default=[], help="build only this cell (repeatable)")
     step.set_defaults(run=_build)
+
+    step = commands.add_parser("thesis", help="the thesis's DAC6 case, printed form beside the derived expression")
+    step.set_defaults(run=_thesis)
 
     step = commands.add_parser("linearity", help="per-code INL, DNL and current of one dc sweep")
     step.add_argument("sweep", help="the dc bench's dc.txt")

@@ -246,3 +246,64 @@ def step_out(before, after, vp, vn, string, switch_at, caps, points=3000, span=1
     time = np.linspace(0.0, span / rates.min(), points)
     wave = final[out] + np.exp(-np.outer(time, rates)) @ amplitude
     return time, wave
+
+# ==================================================================
+# Closed form of a loaded tap
+# ==================================================================
+
+
+def _loop(m, coarse, fine, rx, rb, rt):
+    """The string seen from segment m with VP and VN grounded: the loop through the selected coarse resistor
+    and the fine branch, whose star point reaches ground through rg. Returns below (L), above (H), rg and
+    the loop positions of C(m), F0..F7, FT and C(m+1) from the star point, with the loop's length."""
+    coarse, fine = np.asarray(coarse, float), np.asarray(fine, float)
+    below = coarse[:m].sum()
+    above = coarse[m + 1:].sum() + rx
+    total = below + coarse[m] + above
+    rg, rc, rd = below * above / total, below * coarse[m] / total, coarse[m] * above / total
+    arms = rb + np.concatenate([[0.0], np.cumsum(fine)])           # A(k) for k = 0..8, A(8) to FT
+    branch = arms[-1] + rt
+    places = {f"C{m}": rc, f"C{m + 1}": rc + branch}
+    for index in range(SEGMENTS):
+        places[f"F{index}"] = rc + arms[index]
+    places["FT"] = rc + arms[SEGMENTS]
+    return below, above, rg, places, rc + branch + rd
+
+
+def closed_tap(m, k, vp, vn, coarse, fine, rx, rb, rt, inject=None):
+    """Output of code 8m + k by the closed form, with constant switches and currents injected at the taps.
+
+    inject maps C1..C8, F0..F7 and FT to amperes into that node. A
+    current into a coarse node outside the segment acts on the segment's
+    nearer node scaled by the share of the string it sees to its rail.
+    """
+    coarse, fine = np.asarray(coarse, float), np.asarray(fine, float)
+    branch = rb + fine.sum() + rt
+    parallel = coarse[m] * branch / (coarse[m] + branch)
+    below, above, rg, places, loop = _loop(m, coarse, fine, rx, rb, rt)
+    volts = vn + (vp - vn) * (below + parallel * (rb + fine[:k].sum()) / branch) / (below + parallel + above)
+
+    def mutual(p, q):
+        low, high = min(p, q), max(p, q)
+        return rg + low * (loop - high) / loop
+
+    tap = places[f"F{k}"]
+    for node, amperes in (inject or {}).items():
+        if node in places:
+            volts += mutual(tap, places[node]) * amperes
+            continue
+        index = int(node[1:]) if node[:1] == "C" and node[1:].isdigit() else -1
+        if 1 <= index < m:
+            volts += coarse[:index].sum() / below * mutual(tap, places[f"C{m}"]) * amperes
+        elif m + 1 < index <= SEGMENTS:
+            volts += (coarse[index:].sum() + rx) / above * mutual(tap, places[f"C{m + 1}"]) * amperes
+        else:
+            raise SickleError(f"can't inject current into {node}")
+    return volts
+
+
+def closed_resistance(m, k, coarse, fine, rx, rb, rt):
+    """Output resistance of code 8m + k by the closed form: rg + (rc + A) || (rd + U)."""
+    _, _, rg, places, loop = _loop(m, coarse, fine, rx, rb, rt)
+    place = places[f"F{k}"]
+    return rg + place * (loop - place) / loop

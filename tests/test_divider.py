@@ -79,3 +79,22 @@ def test_compensated_network_against_ngspice(tmp_path):
     lsb = 1.8 / 64
     assert abs(simulated - expected) < 1e-4 * lsb
     assert abs(simulated / lsb - (8 * m + k) - divider.offset_lsb(RA, 15 * RA, RB)) < 1e-3
+
+
+def test_closed_form_with_currents_matches_nodal_on_random_strings():
+    rng = np.random.default_rng(7)
+    nodes = [f"C{index}" for index in range(1, 9)] + [f"F{index}" for index in range(8)] + ["FT"]
+    for _ in range(100):
+        coarse, fine = rng.uniform(5e3, 30e3, 8), rng.uniform(10e3, 80e3, 8)
+        rx, rb, rt = rng.uniform(100.0, 3000.0, 3)
+        m, k = (int(value) for value in rng.integers(0, 8, 2))
+        inject = {str(node): float(rng.uniform(-1e-6, 1e-6)) for node in rng.choice(nodes, 5, replace=False)}
+        nodal = divider.solve(m, 1.8, 0.1, coarse, fine, rx, rb, rt, inject)[f"F{k}"]
+        assert divider.closed_tap(m, k, 1.8, 0.1, coarse, fine, rx, rb, rt, inject) == pytest.approx(nodal, rel=1e-9)
+        resistance = divider.output_resistance(1.8, 0.0, coarse, fine, rx, rb, rt)[8 * m + k]
+        assert divider.closed_resistance(m, k, coarse, fine, rx, rb, rt) == pytest.approx(resistance, rel=1e-9)
+
+
+def test_closed_form_refuses_a_rail():
+    with pytest.raises(SickleError, match="C0"):
+        divider.closed_tap(3, 2, 1.8, 0.0, [1e4] * 8, [3e4] * 8, 500.0, 200.0, 100.0, {"C0": 1e-9})

@@ -1,0 +1,83 @@
+# ------------------------------------------------------------------
+# predict.py   predicted against simulated INL and DNL per code
+# ------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# A fault run works in a copy of the project, so the package is taken
+# from this tree ahead of the installed one.
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sickle_tap import SickleError, characterise, design as design_file, kit, linearity, post, predict  # noqa: E402
+from sickle_tap.spec import Corner  # noqa: E402
+
+DESIGN = ROOT / "designs" / "dac6" / "design.toml"
+DC_DECK = ROOT / "benches" / "dc.sp"
+NGSPICE_TIMEOUT_S = 1200
+FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                    r"Unable to open input file")
+
+
+def dc_deck(header, netlist):
+    """The dc bench's deck on the given header and netlist; its own title and supply parameter are left out."""
+    lines = DC_DECK.read_text().split("\n")
+    body = [line for line in lines[1:] if not line.startswith(".param vdd=")]
+    return "\n".join(["* DAC6 dc sweep for the prediction", f'.include "{header}"', f'.include "{netlist}"', *body])
+
+
+def simulate(folder, header, netlist):
+    """Runs the dc sweep in the run folder with signoff's start-up file and reads it."""
+    (folder / "predict_dc.sp").write_text(dc_deck(header, netlist))
+    (folder / "dc.txt").unlink(missing_ok=True)
+    log = folder / "predict_dc.log"
+    with open(log, "w") as out:
+        try:
+            result = subprocess.run(["ngspice", "-b", "predict_dc.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, timeout=NGSPICE_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise SickleError(f"ngspice did not finish the dc sweep within {NGSPICE_TIMEOUT_S} s; see {log}") from None
+    found = [line for line in log.read_text(errors="replace").split("\n") if FAILED.search(line)]
+    if result.returncode != 0 or found:
+        raise SickleError(f"ngspice failed on the dc sweep: {'; '.join(found[:3]) or result.returncode}; see {log}")
+    return linearity.read_sweep(folder / "dc.txt")
+
+
+def corner():
+    try:
+        vdd = float(post.setting("SIGNOFF_VDD"))
+    except ValueError:
+        raise SickleError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a voltage") from None
+    return Corner(post.setting("SIGNOFF_CORNER"), post.setting("SIGNOFF_PROCESS"), vdd, post.temperature(),
+                  post.setting("SIGNOFF_RES"), post.setting("SIGNOFF_CAP"))
+
+
+def main():
+    try:
+        folder, _, _, _ = post.run()
+        here = corner()
+        sweep = simulate(folder, post.setting("SIGNOFF_HEADER"), post.setting("SIGNOFF_NETLIST"))
+        design = design_file.load(DESIGN)
+        netlists = characterise.switch_netlists(design)
+        ron = characterise.on_resistance(here, netlists, characterise.spiceinit(folder / "ron"))
+        grid = characterise.leak_grid(here, netlists, characterise.spiceinit(folder / "leak"))
+        found = predict.figures(design, kit.resistor(), here, ron, grid, sweep)
+    except SickleError as error:
+        print(f"predict.py: {error}", file=sys.stderr)
+        return 1
+
+    # Signoff judges every "name = number" line, so the notes below
+    # carry no equals sign.
+    print(f"error_lsb = {found['error_lsb']:.6g}")
+    print(f"# largest difference of {found['kind']} at code {found['code']}, predicted minus simulated "
+          f"{found['signed_lsb']:+.4f} LSB")
+    print(f"# off-current term up to {found['off_lsb']:.4f} LSB, at code {found['off_code']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

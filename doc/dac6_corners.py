@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------
+# dac6_corners.py   DAC6's predicted transfer at each corner, a table
+# ------------------------------------------------------------------
+# Prints the largest predicted INL and DNL and the largest output
+# resistance of DAC6 at each corner of the specification table, from
+# the committed design, the switch curves of `make characterise` and
+# off-current grids characterised here. Not part of CI:
+#     .venv/bin/python doc/dac6_corners.py
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sickle_tap import characterise, design as design_file, divider, kit, linearity, predict, size, spec as spec_file  # noqa: E402,E501
+
+
+def main():
+    spec = spec_file.load(ROOT / "signoff/dac6.limits.toml")
+    design = design_file.load(ROOT / "designs/dac6/design.toml")
+    curves = characterise.read(ROOT / "build/characterise/switches.json", spec)
+    netlists = characterise.switch_netlists(design)
+    resistor = kit.resistor()
+    print("| Corner | Largest INL (LSB, code) | Largest DNL (LSB, step from code) | Off-current term (LSB, code) "
+          "| Largest output resistance (kohm, code) |")
+    print("|---|---:|---:|---:|---:|")
+    for corner in spec.corners:
+        ron = {name: size.curve(curves, corner.name, name) for name in design_file.SWITCHES}
+        grid = characterise.leak_grid(corner, netlists, characterise.spiceinit(ROOT / "build/characterise/corners" / corner.name))
+        leaks = {name: predict.OffSwitch(grid[name]) for name in ("bot", "top", "fine")}
+        coarse, fine, rx = predict.string(design, resistor, corner.res)
+        volts = predict.transfer(corner.vdd, 0.0, coarse, fine, rx, ron, leaks)
+        plain = predict.transfer(corner.vdd, 0.0, coarse, fine, rx, ron)
+        inl, dnl = linearity.errors(volts, corner.vdd, 0.0)
+        term = np.abs(volts - plain) / (corner.vdd / divider.CODES)
+        string = divider.output_resistance(corner.vdd, 0.0, coarse, fine, rx, lambda v, m: ron["bot"](v),
+                                           lambda v, m: ron["top"](v))
+        rout = string + np.array([ron["fine"](volt) + ron["out"](volt) for volt in volts])
+        worst_inl, inl_code = linearity.largest(inl)
+        worst_dnl, dnl_code = linearity.largest(dnl)
+        peak = int(np.argmax(rout))
+        print(f"| {corner.name} | {worst_inl:+.4f} ({inl_code}) | {worst_dnl:+.4f} ({dnl_code}) | "
+              f"{term.max():.4f} ({int(np.argmax(term))}) | {rout[peak] / 1e3:.1f} ({peak}) |", flush=True)
+
+
+if __name__ == "__main__":
+    main()

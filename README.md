@@ -46,6 +46,7 @@ The steps of the flow are subcommands of `sickle-tap`, as given in the following
 | Estimate | `sickle-tap estimate` | nothing; prints the settling estimate of the design as it stands at each corner |
 | Build | `sickle-tap build` | cells/*.spice, benches/switch.sp, benches/tran.sp, build/tcl, build/gds |
 | Linearity | `sickle-tap linearity SWEEP --corner NAME` | nothing; prints INL and DNL per code of one dc bench run and names the codes outside a limit |
+| Thesis | `sickle-tap thesis` | nothing; prints the thesis's DAC6 case by its printed equations and by the derived expression, code by code |
 
 The design file, the cell netlists, the switch bench and the tran bench are generated and committed. After a change of the equations, `make size build` regenerates them. Sizing scales the characterised switch curves to the widths that it chooses, so `make size` is repeated until the design file no longer changes.
 
@@ -54,3 +55,5 @@ Sizing holds the settling rows by an estimate of every code's step ("DAC6 settli
 The block's own top cell, dac6, holds the resistor array, the switch row in one deep n-well, the two decoders and the HIZ_N driver, all generated from the design file. The dc bench (benches/dc.sp, hand-written) solves each of the 64 codes from gmin stepping and its post script, benches/dc.py, prints the INL, DNL, missing-code and supply-current figures. A sweep written by that bench, such as build/signoff/dac6/spec/dc/tt/dc.txt, can be read code by code with `sickle-tap linearity`.
 
 The tran bench (benches/tran.sp) enters each code from the farther of codes 0 and 63 into 1 pF, and its post script, benches/tran.py, prints the settling figures through sickle_tap/settling.py. The leak bench (benches/leak.sp, hand-written) holds OUT at either rail with the output switch off. Three studies run outside CI after a signoff run or sim: benches/tran_step_check.py repeats the slowest code at a tenth of the time step, signoff/crossings.toml adds three corners for `signoff sim`, and doc/settling_attempts.py with doc/lvt_curves.py evaluates the settling estimate of variants of the string and switches.
+
+The predict bench (benches/predict.py, a command bench) runs the dc sweep of the extracted block at each corner beside the tool's prediction, with the switch cells characterised at that corner and the off current of every off switch taken into account, and prints error_lsb. The derivation behind the prediction, the thesis comparison and the loading-window study (doc/loading_window.py) are in "DAC6 equations". benches/predict_op_check.py repeats one code of the bench's sweep as a plain operating point, outside CI.
