@@ -9,7 +9,7 @@ DAC6 design review table
 1. Sources
 ==========
 
-The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, and R10 to R12 while the settling and leakage rows were measured, each by the run or test that the row names. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
+The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, and R13 to R15 while the prediction was built, each by the run or test that the row names. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
 
 2. Findings
 ===========
@@ -31,13 +31,13 @@ The findings, their fixes and their coverage are listed in the following table.
      - W = 4 um, L = 0.15 um pfet, OUT at VP, code 0, 85 C: 12 nA at tt and 147 nA at ff against 10 nA.
      - high
      - Output pfet at L = 0.35 um (design file rule, refused below). Sizing refuses an output switch above 5 nA at ff and 85 C. Characterise records off current at 85 C and 125 C.
-     - tests/test_design.py (L just under 0.35 um refused), tests/test_size.py (4.99 nA passes, 5.01 nA refused), tests/test_characterise.py (one-device probe, L = 0.15 um case over budget), the project rows sw_out_leak_b0 and sw_out_leak_bvdd of signoff/dac6.toml (switch bench on the extracted cell, 5 nA at 85 C at every corner), doc/switch_cells.md. The leakage row needs the leak bench (pending).
+     - tests/test_design.py (L just under 0.35 um refused), tests/test_size.py (4.99 nA passes, 5.01 nA refused), tests/test_characterise.py (one-device probe, L = 0.15 um case over budget), the project rows sw_out_leak_b0 and sw_out_leak_bvdd of signoff/dac6.toml (switch bench on the extracted cell, 5 nA at 85 C at every corner), doc/switch_cells.md. The leakage row on the extracted block gives at most 0.37 nA at ff_hot and 85 C against 10 nA (run R-TRAN).
    * - 2
      - Off switches leak into the taps at ff_hot.
      - The off top switch at C8 leaks 1.3 uA to 1.7 uA into FT at 125 C. INL reaches 0.48 to 0.67 LSB.
      - high
      - All eight top switches (cell dac6_sw_top), output switch, fine switches, body ties and logic pfets at L = 0.35 um. The nodal solver of the divider takes a current into any tap. See also R2.
-     - tests/test_divider.py (an injected current moves its tap). The inl and dnl rows at ff_hot on the extracted block give 0.031 LSB and 0.039 LSB (run R-DC below). The off-current term of the prediction, its fault and the prediction row need the predict step (pending).
+     - tests/test_divider.py (an injected current moves its tap). The inl and dnl rows at ff_hot on the extracted block give 0.031 LSB and 0.039 LSB (run R-DC below). The predict bench injects the off current of every off switch from a grid over both of its sides; the term is 0.040 LSB at ff_hot, code 56, and the prediction agrees with the extracted block within 0.0093 LSB there ("DAC6 equations", Section 8). Its fault entry, off_current, is not caught by the 0.1 LSB row (R14).
    * - 3
      - The current budget misses leakage.
      - Decoders with L = 0.15 um pfets draw 2 x 2.06 uA at ff_hot, 28.2 uA in all against 25 uA.
@@ -164,6 +164,24 @@ The findings, their fixes and their coverage are listed in the following table.
      - medium
      - The check leaves the deck's own .param vdd out, as signoff does. Every hold of the tran bench must end within 4 LSB of its code's voltage, or the post script fails.
      - tests/test_settling.py (a hold far off its code is refused), the step check of "DAC6 settling and output leakage", Section 4.
+   * - R13
+     - Off currents taken as linear in the far side's voltage overstate the prediction's off-current term.
+     - With each off switch's current interpolated linearly between B at VSS and B at VDD, the prediction at ff_hot differed from the extracted block by 3.48 LSB at code 48; without any off current, by 0.040 LSB. Between the two rails the current changes by decades, and with B near VDD a bottom switch draws 2.5 uA.
+     - high
+     - The characterise step sweeps both sides of each off switch over 37 points from 0 V to VDD, and the prediction interpolates the currents drawn from A and from B bilinearly in asinh of the current.
+     - tests/test_predict.py (decades and sign of the grid, garbled grids refused, currents of off fine switches through the selected one), the predict bench at ff_hot, 0.0093 LSB ("DAC6 equations", Section 8).
+   * - R14
+     - The off-current fault cannot fail the prediction row.
+     - Dropping the off currents moves the prediction by at most 0.040 LSB (ff_hot, code 56), under the row's 0.1 LSB.
+     - low
+     - None. The term is kept in the prediction, because it brings the ff_hot figure from 0.040 LSB to 0.0093 LSB.
+     - Fault entry off_current of signoff/dac6.toml, listed as a miss in signoff/pending (dac6:faults:off_current).
+   * - R15
+     - The thesis's printed equations do not give its DAC.
+     - Equations 3.115 and 3.116 of the thesis on an analog vector-quantization system, Section 3.5, as printed, give 0 V at every code with the low bits at zero and INL of -56 LSB at code 56 of its own case; they carry no loading, and the output resistance peaks at codes 28 and 36 (7089 ohm), not at code 100000 (997.5 ohm), with ideal switches.
+     - low
+     - The tool derives its own expression ("DAC6 equations", Sections 2 to 5) and uses the thesis only as a comparison.
+     - `sickle-tap thesis`, tests/test_thesis.py (printed form and code 100000 by hand), tests/test_divider.py (closed form against the nodal solution on random strings).
 
 3. Run R-DC
 ===========
