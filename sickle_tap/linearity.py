@@ -111,22 +111,24 @@ def _is_number(word):
     return True
 
 
-def read_sweep(path):
-    """The columns of the dc bench's wrdata file, found by vector name and checked row by row."""
+def read_columns(path, columns, kind, rows_name):
+    """A wrdata file written with wr_vecnames and wr_singlescale: the column index of each vector of
+    columns (key: vector name), the table of numbers and the file's line number of each row. kind names
+    the file in errors ("sweep", "waveform") and rows_name its rows ("codes", "time points")."""
     path = Path(path)
     if not path.is_file():
-        raise SickleError(f"sweep {path} does not exist")
+        raise SickleError(f"{kind} {path} does not exist")
     lines = [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").split("\n"), 1)
              if line.strip()]
     if not lines:
-        raise SickleError(f"sweep {path} is empty")
+        raise SickleError(f"{kind} {path} is empty")
 
     # header
     header = [word.lower() for word in lines[0][1]]
     if _is_number(header[0]):
         raise SickleError(f"{path}: the first line holds numbers, not vector names; the bench must set wr_vecnames")
     index = {}
-    for key, name in COLUMNS.items():
+    for key, name in columns.items():
         count = header.count(name)
         if count == 0:
             raise SickleError(f"{path} has no column {name}")
@@ -137,7 +139,7 @@ def read_sweep(path):
     # rows
     rows = lines[1:]
     if not rows:
-        raise SickleError(f"{path} holds a header and no codes")
+        raise SickleError(f"{path} holds a header and no {rows_name}")
     table = np.empty((len(rows), len(header)))
     for row, (number, words) in enumerate(rows):
         if len(words) != len(header):
@@ -148,8 +150,14 @@ def read_sweep(path):
             raise SickleError(f"{path}, line {number}: {' '.join(words)!r} is not a row of numbers") from None
         if not np.all(np.isfinite(table[row])):
             raise SickleError(f"{path}, line {number}: a value is not finite")
+    return index, table, [number for number, _ in rows]
 
-    _check_codes(path, table[:, index["codes"]], [number for number, _ in rows])
+
+def read_sweep(path):
+    """The columns of the dc bench's wrdata file, found by vector name and checked row by row."""
+    path = Path(path)
+    index, table, rows = read_columns(path, COLUMNS, "sweep", "codes")
+    _check_codes(path, table[:, index["codes"]], rows)
     return Sweep(path, **{key: table[:, column].copy() for key, column in index.items()})
 
 # ==================================================================

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import SickleError
+from . import SickleError, linearity
 
 CODES = 64
 BAND_LSB = 0.5                 # the settling band, each side of the final value
@@ -72,51 +72,18 @@ class Wave:
     vn: np.ndarray
 
 
-def _is_number(word):
-    try:
-        float(word)
-    except ValueError:
-        return False
-    return True
-
-
 def read_wave(path):
     """The columns of the tran bench's wrdata file, found by vector name and checked row by row."""
     path = Path(path)
-    if not path.is_file():
-        raise SickleError(f"waveform {path} does not exist")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").split("\n"), 1)
-             if line.strip()]
-    if not lines:
-        raise SickleError(f"waveform {path} is empty")
-    header = [word.lower() for word in lines[0][1]]
-    if _is_number(header[0]):
-        raise SickleError(f"{path}: the first line holds numbers, not vector names; the bench must set wr_vecnames")
-    index = {}
-    for key, name in COLUMNS.items():
-        count = header.count(name)
-        if count != 1:
-            raise SickleError(f"{path} names column {name} {count} times, not once; the bench must set "
-                              f"wr_vecnames and wr_singlescale")
-        index[key] = header.index(name)
-    rows = lines[1:]
+    index, table, rows = linearity.read_columns(path, COLUMNS, "waveform", "time points")
     if len(rows) < 2:
         raise SickleError(f"{path} holds {len(rows)} time points, too few for a waveform")
-    table = np.empty((len(rows), len(header)))
-    for row, (number, words) in enumerate(rows):
-        if len(words) != len(header):
-            raise SickleError(f"{path}, line {number}: {len(words)} values under {len(header)} vector names")
-        try:
-            table[row] = [float(word) for word in words]
-        except ValueError:
-            raise SickleError(f"{path}, line {number}: {' '.join(words)!r} is not a row of numbers") from None
-        if not np.all(np.isfinite(table[row])):
-            raise SickleError(f"{path}, line {number}: a value is not finite")
     time = table[:, index["time"]]
     if np.any(np.diff(time) <= 0):
-        line = rows[int(np.argmax(np.diff(time) <= 0)) + 1][0]
+        line = rows[int(np.argmax(np.diff(time) <= 0)) + 1]
         raise SickleError(f"{path}, line {line}: time does not rise")
     return Wave(path, **{key: table[:, column].copy() for key, column in index.items()})
+
 
 # ==================================================================
 # Holds
