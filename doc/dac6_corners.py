@@ -5,7 +5,9 @@
 # resistance of DAC6 at each corner of the specification table, from
 # the committed design, the switch curves of `make characterise` and
 # off-current grids characterised here. Not part of CI:
-#     .venv/bin/python doc/dac6_corners.py
+#     .venv/bin/python doc/dac6_corners.py [--codes]
+# With --codes, each corner's output, INL, DNL and output resistance
+# follow code by code, in the form of `sickle-tap thesis`.
 import sys
 from pathlib import Path
 
@@ -17,12 +19,13 @@ sys.path.insert(0, str(ROOT))
 from sickle_tap import characterise, design as design_file, divider, kit, linearity, predict, size, spec as spec_file  # noqa: E402,E501
 
 
-def main():
+def main(codes=False):
     spec = spec_file.load(ROOT / "signoff/dac6.limits.toml")
     design = design_file.load(ROOT / "designs/dac6/design.toml")
     curves = characterise.read(ROOT / "build/characterise/switches.json", spec)
     netlists = characterise.switch_netlists(design)
     resistor = kit.resistor()
+    detail = []
     print("| Corner | Largest INL (LSB, code) | Largest DNL (LSB, step from code) | Off-current term (LSB, code) "
           "| Largest output resistance (kohm, code) |")
     print("|---|---:|---:|---:|---:|")
@@ -43,7 +46,15 @@ def main():
         peak = int(np.argmax(rout))
         print(f"| {corner.name} | {worst_inl:+.4f} ({inl_code}) | {worst_dnl:+.4f} ({dnl_code}) | "
               f"{term.max():.4f} ({int(np.argmax(term))}) | {rout[peak] / 1e3:.1f} ({peak}) |", flush=True)
+        detail.append((corner.name, volts, inl, dnl, rout))
+    if not codes:
+        return
+    for name, volts, inl, dnl, rout in detail:
+        print(f"\n{name}\n{'code':>4}  {'V':>10}  {'INL':>8}  {'DNL':>8}  {'Rout kohm':>9}")
+        for code in range(divider.CODES):
+            step = f"{dnl[code]:+8.4f}" if code < divider.CODES - 1 else ""
+            print(f"{code:4d}  {volts[code]:10.6f}  {inl[code]:+8.4f}  {step:>8}  {rout[code] / 1e3:9.1f}")
 
 
 if __name__ == "__main__":
-    main()
+    main("--codes" in sys.argv[1:])

@@ -180,15 +180,9 @@ def figures(design, resistor, corner, ron, grid, sweep):
     ron and grid are what characterise.on_resistance and leak_grid give
     at the corner. Also returns the size of the off-current term.
     """
-    curves = {}
-    for name in ("bot", "top", "fine"):
-        try:
-            volts, ohms = np.asarray(ron[name]["v"], float), np.asarray(ron[name]["ron_ohm"], float)
-        except (KeyError, TypeError, ValueError):
-            raise SickleError(f"the on-resistance curve of {name} is missing or garbled") from None
-        if volts.shape != ohms.shape or volts.size < 2 or not np.all(np.isfinite(ohms)) or ohms.min() <= 0:
-            raise SickleError(f"the on-resistance curve of {name} is garbled")
-        curves[name] = lambda volt, volts=volts, ohms=ohms: float(np.interp(volt, volts, ohms))
+    from .size import curve
+    table = {"corners": {corner.name: {"switches": ron}}}
+    curves = {name: curve(table, corner.name, name) for name in ("bot", "top", "fine")}
     try:
         leaks = {name: OffSwitch(grid[name]) for name in ("bot", "top", "fine")}
     except KeyError as missing:

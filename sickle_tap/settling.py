@@ -21,7 +21,6 @@ STILL_SHARE = 0.1              # the last tenth
 LEVEL_TOLERANCE = 0.01         # code column, in codes, away from an edge
 FINAL_TOLERANCE_LSB = 4.0      # a hold that ends further from its code's voltage is not the block's
 HOLD_SPREAD = 1e-3             # holds must be equal within this share
-RAIL_SPREAD_V = 1e-6
 COLUMNS = {"time": "time", "codes": "v(code)", "out": "v(out)", "vp": "v(vp)", "vn": "v(vn)"}
 
 
@@ -155,12 +154,8 @@ def holds(wave):
 
 
 def lsb(wave):
-    for name, values in (("v(vp)", wave.vp), ("v(vn)", wave.vn)):
-        if np.ptp(values) > RAIL_SPREAD_V:
-            raise SickleError(f"{wave.path}: {name} moves by {np.ptp(values) * 1e6:.3g} uV")
-    vp, vn = float(wave.vp[0]), float(wave.vn[0])
-    if vp <= vn:
-        raise SickleError(f"{wave.path}: v(vp) of {vp} V is not above v(vn) of {vn} V")
+    """The LSB of the waveform's VP and VN, which must hold still, and VN."""
+    vp, vn = linearity.rails(wave)
     return (vp - vn) / CODES, vn
 
 

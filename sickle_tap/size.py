@@ -28,7 +28,7 @@ SETTLE_SHARE = 0.8             # of each settling row; the rest is left for what
 SETTLE_SCALES = (1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)   # fine and output switch widths over their drawn ones
 LOAD_PF = 1.0                  # the settling row's load, "into 1 pF"
 OUT_NET_FF = 50.0              # OUT apart from the load: wiring and the output switch's drain; the c_out row
-WIRE_FF = 40.0                 # each routed tap net, FT and X; about 30 fF each on the extracted block
+WIRE_FF = 40.0                 # each routed tap net, FT and X; 16 fF to 89 fF on the extracted taps
 LOGIC = {"n_w_um": 0.65, "n_l_um": 0.15, "p_w_um": 1.0, "p_l_um": 0.35}
 TIES = {"tie_n_w_um": 0.42, "tie_n_l_um": 0.15, "tie_p_w_um": 0.42, "tie_p_l_um": 0.35}
 

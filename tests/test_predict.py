@@ -175,3 +175,29 @@ def test_dc_deck_for_the_bench_drops_title_and_supply():
     assert deck[0].startswith("* ") and deck[1] == '.include "/h/header.spice"' and deck[2] == '.include "/n/cells.spice"'
     assert not any(line.startswith(".param vdd=") for line in deck)
     assert "wrdata dc.txt v(code) v(out) v(vp) v(vn) i(vvp) i(vvdd)" in "\n".join(deck)
+
+
+def test_figures_of_a_matching_sweep(tmp_path, spec):
+    from sickle_tap import design as design_file, kit
+    from conftest import DESIGN
+    design = design_file.load(DESIGN)
+    corner = spec.corner("tt")
+    volts = [0.0, 0.9, 1.8]
+    ron = {name: {"v": volts, "ron_ohm": [ohm] * 3} for name, ohm in (("bot", 200.0), ("top", 100.0), ("fine", 1e3),
+                                                                        ("out", 1e3))}
+    zero = [[0.0] * 3] * 3
+    grid = {name: {"v": volts, "into_a": zero, "into_b": zero} for name in ("bot", "top", "fine", "out")}
+    coarse, fine, rx = predict.string(design, kit.resistor(), corner.res)
+    out = predict.transfer(1.8, 0.0, coarse, fine, rx, {name: (lambda v, o=ohm: o) for name, ohm in
+                                                          (("bot", 200.0), ("top", 100.0), ("fine", 1e3))})
+    table = columns(out=out)
+    table["v(vp)"][:] = 1.8
+    sweep = linearity.read_sweep(write(tmp_path, table))
+    found = predict.figures(design, kit.resistor(), corner, ron, grid, sweep)
+    assert found["error_lsb"] < 1e-5 and found["off_lsb"] == 0.0
+    del grid["top"]
+    with pytest.raises(SickleError, match="top"):
+        predict.figures(design, kit.resistor(), corner, ron, grid, sweep)
+    del ron["fine"]
+    with pytest.raises(SickleError, match="fine"):
+        predict.figures(design, kit.resistor(), corner, ron, {**grid, "top": grid["bot"]}, sweep)

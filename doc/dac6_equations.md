@@ -64,7 +64,7 @@ The derived form gives the plain string's boundary step of 1 + 7/K with K = 2492
 
 ## 7. DAC6 at each corner
 
-The prediction of DAC6 uses Section 2 through the nodal solution, with the characterised bottom and top switch resistances at their tap voltages and the off currents of every off switch injected at its two nodes (Section 8). The table below was printed by `.venv/bin/python doc/dac6_corners.py` at commit faecdbe, from the committed design file and the switch curves of `make characterise`. Rout includes the fine and output switches.
+The prediction of DAC6 uses Section 2 through the nodal solution, with the characterised bottom and top switch resistances at their tap voltages and the off currents of every off switch injected at its two nodes (Section 8). The table below was printed by `.venv/bin/python doc/dac6_corners.py` at commit faecdbe, from the committed design file and the switch curves of `make characterise`. Rout includes the fine and output switches. With --codes, the script then prints each corner code by code, as `sickle-tap thesis` prints the thesis case.
 
 | Corner | Largest INL (LSB, code) | Largest DNL (LSB, step from code) | Off-current term (LSB, code) | Largest Rout (kohm, code) |
 |---|---:|---:|---:|---:|
