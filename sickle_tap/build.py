@@ -7,7 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import SickleError, cells as registry, design as design_file, kit, settling
+from . import SickleError, cells as registry, design as design_file, kit, settling, size
 from .templates import render
 
 MAGIC_TIMEOUT_S = 600
@@ -111,7 +111,6 @@ HOLD_PER_SETTLE = 3.0
 HOLD_STEP_NS = 500
 EDGE_NS = 1
 TMAX_NS = 20
-LOAD_PF = 1.0                  # the settling row's load, "into 1 pF"
 PROBE_HZ = "1meg"
 POINTS_PER_LINE = 6
 
@@ -145,7 +144,7 @@ def tran_bench(design, source="designs/dac6/design.toml", codes=None, tmax_ns=TM
     hold = hold_ns(design)
     bits = [{"index": bit, "lines": steps([(code >> bit) & 1 for code in codes], hold, EDGE_NS)} for bit in range(6)]
     return render("tran.sp.j2", source=source, bits=bits, code_lines=steps(codes, hold, EDGE_NS), holds=len(codes),
-                  hold_ns=hold, edge_ns=EDGE_NS, stop_ns=len(codes) * hold, tmax_ns=tmax_ns, load_pf=LOAD_PF,
+                  hold_ns=hold, edge_ns=EDGE_NS, stop_ns=len(codes) * hold, tmax_ns=tmax_ns, load_pf=size.LOAD_PF,
                   probe_hz=PROBE_HZ)
 
 

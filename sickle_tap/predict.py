@@ -122,18 +122,20 @@ def transfer(vp, vn, coarse, fine, rx, ron, leaks=None):
     switches draw from X flows through the selected one and drops across
     it.
     """
-    out = np.empty(divider.CODES)
     bottom = lambda volt, m: ron["bot"](volt)  # noqa: E731
     top = lambda volt, m: ron["top"](volt)  # noqa: E731
+    if not leaks:
+        return divider.transfer(vp, vn, coarse, fine, rx, bottom, top)
+    out = np.empty(divider.CODES)
     for m in range(divider.SEGMENTS):
+        plain, _, _ = divider._segment(m, vp, vn, coarse, fine, rx, bottom, top)
         for k in range(divider.SEGMENTS):
-            inject, from_x = None, 0.0
-            for _ in range(OFF_PASSES if leaks else 1):
-                nodes, _, _ = divider._segment(m, vp, vn, coarse, fine, rx, bottom, top, inject)
-                if not leaks:
-                    break
-                currents, from_x = off_currents(m, k, nodes, vn, leaks)
-                inject = lambda segment, found=currents: found  # noqa: E731
+            nodes = plain
+            for _ in range(OFF_PASSES - 1):
+                currents, _ = off_currents(m, k, nodes, vn, leaks)
+                nodes, _, _ = divider._segment(m, vp, vn, coarse, fine, rx, bottom, top,
+                                               lambda segment, found=currents: found)
+            _, from_x = off_currents(m, k, nodes, vn, leaks)
             tap = nodes[f"F{k}"]
             out[divider.SEGMENTS * m + k] = tap - from_x * ron["fine"](tap)
     return out
