@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from sickle_tap import SickleError, characterise, design as design_file, kit, linearity, post, predict  # noqa: E402
 from sickle_tap.spec import Corner  # noqa: E402
 
-DESIGN = ROOT / "designs" / "dac6" / "design.toml"
+DESIGN = ROOT / design_file.DEFAULT_PATH
 DC_DECK = ROOT / "benches" / "dc.sp"
 NGSPICE_TIMEOUT_S = 1200
 FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"

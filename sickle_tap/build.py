@@ -138,7 +138,7 @@ def steps(values, hold, edge):
     return ["  ".join(text[start:start + POINTS_PER_LINE]) for start in range(0, len(text), POINTS_PER_LINE)]
 
 
-def tran_bench(design, source="designs/dac6/design.toml", codes=None, tmax_ns=TMAX_NS):
+def tran_bench(design, source=design_file.DEFAULT_PATH, codes=None, tmax_ns=TMAX_NS):
     """The tran deck; codes and tmax_ns replace the bench's sequence and time step for a check run."""
     codes = settling.sequence() if codes is None else list(codes)
     hold = hold_ns(design)
@@ -154,7 +154,7 @@ def benches(design, folder):
     folder.mkdir(parents=True, exist_ok=True)
     switches = [dict(design["switch"][name], name=name) for name in design_file.SWITCHES]
     path = folder / "switch.sp"
-    path.write_text(render("switch_bench.sp.j2", source="designs/dac6/design.toml", switches=switches))
+    path.write_text(render("switch_bench.sp.j2", source=design_file.DEFAULT_PATH, switches=switches))
     tran = folder / "tran.sp"
     tran.write_text(tran_bench(design))
     return [path, tran]

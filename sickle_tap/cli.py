@@ -5,9 +5,9 @@ import argparse
 import sys
 
 from . import SickleError
+from .design import DEFAULT_PATH as DESIGN
 
 SPEC = "signoff/dac6.limits.toml"
-DESIGN = "designs/dac6/design.toml"
 
 
 def _size(args):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import SickleError
 
+DEFAULT_PATH = "designs/dac6/design.toml"
 SWITCHES = ("bot", "top", "fine", "out")
 SWITCH_KEYS = ("n_w_um", "n_l_um", "p_w_um", "p_l_um", "n_fingers", "p_fingers",
                "tie_n_w_um", "tie_n_l_um", "tie_p_w_um", "tie_p_l_um")

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from . import SickleError, design as design_file, divider, kit, settling, spec as spec_file
+from . import SickleError, design as design_file, divider, floorplan, kit, settling, spec as spec_file
 
 # ==================================================================
 # Sizing rules
@@ -460,18 +460,15 @@ LOWER_TRACKS = 2 * 8
 
 def box_estimate(design):
     """Width and height of the whole block in um, from its cells and the tracks of its two channels."""
-    from .cells import decoder, rarray, switch, top
+    from .cells import decoder, rarray, switch
     array = rarray.geometry(design)
     widths, rows = switch.outline(design)
-    row_height = rows["top"] * top.GRID_NM / 1000
-    row_length = (sum(widths[kind] for _, kind in top.ROW if kind) * top.GRID_NM + 4 * top.GROUP_GAP) / 1000
+    row_height = rows["top"] * floorplan.GRID_NM / 1000
+    row_length = floorplan.row_length({kind: value * floorplan.GRID_NM for kind, value in widths.items()}) / 1000
     _, decoder_height, _ = decoder.outline(design)
-
-    def channel(tracks):
-        return (2 * top.CLEAR + (tracks - 1) * top.PITCH) / 1000
-
-    width = max(array["width"], row_length + (top.ROW_LEFT + 2 * top.STRAP) / 1000)
-    height = array["height"] + channel(UPPER_TRACKS) + row_height + channel(LOWER_TRACKS) + decoder_height
+    width = max(array["width"], row_length + (floorplan.ROW_LEFT + 2 * floorplan.STRAP) / 1000)
+    height = (array["height"] + floorplan.channel_height(UPPER_TRACKS) / 1000 + row_height
+              + floorplan.channel_height(LOWER_TRACKS) / 1000 + decoder_height)
     return width, height
 
 # ==================================================================

@@ -9,12 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sickle_tap import characterise, spec as spec_file
+from sickle_tap import characterise, design as design_file, spec as spec_file
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SPEC = ROOT / "signoff" / "dac6.limits.toml"
-DESIGN = ROOT / "designs" / "dac6" / "design.toml"
+DESIGN = ROOT / design_file.DEFAULT_PATH
 
 
 @pytest.fixture

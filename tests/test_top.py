@@ -2,11 +2,13 @@
 # test_top.py   DAC6 top level, netlist, channels and floor plan
 # ------------------------------------------------------------------
 import shutil
+import subprocess
+import sys
 
 import pytest
 
-from conftest import DESIGN
-from sickle_tap import SickleError, build, design as design_file, size
+from conftest import DESIGN, ROOT
+from sickle_tap import SickleError, build, design as design_file, floorplan, size
 from sickle_tap.cells import TOP, cells as registry, top
 from sickle_tap.cells.top import Net, Pin
 
@@ -151,3 +153,15 @@ def test_floor_plan_is_the_built_box(design, tmp_path):
 def test_box_of_a_cell_not_built_is_refused(tmp_path):
     with pytest.raises(SickleError, match="not built"):
         build.bbox("dac6", tmp_path)
+
+
+def test_row_length_is_the_drawn_row(design):
+    plan = top.floorplan(design)
+    assert plan["row_end"] - plan["places"]["XB0"] == floorplan.row_length(plan["parts"]["widths"])
+
+
+def test_writers_and_sizing_leave_the_command_out():
+    code = "import sys, sickle_tap.cells.top, sickle_tap.size, sickle_tap.build; print('sickle_tap.cli' in sys.modules)"
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "False"

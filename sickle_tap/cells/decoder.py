@@ -4,7 +4,7 @@
 from dataclasses import dataclass, field
 
 from .. import SickleError
-from ..cli import DESIGN
+from ..design import DEFAULT_PATH
 from ..templates import render
 from . import Cell
 
@@ -374,7 +374,7 @@ def schematic(design):
     logic = design["logic"]
     codes = [{"code": code, "inputs": [f"A{bit}" if code >> bit & 1 else f"A{bit}B" for bit in range(BITS)]}
              for code in range(CODES)]
-    return render(f"{NAME}.spice.j2", cell=NAME, source=DESIGN, ports=PORTS, bits=BITS, codes=codes,
+    return render(f"{NAME}.spice.j2", cell=NAME, source=DEFAULT_PATH, ports=PORTS, bits=BITS, codes=codes,
                   n_w=logic["n_w_um"], n_l=logic["n_l_um"], p_w=logic["p_w_um"], p_l=logic["p_l_um"])
 
 
@@ -386,6 +386,6 @@ def cells(design):
     logic = design["logic"]
     drv_tcl = render(f"{NAME}.tcl.j2", subcells=[], top=_units(drv),
                      ports={name: index + 1 for index, name in enumerate(DRIVER_PORTS)})
-    drv_spice = render(f"{DRIVER}.spice.j2", cell=DRIVER, source=DESIGN, ports=DRIVER_PORTS,
+    drv_spice = render(f"{DRIVER}.spice.j2", cell=DRIVER, source=DEFAULT_PATH, ports=DRIVER_PORTS,
                        n_w=logic["n_w_um"], n_l=logic["n_l_um"], p_w=logic["p_w_um"], p_l=logic["p_l_um"])
     return [Cell(NAME, PORTS, schematic(design), tcl), Cell(DRIVER, DRIVER_PORTS, drv_spice, drv_tcl)]

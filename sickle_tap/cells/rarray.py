@@ -5,7 +5,6 @@ from dataclasses import dataclass, field
 
 from .. import SickleError
 from .. import design as design_file
-from ..cli import DESIGN
 from ..templates import render
 from . import Cell
 
@@ -271,7 +270,7 @@ def geometry(design):
 def schematic(design):
     order = {"coarse": 0, "fine": 1, "dummy": 2}
     units = sorted(row(design), key=lambda unit: (order[unit.string], unit.column))
-    return render(f"{NAME}.spice.j2", cell=NAME, source=DESIGN, ports=PORTS, model=design["resistor"]["model"],
+    return render(f"{NAME}.spice.j2", cell=NAME, source=design_file.DEFAULT_PATH, ports=PORTS, model=design["resistor"]["model"],
                   units=units)
 
 

@@ -4,12 +4,11 @@
 from dataclasses import dataclass
 
 from .. import SickleError
-from ..design import SWITCHES
+from ..design import DEFAULT_PATH, SWITCHES
 from ..templates import render
 from . import Cell
 
 PORTS = ("A", "B", "EN", "ENB", "VDD", "VSS")
-SOURCE = "designs/dac6/design.toml"
 RULE = "-" * 66
 GRID_UM = 0.005
 
@@ -404,7 +403,7 @@ def cells(design):
     for name in SWITCHES:
         group = groups[name]
         cell = f"dac6_sw_{name}"
-        schematic = render("dac6_sw.spice.j2", rule=RULE, cell=cell, source=SOURCE,
+        schematic = render("dac6_sw.spice.j2", rule=RULE, cell=cell, source=DEFAULT_PATH,
                            n=_size(group["XMN"]), p=_size(group["XMP"]),
                            tie_n=_size(group["XTNA"]), tie_p=_size(group["XTPA"]))
         drawing = layout(group, rows)

@@ -4,13 +4,14 @@
 from dataclasses import dataclass
 
 from .. import SickleError
+from ..design import DEFAULT_PATH
+from ..floorplan import (CLEAR, DECODER_GAP, GRID_NM, GROUP_GAP, INPUT_REACH, PIN_VIA, PITCH, ROW, ROW_LEFT,
+                         SEARCH_STEP, SEARCH_STEPS, SEGMENTS, SPACE, STRAP, VIA, WIRE, channel_height)
 from ..templates import render
 from . import Cell, decoder, rarray, switch
 
 NAME = "dac6"
-SOURCE = "designs/dac6/design.toml"
 RULE = "-" * 66
-SEGMENTS = 8
 PORTS = ("VP", "VN", "VDD", "VSS", "D5", "D4", "D3", "D2", "D1", "D0", "HIZ_N", "OUT")
 
 
@@ -44,30 +45,10 @@ def switches():
 
 
 def schematic():
-    return render(f"{NAME}.spice.j2", rule=RULE, cell=NAME, source=SOURCE, ports=PORTS, array_nets=rarray.PORTS,
+    return render(f"{NAME}.spice.j2", rule=RULE, cell=NAME, source=DEFAULT_PATH, ports=PORTS, array_nets=rarray.PORTS,
                   coarse_y=[f"CY{m}" for m in range(SEGMENTS)], coarse_yb=[f"CYB{m}" for m in range(SEGMENTS)],
                   fine_y=[f"FY{k}" for k in range(SEGMENTS)], fine_yb=[f"FYB{k}" for k in range(SEGMENTS)],
                   switches=switches())
-
-
-# ==================================================================
-# Rules and floor plan, nm
-# ==================================================================
-
-GRID_NM      = 5
-WIRE         = 320      # met1 tracks, met2 drops and via pads
-VIA          = 260
-SPACE        = 140
-PITCH        = WIRE + SPACE
-PIN_VIA      = 250      # via centre inside a switch cell, from its edge
-CLEAR        = 360      # channel edge to the nearest track centre
-GROUP_GAP    = 1000     # between switch groups, room for one B riser
-STRAP        = 480      # VSS and VDD straps on the block's sides
-ROW_LEFT     = 1500
-INPUT_REACH  = 800      # decoder edge to the nearest input drop
-DECODER_GAP  = 2500
-SEARCH_STEP  = 50
-SEARCH_STEPS = 40
 
 
 def nm(value_um):
@@ -177,11 +158,6 @@ def draw_channel(drawing, nets, low):
 # ==================================================================
 # Floor plan
 # ==================================================================
-
-ROW = [(f"XB{m}", "bot") for m in range(SEGMENTS)] + [("FB", None)] + \
-      [(f"XT{m}", "top") for m in range(SEGMENTS)] + [("FT", None)] + \
-      [(f"XF{k}", "fine") for k in range(SEGMENTS)] + [("X", None)] + [("XO", "out"), ("OUT", None)]
-
 
 def _parts(design):
     widths, rows = switch.outline(design)
@@ -295,9 +271,9 @@ def floorplan(design):
         "channel over the decoders")
     fine_x = fine_low + shift
 
-    row_y = dec_height + 2 * CLEAR + (lower_tracks - 1) * PITCH
+    row_y = dec_height + channel_height(lower_tracks)
     row_top = row_y + height
-    array_y = row_top + 2 * CLEAR + (upper_tracks - 1) * PITCH
+    array_y = row_top + channel_height(upper_tracks)
     parts["array_y"] = array_y
     upper = upper_nets(parts, places, row_top)
     lower = lower_nets(parts, places, row_y, coarse_x, fine_x)

@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------
+# floorplan.py   DAC6 floor-plan rules and switch row order
+# ------------------------------------------------------------------
+
+SEGMENTS = 8
+
+# ==================================================================
+# Rules, nm
+# ==================================================================
+
+GRID_NM      = 5
+WIRE         = 320      # met1 tracks, met2 drops and via pads
+VIA          = 260
+SPACE        = 140
+PITCH        = WIRE + SPACE
+PIN_VIA      = 250      # via centre inside a switch cell, from its edge
+CLEAR        = 360      # channel edge to the nearest track centre
+GROUP_GAP    = 1000     # between switch groups, room for one B riser
+STRAP        = 480      # VSS and VDD straps on the block's sides
+ROW_LEFT     = 1500
+INPUT_REACH  = 800      # decoder edge to the nearest input drop
+DECODER_GAP  = 2500
+SEARCH_STEP  = 50
+SEARCH_STEPS = 40
+
+# ==================================================================
+# Switch row
+# ==================================================================
+
+# Each group of switch cells is followed by a gap named after the net
+# that its B riser takes up.
+ROW = [(f"XB{m}", "bot") for m in range(SEGMENTS)] + [("FB", None)] + \
+      [(f"XT{m}", "top") for m in range(SEGMENTS)] + [("FT", None)] + \
+      [(f"XF{k}", "fine") for k in range(SEGMENTS)] + [("X", None)] + [("XO", "out"), ("OUT", None)]
+
+
+def row_length(widths):
+    """Length of the switch row in nm, cells and gaps, from each kind's cell width in nm."""
+    return sum(widths[kind] if kind else GROUP_GAP for _, kind in ROW)
+
+
+def channel_height(tracks):
+    """Height in nm of a routing channel of the given number of met1 tracks."""
+    return 2 * CLEAR + (tracks - 1) * PITCH
