@@ -16,14 +16,19 @@ vhiz   hiz_n  0  {vdd}
 * ==================================================================
 * Code source and bit drivers
 * ==================================================================
-* Each bit is floor((code + 0.5) / 2^k) mod 2, taken at whole codes.
+* Between whole codes n and n + 1 each bit moves linearly from its
+* value at n to its value at n + 1, so that a sweep of the code source
+* passes from one code to the next through physical states. At a whole
+* code every bit is exactly 0 or {vdd}.
 vcode  code   0  0
-bd0    d0     0  v = {vdd} * (floor((v(code) + 0.5) / 1)  - 2 * floor((v(code) + 0.5) / 2))
-bd1    d1     0  v = {vdd} * (floor((v(code) + 0.5) / 2)  - 2 * floor((v(code) + 0.5) / 4))
-bd2    d2     0  v = {vdd} * (floor((v(code) + 0.5) / 4)  - 2 * floor((v(code) + 0.5) / 8))
-bd3    d3     0  v = {vdd} * (floor((v(code) + 0.5) / 8)  - 2 * floor((v(code) + 0.5) / 16))
-bd4    d4     0  v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-bd5    d5     0  v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+.func bit(n, k) {floor(n / 2**k) - 2 * floor(n / 2**(k + 1))}
+.func level(c, k) {(1 - (c - floor(c))) * bit(floor(c), k) + (c - floor(c)) * bit(floor(c) + 1, k)}
+bd0    d0     0  v = {vdd} * level(v(code), 0)
+bd1    d1     0  v = {vdd} * level(v(code), 1)
+bd2    d2     0  v = {vdd} * level(v(code), 2)
+bd3    d3     0  v = {vdd} * level(v(code), 3)
+bd4    d4     0  v = {vdd} * level(v(code), 4)
+bd5    d5     0  v = {vdd} * level(v(code), 5)
 
 * ==================================================================
 * Block, OUT unloaded
@@ -31,25 +36,63 @@ bd5    d5     0  v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) +
 xdut   vp vn vdd vss d5 d4 d3 d2 d1 d0 hiz_n out  dac6
 
 .control
-* Every code is solved from gmin stepping. A dc sweep, and an op that
-* starts with plain Newton, settle on false solutions at some codes,
-* with string nodes tens of volts out where the xhigh_po body
-* expression has a pole. A solution with OUT off the rails or more
-* than 1 mA from a supply cannot be the block's, so that code is
-* solved again by source stepping.
+* Every code is solved by op from gmin stepping. The xhigh_po body
+* expression has a pole some volts across a unit, and past it a
+* Newton step can settle on a false solution with string nodes volts
+* outside the rails and tens of mA through VP. A solution with OUT
+* more than 50 mV off the rails, more than 1 mA from VP or VDD, or VP
+* current flowing back is not a state of this block, and the code is
+* solved again. The first retry sweeps the code source from the last
+* code that op solved, so that each step starts from the solution
+* before it on the physical branch. Source stepping is the last
+* retry. A code that all three leave false is written as it stands,
+* and the post script refuses the run.
 option noopiter
 set wr_singlescale
 set wr_vecnames
 let index = 0
+let anchor = -1
 while index lt 64
   alter vcode dc = $&index
   op
-  let false = -i(vvp) lt 0 or -i(vvp) gt 1m or abs(i(vvdd)) gt 1m or v(out) lt v(vn) - 50m or v(out) gt v(vp) + 50m
+  let false = -i(vvp) lt 0 or abs(i(vvp)) gt 1m or abs(i(vvdd)) gt 1m or v(out) lt v(vn) - 50m or v(out) gt v(vp) + 50m
   if false
-    echo "dc.sp: code $&index solved again by source stepping"
+    let from = anchor
+    let step = 0.25
+    if anchor lt 0
+      let from = index + 1
+      let step = -0.25
+    end
+    echo "dc.sp: code $&index false after gmin stepping, swept again from code $&from"
+    dc vcode $&from $&index $&step
+    set sweep = $curplot
+    let last = length(v(out)) - 1
+    let row_vp = v(vp)[last]
+    let row_code = v(code)[last]
+    let row_out = v(out)[last]
+    let row_vn = v(vn)[last]
+    let row_ivp = i(vvp)[last]
+    let row_ivdd = i(vvdd)[last]
+    setplot new
+    let vp = {$sweep}.row_vp
+    let code = {$sweep}.row_code
+    let out = {$sweep}.row_out
+    let vn = {$sweep}.row_vn
+    let vvp#branch = {$sweep}.row_ivp
+    let vvdd#branch = {$sweep}.row_ivdd
+    let false = -i(vvp) lt 0 or abs(i(vvp)) gt 1m or abs(i(vvdd)) gt 1m or v(out) lt v(vn) - 50m or v(out) gt v(vp) + 50m
+  else
+    let anchor = index
+  end
+  if false
+    echo "dc.sp: code $&index false after the sweep, solved again by source stepping"
     option gminsteps=0
     op
-    option gminsteps=10
+    option gminsteps=1
+    let false = -i(vvp) lt 0 or abs(i(vvp)) gt 1m or abs(i(vvdd)) gt 1m or v(out) lt v(vn) - 50m or v(out) gt v(vp) + 50m
+    if false
+      echo "dc.sp: code $&index false after every method"
+    end
   end
   wrdata dc.txt v(code) v(out) v(vp) v(vn) i(vvp) i(vvdd)
   set appendwrite

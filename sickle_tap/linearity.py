@@ -13,6 +13,8 @@ CODES = 64
 MISSING_LSB = 0.1              # a step below this is a missing code
 RAIL_SPREAD_V = 1e-6
 CODE_TOLERANCE = 1e-6
+RAIL_MARGIN_V = 0.05           # OUT further outside VN to VP is no state of the block
+SUPPLY_LIMIT_A = 1e-3          # nor is more current than this from VP or VDD
 COLUMNS = {"codes": "v(code)", "out": "v(out)", "vp": "v(vp)", "vn": "v(vn)", "i_vp": "i(vvp)", "i_vdd": "i(vvdd)"}
 
 # ==================================================================
@@ -153,12 +155,53 @@ def read_columns(path, columns, kind, rows_name):
     return index, table, [number for number, _ in rows]
 
 
+def false_codes(sweep):
+    """Every code whose solution is no state of the block, with what is wrong with it.
+
+    OUT beyond a rail by more than RAIL_MARGIN_V, more than SUPPLY_LIMIT_A
+    from VP or VDD, or current flowing back into VP marks a false
+    solution of the xhigh_po body expression.
+    """
+    found = []
+    for index, code in enumerate(sweep.codes.astype(int)):
+        out, vp, vn = sweep.out[index], sweep.vp[index], sweep.vn[index]
+        string, logic = -sweep.i_vp[index], -sweep.i_vdd[index]
+        faults = []
+        if out > vp + RAIL_MARGIN_V:
+            faults.append(f"v(out) {out:.4g} V is {(out - vp) * 1e3:.4g} mV above v(vp) {vp:.4g} V")
+        if out < vn - RAIL_MARGIN_V:
+            faults.append(f"v(out) {out:.4g} V is {(vn - out) * 1e3:.4g} mV below v(vn) {vn:.4g} V")
+        if abs(string) > SUPPLY_LIMIT_A:
+            faults.append(f"{abs(string) * 1e3:.4g} mA {'from' if string > 0 else 'into'} VP")
+        elif string < 0:
+            faults.append(f"{-string * 1e6:.4g} uA flowing back into VP")
+        if abs(logic) > SUPPLY_LIMIT_A:
+            faults.append(f"{abs(logic) * 1e3:.4g} mA {'from' if logic > 0 else 'into'} VDD")
+        if faults:
+            found.append((int(code), faults))
+    return found
+
+
 def read_sweep(path):
-    """The columns of the dc bench's wrdata file, found by vector name and checked row by row."""
+    """The columns of the dc bench's wrdata file, found by vector name and checked row by row.
+
+    A sweep holding a false solution at any code is refused whole, so that
+    no figure is taken from it.
+    """
     path = Path(path)
     index, table, rows = read_columns(path, COLUMNS, "sweep", "codes")
     _check_codes(path, table[:, index["codes"]], rows)
-    return Sweep(path, **{key: table[:, column].copy() for key, column in index.items()})
+    sweep = Sweep(path, **{key: table[:, column].copy() for key, column in index.items()})
+    false = false_codes(sweep)
+    if false:
+        if len(false) == 1:
+            code, faults = false[0]
+            what = f"the solution at code {code} is no state of the block ({', '.join(faults)})"
+        else:
+            named = "; ".join(f"code {code}: {', '.join(faults)}" for code, faults in false)
+            what = f"the solutions at {_listed([code for code, _ in false])} are no state of the block ({named})"
+        raise SickleError(f"{path}: {what}; the run is refused and no figure is taken from it")
+    return sweep
 
 # ==================================================================
 # Figures and report

@@ -224,6 +224,90 @@ def test_post_script_bad_setting(tmp_path, res, temp):
     assert judged(result.stdout) == {}
 
 # ==================================================================
+# False solutions
+# ==================================================================
+
+MV, MA = 1e-3, 1e-3
+
+
+def off_bounds(case, past):
+    """A sweep with code 37 at or just past one bound; past moves it 0.1 mV or 1 uA beyond, inside 0.1 mV or 1 uA."""
+    shift = 1 if past else -1
+    table = columns()
+    column, value = {"over vp": ("v(out)", VP + 50 * MV + shift * 0.1 * MV),
+                     "under vn": ("v(out)", -50 * MV - shift * 0.1 * MV),
+                     "from vp": ("i(vvp)", -(MA + shift * 1e-6)),
+                     "into vp": ("i(vvp)", MA + shift * 1e-6),
+                     "from vdd": ("i(vvdd)", -(MA + shift * 1e-6)),
+                     "into vdd": ("i(vvdd)", MA + shift * 1e-6)}[case]
+    table[column] = table[column].astype(float).copy()
+    table[column][37] = value
+    return table
+
+
+BOUNDS = ["over vp", "under vn", "from vp", "into vp", "from vdd", "into vdd"]
+
+
+@pytest.mark.parametrize("case", BOUNDS)
+def test_code_just_past_a_bound_refused(tmp_path, case):
+    path = write(tmp_path, off_bounds(case, past=True))
+    with pytest.raises(SickleError, match="code 37 is no state of the block"):
+        linearity.read_sweep(path)
+    result = post(tmp_path)
+    assert result.returncode == 1 and "code 37" in result.stderr
+    assert judged(result.stdout) == {}
+
+
+@pytest.mark.parametrize("case", [case for case in BOUNDS if case != "into vp"])
+def test_code_just_inside_a_bound_kept(tmp_path, case):
+    data = linearity.read_sweep(write(tmp_path, off_bounds(case, past=False)))
+    result = linearity.figures(data, 1.0)
+    if case in ("over vp", "under vn"):
+        assert result["inl_code"] == 37 and result["inl_lsb"] > 1
+    elif case.startswith("from"):
+        assert result["idd_code"] == 37 and result["idd_ua"] > 999
+
+
+def test_current_back_into_vp_refused(tmp_path):
+    # VP feeds the string at every code, so any current back into it
+    # marks a false solution even within 1 mA.
+    table = columns()
+    table["i(vvp)"] = table["i(vvp)"].copy()
+    table["i(vvp)"][12] = 1e-9
+    with pytest.raises(SickleError, match="code 12 is no state of the block.*back into VP"):
+        linearity.read_sweep(write(tmp_path, table))
+
+
+def test_every_false_code_named(tmp_path):
+    table = off_bounds("over vp", past=True)
+    table["i(vvdd)"] = table["i(vvdd)"].copy()
+    table["i(vvdd)"][5] = 0.16
+    with pytest.raises(SickleError, match=r"codes 5 and 37 are no state.*code 5: 160 mA into VDD; code 37: v\(out\)"):
+        linearity.read_sweep(write(tmp_path, table))
+
+
+FALSE_SWEEP = ROOT / "tests" / "cases" / "dc_false_tt_612250111.txt"
+
+
+def bench_output(case, folder):
+    """The case's sweep as the bench wrote it, without the provenance line on top, as folder/dc.txt."""
+    lines = [line for line in case.read_text().split("\n") if not line.startswith("#")]
+    path = folder / "dc.txt"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def test_false_sweep_of_the_draw_refused(tmp_path, capsys):
+    path = bench_output(FALSE_SWEEP, tmp_path)
+    with pytest.raises(SickleError, match=r"code 38 is no state of the block \(v\(out\) -1.888 V .* 157.5 mA into VP\)"):
+        linearity.read_sweep(path)
+    result = post(tmp_path, res="typ", temp="27")
+    assert result.returncode == 1 and "code 38" in result.stderr and judged(result.stdout) == {}
+    assert cli.main(["linearity", str(path), "--spec", str(SPEC), "--corner", "tt"]) == 2
+    assert "code 38" in capsys.readouterr().err
+
+
+# ==================================================================
 # Post script and command
 # ==================================================================
 

@@ -11,7 +11,7 @@ import pytest
 from sickle_tap import SickleError, linearity, predict
 
 from conftest import ROOT
-from test_linearity import LSB, columns, write
+from test_linearity import FALSE_SWEEP, LSB, bench_output, columns, write
 
 FLAT = {name: (lambda volt, value=value: value) for name, value in (("bot", 200.0), ("top", 100.0), ("fine", 1000.0))}
 COARSE, FINE, RX = [10e3] * 8, [30e3] * 7 + [20e3], 500.0
@@ -163,6 +163,28 @@ def test_bench_refuses_a_missing_setting(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "predict.py")], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 1 and result.stderr.startswith("predict.py:") and "=" not in result.stdout
+
+
+def test_bench_refuses_the_false_sweep(tmp_path):
+    # A stand-in for ngspice that leaves the draw's false sweep in the
+    # run folder, so that the bench reads it as its own.
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    folder = tmp_path / "run"
+    folder.mkdir()
+    bench_output(FALSE_SWEEP, tools)
+    stand_in = tools / "ngspice"
+    stand_in.write_text(f"#!/bin/sh\ncp {tools / 'dc.txt'} dc.txt\n")
+    stand_in.chmod(0o755)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(PATH=f"{tools}:{os.environ['PATH']}", SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt",
+                       SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27", SIGNOFF_RES="typ",
+                       SIGNOFF_CAP="typ", SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(folder / "cells.spice"))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "predict.py")], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1 and "code 38 is no state of the block" in result.stderr, result.stderr
+    assert "=" not in result.stdout
 
 
 def test_dc_deck_for_the_bench_drops_title_and_supply():

@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------
+# test_dc_bench.py   dc bench deck on an ideal stand-in block
+# ------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from sickle_tap import linearity
+
+from conftest import CASES, ROOT, ngspice
+
+DECK = ROOT / "benches" / "dc.sp"
+FALSE_CHECK = "v(out) gt v(vp) + 50m"
+
+
+def deck(text):
+    lines = text.split("\n")
+    return "\n".join([lines[0], f'.include "{CASES / "dac6_ideal.spice"}"', *lines[1:]])
+
+
+def run(folder, text):
+    folder.mkdir()
+    output = ngspice(deck(text), folder)
+    return output, linearity.read_sweep(folder / "dc.txt")
+
+
+def test_every_code_by_op(tmp_path):
+    output, sweep = run(tmp_path / "plain", DECK.read_text())
+    assert "dc.sp:" not in output
+    assert np.allclose(sweep.out, 1.8 * np.arange(64) / 64, atol=1e-9)
+    assert linearity.figures(sweep, 1.0)["inl_lsb"] < 1e-6
+
+
+def test_every_retry_writes_its_own_solution(tmp_path):
+    # The false check is made to fire at every code in this copy of the
+    # deck, so that each code passes through the sweep, source stepping
+    # and the last message, and its row must still be its own solution.
+    text = DECK.read_text()
+    assert text.count(FALSE_CHECK) == 3
+    output, sweep = run(tmp_path / "retried", text.replace(FALSE_CHECK, "v(out) gt v(vp) - 10"))
+    assert "dc.sp: code 0 false after gmin stepping, swept again from code 1" in output
+    assert "dc.sp: code 37 false after gmin stepping, swept again from code 36" not in output
+    for code in (0, 37, 63):
+        assert f"dc.sp: code {code} false after the sweep, solved again by source stepping" in output
+        assert f"dc.sp: code {code} false after every method" in output
+    assert np.array_equal(sweep.codes, np.arange(64))
+    assert np.allclose(sweep.out, 1.8 * np.arange(64) / 64, atol=1e-9)
+    assert np.allclose(sweep.i_vp, -1.8 / 128e3, rtol=1e-6)
+
+
+def test_sweep_retry_from_the_last_solved_code(tmp_path):
+    # Only code 37 is made false after op, so its sweep starts at 36.
+    text = DECK.read_text().replace(
+        "  op\n  let false = ", "  op\n  let false = v(code) eq 37 or ", 1)
+    output, sweep = run(tmp_path / "swept", text)
+    assert "dc.sp: code 37 false after gmin stepping, swept again from code 36" in output
+    assert "false after the sweep" not in output
+    assert sweep.out[37] == pytest.approx(1.8 * 37 / 64, abs=1e-9)
