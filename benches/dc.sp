@@ -43,11 +43,14 @@ xdut   vp vn vdd vss d5 d4 d3 d2 d1 d0 hiz_n out  dac6
 * more than 50 mV off the rails, more than 1 mA from VP or VDD, or VP
 * current flowing back is not a state of this block, and the code is
 * solved again. The first retry sweeps the code source from the last
-* code that op solved, so that each step starts from the solution
-* before it on the physical branch. Source stepping is the last
-* retry. A code that all three leave false is written as it stands,
-* and the post script refuses the run.
+* code that op solved (down from code 1 for code 0), so that each
+* step starts from the solution before it on the physical branch.
+* Source stepping is the last retry, and gminsteps=1 afterwards puts
+* back the default dynamic gmin stepping for the codes that follow.
+* A code that all three leave false is written as it stands, and the
+* post script refuses the run.
 option noopiter
+alias judge let false = -i(vvp) lt 0 or abs(i(vvp)) gt 1m or abs(i(vvdd)) gt 1m or v(out) lt v(vn) - 50m or v(out) gt v(vp) + 50m
 set wr_singlescale
 set wr_vecnames
 let index = 0
@@ -55,7 +58,7 @@ let anchor = -1
 while index lt 64
   alter vcode dc = $&index
   op
-  let false = -i(vvp) lt 0 or abs(i(vvp)) gt 1m or abs(i(vvdd)) gt 1m or v(out) lt v(vn) - 50m or v(out) gt v(vp) + 50m
+  judge
   if false
     let from = anchor
     let step = 0.25
@@ -80,7 +83,7 @@ while index lt 64
     let vn = {$sweep}.row_vn
     let vvp#branch = {$sweep}.row_ivp
     let vvdd#branch = {$sweep}.row_ivdd
-    let false = -i(vvp) lt 0 or abs(i(vvp)) gt 1m or abs(i(vvdd)) gt 1m or v(out) lt v(vn) - 50m or v(out) gt v(vp) + 50m
+    judge
   else
     let anchor = index
   end
@@ -89,7 +92,7 @@ while index lt 64
     option gminsteps=0
     op
     option gminsteps=1
-    let false = -i(vvp) lt 0 or abs(i(vvp)) gt 1m or abs(i(vvdd)) gt 1m or v(out) lt v(vn) - 50m or v(out) gt v(vp) + 50m
+    judge
     if false
       echo "dc.sp: code $&index false after every method"
     end

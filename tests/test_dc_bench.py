@@ -35,7 +35,7 @@ def test_every_retry_writes_its_own_solution(tmp_path):
     # deck, so that each code passes through the sweep, source stepping
     # and the last message, and its row must still be its own solution.
     text = DECK.read_text()
-    assert text.count(FALSE_CHECK) == 3
+    assert text.count(FALSE_CHECK) == 1
     output, sweep = run(tmp_path / "retried", text.replace(FALSE_CHECK, "v(out) gt v(vp) - 10"))
     assert "dc.sp: code 0 false after gmin stepping, swept again from code 1" in output
     assert "dc.sp: code 37 false after gmin stepping, swept again from code 36" not in output
@@ -49,8 +49,7 @@ def test_every_retry_writes_its_own_solution(tmp_path):
 
 def test_sweep_retry_from_the_last_solved_code(tmp_path):
     # Only code 37 is made false after op, so its sweep starts at 36.
-    text = DECK.read_text().replace(
-        "  op\n  let false = ", "  op\n  let false = v(code) eq 37 or ", 1)
+    text = DECK.read_text().replace("  op\n  judge\n", "  op\n  judge\n  let false = false or v(code) eq 37\n", 1)
     output, sweep = run(tmp_path / "swept", text)
     assert "dc.sp: code 37 false after gmin stepping, swept again from code 36" in output
     assert "false after the sweep" not in output

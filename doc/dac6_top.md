@@ -36,6 +36,14 @@ The built layout is shown below (doc/dac6_layout_plot.py on build/gds/dac6.gds).
 
 ## 3. DC bench
 
-benches/dc.sp holds VP and VDD at the corner's supply from separate sources, drives D5 to D0 from behavioural bit sources of one code source, and leaves OUT unloaded. Each of the 64 codes is solved by op from gmin stepping in one ngspice run. A solution with OUT more than 50 mV off the rails, or more than 1 mA from VP or VDD, is not a state of this block, so that code is solved again by source stepping and the log says so. The reasons are review rows R7 and R8 of doc/design_review.rst.
+benches/dc.sp holds VP and VDD at the corner's supply from separate sources, drives D5 to D0 from behavioural bit sources of one code source, and leaves OUT unloaded. Each of the 64 codes is solved by op from gmin stepping in one ngspice run.
 
-The post script benches/dc.py reads the bench's table with sickle_tap/linearity.py and prints inl_lsb, dnl_lsb, missing_codes, idd_ua and idd_tc_ua. The last divides the VP current, and not the VDD current, by the model card's body factor at the corner's temperature and sheet resistance. The figures of run R-DC are in doc/design_review.rst, Section 3.
+The xhigh_po body expression has a pole some volts across a unit, and the solver can settle beyond it on a false solution, with the string taps volts outside the rails and about 160 mA flowing back into VP. A solution with OUT more than 50 mV outside VN to VP, more than 1 mA from VP or VDD, or any current flowing back into VP is not a state of this block, so that code is solved again by the methods given in the following table, in order, and the log names each retry.
+
+| Order | Method | Why |
+|---:|---|---|
+| 1 | op from dynamic gmin stepping | Solves nearly every code at the cost of the earlier bench |
+| 2 | dc sweep of the code source in quarter-code steps from the last code that op solved, or down from code 1 for code 0 | Each step starts from the solution before it, so the sweep stays on the physical branch. Between whole codes each bit moves linearly from its value at one code to its value at the next, and at a whole code every bit is exactly 0 or VDD. |
+| 3 | op from source stepping | The method of the earlier bench, kept last because it hit the same false solution or overflowed the body expression in the review draw |
+
+A code that all three leave false is written as it stands. The post script benches/dc.py reads the bench's table through the sweep reader of sickle_tap/linearity.py, which refuses a table holding such a code, names the code with its OUT voltage and supply currents, and prints no figure. The predict bench and `sickle-tap linearity` read the table through the same reader. From a table that passes, the post script prints inl_lsb, dnl_lsb, missing_codes, idd_ua and idd_tc_ua. The last divides the VP current, and not the VDD current, by the model card's body factor at the corner's temperature and sheet resistance. The reasons are review rows R7, R8 and R16 of doc/design_review.rst, and the figures of run R-DC are in its Section 3.
