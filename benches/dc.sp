@@ -17,10 +17,12 @@ vhiz   hiz_n  0  {vdd}
 * Code source and bit drivers
 * ==================================================================
 * Between whole codes n and n + 1 each bit moves linearly from its
-* value at n to its value at n + 1, so that a sweep of the code source
-* passes from one code to the next through physical states. At a whole
-* code every bit is exactly 0 or {vdd}.
-vcode  code   0  0
+* value at n to its value at n + 1, so that a ramp of the code passes
+* from one code to the next through physical states. At a whole code
+* every bit is exactly 0 or {vdd}. The code is vcode, which op sets,
+* plus vramp, which is 0 except in the tran of a retry.
+vcode  code   ramp  0
+vramp  ramp   0     dc 0 pwl(0 0 1 0)
 .func bit(n, k) {floor(n / 2**k) - 2 * floor(n / 2**(k + 1))}
 .func level(c, k) {(1 - (c - floor(c))) * bit(floor(c), k) + (c - floor(c)) * bit(floor(c) + 1, k)}
 bd0    d0     0  v = {vdd} * level(v(code), 0)
@@ -42,33 +44,52 @@ xdut   vp vn vdd vss d5 d4 d3 d2 d1 d0 hiz_n out  dac6
 * outside the rails and tens of mA through VP. A solution with OUT
 * more than 50 mV off the rails, more than 1 mA from VP or VDD, or VP
 * current flowing back is not a state of this block, and the code is
-* solved again. The first retry sweeps the code source from the last
-* code that op solved (down from code 1 for code 0), so that each
-* step starts from the solution before it on the physical branch.
-* Source stepping is the last retry, and gminsteps=1 afterwards puts
-* back the default dynamic gmin stepping for the codes that follow.
-* A code that all three leave false is written as it stands, and the
-* post script refuses the run.
+* solved again.
+*
+* The first retry is a tran that starts from the op of the last code
+* that op solved (code 1 for code 0), ramps the code to the false one
+* at one code per us and holds it for 20 us, and takes the last point.
+* Each time step starts from the one before it on the physical branch.
+* A dc sweep would do the same with fewer steps, but ngspice solves its
+* first point by plain Newton from the junctions' initial voltages,
+* which can land on a false solution or overflow the body expression
+* (an ngspice error, which voids the run). Gear integration damps the
+* stiff nodes, so the held point is the dc solution within the solver's
+* tolerance. Source stepping is the last retry, and gminsteps=1
+* afterwards puts back the default dynamic gmin stepping. A code that
+* all three leave false is written as it stands, and the post script
+* refuses the run.
 option noopiter
 alias judge let false = -i(vvp) lt 0 or abs(i(vvp)) gt 1m or abs(i(vvdd)) gt 1m or v(out) lt v(vn) - 50m or v(out) gt v(vp) + 50m
 set wr_singlescale
 set wr_vecnames
+* Vectors made before the first analysis live in the constant plot,
+* which every later plot reads.
 let index = 0
 let anchor = -1
+let from = 0
+let move = 0
+let ramp = 0
+let hold = 0
 while index lt 64
   alter vcode dc = $&index
   op
   judge
   if false
     let from = anchor
-    let step = 0.25
     if anchor lt 0
       let from = index + 1
-      let step = -0.25
     end
-    echo "dc.sp: code $&index false after gmin stepping, swept again from code $&from"
-    dc vcode $&from $&index $&step
-    set sweep = $curplot
+    let move = index - from
+    let ramp = 1u * abs(move)
+    let hold = ramp + 20u
+    echo "dc.sp: code $&index false after gmin stepping, ramped again from code $&from"
+    alter vcode dc = $&from
+    alter @vramp[pwl] = [ 0 0 $&ramp $&move $&hold $&move ]
+    option method=gear
+    tran 100n $&hold
+    option method=trap
+    set ramped = $curplot
     let last = length(v(out)) - 1
     let row_vp = v(vp)[last]
     let row_code = v(code)[last]
@@ -77,18 +98,19 @@ while index lt 64
     let row_ivp = i(vvp)[last]
     let row_ivdd = i(vvdd)[last]
     setplot new
-    let vp = {$sweep}.row_vp
-    let code = {$sweep}.row_code
-    let out = {$sweep}.row_out
-    let vn = {$sweep}.row_vn
-    let vvp#branch = {$sweep}.row_ivp
-    let vvdd#branch = {$sweep}.row_ivdd
+    let vp = {$ramped}.row_vp
+    let code = {$ramped}.row_code
+    let out = {$ramped}.row_out
+    let vn = {$ramped}.row_vn
+    let vvp#branch = {$ramped}.row_ivp
+    let vvdd#branch = {$ramped}.row_ivdd
     judge
+    alter vcode dc = $&index
   else
     let anchor = index
   end
   if false
-    echo "dc.sp: code $&index false after the sweep, solved again by source stepping"
+    echo "dc.sp: code $&index false after the ramp, solved again by source stepping"
     option gminsteps=0
     op
     option gminsteps=1

@@ -10,10 +10,11 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# Lines of benches/dc.sp in the run log, and the one line of the deck
-# before the sweep retry was added, each with the method it names.
-METHODS = (("sweep", re.compile(r"^dc\.sp: code (\d+) false after gmin stepping")),
-           ("source", re.compile(r"^dc\.sp: code (\d+) (false after the sweep|solved again by source stepping)")),
+# Lines of benches/dc.sp in the run log, each with the method it names.
+# The source-stepping pattern also reads the lines of the deck at
+# commit 0d0023d (no ramp) and 42de1ab (a dc sweep in place of it).
+METHODS = (("ramp", re.compile(r"^dc\.sp: code (\d+) false after gmin stepping")),
+           ("source", re.compile(r"^dc\.sp: code (\d+) (false after the (ramp|sweep)|solved again by source stepping)")),
            ("unsolved", re.compile(r"^dc\.sp: code (\d+) false after every method")))
 FIGURE = re.compile(r"^(inl_lsb|dnl_lsb) = (\S+)$", re.M)
 RUN = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
@@ -67,14 +68,14 @@ def worst(samples, name):
 
 
 def main(outs):
-    print("| Corner | Samples | Retried by the sweep | By source stepping | Unsolved | Refused | Largest INL (LSB, sample) "
+    print("| Corner | Samples | Retried by the ramp | By source stepping | Unsolved | Refused | Largest INL (LSB, sample) "
           "| Largest DNL (LSB, sample) |")
     print("|---|---:|---:|---:|---:|---:|---:|---:|")
     listed = []
     for corner, samples in corners(outs).items():
         counts = {name: sum(1 for methods, _, _ in samples.values() if methods[name]) for name, _ in METHODS}
         refused = [(sample, reason) for sample, (_, _, reason) in samples.items() if reason]
-        print(f"| {corner} | {len(samples)} | {counts['sweep']} | {counts['source']} | {counts['unsolved']} "
+        print(f"| {corner} | {len(samples)} | {counts['ramp']} | {counts['source']} | {counts['unsolved']} "
               f"| {len(refused)} | {worst(samples, 'inl_lsb')} | {worst(samples, 'dnl_lsb')} |")
         listed += [f"{corner} sample {sample}: {reason}" for sample, reason in refused]
         for name, _ in METHODS:

@@ -9,7 +9,7 @@ DAC6 design review table
 1. Sources
 ==========
 
-The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, and R13 to R15 while the prediction was built, each by the run or test that the row names. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
+The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, R13 to R15 while the prediction was built, and R16 from a mismatch draw of the dc bench run outside CI, each by the run or test that the row names. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
 
 2. Findings
 ===========
@@ -132,7 +132,7 @@ The findings, their fixes and their coverage are listed in the following table.
      - The dc sweep of the block settles on false solutions.
      - One .dc sweep of the code on the extracted block at tt gave 19 of 64 codes with OUT at -1.85 V or 3.80 V and 0.1 A to 0.16 A through VP. At those points C8 sat near 15 V to 75 V. The 1.8 um Rx unit's body expression, 1.1228 - 0.1228 sqrt(1 + (1.304 V Efac)^2), has a pole near 15 V across it, beyond which its resistance is negative. An op loop from plain Newton gave false codes in every one of 56 runs, and one op per code from gmin stepping still gave a false code in 5 of 200 mismatch samples, again through Rx. Four parallel Rx units of 7.49 um also gave 5 of 200.
      - high
-     - The dc bench solves each code by op from gmin stepping. A solution with OUT more than 50 mV off the rails, or more than 1 mA from VP or VDD, cannot be the block's, so the code is solved again by source stepping, and the bench logs that line. Rx stays one 1.8 um unit.
+     - The dc bench solves each code by op from gmin stepping. A solution with OUT more than 50 mV off the rails, or more than 1 mA from VP or VDD, cannot be the block's, so the code is solved again, and the bench logs that line. Rx stays one 1.8 um unit. The retry was source stepping alone when this row was written, and is now a ramp of the code in a tran and then source stepping (R16).
      - Run R-DC: of 204 runs, 5 re-solved one code each (tt samples, codes 8 to 41) and every figure is physical, the largest INL over 200 samples being 0.103 LSB. The fault entries each fail their row at every corner.
    * - R8
      - ngspice's HSPICE compatibility mode adds false solutions.
@@ -182,6 +182,12 @@ The findings, their fixes and their coverage are listed in the following table.
      - low
      - The tool derives its own expression ("DAC6 equations", Sections 2 to 5) and uses the thesis only as a comparison.
      - `sickle-tap thesis`, tests/test_thesis.py (printed form and code 100000 by hand), tests/test_divider.py (closed form against the nodal solution on random strings).
+   * - R16
+     - The dc bench printed figures from false solutions.
+     - A draw of 300 mismatch samples with seed 20261225 on the extracted block of commit 0d0023d ("DAC6 plan design review", Section 5, and the issue that asked for this repair): at tt, samples 612250111 and 612250268 each solved one code at about -1.9 V on OUT with 157 mA flowing into VP, source stepping gave the same false solution, and the post script printed INL of 105.1 LSB and 81.1 LSB. At ss_cold 48 of 300 samples did the same at codes 37 to 48, and 18 more were voided by overflow errors in the xhigh_po body expression during source stepping.
+     - high
+     - A false code is solved again by a tran from the op of the last code that op solved, which ramps the code to the false one through bit levels that move linearly between whole codes and holds it until it has settled, and then by source stepping ("DAC6 top level", Section 3). The sweep reader of sickle_tap/linearity.py refuses a table in which any code lies more than 50 mV outside VN to VP, draws more than 1 mA from VP or VDD, or sends current back into VP. It names each such code with its figures, and neither the dc nor the predict bench prints a figure from it.
+     - tests/test_linearity.py (the committed false sweep of sample 612250111, tests/cases/dc_false_tt_612250111.txt, is refused by the reader, the dc post script and `sickle-tap linearity`; one case just inside and one just past each bound, on both rails and both supplies), tests/test_predict.py (the predict bench refuses the same sweep), tests/test_dc_bench.py (each retry of the deck on an ideal stand-in block writes its own solution), and the repeated draw of "DAC6 top level", Section 4.
 
 3. Run R-DC
 ===========

@@ -32,25 +32,25 @@ def test_every_code_by_op(tmp_path):
 
 def test_every_retry_writes_its_own_solution(tmp_path):
     # The false check is made to fire at every code in this copy of the
-    # deck, so that each code passes through the sweep, source stepping
+    # deck, so that each code passes through the ramp, source stepping
     # and the last message, and its row must still be its own solution.
     text = DECK.read_text()
     assert text.count(FALSE_CHECK) == 1
     output, sweep = run(tmp_path / "retried", text.replace(FALSE_CHECK, "v(out) gt v(vp) - 10"))
-    assert "dc.sp: code 0 false after gmin stepping, swept again from code 1" in output
-    assert "dc.sp: code 37 false after gmin stepping, swept again from code 36" not in output
+    assert "dc.sp: code 0 false after gmin stepping, ramped again from code 1" in output
+    assert "dc.sp: code 37 false after gmin stepping, ramped again from code 36" not in output
     for code in (0, 37, 63):
-        assert f"dc.sp: code {code} false after the sweep, solved again by source stepping" in output
+        assert f"dc.sp: code {code} false after the ramp, solved again by source stepping" in output
         assert f"dc.sp: code {code} false after every method" in output
     assert np.array_equal(sweep.codes, np.arange(64))
     assert np.allclose(sweep.out, 1.8 * np.arange(64) / 64, atol=1e-9)
     assert np.allclose(sweep.i_vp, -1.8 / 128e3, rtol=1e-6)
 
 
-def test_sweep_retry_from_the_last_solved_code(tmp_path):
-    # Only code 37 is made false after op, so its sweep starts at 36.
+def test_ramp_retry_from_the_last_solved_code(tmp_path):
+    # Only code 37 is made false after op, so its ramp starts at 36.
     text = DECK.read_text().replace("  op\n  judge\n", "  op\n  judge\n  let false = false or v(code) eq 37\n", 1)
-    output, sweep = run(tmp_path / "swept", text)
-    assert "dc.sp: code 37 false after gmin stepping, swept again from code 36" in output
-    assert "false after the sweep" not in output
+    output, sweep = run(tmp_path / "ramped", text)
+    assert "dc.sp: code 37 false after gmin stepping, ramped again from code 36" in output
+    assert "false after the ramp" not in output
     assert sweep.out[37] == pytest.approx(1.8 * 37 / 64, abs=1e-9)

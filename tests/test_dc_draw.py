@@ -23,9 +23,9 @@ def sample(out, corner, number, log="", post="inl_lsb = 0.01\ndnl_lsb = 0.002\n"
 
 def test_methods_and_refusals_counted(tmp_path, capsys):
     sample(tmp_path, "tt", 1)
-    sample(tmp_path, "tt", 2, "dc.sp: code 38 false after gmin stepping, swept again from code 37\n")
-    sample(tmp_path, "tt", 3, "dc.sp: code 40 false after gmin stepping, swept again from code 39\n"
-                              "dc.sp: code 40 false after the sweep, solved again by source stepping\n"
+    sample(tmp_path, "tt", 2, "dc.sp: code 38 false after gmin stepping, ramped again from code 37\n")
+    sample(tmp_path, "tt", 3, "dc.sp: code 40 false after gmin stepping, ramped again from code 39\n"
+                              "dc.sp: code 40 false after the ramp, solved again by source stepping\n"
                               "dc.sp: code 40 false after every method\n",
            "dc.py: dc.txt: the solution at code 40 is no state of the block\n")
     sample(tmp_path, "ss_cold", 1, "dc.sp: code 37 solved again by source stepping\n", post=None)
