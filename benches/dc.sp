@@ -38,33 +38,22 @@ bd5    d5     0  v = {vdd} * level(v(code), 5)
 xdut   vp vn vdd vss d5 d4 d3 d2 d1 d0 hiz_n out  dac6
 
 .control
-* Every code is solved by op from gmin stepping. The xhigh_po body
-* expression has a pole some volts across a unit, and past it a
-* Newton step can settle on a false solution with string nodes volts
-* outside the rails and tens of mA through VP. A solution with OUT
-* more than 50 mV off the rails, more than 1 mA from VP or VDD, or VP
-* current flowing back is not a state of this block, and the code is
-* solved again.
-*
-* The first retry is a tran that starts from the op of the last code
-* that op solved (code 1 for code 0), ramps the code to the false one
-* at one code per us and holds it for 20 us, and takes the last point.
-* Each time step starts from the one before it on the physical branch.
-* A dc sweep would do the same with fewer steps, but ngspice solves its
-* first point by plain Newton from the junctions' initial voltages,
-* which can land on a false solution or overflow the body expression
-* (an ngspice error, which voids the run). Gear integration damps the
-* stiff nodes, so the held point is the dc solution within the solver's
-* tolerance. Source stepping is the last retry, and gminsteps=1
-* afterwards puts back the default dynamic gmin stepping. A code that
-* all three leave false is written as it stands, and the post script
-* refuses the run.
+* The xhigh_po body expression has a pole some volts across a unit,
+* and op can settle beyond it, with the taps volts outside the rails
+* and tens of mA through VP. Such a code is solved again by a tran
+* that ramps the code from the last code that op solved and holds it,
+* because a dc sweep solves its first point by plain Newton, which can
+* land on the same branch or overflow the body expression. Gear
+* integration damps the stiff nodes during the hold, and trtol=1 keeps
+* the steps short while the bits cross, where a step of 11 ns landed
+* on the false branch at ss_cold_lowres. Source stepping
+* is the last retry, and a code still false is written as it stands
+* for the post script to refuse.
 option noopiter
 alias judge let false = -i(vvp) lt 0 or abs(i(vvp)) gt 1m or abs(i(vvdd)) gt 1m or v(out) lt v(vn) - 50m or v(out) gt v(vp) + 50m
 set wr_singlescale
 set wr_vecnames
-* Vectors made before the first analysis live in the constant plot,
-* which every later plot reads.
+* Made before any analysis, so every later plot reads them
 let index = 0
 let anchor = -1
 let from = 0
@@ -86,9 +75,9 @@ while index lt 64
     echo "dc.sp: code $&index false after gmin stepping, ramped again from code $&from"
     alter vcode dc = $&from
     alter @vramp[pwl] = [ 0 0 $&ramp $&move $&hold $&move ]
-    option method=gear
+    option method=gear trtol=1
     tran 100n $&hold
-    option method=trap
+    option method=trap trtol=7
     set ramped = $curplot
     let last = length(v(out)) - 1
     let row_vp = v(vp)[last]

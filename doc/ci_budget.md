@@ -38,3 +38,17 @@ The run folders of the same run give the time of each bench run, on one core, fr
 | switch | 4 | 1 s to 2 s | 7 s |
 
 The spec stage is 35.5 min against the plan's 25 min for benches and samples together, because the dc bench solves each code by op from gmin stepping instead of one .dc sweep (review row R7), which costs about twice the sweep's time. The faults stage holds the four dc faults (each its row at four corners) and the two prediction faults (each four predict runs). The whole run leaves 18.9 min under the 60 min limit.
+
+## 4. DC bench before and after the solve repair
+
+The dc bench of commit 0d0023d retried a false code by source stepping alone. The bench of commit b297dc6 retries it by a tran that ramps the code from the last code that op solved, and then by source stepping ("DAC6 top level", Section 3). Both decks were run by ngspice on one core (taskset to one core of eight) on the same extracted block, at tt, 1.8 V and 27 C without mismatch, each behind the header of the run folder of `signoff sim signoff/dac6.toml dc --corner tt --samples 0` at commit 8e45d55. The two decks were run in turn, five times each, and the wall times are given in the following table. In the first three pairs other ngspice runs held six of the remaining cores, and in the last two the machine was otherwise idle.
+
+| Pair | 0d0023d (s) | b297dc6 (s) |
+|---:|---:|---:|
+| 1 | 15.27 | 17.29 |
+| 2 | 16.63 | 15.11 |
+| 3 | 15.15 | 14.69 |
+| 4 | 14.13 | 14.28 |
+| 5 | 14.33 | 14.28 |
+
+At this point op solves every code, so the new deck runs no retry, and both decks wrote the same table within 1.1e-8 LSB. The times differ by less than the spread between pairs, so the dc bench's share of the CI budget is unchanged where no code needs a retry. A retry costs about 1.7 s at tt. Sample 612250155 of the draw in "DAC6 top level", Section 4, with two retries, took 18.6 s on one core while other runs held six cores.

@@ -43,7 +43,7 @@ The xhigh_po body expression has a pole some volts across a unit, and the solver
 | Order | Method | Why |
 |---:|---|---|
 | 1 | op from dynamic gmin stepping | Solves nearly every code at the cost of the earlier bench |
-| 2 | tran from the op of the last code that op solved (code 1 for code 0), with the code ramped to the false one at one code per us, held for 20 us in Gear integration, and its last point taken | Each time step starts from the one before it, so the ramp stays on the physical branch. Between whole codes each bit moves linearly from its value at one code to its value at the next, and at a whole code every bit is exactly 0 or VDD. A dc sweep of the code was tried first, but ngspice solves a sweep's first point by plain Newton from the junctions' initial voltages, and in one sample of the repeated draw that overflowed the body expression, an ngspice error that voids the run (Section 4). |
+| 2 | tran from the op of the last code that op solved (code 1 for code 0), with the code ramped to the false one at one code per us, held for 20 us in Gear integration with trtol = 1, and its last point taken | Each time step starts from the one before it, so the ramp stays on the physical branch. Between whole codes each bit moves linearly from its value at one code to its value at the next, and at a whole code every bit is exactly 0 or VDD. A dc sweep of the code was tried first, but ngspice solves a sweep's first point by plain Newton from the junctions' initial voltages, and in one sample of the repeated draw that overflowed the body expression, an ngspice error that voids the run (Section 4). |
 | 3 | op from source stepping | The method of the earlier bench, kept last because it hit the same false solution or overflowed the body expression in the review draw |
 
 A code that all three leave false is written as it stands. The post script benches/dc.py reads the bench's table through the sweep reader of sickle_tap/linearity.py, which refuses a table holding such a code, names the code with its OUT voltage and supply currents, and prints no figure. The predict bench and `sickle-tap linearity` read the table through the same reader. From a table that passes, the post script prints inl_lsb, dnl_lsb, missing_codes, idd_ua and idd_tc_ua. The last divides the VP current, and not the VDD current, by the model card's body factor at the corner's temperature and sheet resistance. The reasons are review rows R7, R8 and R16 of doc/design_review.rst, and the figures of run R-DC are in its Section 3.
