@@ -51,4 +51,4 @@ The dc bench of commit 0d0023d retried a false code by source stepping alone. Th
 | 4 | 14.13 | 14.28 |
 | 5 | 14.33 | 14.28 |
 
-At this point op solves every code, so the new deck runs no retry, and both decks wrote the same table within 1.1e-8 LSB. The times differ by less than the spread between pairs, so the dc bench's share of the CI budget is unchanged where no code needs a retry. A retry costs about 1.7 s at tt. Sample 612250155 of the draw in "DAC6 top level", Section 4, with two retries, took 18.6 s on one core while other runs held six cores.
+Commit 2d6da65 changed only the time-step control of the retry. At this point op solves every code, so the new deck runs no retry, and both decks wrote the same table within 1.1e-8 LSB. The times differ by less than the spread between pairs, so the dc bench's share of the CI budget is unchanged where no code needs a retry. A retry costs about 1.7 s at tt. Sample 612250155 of the draw in "DAC6 top level", Section 4, with two retries, took 18.6 s on one core while other runs held six cores.
