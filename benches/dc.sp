@@ -50,8 +50,8 @@ xdut   vp vn vdd vss d5 d4 d3 d2 d1 d0 hiz_n out  dac6
 * is the last retry, and a code still false is written as it stands
 * for the post script to refuse.
 * Dynamic gmin stepping divides gmin by 3 at a step instead of the
-* default 10. At the cold corners the default left four codes in ten
-* samples on the false branch and now and then overflowed the body
+* default 10. At the cold corners the default left a false code in
+* four samples of ten and now and then overflowed the body
 * expression inside op, which voids the run.
 option noopiter gminfactor=3
 alias judge let false = -i(vvp) lt 0 or abs(i(vvp)) gt 1m or abs(i(vvdd)) gt 1m or v(out) lt v(vn) - 50m or v(out) gt v(vp) + 50m
