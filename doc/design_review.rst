@@ -184,10 +184,10 @@ The findings, their fixes and their coverage are listed in the following table.
      - `sickle-tap thesis`, tests/test_thesis.py (printed form and code 100000 by hand), tests/test_divider.py (closed form against the nodal solution on random strings).
    * - R16
      - The dc bench printed figures from false solutions.
-     - A draw of 300 mismatch samples with seed 20261225 on the extracted block of commit 0d0023d ("DAC6 plan design review", Section 5, and the issue that asked for this repair): at tt, samples 612250111 and 612250268 each solved one code at about -1.9 V on OUT with 157 mA flowing into VP, source stepping gave the same false solution, and the post script printed INL of 105.1 LSB and 81.1 LSB. At ss_cold 48 of 300 samples did the same at codes 37 to 48, and 18 more were voided by overflow errors in the xhigh_po body expression during source stepping.
+     - A draw of 300 mismatch samples with seed 20261225 on the extracted block of commit 0d0023d ("DAC6 plan design review", Section 5, and the issue that asked for this repair): at tt, samples 612250111 and 612250268 each solved one code at about -1.9 V on OUT with 157 mA flowing into VP, source stepping gave the same false solution, and the post script printed INL of 105.1 LSB and 81.1 LSB. At ss_cold 48 of 300 samples did the same at codes 37 to 48, and 18 more were voided by overflow errors in the xhigh_po body expression after source stepping failed.
      - high
-     - A false code is solved again by a tran from the op of the last code that op solved, which ramps the code to the false one through bit levels that move linearly between whole codes and holds it until it has settled, and then by source stepping ("DAC6 top level", Section 3). The sweep reader of sickle_tap/linearity.py refuses a table in which any code lies more than 50 mV outside VN to VP, draws more than 1 mA from VP or VDD, or sends current back into VP. It names each such code with its figures, and neither the dc nor the predict bench prints a figure from it.
-     - tests/test_linearity.py (the committed false sweep of sample 612250111, tests/cases/dc_false_tt_612250111.txt, is refused by the reader, the dc post script and `sickle-tap linearity`; one case just inside and one just past each bound, on both rails and both supplies), tests/test_predict.py (the predict bench refuses the same sweep), tests/test_dc_bench.py (each retry of the deck on an ideal stand-in block writes its own solution), and the repeated draw of "DAC6 top level", Section 4. In that draw (commit 2d6da65, 300 samples at tt and 100 at each other corner) 91 samples needed the ramp and one source stepping, no table held a false code, and two samples at ss_cold and ss_cold_lowres were voided by an overflow inside op, which no retry reaches. They stand in signoff/pending.
+     - op steps gmin down by 3 at a time instead of 10, which left a false code in 6 of 200 samples at the cold corners against 78 and no overflow inside op. A false code is solved again by a tran from the op of the last code that op solved, which ramps the code to the false one through bit levels that move linearly between whole codes and holds it until it has settled, and then by source stepping ("DAC6 top level", Section 3). The sweep reader of sickle_tap/linearity.py refuses a table in which any code lies more than 50 mV outside VN to VP, draws more than 1 mA from VP or VDD, or sends current back into VP. It names each such code with its figures, and neither the dc nor the predict bench prints a figure from it.
+     - tests/test_linearity.py (the committed false sweep of sample 612250111, tests/cases/dc_false_tt_612250111.txt, is refused by the reader, the dc post script and `sickle-tap linearity`; one case just inside and one just past each bound, on both rails and both supplies), tests/test_predict.py (the predict bench refuses the same sweep), tests/test_dc_bench.py (each retry of the deck on an ideal stand-in block writes its own solution), and the repeated draw of "DAC6 top level", Section 4. In that draw (commit 6f52457, 300 samples at tt and 100 at each other corner) six samples at the cold corners needed the ramp, none needed source stepping, and none was refused.
 
 3. Run R-DC
 ===========

@@ -41,14 +41,14 @@ The spec stage is 35.5 min against the plan's 25 min for benches and samples tog
 
 ## 4. DC bench before and after the solve repair
 
-The dc bench of commit 0d0023d retried a false code by source stepping alone. The bench of commit b297dc6 retries it by a tran that ramps the code from the last code that op solved, and then by source stepping ("DAC6 top level", Section 3). Both decks were run by ngspice on one core (taskset to one core of eight) on the same extracted block, at tt, 1.8 V and 27 C without mismatch, each behind the header of the run folder of `signoff sim signoff/dac6.toml dc --corner tt --samples 0` at commit 8e45d55. The two decks were run in turn, five times each, and the wall times are given in the following table. In the first three pairs other ngspice runs held six of the remaining cores, and in the last two the machine was otherwise idle.
+The dc bench of commit 0d0023d retried a false code by source stepping alone. The bench of commit 6f52457 steps gmin down by a factor of 3 instead of 10 in op, retries a false code by a tran that ramps the code from the last code that op solved, and then by source stepping ("DAC6 top level", Section 3). Both decks were run by ngspice on one core (taskset to core 7 of eight) on the same extracted block, at tt, 1.8 V and 27 C without mismatch, each behind the header of the run folder of `signoff sim signoff/dac6.toml dc --corner tt --samples 0` at commit 8e45d55. The two decks were run in turn, five times each, while a mismatch draw held five other cores and a CI run two. The wall times are given in the following table.
 
-| Pair | 0d0023d (s) | b297dc6 (s) |
+| Pair | 0d0023d (s) | 6f52457 (s) |
 |---:|---:|---:|
-| 1 | 15.27 | 17.29 |
-| 2 | 16.63 | 15.11 |
-| 3 | 15.15 | 14.69 |
-| 4 | 14.13 | 14.28 |
-| 5 | 14.33 | 14.28 |
+| 1 | 15.12 | 17.14 |
+| 2 | 14.74 | 18.39 |
+| 3 | 14.33 | 16.92 |
+| 4 | 14.74 | 16.58 |
+| 5 | 14.20 | 16.86 |
 
-Commit 2d6da65 changed only the time-step control of the retry. At this point op solves every code, so the new deck runs no retry, and both decks wrote the same table within 1.1e-8 LSB. The times differ by less than the spread between pairs, so the dc bench's share of the CI budget is unchanged where no code needs a retry. A retry costs about 1.7 s at tt. Sample 612250155 of the draw in "DAC6 top level", Section 4, with two retries, took 18.6 s on one core while other runs held six cores.
+At this point op solves every code with either deck, so the new deck runs no retry, and both decks wrote the same table within 1e-8 LSB. The gentler gmin stepping makes each run about 15 % longer (median 16.9 s against 14.7 s), which adds about 4 min to the spec stage of CI on two cores. The retries alone do not change the time. The ramp of commit b297dc6 at the default gmin factor, timed the same way in five pairs, took 14.3 s to 17.3 s against 14.1 s to 16.6 s for the deck of commit 0d0023d, and 14.3 s against 14.1 s and 14.3 s in the two pairs with an otherwise idle machine. A retry costs about 1.7 s at tt. Sample 612250155 at tt, with two retries, took 18.6 s on one core with the deck of commit b297dc6 while other runs held six cores.

@@ -42,7 +42,7 @@ The xhigh_po body expression has a pole some volts across a unit, and the solver
 
 | Order | Method | Why |
 |---:|---|---|
-| 1 | op from dynamic gmin stepping | Solves nearly every code at the cost of the earlier bench |
+| 1 | op from dynamic gmin stepping, gmin divided by 3 at a step (ngspice's gminfactor, default 10) | Solves nearly every code at the cost of the earlier bench. With the default factor, 40 of 100 samples at ss_cold had a false code and two runs were voided by an overflow inside op (Section 4). |
 | 2 | tran from the op of the last code that op solved (code 1 for code 0), with the code ramped to the false one at one code per us, held for 20 us in Gear integration with trtol = 1, and its last point taken | Each time step starts from the one before it, so the ramp stays on the physical branch. Between whole codes each bit moves linearly from its value at one code to its value at the next, and at a whole code every bit is exactly 0 or VDD. A dc sweep of the code would start by plain Newton (Section 4). |
 | 3 | op from source stepping | The only retry of the earlier bench, kept last because in the review draw it found the same false solution or overflowed the body expression |
 
@@ -54,28 +54,21 @@ The ramp of commit 2d6da65 was compared with op at tt without mismatch, in a cop
 
 The dc bench was run outside CI on 300 mismatch samples at tt and 100 at each of ss_cold, ss_cold_lowres and ff_hot, with a seed that CI does not use, on the extracted block of the committed layout. The commands were
 
-    signoff sim signoff/dac6.toml dc --samples 300 --seed 20261225 --corner tt -j 7
-    signoff sim signoff/dac6.toml dc --samples 100 --seed 20261225 --corner ss_cold,ss_cold_lowres,ff_hot -j 7
+    signoff sim signoff/dac6.toml dc --samples 300 --seed 20261225 --corner tt -j 5
+    signoff sim signoff/dac6.toml dc --samples 100 --seed 20261225 --corner ss_cold,ss_cold_lowres,ff_hot -j 5
 
-at commit 2d6da65 on seven cores, in 10.9 min and 11.4 min. The following table was written by benches/dc_draw.py from the two run folders. A sample counts under a method when at least one of its codes needed that method, and it is refused when the post script refused its table or ngspice voided the run.
+at commit 6f52457 on five cores, in 18.1 min and 18.2 min. The following table was written by benches/dc_draw.py from the two run folders. A sample counts under a method when at least one of its codes needed that method, and it is refused when the post script refused its table or ngspice voided the run.
 
 | Corner | Samples | Retried by the ramp | By source stepping | Unsolved | Refused | Largest INL (LSB, sample) | Largest DNL (LSB, sample) |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 300 | 13 | 0 | 0 | 0 | 0.108 (612250193) | 0.013 (612250116) |
+| tt | 300 | 0 | 0 | 0 | 0 | 0.108 (612250193) | 0.013 (612250116) |
 | ff_hot | 100 | 0 | 0 | 0 | 0 | 0.090 (612250045) | 0.045 (612250099) |
-| ss_cold_lowres | 100 | 38 | 1 | 0 | 1 | 0.150 (612250056) | 0.151 (612250018) |
-| ss_cold | 100 | 40 | 0 | 0 | 1 | 0.125 (612250056) | 0.113 (612250018) |
+| ss_cold_lowres | 100 | 2 | 0 | 0 | 0 | 0.150 (612250056) | 0.151 (612250018) |
+| ss_cold | 100 | 4 | 0 | 0 | 0 | 0.125 (612250056) | 0.113 (612250018) |
 
-The refused samples are listed in the following table, and each stands in signoff/pending.
+No sample was refused, and no code needed source stepping. Every figure of the draw comes from 64 codes inside the rails and the current bound. At tt the largest INL and DNL equal those of the draw in "DAC6 plan design review", Section 5, which gave 0.108 LSB and 0.013 LSB, and at ss_cold and ff_hot that draw's 300 and 157 samples gave at most 0.155 LSB and 0.107 LSB of INL.
 
-| Corner | Sample | Ramped codes | Reason |
-|---|---|---|---|
-| ss_cold | 612250042 | 27 | voided by ngspice, overflow of the body expression in the op of code 53 |
-| ss_cold_lowres | 612250040 | 49 | voided by ngspice, overflow of the body expression in the op of code 55 |
-
-Both were voided while dynamic gmin stepping started op from zero, so no retry of the deck could act, and neither run printed a figure. In the draw of the dc sweep below, whose deck has one node fewer, sample 612250042 at ss_cold ran without an error while samples 612250041 and 612250065 at ss_cold were voided the same way, and both of those ran here, so the overflow depends on the solver's path and not on the sample alone. Every other sample printed its figures from 64 codes inside the rails and the current bound, one of them (ss_cold_lowres, 612250019, code 34) after source stepping. At tt the largest INL and DNL equal those of the draw in "DAC6 plan design review", Section 5, which gave 0.108 LSB and 0.013 LSB, and at ss_cold and ff_hot that draw's 300 and 157 samples gave at most 0.155 LSB and 0.107 LSB of INL.
-
-Two earlier forms of the retry were drawn with the same seed and samples, and their counts are given in the following table. The first retried by a dc sweep of the code (commit 8e45d55). ngspice solves a sweep's first point by plain Newton from the junctions' initial voltages, and at tt sample 612250155 that overflowed the body expression, which voided the run. The second was the ramp at the default trtol (commit b297dc6), in which a step of 11 ns as the bits crossed landed on the false branch at ss_cold_lowres sample 612250014.
+Three earlier forms of the bench were drawn with the same seed and samples, and their counts are given in the following table. All three divided gmin by ngspice's default of 10 at a step. The first retried by a dc sweep of the code (commit 8e45d55). ngspice solves a sweep's first point by plain Newton from the junctions' initial voltages, and at tt sample 612250155 that overflowed the body expression, which voided the run. The second was the ramp at the default trtol (commit b297dc6), in which a step of 11 ns as the bits crossed landed on the false branch at ss_cold_lowres sample 612250014. The third was the ramp at trtol = 1 (commit 2d6da65). It solved every code that op left false, but two runs were voided by an overflow of the body expression in the dynamic gmin stepping of op (ss_cold sample 612250042 at code 53, ss_cold_lowres sample 612250040 at code 55), where no retry can act. The gentler gmin stepping of the present bench left only 6 of the 200 samples at the cold corners with a false code, against 78.
 
 | Retry | Corner | Retried | By source stepping | Unsolved | Refused |
 |---|---|---:|---:|---:|---:|
@@ -87,3 +80,7 @@ Two earlier forms of the retry were drawn with the same seed and samples, and th
 | ramp, trtol = 7 | ss_cold | 40 | 0 | 0 | 1 |
 | ramp, trtol = 7 | ss_cold_lowres | 38 | 1 | 1 | 2 |
 | ramp, trtol = 7 | ff_hot | 0 | 0 | 0 | 0 |
+| ramp, trtol = 1 | tt | 13 | 0 | 0 | 0 |
+| ramp, trtol = 1 | ss_cold | 40 | 0 | 0 | 1 |
+| ramp, trtol = 1 | ss_cold_lowres | 38 | 1 | 0 | 1 |
+| ramp, trtol = 1 | ff_hot | 0 | 0 | 0 | 0 |
