@@ -85,7 +85,7 @@ The findings, their fixes and their coverage are listed in the following table.
      - A design with 0.30 LSB nominal INL at ss_cold_lowres and sigma 0.08 LSB passes every row and still fails real parts.
      - medium
      - Sizing adds 5 sigma of mismatch to each corner's own nominal INL and DNL, widens the top switch until every corner's sum is within 80 % of the mismatch row, and refuses a design where no width reaches that.
-     - tests/test_size.py (the sum at ss_cold_lowres just under and just over 80 % of 0.5 LSB, with the top switch held). Own mismatch rows at the other corners need the dc bench (pending row plan:mc_corners).
+     - tests/test_size.py (the sum at ss_cold_lowres just under and just over 80 % of 0.5 LSB, with the top switch held). The project rows dnl_mc_lowres and inl_mc_lowres of signoff/dac6.toml run 30 samples at ss_cold_lowres in CI. `signoff sim signoff/dac6.toml dc --samples 30 -j 6` on the tree of commit b67c097 gave 0.150 LSB DNL and 0.192 LSB INL there, both at sample 2, against sizing's 5-sigma figures of 0.156 LSB and 0.254 LSB. ss_cold and ff_hot are sampled only outside CI (pending row plan:mc_corners).
    * - S2
      - The supply current figures can leave out the VDD current.
      - 19.5 uA from VP and 0.9 uA from VDD at ff_hot print 24.4 uA by the card, where the block draws 25.3 uA.

@@ -66,7 +66,7 @@ at commit 6f52457 on five cores, in 18.1 min and 18.2 min. The following table w
 | ss_cold_lowres | 100 | 2 | 0 | 0 | 0 | 0.150 (612250056) | 0.151 (612250018) |
 | ss_cold | 100 | 4 | 0 | 0 | 0 | 0.125 (612250056) | 0.113 (612250018) |
 
-No sample was refused, and no code needed source stepping. Every figure of the draw comes from 64 codes inside the rails and the current bound. At tt the largest INL and DNL equal those of the draw in "DAC6 plan design review", Section 5, which gave 0.108 LSB and 0.013 LSB, and at ss_cold and ff_hot that draw's 300 and 157 samples gave at most 0.155 LSB and 0.107 LSB of INL.
+No sample was refused, and no code needed source stepping. In CI the project rows dnl_mc_lowres and inl_mc_lowres add 30 samples at ss_cold_lowres to those at tt (review row S1). Every figure of the draw comes from 64 codes inside the rails and the current bound. At tt the largest INL and DNL equal those of the draw in "DAC6 plan design review", Section 5, which gave 0.108 LSB and 0.013 LSB, and at ss_cold and ff_hot that draw's 300 and 157 samples gave at most 0.155 LSB and 0.107 LSB of INL.
 
 Three earlier forms of the bench were drawn with the same seed and samples, and their counts are given in the following table. All three divided gmin by ngspice's default of 10 at a step. The first retried by a dc sweep of the code (commit 8e45d55). ngspice solves a sweep's first point by plain Newton from the junctions' initial voltages, and at tt sample 612250155 that overflowed the body expression, which voided the run. The second was the ramp at the default trtol (commit b297dc6), in which a step of 11 ns as the bits crossed landed on the false branch at ss_cold_lowres sample 612250014. The third was the ramp at trtol = 1 (commit 2d6da65). It solved every code that op left false, but two runs were voided by an overflow of the body expression in the dynamic gmin stepping of op (ss_cold sample 612250042 at code 53, ss_cold_lowres sample 612250040 at code 55), where no retry can act. The gentler gmin stepping of the present bench left only 6 of the 200 samples at the cold corners with a false code, against 78.
 
