@@ -34,8 +34,9 @@ xdut   vp vn vdd vss d5 d4 d3 d2 d1 d0 hiz_n out  dac6
 .control
 * Each point is solved from gmin stepping and, where the string lands
 * on a false solution (more than 1 mA from a supply), again by source
-* stepping, as in the dc bench. The largest current is kept in a
-* variable, which outlives the plot of each operating point.
+* stepping, after which gminsteps=1 puts back dynamic gmin stepping.
+* The largest current is kept in a variable, which outlives the plot
+* of each operating point.
 set worst = 0
 foreach rail 0 1
   alterparam rail = $rail
@@ -49,7 +50,7 @@ foreach rail 0 1
       echo "leak.sp: code $code solved again by source stepping"
       option gminsteps=0
       op
-      option gminsteps=10
+      option gminsteps=1
     end
     let false = -i(vvp) lt 0 or -i(vvp) gt 1m or abs(i(vvdd)) gt 1m
     if false
