@@ -7,7 +7,7 @@ BIN     := $(VENV)/bin
 TOOL    := $(BIN)/sickle-tap
 WORKERS ?= 2
 
-.PHONY: all venv tools lock netlists layout build characterise size signoff test clean
+.PHONY: all venv tools lock netlists layout views build characterise size signoff test clean
 
 all: signoff
 
@@ -41,6 +41,11 @@ build: venv tools
 	$(TOOL) build --workers $(WORKERS)
 
 netlists layout: build
+
+# The committed views, which signoff's rebuilt check holds equal to build/views
+views: build
+	mkdir -p views
+	cp build/views/dac6.sym views/
 
 characterise: venv tools
 	$(TOOL) characterise --workers $(WORKERS)

@@ -7,7 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import SickleError, cells as registry, design as design_file, kit, settling, size
+from . import SickleError, cells as registry, design as design_file, kit, settling, size, symbol
 from .templates import render
 
 MAGIC_TIMEOUT_S = 600
@@ -161,13 +161,14 @@ def benches(design, folder):
 
 
 def build(design_path, cells_folder="cells", build_folder="build", workers=2, only=(), benches_folder="benches"):
-    """Netlists, benches and layouts; with `only`, the named cells alone and no bench."""
+    """Netlists, benches, the symbol and layouts; with `only`, the named cells alone and no bench or view."""
     design = design_file.load(design_path)
     found = schematics(design, cells_folder, only)
+    build = Path(build_folder)
     if not only:
         for path in benches(design, benches_folder):
             print(f"wrote {path}", flush=True)
-    build = Path(build_folder)
+        print(f"wrote {symbol.write(build / 'views')}", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         for gds in pool.map(lambda cell: layout(cell, build), found):
             print(f"wrote {gds}", flush=True)

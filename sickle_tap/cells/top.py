@@ -13,6 +13,8 @@ from . import Cell, decoder, rarray, switch
 NAME = "dac6"
 RULE = "-" * 66
 PORTS = ("VP", "VN", "VDD", "VSS", "D5", "D4", "D3", "D2", "D1", "D0", "HIZ_N", "OUT")
+DIRECTIONS = {"VP": "inout", "VN": "inout", "VDD": "inout", "VSS": "inout", "D5": "in", "D4": "in", "D3": "in",
+              "D2": "in", "D1": "in", "D0": "in", "HIZ_N": "in", "OUT": "out"}
 
 
 @dataclass(frozen=True)
