@@ -45,7 +45,7 @@ netlists layout: build
 # The committed views, which signoff's rebuilt check holds equal to build/views
 views: build
 	mkdir -p views
-	cp build/views/dac6.sym views/
+	cp build/views/dac6.sym build/views/dac6.lef views/
 
 characterise: venv tools
 	$(TOOL) characterise --workers $(WORKERS)

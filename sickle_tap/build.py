@@ -102,6 +102,41 @@ def bbox(cell, build="build"):
     return (x1 - x0) * scale, (y1 - y0) * scale
 
 
+LEF_CLASSES = {"in": "input", "out": "output", "inout": "inout"}
+
+
+def lef_script(cell, target, ports, directions, uses):
+    """Magic script that gives each port its class and use and writes the cell's LEF abstract."""
+    lines = [f"load {cell}", "select top cell"]
+    for port in ports:
+        if directions.get(port) not in LEF_CLASSES or uses.get(port) not in ("signal", "analog", "power", "ground"):
+            raise SickleError(f"port {port} of {cell} has no direction and use for its LEF pin")
+        lines += [f"port {port} class {LEF_CLASSES[directions[port]]}", f"port {port} use {uses[port]}"]
+    lines += [f"lef write {target} -hide", "quit -noprompt", ""]
+    return "\n".join(lines)
+
+
+def lef(build="build"):
+    """build/views/dac6.lef from the built top cell: pins on their labelled metal, the rest obstructed."""
+    from .cells import top
+
+    folder = Path(build, "mag", top.NAME).resolve()
+    if not (folder / f"{top.NAME}.mag").is_file():
+        raise SickleError(f"{top.NAME} is not built in {folder}")
+    target = Path(build, "views", f"{top.NAME}.lef").resolve()
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.unlink(missing_ok=True)
+    script = folder / "lef.tcl"
+    script.write_text(lef_script(top.NAME, target, top.PORTS, top.DIRECTIONS, top.USES))
+    log = Path(build, "log", f"lef_{top.NAME}.log")
+    log.parent.mkdir(parents=True, exist_ok=True)
+    code = run_magic(script, folder, log)
+    text = log.read_text(errors="replace")
+    if code != 0 or not target.is_file() or "Error" in text or "invalid command" in text:
+        raise SickleError(f"Magic wrote no LEF of {top.NAME} (exit {code}); see {log}")
+    return target
+
+
 # The tran bench: each code is held this long unless the design's
 # sizing record gives a settling estimate, in which case the hold is
 # HOLD_PER_SETTLE times the slowest corner's estimate.
@@ -172,4 +207,6 @@ def build(design_path, cells_folder="cells", build_folder="build", workers=2, on
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         for gds in pool.map(lambda cell: layout(cell, build), found):
             print(f"wrote {gds}", flush=True)
+    if not only:
+        print(f"wrote {lef(build)}", flush=True)
     return found

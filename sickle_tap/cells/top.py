@@ -15,6 +15,8 @@ RULE = "-" * 66
 PORTS = ("VP", "VN", "VDD", "VSS", "D5", "D4", "D3", "D2", "D1", "D0", "HIZ_N", "OUT")
 DIRECTIONS = {"VP": "inout", "VN": "inout", "VDD": "inout", "VSS": "inout", "D5": "in", "D4": "in", "D3": "in",
               "D2": "in", "D1": "in", "D0": "in", "HIZ_N": "in", "OUT": "out"}
+USES = {"VP": "power", "VN": "ground", "VDD": "power", "VSS": "ground", "D5": "signal", "D4": "signal",
+        "D3": "signal", "D2": "signal", "D1": "signal", "D0": "signal", "HIZ_N": "signal", "OUT": "analog"}
 
 
 @dataclass(frozen=True)

@@ -1,17 +1,19 @@
 # ------------------------------------------------------------------
-# test_symbol.py   xschem symbol of dac6 against its subcircuit
+# test_views.py   xschem symbol and LEF of dac6 against its ports
 # ------------------------------------------------------------------
 import os
 import subprocess
 
 import pytest
 
-from sickle_tap import SickleError, kit, symbol
+from sickle_tap import SickleError, build, kit, symbol
 from sickle_tap.cells import top
 
 from conftest import ROOT
 
 COMMITTED = ROOT / "views" / "dac6.sym"
+LEF = ROOT / "views" / "dac6.lef"
+CLASSES = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
 
 
 def subcircuit_ports():
@@ -77,3 +79,55 @@ def test_port_without_direction_refused(directions):
 def test_inout_port_off_the_supplies_refused():
     with pytest.raises(SickleError, match="no side"):
         symbol.pins((*top.PORTS, "TRIM"), {**top.DIRECTIONS, "TRIM": "inout"})
+
+
+# ==================================================================
+# LEF
+# ==================================================================
+
+def lef_pins(text):
+    """Each PIN of a LEF macro with its direction, use and layers."""
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            name = words[1]
+            found[name] = {"layers": []}
+        elif name and words[:1] == ["DIRECTION"]:
+            found[name]["direction"] = words[1]
+        elif name and words[:1] == ["USE"]:
+            found[name]["use"] = words[1]
+        elif name and words[:1] == ["LAYER"]:
+            found[name]["layers"].append(words[1])
+        elif words[:1] == ["END"] and words[1:2] == [name]:
+            name = None
+    return found
+
+
+def test_committed_lef_has_every_port_with_its_direction_and_use():
+    pins = lef_pins(LEF.read_text())
+    assert list(pins) == list(top.PORTS)
+    for port, pin in pins.items():
+        assert pin["direction"] == CLASSES[top.DIRECTIONS[port]]
+        assert pin["use"] == top.USES[port].upper()
+        assert pin["layers"] and all(layer.startswith("met") for layer in pin["layers"])
+
+
+def test_lef_script_sets_class_and_use_of_each_port():
+    text = build.lef_script("dac6", "/tmp/dac6.lef", ("D0", "OUT", "VSS"), top.DIRECTIONS, top.USES)
+    assert text.split("\n")[2:8] == ["port D0 class input", "port D0 use signal", "port OUT class output",
+                                       "port OUT use analog", "port VSS class inout", "port VSS use ground"]
+    assert "lef write /tmp/dac6.lef -hide" in text
+
+
+@pytest.mark.parametrize("directions, uses", [({**top.DIRECTIONS, "OUT": "both"}, top.USES),
+                                              (top.DIRECTIONS, {**top.USES, "VP": "supply"}),
+                                              ({}, top.USES)])
+def test_lef_script_refuses_a_port_without_direction_or_use(directions, uses):
+    with pytest.raises(SickleError, match="no direction and use"):
+        build.lef_script("dac6", "/tmp/dac6.lef", top.PORTS, directions, uses)
+
+
+def test_lef_of_a_cell_not_built_is_refused(tmp_path):
+    with pytest.raises(SickleError, match="not built"):
+        build.lef(tmp_path)

@@ -44,8 +44,8 @@ The steps of the flow are subcommands of `sickle-tap`, as given in the following
 | Characterise | `sickle-tap characterise` | switch curves per corner, build/characterise/switches.json |
 | Size | `sickle-tap size` | designs/dac6/design.toml |
 | Estimate | `sickle-tap estimate` | nothing; prints the settling estimate of the design as it stands at each corner |
-| Build | `sickle-tap build` | cells/*.spice, benches/switch.sp, benches/tran.sp, build/tcl, build/gds, build/views/dac6.sym |
-| Views | `make views` | views/dac6.sym, the xschem symbol, copied from build/views |
+| Build | `sickle-tap build` | cells/*.spice, benches/switch.sp, benches/tran.sp, build/tcl, build/gds, build/views/dac6.sym, build/views/dac6.lef |
+| Views | `make views` | views/dac6.sym (xschem symbol) and views/dac6.lef (LEF abstract), copied from build/views |
 | Linearity | `sickle-tap linearity SWEEP --corner NAME` | nothing; prints INL and DNL per code of one dc bench run and names the codes outside a limit |
 | Thesis | `sickle-tap thesis` | nothing; prints the thesis's DAC6 case by its printed equations and by the derived expression, code by code |
 

@@ -85,6 +85,17 @@ Three earlier forms of the bench were drawn with the same seed and samples, and 
 | ramp, trtol = 1 | ss_cold_lowres | 38 | 1 | 0 | 1 |
 | ramp, trtol = 1 | ff_hot | 0 | 0 | 0 | 0 |
 
-## 5. Symbol
+## 5. Views
 
-views/dac6.sym is the xschem symbol of dac6, written by `sickle-tap build` from the port list and directions of the top cell and copied to views/ by `make views`. The inputs D5 to D0 and HIZ_N lie down the left edge, OUT on the right, VP and VDD on top and VN and VSS at the bottom, on a 20-unit grid. Each pin carries sim_pinnumber in the order of the subcircuit, so the netlist order does not follow the drawing. The symbol emits no subcircuit of its own, and the user includes cells/dac6.spice. tests/test_symbol.py places it in a schematic with a port on every pin, netlists that schematic with xschem in batch mode under the kit's xschemrc, and compares the instance's pins with the .subckt line of cells/dac6.spice. The same test holds that two exchanged pin numbers are seen. signoff's rebuilt check holds the committed symbol equal to the one just built.
+`sickle-tap build` writes the symbol and the LEF abstract of dac6 to build/views, and `make views` copies them to views/, where they are committed. signoff's rebuilt check holds each committed view equal to the one just built, and its lef check holds the abstract true of the layout.
+
+views/dac6.sym is the xschem symbol, written from the port list and directions of the top cell. The inputs D5 to D0 and HIZ_N lie down the left edge, OUT on the right, VP and VDD on top and VN and VSS at the bottom, on a 20-unit grid. Each pin carries sim_pinnumber in the order of the subcircuit, so the netlist order does not follow the drawing. The symbol emits no subcircuit of its own, and the user includes cells/dac6.spice. tests/test_views.py places it in a schematic with a port on every pin, netlists that schematic with xschem in batch mode under the kit's xschemrc, and compares the instance's pins with the .subckt line of cells/dac6.spice. The same test holds that two exchanged pin numbers are seen.
+
+views/dac6.lef is written by Magic's `lef write -hide` from the built top cell, after each port label is given its class and use as listed in the following table. Each pin is the labelled metal of its port, and every other shape of each layer lies under one obstruction.
+
+| Port | Direction | Use |
+|---|---|---|
+| VP, VDD | inout | power |
+| VN, VSS | inout | ground |
+| D5 to D0, HIZ_N | input | signal |
+| OUT | output | analog |
