@@ -137,6 +137,32 @@ def lef(build="build"):
     return target
 
 
+OPENVAF_TIMEOUT_S = 120
+
+
+def osdi(source="views/dac6.va", build="build"):
+    """build/views/dac6.osdi, compiled by OpenVAF from the committed Verilog-A model."""
+    source = Path(source)
+    if not source.is_file():
+        raise SickleError(f"{source} does not exist; write it with `sickle-tap model`")
+    if shutil.which("openvaf") is None:
+        raise SickleError("openvaf is not on PATH; it is needed to compile the Verilog-A model")
+    target = Path(build, "views", source.with_suffix(".osdi").name)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.unlink(missing_ok=True)
+    log = Path(build, "log", f"openvaf_{source.stem}.log")
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as out:
+        try:
+            result = subprocess.run(["openvaf", str(source), "-o", str(target)], stdout=out, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, timeout=OPENVAF_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise SickleError(f"OpenVAF did not finish {source} within {OPENVAF_TIMEOUT_S} s; see {log}") from None
+    if result.returncode != 0 or not target.is_file():
+        raise SickleError(f"OpenVAF failed on {source} (exit {result.returncode}); see {log}")
+    return target
+
+
 # The tran bench: each code is held this long unless the design's
 # sizing record gives a settling estimate, in which case the hold is
 # HOLD_PER_SETTLE times the slowest corner's estimate.
@@ -209,4 +235,5 @@ def build(design_path, cells_folder="cells", build_folder="build", workers=2, on
             print(f"wrote {gds}", flush=True)
     if not only:
         print(f"wrote {lef(build)}", flush=True)
+        print(f"wrote {osdi('views/dac6.va', build)}", flush=True)
     return found

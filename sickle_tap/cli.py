@@ -30,6 +30,11 @@ def _build(args):
     build.build(args.design, args.cells, args.build, args.workers, args.cell)
 
 
+def _model(args):
+    from . import model
+    model.main(args.spec, args.design, args.output)
+
+
 def _characterise(args):
     from . import characterise
     characterise.main(args.spec, args.design, args.output, args.workers)
@@ -98,6 +103,12 @@ def parser():
     step.add_argument("--workers", type=int, default=2)
     step.add_argument("--cell", action="append", default=[], help="build only this cell (repeatable)")
     step.set_defaults(run=_build)
+
+    step = commands.add_parser("model", help="Verilog-A model from the predicted transfer at the typical corner")
+    step.add_argument("--spec", default=SPEC)
+    step.add_argument("--design", default=DESIGN)
+    step.add_argument("--output", default="views/dac6.va")
+    step.set_defaults(run=_model)
 
     step = commands.add_parser("thesis", help="the thesis's DAC6 case, printed form beside the derived expression")
     step.set_defaults(run=_thesis)

@@ -52,3 +52,7 @@ The dc bench of commit 0d0023d retried a false code by source stepping alone. Th
 | 5 | 14.20 | 16.86 |
 
 At this point op solves every code with either deck, so the new deck runs no retry, and both decks wrote the same table within 1e-8 LSB. The gentler gmin stepping makes each run about 15 % longer (median 16.9 s against 14.7 s), which adds about 4 min to the spec stage of CI on two cores. The retries alone do not change the time. The ramp of commit b297dc6 at the default gmin factor, timed the same way in five pairs, took 14.3 s to 17.3 s against 14.1 s to 16.6 s for the deck of commit 0d0023d, and 14.3 s against 14.1 s and 14.3 s in the two pairs with an otherwise idle machine. A retry costs about 1.7 s at tt. Sample 612250155 at tt, with two retries, took 18.6 s on one core with the deck of commit b297dc6 while other runs held six cores.
+
+## 5. Views and model bench
+
+The model bench took 28 s on one core at tt (`signoff sim signoff/dac6.toml model -j 1` on the tree of commit COMMIT), of which the dc bench on the extracted block is most. Magic writes the LEF abstract and OpenVAF compiles the model in about 1 s of the build stage, and signoff's lef and rebuilt checks each took under 1 s. tests/test_views.py and tests/test_model.py add under 2 s to the tests stage.
