@@ -102,7 +102,7 @@ views/dac6.lef is written by Magic's `lef write -hide` from the built top cell, 
 
 views/dac6.va is the Verilog-A model, written by `sickle-tap model` from the prediction of "DAC6 equations", Section 8, at tt. The command characterises the switch cells at tt and takes, for each code, OUT as a share of VP - VN, the output resistance (the string's at the selected tap plus the fine and output switches at the tap's voltage) and the string's conductance from VP. The model reads the code from the bits against half of VDD. With HIZ_N high, OUT is the share of VP - VN behind the output resistance, and with HIZ_N low, OUT draws 1 fS times its voltage, far below the block's own leakage. `sickle-tap build` compiles the model with OpenVAF into build/views/dac6.osdi.
 
-The model bench (benches/model.py, a command bench at tt) runs the dc bench on the extracted block and the compiled model at the same 64 codes, and prints error_lsb, the largest per-code difference of OUT in LSB, against the 0.1 LSB of the specification's model row. It also holds OUT of both at either rail with HIZ_N low at codes 0 and 63 and prints the largest current into OUT of each as a note. `signoff sim signoff/dac6.toml model -j 1` on the tree of commit COMMIT gave the figures in the following table.
+The model bench (benches/model.py, a command bench at tt) runs the dc bench on the extracted block and the compiled model at the same 64 codes, and prints error_lsb, the largest per-code difference of OUT in LSB, against the 0.1 LSB of the specification's model row. It also holds OUT of both at either rail with HIZ_N low at codes 0 and 63 and prints the largest current into OUT of each as a note. `signoff sim signoff/dac6.toml model -j 1` on the tree of commit 4eeb7b2 gave the figures in the following table.
 
 | Figure | Block | Model |
 |---|---:|---:|
