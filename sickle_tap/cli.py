@@ -35,6 +35,11 @@ def _model(args):
     model.main(args.spec, args.design, args.output)
 
 
+def _datasheet(args):
+    from . import datasheet
+    datasheet.main(args.folder, args.label)
+
+
 def _characterise(args):
     from . import characterise
     characterise.main(args.spec, args.design, args.output, args.workers)
@@ -109,6 +114,11 @@ def parser():
     step.add_argument("--design", default=DESIGN)
     step.add_argument("--output", default="views/dac6.va")
     step.set_defaults(run=_model)
+
+    step = commands.add_parser("datasheet", help="doc/dac6_datasheet.md from a signoff run's folder")
+    step.add_argument("folder", metavar="RUN", help="the folder of a signoff run, such as build/signoff/dac6")
+    step.add_argument("--label", required=True, help="the run's command and commit, printed with every figure")
+    step.set_defaults(run=_datasheet)
 
     step = commands.add_parser("thesis", help="the thesis's DAC6 case, printed form beside the derived expression")
     step.set_defaults(run=_thesis)

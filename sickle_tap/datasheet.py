@@ -1,0 +1,281 @@
+# ------------------------------------------------------------------
+# datasheet.py   DAC6 datasheet from a signoff run
+# ------------------------------------------------------------------
+import csv
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import SickleError, divider, kit, linearity, settling, spec as spec_file
+from .cells import top
+
+OUTPUT = "doc/dac6_datasheet.md"
+FIGURES = "doc/datasheet"
+MODEL = "views/dac6.va"
+COLUMNS = ("row", "where", "value", "unit", "netlist")
+R_OUT = re.compile(r"^\s*(\d+): begin share = \S+; r_out = (\S+);", re.M)
+THESIS_CODE = 32               # code 100000, where the thesis puts the largest output resistance
+THESIS_OHM = 5000.0            # "about 5 kohm", "DAC6 equations", Section 5
+FUNCTIONS = {"VP": "Top of the coarse string", "VN": "Bottom of the coarse string",
+             "VDD": "Decoders, driver, well ties", "VSS": "Decoders, driver, array guard ring",
+             "HIZ_N": "Output switch on while high", "OUT": "Tap voltage"}
+
+# ==================================================================
+# Run
+# ==================================================================
+
+
+def values(run):
+    """Every figure of the run's spec/values.csv as (row, where, value, unit); value is None where unmeasured."""
+    path = Path(run) / "spec" / "values.csv"
+    if not path.is_file():
+        raise SickleError(f"{path} does not exist; name the folder of a signoff run or sim")
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or tuple(rows[0]) != COLUMNS:
+        raise SickleError(f"{path}: the header is not {','.join(COLUMNS)}")
+    found = []
+    for number, fields in enumerate(rows[1:], start=2):
+        if len(fields) != len(COLUMNS):
+            raise SickleError(f"{path}, line {number}: {len(fields)} fields, not {len(COLUMNS)}")
+        try:
+            value = float(fields[2]) if fields[2].strip() else None
+        except ValueError:
+            raise SickleError(f"{path}, line {number}: {fields[2]!r} is not a number") from None
+        if value is not None and not math.isfinite(value):
+            raise SickleError(f"{path}, line {number}: {fields[2]!r} is not a finite number")
+        found.append((fields[0], fields[1], value, fields[3]))
+    return found
+
+
+def rows(limits, config):
+    """Rows of the specification and the project's own, each with its bounds and words."""
+    spec = spec_file.load(limits)
+    text = {}
+    for path in (limits, config):
+        try:
+            entries = tomllib.loads(Path(path).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise SickleError(f"{path}: not readable ({error})") from None
+        for entry in entries:
+            text[entry["name"]] = {"about": entry.get("about", entry["name"]), "max": entry.get("max"),
+                                   "min": entry.get("min"), "unit": entry.get("unit", ""),
+                                   "stretch": bool(entry.get("stretch", False)), "own": path == config}
+    return spec, text
+
+
+def worst(found, bounds):
+    """The worst of a list of (where, value): the largest against a max, the least against a min."""
+    measured = [(value, where) for where, value in found if value is not None]
+    if not measured:
+        return None, None
+    pick = max if bounds.get("max") is not None else min
+    value, where = pick(measured, key=lambda item: item[0])
+    return value, where
+
+
+def margin(value, bounds):
+    """Share of the limit left, negative where the row is missed; none for an unmeasured row or a limit of 0."""
+    limit = bounds["max"] if bounds.get("max") is not None else bounds["min"]
+    if value is None or limit == 0:
+        return None
+    if bounds.get("max") is not None:
+        return (limit - value) / abs(limit)
+    return (value - limit) / abs(limit)
+
+
+def status(value, bounds):
+    if value is None:
+        return "not measured"
+    held = value <= bounds["max"] if bounds.get("max") is not None else value >= bounds["min"]
+    return "met" if held else "missed"
+
+
+def characteristics(found, spec, text):
+    """One line per row: its per-corner worst, overall worst, limit and margin."""
+    corners = [corner.name for corner in spec.corners]
+    lines = []
+    for name, bounds in text.items():
+        entries = [(where, value) for row, where, value, _ in found if row == name]
+        per_corner = {}
+        for corner in corners:
+            at = [(where, value) for where, value in entries if where.split()[0] == corner]
+            per_corner[corner] = worst(at, bounds)[0]
+        value, where = worst(entries, bounds)
+        lines.append({"name": name, "bounds": bounds, "corners": per_corner, "worst": value, "where": where,
+                      "margin": margin(value, bounds), "status": status(value, bounds)})
+    return corners, lines
+
+# ==================================================================
+# Plots
+# ==================================================================
+
+
+def _figure():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def linearity_plot(run, corners, target):
+    plt = _figure()
+    figure, (inl_axis, dnl_axis) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    for corner in corners:
+        path = Path(run) / "spec" / "dc" / corner / "dc.txt"
+        sweep = linearity.read_sweep(path)
+        vp, vn = linearity.rails(sweep)
+        inl, dnl = linearity.errors(sweep.out, vp, vn)
+        inl_axis.plot(range(divider.CODES), inl, label=corner)
+        dnl_axis.plot(np.arange(divider.CODES - 1) + 0.5, dnl, label=corner)
+    inl_axis.set_ylabel("INL (LSB)")
+    dnl_axis.set_ylabel("DNL (LSB)")
+    dnl_axis.set_xlabel("code")
+    inl_axis.legend(fontsize=8)
+    inl_axis.grid(alpha=0.3)
+    dnl_axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+    plt.close(figure)
+
+
+def settling_plot(run, corner, target):
+    """The slowest code's hold at the corner, OUT against time from its edge, with the 0.5 LSB band."""
+    wave = settling.read_wave(Path(run) / "spec" / "tran" / corner / "tran.txt")
+    found = settling.figures(wave, 1.0)
+    code = found["settle_code"]
+    hold = next(hold for hold in settling.holds(wave)[1:] if hold.code == code and hold.before == settling.far(code))
+    size, vn = settling.lsb(wave)
+    inside = (wave.time >= hold.start) & (wave.time <= hold.end)
+    time, out = (wave.time[inside] - hold.start) * 1e9, wave.out[inside]
+    final = vn + code * size
+    plt = _figure()
+    figure, axis = plt.subplots(figsize=(7, 3.5))
+    axis.plot(time, out, label=f"code {code} from code {hold.before}")
+    for edge in (final - size / 2, final + size / 2):
+        axis.axhline(edge, color="grey", linewidth=0.8, linestyle="--")
+    axis.axvline(found["settle_ns"], color="red", linewidth=0.8, label=f"{found['settle_ns']:.0f} ns")
+    axis.set_xlabel("time after the edge (ns)")
+    axis.set_ylabel("OUT (V)")
+    axis.set_xlim(0, min(time[-1], 3 * found["settle_ns"]))
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+    plt.close(figure)
+    return code, found["settle_ns"]
+
+
+def model_resistance(path=MODEL):
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    found = {int(code): float(ohm) for code, ohm in R_OUT.findall(text)}
+    if sorted(found) != list(range(divider.CODES)):
+        raise SickleError(f"{path} holds no output resistance for every code; write it with `sickle-tap model`")
+    return np.array([found[code] for code in range(divider.CODES)])
+
+
+def resistance_plot(ohms, target):
+    plt = _figure()
+    figure, axis = plt.subplots(figsize=(7, 3.5))
+    axis.plot(range(divider.CODES), ohms / 1e3, marker=".", label="DAC6 at tt (model table)")
+    axis.plot([THESIS_CODE], [THESIS_OHM / 1e3], "rx", label="thesis: largest, about 5 kohm at code 100000")
+    axis.set_xlabel("code")
+    axis.set_ylabel("output resistance (kohm)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+    plt.close(figure)
+
+# ==================================================================
+# Document
+# ==================================================================
+
+
+def _number(value):
+    if value is None:
+        return ""
+    return f"{value:,.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+
+
+def text(label, corners, lines, settle, peak, figures):
+    out = ["<!-- Generated by `sickle-tap datasheet` from the run named below; do not edit by hand. -->", "",
+           "# DAC6 datasheet", "",
+           f"Every figure and table below comes from the run {label}, unless a section names another.", "",
+           "## 1. Description", "",
+           "DAC6 is a 6-bit two-stage resistor-string DAC for the trim divider of a brown-out detector on SKY130. "
+           "A coarse string of eight units spans VP to VN, and a compensated fine string of eight resistors is "
+           "switched across the selected unit by bulk-switched transmission gates. A fine switch and an output "
+           "switch take the selected fine tap to OUT, which is left floating while HIZ_N is low.", "",
+           "## 2. Pins", "", "The pins are listed in the following table.", "",
+           "| Pin | Direction | Use | Function |", "|---|---|---|---|"]
+    for port in top.PORTS:
+        function = FUNCTIONS.get(port, f"Code bit {port[1]}" + " (MSB)" * (port == "D5") + " (LSB)" * (port == "D0"))
+        out.append(f"| {port} | {top.DIRECTIONS[port]} | {top.USES[port]} | {function} |")
+    out += ["", "## 3. Electrical characteristics", "",
+            "Each row is given at every corner of the specification table on the extracted block. Rows with "
+            "mismatch samples give the worst sample at the corner. The margin is the share of the limit left, and "
+            "a negative margin is a missed row. Rows marked (project) are the tool's own, and rows marked (stretch) "
+            "gate nothing.", "",
+            "| Row | Limit | " + " | ".join(corners) + " | Worst | Margin | Status |",
+            "|---|---|" + "---:|" * len(corners) + "---:|---:|---|"]
+    for line in lines:
+        bounds = line["bounds"]
+        limit = (f"at most {bounds['max']:g}" if bounds.get("max") is not None else f"at least {bounds['min']:g}")
+        marks = " (project)" * bounds["own"] + " (stretch)" * bounds["stretch"]
+        share = "" if line["margin"] is None else f"{line['margin'] * 100:.0f} %"
+        cells = " | ".join(_number(line["corners"][corner]) for corner in corners)
+        about = bounds["about"].replace("|", "\\|")
+        out.append(f"| {about}{marks} | {limit} {bounds['unit']} | {cells} | {_number(line['worst'])} | "
+                   f"{share} | {line['status']} |")
+    settle_corner, settle_code, settle_ns = settle
+    out += ["", "## 4. Linearity", "", "INL and DNL of every code at each corner are plotted below.", "",
+            f"![INL and DNL per code]({figures}/linearity.png)", "",
+            "## 5. Settling", "",
+            f"The slowest code, {settle_code} at {settle_corner}, settles in {settle_ns:.0f} ns into 1 pF. Its "
+            "hold is plotted below with the 0.5 LSB band about its final value.", "",
+            f"![Slowest settling]({figures}/settling.png)", "",
+            "## 6. Output resistance", "",
+            f"The output resistance of every code, from the model table at tt, peaks at {peak[1] / 1e3:.1f} kohm "
+            f"at code {peak[0]}. The thesis on an analog vector-quantization system, Section 3.5, puts the largest "
+            "output resistance of its own case, about 5 kohm, at code 100000, which is marked for comparison "
+            "(\"DAC6 equations\", Section 5). This section comes from views/dac6.va, not from the run.", "",
+            f"![Output resistance per code]({figures}/resistance.png)", "",
+            "## 7. Loading window", "",
+            "The loading-window study (doc/loading_window.py, outside CI) gives DNL, current and settling against "
+            "K for the plain and the compensated string.", "", "![Loading window](loading_window.png)", "",
+            "## 8. Layout", "", "The layout is drawn by doc/dac6_layout_plot.py from build/gds/dac6.gds.", "",
+            "![dac6 layout](dac6_layout.png)", "",
+            "## 9. Views", "", "The views of the block are listed in the following table.", "",
+            "| View | File |", "|---|---|", "| Schematic netlist | cells/dac6.spice |",
+            "| xschem symbol | views/dac6.sym |", "| LEF abstract | views/dac6.lef |",
+            "| Verilog-A model | views/dac6.va |", ""]
+    return "\n".join(out)
+
+
+def main(run, label, limits="signoff/dac6.limits.toml", config="signoff/dac6.toml", output=OUTPUT,
+         figures=FIGURES, model=MODEL):
+    if not label.strip():
+        raise SickleError("name the run with --label, as command and commit")
+    found = values(run)
+    spec, text_rows = rows(limits, config)
+    corners, lines = characteristics(found, spec, text_rows)
+    if not lines:
+        raise SickleError(f"{run}: no row of the specification has a figure")
+    folder = Path(figures)
+    folder.mkdir(parents=True, exist_ok=True)
+    linearity_plot(run, corners, folder / "linearity.png")
+    settle = next((line for line in lines if line["name"] == "settling"), None)
+    if settle is None or settle["where"] is None:
+        raise SickleError(f"{run}: the run holds no settling figure")
+    corner = settle["where"].split()[0]
+    code, ns = settling_plot(run, corner, folder / "settling.png")
+    ohms = model_resistance(model)
+    resistance_plot(ohms, folder / "resistance.png")
+    relative = Path(figures).relative_to(Path(output).parent)
+    document = text(label, corners, lines, (corner, code, ns), (int(np.argmax(ohms)), float(ohms.max())), relative)
+    Path(output).write_text(document)
+    print(f"wrote {output}")

@@ -1,0 +1,99 @@
+# ------------------------------------------------------------------
+# test_datasheet.py   datasheet tables and plots from a run folder
+# ------------------------------------------------------------------
+import pytest
+
+from sickle_tap import SickleError, datasheet
+
+from conftest import ROOT
+import test_linearity
+import test_settling
+
+LIMITS = ROOT / "signoff" / "dac6.limits.toml"
+CONFIG = ROOT / "signoff" / "dac6.toml"
+HEADER = "row,where,value,unit,netlist\n"
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_lowres")
+
+
+def run_folder(tmp_path, lines):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text(HEADER + "".join(line + "\n" for line in lines))
+    for corner in CORNERS:
+        folder = run / "spec" / "dc" / corner
+        folder.mkdir(parents=True)
+        test_linearity.write(folder, test_linearity.columns())
+    folder = run / "spec" / "tran" / "ss_cold"
+    folder.mkdir(parents=True)
+    test_settling.write(folder, test_settling.waveform(taus={43: 120e-9}))
+    return run
+
+
+def test_values_refused_when_missing_or_garbled(tmp_path):
+    with pytest.raises(SickleError, match="does not exist"):
+        datasheet.values(tmp_path)
+    (tmp_path / "spec").mkdir()
+    path = tmp_path / "spec" / "values.csv"
+    for text, message in (("row,where,value\n", "header"), (HEADER + "dnl,tt,0.1,LSB\n", "4 fields"),
+                          (HEADER + "dnl,tt,0.1x,LSB,layout\n", "not a number"),
+                          (HEADER + "dnl,tt,nan,LSB,layout\n", "not a finite")):
+        path.write_text(text)
+        with pytest.raises(SickleError, match=message):
+            datasheet.values(tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.1), (0.1, 0.2)])
+def test_worst_in_both_orders(first, second):
+    found = [("tt sample 1", first), ("tt sample 2", second)]
+    assert datasheet.worst(found, {"max": 0.5}) == (0.2, "tt sample 1" if first > second else "tt sample 2")
+    assert datasheet.worst(found, {"min": 0.05}) == (0.1, "tt sample 2" if first > second else "tt sample 1")
+
+
+def test_margin_and_status_by_hand():
+    assert datasheet.margin(18.29, {"max": 25}) == pytest.approx(0.2684, abs=1e-4)
+    assert datasheet.margin(1265, {"max": 1000}) == pytest.approx(-0.265)
+    assert datasheet.margin(0.9, {"min": 1.0}) == pytest.approx(-0.1)
+    assert datasheet.margin(0, {"max": 0}) is None
+    assert datasheet.status(1000.0, {"max": 1000}) == "met"
+    assert datasheet.status(1000.1, {"max": 1000}) == "missed"
+    assert datasheet.status(None, {"max": 1000}) == "not measured"
+
+
+def test_characteristics_per_corner(tmp_path):
+    found = datasheet.values(run_folder(tmp_path, [
+        "inl_mc,tt sample 1,0.09,LSB,layout", "inl_mc,tt sample 2,0.11,LSB,layout",
+        "leakage,ff_hot temp=85,0.37,nA,layout", "leakage,tt temp=85,0.1,nA,layout"]))
+    spec, rows = datasheet.rows(LIMITS, CONFIG)
+    corners, lines = datasheet.characteristics(found, spec, rows)
+    assert corners == list(CORNERS)
+    by_name = {line["name"]: line for line in lines}
+    assert by_name["inl_mc"]["corners"]["tt"] == 0.11
+    assert by_name["leakage"]["corners"] == {"tt": 0.1, "ss_cold": None, "ff_hot": 0.37, "ss_cold_lowres": None}
+    assert by_name["leakage"]["where"] == "ff_hot temp=85"
+    assert by_name["model"]["status"] == "not measured"
+    assert by_name["sw_rb"]["bounds"]["own"] and not by_name["inl"]["bounds"]["own"]
+
+
+def test_document_and_plots_written(tmp_path):
+    run = run_folder(tmp_path, ["settling,ss_cold,640.0,ns,layout", "settling,tt,300.0,ns,layout",
+                                "dnl,tt,0.3,LSB,layout"])
+    output, figures = tmp_path / "doc" / "sheet.md", tmp_path / "doc" / "figures"
+    figures.parent.mkdir()
+    datasheet.main(run, "signoff run at commit abc1234", LIMITS, CONFIG, output, figures, ROOT / "views" / "dac6.va")
+    text = output.read_text()
+    assert "signoff run at commit abc1234" in text
+    assert "| 0.3 | -20 % | missed |" in text
+    assert "The slowest code, 43 at ss_cold" in text
+    for name in ("linearity", "settling", "resistance"):
+        assert (figures / f"{name}.png").stat().st_size > 1000
+        assert f"(figures/{name}.png)" in text
+
+
+def test_unnamed_run_or_model_without_table_refused(tmp_path):
+    run = run_folder(tmp_path, ["settling,ss_cold,640.0,ns,layout"])
+    with pytest.raises(SickleError, match="--label"):
+        datasheet.main(run, " ", LIMITS, CONFIG, tmp_path / "sheet.md", tmp_path / "figures")
+    bare = tmp_path / "bare.va"
+    bare.write_text("module dac6_va;\nendmodule\n")
+    with pytest.raises(SickleError, match="no output resistance"):
+        datasheet.main(run, "run", LIMITS, CONFIG, tmp_path / "sheet.md", tmp_path / "figures", bare)
