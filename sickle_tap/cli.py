@@ -37,7 +37,7 @@ def _model(args):
 
 def _datasheet(args):
     from . import datasheet
-    datasheet.main(args.folder, args.label)
+    datasheet.main(args.folder, args.label, args.pictures)
 
 
 def _characterise(args):
@@ -118,6 +118,8 @@ def parser():
     step = commands.add_parser("datasheet", help="doc/dac6_datasheet.md from a signoff run's folder")
     step.add_argument("folder", metavar="RUN", help="the folder of a signoff run, such as build/signoff/dac6")
     step.add_argument("--label", required=True, help="the run's command and commit, printed with every figure")
+    step.add_argument("--pictures", required=True,
+                      help="how the loading-window and layout pictures were drawn, such as 'at commit abc1234'")
     step.set_defaults(run=_datasheet)
 
     step = commands.add_parser("thesis", help="the thesis's DAC6 case, printed form beside the derived expression")

@@ -79,7 +79,8 @@ def test_document_and_plots_written(tmp_path):
                                 "dnl,tt,0.3,LSB,layout"])
     output, figures = tmp_path / "doc" / "sheet.md", tmp_path / "doc" / "figures"
     figures.parent.mkdir()
-    datasheet.main(run, "signoff run at commit abc1234", LIMITS, CONFIG, output, figures, ROOT / "views" / "dac6.va")
+    datasheet.main(run, "signoff run at commit abc1234", "at commit abc1234", LIMITS, CONFIG, output, figures,
+                   ROOT / "views" / "dac6.va")
     text = output.read_text()
     assert "signoff run at commit abc1234" in text
     assert "| 0.3 | -20 % | missed |" in text
@@ -92,8 +93,11 @@ def test_document_and_plots_written(tmp_path):
 def test_unnamed_run_or_model_without_table_refused(tmp_path):
     run = run_folder(tmp_path, ["settling,ss_cold,640.0,ns,layout"])
     with pytest.raises(SickleError, match="--label"):
-        datasheet.main(run, " ", LIMITS, CONFIG, tmp_path / "sheet.md", tmp_path / "figures")
+        datasheet.main(run, " ", "at commit abc1234", LIMITS, CONFIG, tmp_path / "sheet.md", tmp_path / "figures")
+    with pytest.raises(SickleError, match="--pictures"):
+        datasheet.main(run, "run", "", LIMITS, CONFIG, tmp_path / "sheet.md", tmp_path / "figures")
     bare = tmp_path / "bare.va"
     bare.write_text("module dac6_va;\nendmodule\n")
     with pytest.raises(SickleError, match="no output resistance"):
-        datasheet.main(run, "run", LIMITS, CONFIG, tmp_path / "sheet.md", tmp_path / "figures", bare)
+        datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, tmp_path / "sheet.md", tmp_path / "figures",
+                       bare)
