@@ -2,32 +2,34 @@
 
 ## 1. Measurement
 
-The stage times below were printed by .ci/run on a clean clone of main at commit 6e03e89, run as
+The stage times below were printed by .ci/run on a clean clone of main at commit 5b9c414, run as
 
     git clone CHECKOUT ci && cd ci
-    env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" PYTHON_EXE="$PYTHON_EXE" HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
+    env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" PYTHON_EXE="$PYTHON_EXE" HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run
 
-so that it ran on 2 cores with an empty HOME. The run ended in SIGNOFF OPEN with exit code 0 after 2,466 s (41.1 min) of wall time. The signoff stage ran drc, lvs and pex of the eight cells, the switch bench, the dc, tran, leak and predict benches at four corners, 200 mismatch samples of the dc bench at tt, and the six fault entries. The characterise step is not part of CI: it ran in 6 s with two workers when the design was sized, and the tests run it at one corner.
+so that it ran on 2 cores with an empty HOME. Another CI run held two other cores of the eight for most of the time. The run ended in SIGNOFF OPEN with exit code 0 after 2,884 s (48.1 min) of wall time. The signoff stage ran the rebuilt and lef checks, drc, lvs and pex of the eight cells, the switch bench, the dc, tran, leak and predict benches at four corners, 200 mismatch samples of the dc bench at tt and 30 at ss_cold_lowres, the model bench at tt, and the six fault entries. The characterise step is not part of CI. It runs in about 6 s with two workers, and the tests run it at one corner.
 
 ## 2. Stages against the plan
 
-The measured times and the budget of the sickle-tap architecture, Section 5.5, are given in the following table.
+The measured times and the budget of the sickle-tap architecture, Section 5.5, are given in the following table. The run at commit 6e03e89 is kept beside it for comparison.
 
-| Stage of .ci/run | Measured (2 cores) | Plan's stage | Budget (2 cores) |
-|---|---:|---|---:|
-| tools | 0 s | | |
-| venv | 24 s | Virtual environment and packages | 3 min |
-| tests | 62 s | Unit tests, with the characterise step at four corners | 4 min |
-| build | 3 s | Generation of every view | 3 min |
-| netlists (committed equal to rebuilt) | 0 s | | |
-| signoff: drc, lvs, pex | 17 s | DRC, LVS and extraction | 6 min |
-| signoff: spec (benches at four corners and 200 samples) | 2,131 s | Benches at four corners; mismatch samples | 8 min + 17 min |
-| signoff: faults (six entries) | 245 s | Faults | 12 min |
-| total | 2,466 s | | 60 min |
+| Stage of .ci/run | 5b9c414 (2 cores) | 6e03e89 (2 cores) | Plan's stage | Budget (2 cores) |
+|---|---:|---:|---|---:|
+| tools | 0 s | 0 s | | |
+| venv | 21 s | 24 s | Virtual environment and packages | 3 min |
+| tests | 66 s | 62 s | Unit tests, with the characterise step at four corners | 4 min |
+| build | 4 s | 3 s | Generation of every view | 3 min |
+| netlists (committed equal to rebuilt) | 0 s | 0 s | | |
+| signoff: rebuilt, lef, drc, lvs, pex | 27 s | 17 s | DRC, LVS and extraction | 6 min |
+| signoff: spec (benches at four corners and the samples) | 2,521 s | 2,131 s | Benches at four corners; mismatch samples | 8 min + 17 min |
+| signoff: faults (six entries) | 271 s | 245 s | Faults | 12 min |
+| total | 2,884 s | 2,466 s | | 60 min |
+
+The spec stage grew by 390 s. The 30 samples at ss_cold_lowres took 17 s to 22 s each, 561 s of core time or about 280 s on two cores. The 200 samples at tt took 3,608 s of core time against 3,466 s for all 204 dc runs at commit 6e03e89, through the gentler gmin stepping of the dc bench (Section 4), and the model bench took 22 s (Section 5). The whole run leaves 11.9 min under the 60 min limit. The next design step adds no sample set without taking the same time out elsewhere.
 
 ## 3. Benches
 
-The run folders of the same run give the time of each bench run, on one core, from its deck to its last output file, as listed in the following table.
+The run folders of the run at commit 6e03e89 give the time of each bench run, on one core, from its deck to its last output file, as listed in the following table.
 
 | Bench | Runs | Time of one run | Core time |
 |---|---:|---:|---:|
