@@ -92,7 +92,7 @@ def strings(design):
     for k in range(FINE_RESISTORS - 1):
         fine += chain(k, fine_units, unit, f"F{k}" if k else "FB", f"F{k + 1}")
     last = FINE_RESISTORS - 1
-    fine += chain(last, design["string"]["r7_pieces"], _length(resistor["r7_length_um"]), f"F{last}", "FT")
+    fine += chain(last, design["string"]["r7_pieces"], _length(design["fine"]["r7_length_um"]), f"F{last}", "FT")
     return coarse, fine
 
 
