@@ -151,8 +151,9 @@ def _rc(m, k, vp, vn, string, r_fine, r_out, rb, rt, caps):
 
     string holds coarse (8 ohms), fine (8 ohms), rx (ohm), pieces (units
     in each fine resistor), cap_coarse, cap_fine (8 farads each, a whole
-    resistor's body) and cap_rx. caps holds the junction of one bot,
-    top, fine and out switch and the load on OUT, in farads. The body
+    resistor's body) and cap_rx. caps holds the junction of the bottom
+    and top switch of each segment (8 each, or one for all), of one fine
+    and the output switch, and the load on OUT, in farads. The body
     capacitance of each unit sits half at each of its ends, as in the
     kit's card.
     """
@@ -195,10 +196,12 @@ def _rc(m, k, vp, vn, string, r_fine, r_out, rb, rt, caps):
 
     # Switch junctions: C1..C7 carry a bottom switch, C1..C8 a top one;
     # all bottom switches meet at F0 and all top ones at FT.
+    bottom = np.broadcast_to(np.asarray(caps["bot"], float), (SEGMENTS,))
+    top = np.broadcast_to(np.asarray(caps["top"], float), (SEGMENTS,))
     for index in range(1, SEGMENTS + 1):
-        capacitance[number[f"C{index}"]] += caps["top"] + (caps["bot"] if index < SEGMENTS else 0.0)
-    capacitance[number["F0"]] += SEGMENTS * caps["bot"]
-    capacitance[number["FT"]] += SEGMENTS * caps["top"]
+        capacitance[number[f"C{index}"]] += top[index - 1] + (bottom[index] if index < SEGMENTS else 0.0)
+    capacitance[number["F0"]] += bottom.sum()
+    capacitance[number["FT"]] += top.sum()
     for index in range(SEGMENTS):
         capacitance[number[f"F{index}"]] += caps["fine"]
     capacitance[number["X"]] += SEGMENTS * caps["fine"] + caps["out"]

@@ -22,20 +22,12 @@ def table(design, resistor, corner, ron, grid):
     currents; the resistance is the string's at the selected tap plus
     the fine and output switches at the tap's voltage.
     """
-    from .size import curve
-    curves = {name: curve({"corners": {corner.name: {"switches": ron}}}, corner.name, name)
-              for name in design_file.SWITCHES}
-    try:
-        leaks = {name: predict.OffSwitch(grid[name]) for name in ("bot", "top", "fine")}
-    except KeyError as missing:
-        raise SickleError(f"the off-current grid of {missing} is missing") from None
+    curves, leaks = predict.switches(design, corner, ron, grid)
     coarse, fine, rx = predict.string(design, resistor, corner.res)
     vdd = corner.vdd
     out = predict.transfer(vdd, 0.0, coarse, fine, rx, curves, leaks)
-    bottom = lambda volt, m: curves["bot"](volt)  # noqa: E731
-    top = lambda volt, m: curves["top"](volt)  # noqa: E731
-    string = divider.output_resistance(vdd, 0.0, coarse, fine, rx, bottom, top)
-    _, drawn = divider.transfer(vdd, 0.0, coarse, fine, rx, bottom, top, string_current=True)
+    string = divider.output_resistance(vdd, 0.0, coarse, fine, rx, curves["bot"], curves["top"])
+    _, drawn = divider.transfer(vdd, 0.0, coarse, fine, rx, curves["bot"], curves["top"], string_current=True)
     rows = []
     for code in range(divider.CODES):
         tap = float(out[code])

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from . import SickleError, divider, linearity
+from . import SickleError, design as design_file, divider, linearity
 
 LIMIT_LSB = 0.1
 OFF_PASSES = 3
@@ -21,12 +21,12 @@ def string(design, resistor, res):
     The body's temperature coefficient is left out, as ngspice leaves it
     out of the card (sickle-tap architecture, Section 2.4).
     """
-    drawn, sizes = design["resistor"], design["string"]
-    width = drawn["width_um"]
-    unit = resistor.unit(drawn["unit_length_um"], width, res)
-    r7 = sizes["r7_pieces"] * resistor.unit(drawn["r7_length_um"], width, res)
-    return ([unit] * divider.SEGMENTS, [sizes["fine_units"] * unit] * 7 + [r7],
-            resistor.unit(drawn["rx_length_um"], width, res))
+    coarse, fine, sizes = design["resistor"], design["fine"], design["string"]
+    unit = resistor.unit(coarse["unit_length_um"], coarse["width_um"], res)
+    fine_unit = resistor.unit(fine["unit_length_um"], fine["width_um"], res)
+    r7 = sizes["r7_pieces"] * resistor.unit(fine["r7_length_um"], fine["width_um"], res)
+    return ([unit] * divider.SEGMENTS, [sizes["fine_units"] * fine_unit] * 7 + [r7],
+            resistor.unit(coarse["rx_length_um"], coarse["width_um"], res))
 
 # ==================================================================
 # Off switches
@@ -72,11 +72,23 @@ class OffSwitch:
         return self._at(self.into_a, v_a, v_b), self._at(self.into_b, v_a, v_b)
 
 
+class Parallel:
+    """Several off switches of one kind in parallel between the same two nodes."""
+
+    def __init__(self, switch, count):
+        self.switch, self.count = switch, count
+
+    def currents(self, v_a, v_b):
+        into_a, into_b = self.switch.currents(v_a, v_b)
+        return self.count * into_a, self.count * into_b
+
+
 def off_currents(m, k, nodes, vn, leaks):
     """Currents into the string's nodes from every off switch with segment m and tap k selected, and the
     current that the off fine switches draw from X.
 
-    leaks maps bot, top and fine to an OffSwitch. X is tied to Fk by the
+    leaks maps bot and top to a list of the off switches of each segment
+    and fine to one off fine switch. X is tied to Fk by the
     selected fine switch while OUT is unloaded, so the current drawn
     from X comes out of Fk.
     """
@@ -92,10 +104,10 @@ def off_currents(m, k, nodes, vn, leaks):
     for index in range(divider.SEGMENTS):
         if index == m:
             continue
-        into_a, into_b = leaks["bot"].currents(voltage(f"C{index}"), nodes["F0"])
+        into_a, into_b = leaks["bot"][index].currents(voltage(f"C{index}"), nodes["F0"])
         draw(f"C{index}", into_a)
         draw("F0", into_b)
-        into_a, into_b = leaks["top"].currents(nodes[f"C{index + 1}"], nodes["FT"])
+        into_a, into_b = leaks["top"][index].currents(nodes[f"C{index + 1}"], nodes["FT"])
         draw(f"C{index + 1}", into_a)
         draw("FT", into_b)
     from_x = 0.0
@@ -116,14 +128,13 @@ def off_currents(m, k, nodes, vn, leaks):
 def transfer(vp, vn, coarse, fine, rx, ron, leaks=None):
     """OUT of every code with OUT unloaded.
 
-    ron maps bot, top and fine to a switch's on-resistance against its
-    tap voltage. With leaks, the off switches' currents are injected and
+    ron maps bot and top to a switch's on-resistance against its tap
+    voltage and segment, and fine to one against its tap voltage. With leaks, the off switches' currents are injected and
     the node voltages solved again; the current that the off fine
     switches draw from X flows through the selected one and drops across
     it.
     """
-    bottom = lambda volt, m: ron["bot"](volt)  # noqa: E731
-    top = lambda volt, m: ron["top"](volt)  # noqa: E731
+    bottom, top = ron["bot"], ron["top"]
     if not leaks:
         return divider.transfer(vp, vn, coarse, fine, rx, bottom, top)
     out = np.empty(divider.CODES)
@@ -176,19 +187,30 @@ def within(result, limit=LIMIT_LSB):
 # ==================================================================
 
 
+def switches(design, corner, ron, grid):
+    """On-resistance and off switches of every segment at a corner, from the curves and off-current grids
+    of the characterised cells, each bottom and top switch with its own count of unit cells."""
+    from .size import curve, per_tap
+    table = {"corners": {corner.name: {"switches": ron}}}
+    bottom_counts, top_counts = design_file.units(design, "bot"), design_file.units(design, "top")
+    bottom, top = per_tap(table, corner.name, bottom_counts, top_counts)
+    curves = {"bot": bottom, "top": top, "fine": curve(table, corner.name, "fine"), "out": curve(table, corner.name, "out")}
+    try:
+        one = {name: OffSwitch(grid[name]) for name in ("bot", "top", "fine")}
+    except KeyError as missing:
+        raise SickleError(f"the off-current grid of {missing} is missing") from None
+    leaks = {"bot": [Parallel(one["bot"], count) for count in bottom_counts],
+             "top": [Parallel(one["top"], count) for count in top_counts], "fine": one["fine"]}
+    return curves, leaks
+
+
 def figures(design, resistor, corner, ron, grid, sweep):
     """The comparison of one corner, from characterised on-resistance curves and off-current grids.
 
     ron and grid are what characterise.on_resistance and leak_grid give
     at the corner. Also returns the size of the off-current term.
     """
-    from .size import curve
-    table = {"corners": {corner.name: {"switches": ron}}}
-    curves = {name: curve(table, corner.name, name) for name in ("bot", "top", "fine")}
-    try:
-        leaks = {name: OffSwitch(grid[name]) for name in ("bot", "top", "fine")}
-    except KeyError as missing:
-        raise SickleError(f"the off-current grid of {missing} is missing") from None
+    curves, leaks = switches(design, corner, ron, grid)
     coarse, fine, rx = string(design, resistor, corner.res)
     predicted = transfer(corner.vdd, 0.0, coarse, fine, rx, curves, leaks)
     found = compare(sweep, predicted)

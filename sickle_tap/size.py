@@ -13,24 +13,34 @@ from . import SickleError, design as design_file, divider, floorplan, kit, settl
 
 LEAK_ALLOWANCE_A = 1.0e-6      # decoders, drivers and off switches at the current corner
 CURRENT_MARGIN = 0.05          # Ra above its minimum
-K_FIRST = 23                   # F / Ra, gives r = 3 Ra
-FINE_UNITS = 3
-DUMMIES = 2
+DUMMIES = 2                    # of each width at each end of the array
 RB_BUDGET_OHM = 3000.0         # bottom switch, worst tap and corner
 OUT_LEAK_BUDGET_A = 5.0e-9     # output switch off current at ff and 85 C
 SIGMA_AIM = 5.0
 NOMINAL_ALLOWANCE_LSB = 0.08   # INL left for switches before mismatch
 FINGER_STEP_UM = 0.5
-TOP_STEP = 0.25                # top switch widened in quarter steps of its drawn width
-TOP_STEPS = 12
 LIMIT_SHARE = 0.8              # of each mismatch row; the rest is left for wiring and extraction
 SETTLE_SHARE = 0.8             # of each settling row; the rest is left for what the estimate leaves out
 SETTLE_SCALES = (1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)   # fine and output switch widths over their drawn ones
+AREA_SHARE = 0.85              # of the area row; the floor plan's margin
 LOAD_PF = 1.0                  # the settling row's load, "into 1 pF"
 OUT_NET_FF = 50.0              # OUT apart from the load: wiring and the output switch's drain; the c_out row
 WIRE_FF = 40.0                 # each routed tap net, FT and X; 16 fF to 89 fF on the extracted taps
 LOGIC = {"n_w_um": 0.65, "n_l_um": 0.15, "p_w_um": 1.0, "p_l_um": 0.35}
 TIES = {"tie_n_w_um": 0.42, "tie_n_l_um": 0.15, "tie_p_w_um": 0.42, "tie_p_l_um": 0.35}
+
+# Search
+K_LOWEST = 8.0
+K_STEP = 0.5
+K_STEPS = 17                   # K = 8 to 16
+K_REFERENCE = 11.0             # where the coarse width is chosen
+BUDGETS_OHM = (250.0, 400.0, 600.0, 900.0, 1400.0, 2000.0, 3000.0)   # per-tap aims of the bottom and top switches
+UNITS_MAX = 24                 # unit cells at one tap
+POINTS_PER_K = 2               # budget pairs kept at each fine width and K, fewest units first
+FINE_REFERENCE = 3.0           # fine and output switches while the points are compared
+OUT_REFERENCE = 6.0
+BEST_POINTS = 4                # points given every fine and output width
+SEARCH_LIMIT = 400             # candidates judged for settling and area
 
 
 def current_ratio(resistor, corner):
@@ -57,31 +67,6 @@ def minimum_ra(spec, resistor, leak=LEAK_ALLOWANCE_A):
     return worst, where, limit
 
 
-def mismatch_sigma(resistor, width, unit_length, ra, fine, rx, r7_length, rx_length, rb, rt, vp=1.0, r7_pieces=1):
-    """INL and DNL sigma in LSB of every code and step, by linear propagation over every unit."""
-    coarse = np.full(divider.SEGMENTS, ra)
-    fine = np.asarray(fine, float)
-    base = divider.transfer(vp, 0.0, coarse, fine, rx, rb, rt)
-    unit_sigma = resistor.sigma(unit_length, width)
-    changes = []
-    for index in range(divider.SEGMENTS):
-        step = coarse.copy()
-        step[index] *= 1 + unit_sigma
-        changes.append(divider.transfer(vp, 0.0, step, fine, rx, rb, rt) - base)
-    for index in range(divider.SEGMENTS):
-        step = fine.copy()
-        if index == 7:
-            sigma = resistor.sigma(r7_length, width) / math.sqrt(r7_pieces)
-        else:
-            sigma = unit_sigma / math.sqrt(FINE_UNITS)
-        step[index] *= 1 + sigma
-        changes.append(divider.transfer(vp, 0.0, coarse, step, rx, rb, rt) - base)
-    changes.append(divider.transfer(vp, 0.0, coarse, fine, rx * (1 + resistor.sigma(rx_length, width)), rb, rt) - base)
-    changes = np.array(changes) / (vp / divider.CODES)
-    inl = np.sqrt((changes ** 2).sum(axis=0))
-    dnl = np.sqrt((np.diff(changes, axis=1) ** 2).sum(axis=0))
-    return inl, dnl
-
 # ==================================================================
 # Switch curves
 # ==================================================================
@@ -102,12 +87,6 @@ def samples(curves, corner, switch):
 def curve(curves, corner, switch):
     volts, ohms = samples(curves, corner, switch)
     return lambda volt: float(np.interp(volt, volts, ohms))
-
-
-def switch_resistances(curves, corner, bottom_scale=1.0, top_scale=1.0):
-    """Bottom and top switch resistance against tap voltage and segment, at widths scaled from the curves'."""
-    bottom, top = curve(curves, corner, "bot"), curve(curves, corner, "top")
-    return (lambda volt, m: bottom(volt) / bottom_scale), (lambda volt, m: top(volt) / top_scale)
 
 
 def worst_resistance(curves, corners, switch, fractions):
@@ -140,62 +119,6 @@ def widen(width, fingers, worst, budget):
     step = FINGER_STEP_UM * fingers
     return math.ceil(width * worst / budget / step) * step
 
-# ==================================================================
-# First cut
-# ==================================================================
-
-
-def scaled(table, factor):
-    """A copy of a switch table with both widths times factor, rounded up to whole steps per finger."""
-    table = dict(table)
-    for side in ("n", "p"):
-        step = FINGER_STEP_UM * table[f"{side}_fingers"]
-        table[f"{side}_w_um"] = math.ceil(table[f"{side}_w_um"] * factor / step - 1e-9) * step
-    return table
-
-
-def string_at(spec, resistor, curves, ra, bottom_scale, top_scale):
-    """Compensated string, resistor geometry and the figures of every corner for one pair of switch widths."""
-    typical = spec.corners[0]
-    bottom, top = switch_resistances(curves, typical.name, bottom_scale, top_scale)
-    rb_mean = float(np.mean([bottom(m / 8 * typical.vdd, m) for m in range(8)]))
-    rt_mean = float(np.mean([top((m + 1) / 8 * typical.vdd, m) for m in range(8)]))
-    r, r7, rx = divider.compensated(ra, K_FIRST, rb_mean, rt_mean)
-    if not math.isclose(r, FINE_UNITS * ra, rel_tol=1e-9):
-        raise SickleError(f"r = {r:.0f} ohm is not {FINE_UNITS} units of Ra = {ra:.0f} ohm at K = {K_FIRST}")
-
-    # r7 longer than a unit is drawn as equal pieces in series, each
-    # with its own heads, so the array keeps one row height.
-    r7_pieces = max(1, math.ceil(r7 / ra - 1e-9))
-    chosen = None
-    stretch = min(row.max for row in spec.rows if row.figure == "dc.inl_lsb" and row.max is not None)
-    for width in design_file.WIDTHS_UM:
-        unit_length = resistor.length(ra, width)
-        r7_length, rx_length = resistor.length(r7 / r7_pieces, width), resistor.length(rx, width)
-        inl_sigma, dnl_sigma = mismatch_sigma(resistor, width, unit_length, ra, [r] * 7 + [r7], rx,
-                                              r7_length, rx_length, rb_mean, rt_mean, r7_pieces=r7_pieces)
-        chosen = width, unit_length, r7_length, rx_length, inl_sigma, dnl_sigma
-        if SIGMA_AIM * inl_sigma.max() <= stretch - NOMINAL_ALLOWANCE_LSB:
-            break
-    width, unit_length, r7_length, rx_length, inl_sigma, dnl_sigma = chosen
-
-    corners = {}
-    for corner in spec.corners:
-        bottom, top = switch_resistances(curves, corner.name, bottom_scale, top_scale)
-        for ratio, label in zip(current_ratio(resistor, corner), ("card", "sim")):
-            ohm = ra * ratio
-            string = divider.transfer(corner.vdd, 0.0, [ohm] * 8, [r * ratio] * 7 + [r7 * ratio], rx * ratio, bottom, top)
-            inl, dnl = divider.errors(string, corner.vdd, 0.0)
-            corners[f"{corner.name}_{label}"] = {
-                "string_ua": corner.vdd / (divider.SEGMENTS * ohm) * 1e6,
-                "inl_lsb": float(np.abs(inl).max()), "dnl_lsb": float(np.abs(dnl).max()),
-                "inl_5sigma_lsb": float(np.abs(inl).max() + SIGMA_AIM * inl_sigma.max()),
-                "dnl_5sigma_lsb": float(np.abs(dnl).max() + SIGMA_AIM * dnl_sigma.max())}
-    return {"r": r, "r7": r7, "rx": rx, "r7_pieces": r7_pieces, "rb_mean": rb_mean, "rt_mean": rt_mean, "width": width,
-            "unit_length": unit_length, "r7_length": r7_length, "rx_length": rx_length,
-            "inl_sigma": float(inl_sigma.max()), "dnl_sigma": float(dnl_sigma.max()), "corners": corners}
-
-
 def widened(table, factor, finger_max):
     """A copy of a switch table with both widths times factor, in more fingers where one would grow past
     finger_max[side], each finger a whole step; the row heights of the switch cells stay as they are."""
@@ -214,6 +137,135 @@ def tallest_fingers(switches):
     return {side: max(table[f"{side}_w_um"] / table[f"{side}_fingers"] for table in switches.values())
             for side in ("n", "p")}
 
+# ==================================================================
+# Strings and switches of one candidate
+# ==================================================================
+
+
+def k_bound(ra, r_min, rb, rt):
+    """Lowest K at which r7 = Ra (K - 7) / 8 - (Rb + Rt) is still one drawable unit of r_min."""
+    return 7 + divider.SEGMENTS * (r_min + rb + rt) / ra
+
+
+def shortest_unit(resistor, width):
+    """Resistance of the shortest unit the array may draw at a width."""
+    from .cells import rarray
+    return resistor.unit(rarray.LENGTH_MIN_UM, width)
+
+
+def unit_counts(curves, corners, name, budget, fractions):
+    """Unit cells at each tap that hold a switch's worst resistance at its own tap within budget."""
+    counts = []
+    for fraction in fractions:
+        worst = worst_resistance(curves, corners, name, [fraction])
+        counts.append(min(UNITS_MAX, max(1, math.ceil(worst / budget - 1e-9))))
+    return counts
+
+
+def switch_means(curves, corner, bottom_counts, top_counts):
+    """Mean bottom and top switch resistance over the taps at a corner, each tap with its own units."""
+    bottom, top = curve(curves, corner.name, "bot"), curve(curves, corner.name, "top")
+    rb = float(np.mean([bottom(m / 8 * corner.vdd) / bottom_counts[m] for m in range(divider.SEGMENTS)]))
+    rt = float(np.mean([top((m + 1) / 8 * corner.vdd) / top_counts[m] for m in range(divider.SEGMENTS)]))
+    return rb, rt
+
+
+def per_tap(curves, corner, bottom_counts, top_counts):
+    """Bottom and top switch resistance against tap voltage and segment, each segment with its own units."""
+    bottom, top = curve(curves, corner, "bot"), curve(curves, corner, "top")
+    return (lambda volt, m: bottom(volt) / bottom_counts[m]), (lambda volt, m: top(volt) / top_counts[m])
+
+
+def string_at(spec, resistor, curves, ra, k, coarse, fine_width, bottom_counts, top_counts, sigma=True):
+    """Compensated string, fine geometry and the figures of every corner for one candidate.
+
+    coarse holds the coarse string's width, unit length and Rx length.
+    Returns None where K is under the bound of one drawable r7.
+    """
+    typical = spec.corners[0]
+    rb_mean, rt_mean = switch_means(curves, typical, bottom_counts, top_counts)
+    if k < k_bound(ra, shortest_unit(resistor, fine_width), rb_mean, rt_mean):
+        return None
+    r, r7, rx = divider.compensated(ra, k, rb_mean, rt_mean)
+    unit_length, r7_length = resistor.length(r, fine_width), resistor.length(r7, fine_width)
+
+    corners = {}
+    for corner in spec.corners:
+        bottom, top = per_tap(curves, corner.name, bottom_counts, top_counts)
+        for ratio, label in zip(current_ratio(resistor, corner), ("card", "sim")):
+            ohm = ra * ratio
+            volts = divider.transfer(corner.vdd, 0.0, [ohm] * 8, [r * ratio] * 7 + [r7 * ratio], rx * ratio, bottom, top)
+            inl, dnl = divider.errors(volts, corner.vdd, 0.0)
+            corners[f"{corner.name}_{label}"] = {"string_ua": corner.vdd / (divider.SEGMENTS * ohm) * 1e6,
+                                                 "inl_lsb": float(np.abs(inl).max()),
+                                                 "dnl_lsb": float(np.abs(dnl).max())}
+    found = {"k": k, "r": r, "r7": r7, "rx": rx, "rb_mean": rb_mean, "rt_mean": rt_mean, "fine_width": fine_width,
+             "unit_length": unit_length, "r7_length": r7_length, "corners": corners,
+             "bottom": list(bottom_counts), "top": list(top_counts)}
+    if sigma:
+        add_mismatch(found, resistor, ra, coarse)
+    return found
+
+
+def add_mismatch(found, resistor, ra, coarse):
+    """Adds SIGMA_AIM sigma of each resistor's own area to every corner's nominal error."""
+    inl_sigma, dnl_sigma = mismatch_sigma(resistor, coarse, found, ra)
+    for figures in found["corners"].values():
+        figures["inl_5sigma_lsb"] = figures["inl_lsb"] + SIGMA_AIM * float(inl_sigma.max())
+        figures["dnl_5sigma_lsb"] = figures["dnl_lsb"] + SIGMA_AIM * float(dnl_sigma.max())
+    found.update(inl_sigma=float(inl_sigma.max()), dnl_sigma=float(dnl_sigma.max()))
+    return found
+
+
+def mismatch_sigma(resistor, coarse, found, ra, vp=1.0):
+    """INL and DNL sigma in LSB of every code and step, by linear propagation over every resistor."""
+    rb, rt = found["rb_mean"], found["rt_mean"]
+    coarse_string = np.full(divider.SEGMENTS, ra)
+    fine = np.array([found["r"]] * 7 + [found["r7"]])
+    rx = found["rx"]
+    base = divider.transfer(vp, 0.0, coarse_string, fine, rx, rb, rt)
+    width, fine_width = coarse["width_um"], found["fine_width"]
+    sigmas = ([(index, "coarse", resistor.sigma(coarse["unit_length_um"], width)) for index in range(divider.SEGMENTS)]
+              + [(index, "fine", resistor.sigma(found["unit_length"], fine_width)) for index in range(7)]
+              + [(7, "fine", resistor.sigma(found["r7_length"], fine_width)),
+                 (0, "rx", resistor.sigma(coarse["rx_length_um"], width))])
+    changes = []
+    for index, string, sigma in sigmas:
+        trial_coarse, trial_fine, trial_rx = coarse_string.copy(), fine.copy(), rx
+        if string == "coarse":
+            trial_coarse[index] *= 1 + sigma
+        elif string == "fine":
+            trial_fine[index] *= 1 + sigma
+        else:
+            trial_rx *= 1 + sigma
+        changes.append(divider.transfer(vp, 0.0, trial_coarse, trial_fine, trial_rx, rb, rt) - base)
+    changes = np.array(changes) / (vp / divider.CODES)
+    inl = np.sqrt((changes ** 2).sum(axis=0))
+    dnl = np.sqrt((np.diff(changes, axis=1) ** 2).sum(axis=0))
+    return inl, dnl
+
+
+def coarse_geometry(spec, resistor, curves, ra):
+    """The narrowest width whose coarse string keeps SIGMA_AIM sigma of INL within the stretch row less
+    NOMINAL_ALLOWANCE_LSB, taken at K_REFERENCE with the fine string at the same width."""
+    stretch = min(row.max for row in spec.rows if row.figure == "dc.inl_lsb" and row.max is not None)
+    counts = [1] * divider.SEGMENTS
+    typical = spec.corners[0]
+    rb, rt = switch_means(curves, typical, counts, counts)
+    r, r7, rx = divider.compensated(ra, K_REFERENCE, rb, rt)
+    for width in design_file.WIDTHS_UM:
+        coarse = {"width_um": width, "unit_length_um": resistor.length(ra, width), "rx_length_um": resistor.length(rx, width)}
+        found = {"rb_mean": rb, "rt_mean": rt, "r": r, "r7": r7, "rx": rx, "fine_width": width,
+                 "unit_length": resistor.length(r, width), "r7_length": resistor.length(r7, width)}
+        inl_sigma, _ = mismatch_sigma(resistor, coarse, found, ra)
+        if SIGMA_AIM * inl_sigma.max() <= stretch - NOMINAL_ALLOWANCE_LSB:
+            break
+    return coarse
+
+# ==================================================================
+# Settling estimate
+# ==================================================================
+
 
 def settling_rows(spec):
     """The settling limits in ns, as the tran bench prints them: (settle_ns, settle_tc_ns)."""
@@ -221,47 +273,54 @@ def settling_rows(spec):
     for figure in ("tran.settle_ns", "tran.settle_tc_ns"):
         limits = [row.max for row in spec.rows if row.figure == figure and not row.stretch and row.max is not None]
         if not limits:
-            raise SickleError(f"{spec.path}: no binding row on {figure} to size the fine and output switches for")
+            raise SickleError(f"{spec.path}: no binding row on {figure} to size the switches for")
         found.append(min(limits))
     return tuple(found)
 
 
-def string_model(resistor, corner, string, geometry):
+def string_model(resistor, corner, design):
     """The string of the step response at a corner: resistances as ngspice simulates them and the bodies'
-    capacitance to the substrate, as divider.step_out takes them."""
+    capacitance to the substrate, each string at its own width, as divider.step_out takes them."""
     _, sheet = current_ratio(resistor, corner)
-    width, cap = geometry["width_um"], corner.cap
-    unit = resistor.substrate_cap(geometry["unit_length_um"], width, cap)
-    pieces = [geometry["fine_units"]] * 7 + [geometry["r7_pieces"]]
+    string, coarse, fine = design["string"], design["resistor"], design["fine"]
+    cap = corner.cap
+    unit = resistor.substrate_cap(coarse["unit_length_um"], coarse["width_um"], cap)
+    fine_unit = resistor.substrate_cap(fine["unit_length_um"], fine["width_um"], cap)
+    r7_piece = resistor.substrate_cap(fine["r7_length_um"], fine["width_um"], cap)
     return {"coarse": [string["ra_ohm"] * sheet] * divider.SEGMENTS,
             "fine": [string["r_ohm"] * sheet] * 7 + [string["r7_ohm"] * sheet], "rx": string["rx_ohm"] * sheet,
-            "pieces": pieces, "cap_coarse": [unit] * divider.SEGMENTS,
-            "cap_fine": [unit * geometry["fine_units"]] * 7
-            + [geometry["r7_pieces"] * resistor.substrate_cap(geometry["r7_length_um"], width, cap)],
-            "cap_rx": resistor.substrate_cap(geometry["rx_length_um"], width, cap)}
+            "pieces": [string["fine_units"]] * 7 + [string["r7_pieces"]], "cap_coarse": [unit] * divider.SEGMENTS,
+            "cap_fine": [fine_unit * string["fine_units"]] * 7 + [string["r7_pieces"] * r7_piece],
+            "cap_rx": resistor.substrate_cap(coarse["rx_length_um"], coarse["width_um"], cap)}
 
 
-def junctions(switches):
-    """Capacitance of one side of each switch, from its total gate width."""
-    caps = {name: divider.JUNCTION_F_PER_UM * (table["n_w_um"] + table["p_w_um"]) for name, table in switches.items()}
+def junctions(design):
+    """Capacitance of one side of each switch from its gate width: the bottom and top switches of every
+    segment with all their units, one fine switch and the output switch."""
+    switches = design["switch"]
+    caps = {}
+    for name in design_file.SWITCHES:
+        one = divider.JUNCTION_F_PER_UM * (switches[name]["n_w_um"] + switches[name]["p_w_um"])
+        counts = design_file.units(design, name)
+        caps[name] = [one * count for count in counts] if name in design_file.PER_TAP else one
     caps.update(load=(LOAD_PF * 1e-12 + OUT_NET_FF * 1e-15), wire=WIRE_FF * 1e-15)
     return caps
 
 
-def settling_estimate(spec, resistor, curves, string, geometry, switches, scales):
+def settling_estimate(spec, resistor, curves, design, scales):
     """Settling estimate of every corner: the slowest code's time as simulated and with the card factor.
 
     Each code is entered from the settled state of the farther of codes
     0 and 63; the string, its body capacitance, the switch junctions and
     the wiring allowances form an RC network whose step response is
     solved exactly, with every switch at the resistance of its final
-    operating point. scales holds each switch's width over the width the
-    curves were taken at.
+    operating point. scales holds each switch's width over the cell the
+    curves were taken on: a list of 8 for the bottom and top switches.
     """
-    caps = junctions(switches)
+    caps = junctions(design)
     found = {}
     for corner in spec.corners:
-        model = string_model(resistor, corner, string, geometry)
+        model = string_model(resistor, corner, design)
         factor = max(1.0, resistor.card_factor(corner.temp, corner.res))
         ohms = {name: curve(curves, corner.name, name) for name in design_file.SWITCHES}
         lsb = corner.vdd / divider.CODES
@@ -272,7 +331,7 @@ def settling_estimate(spec, resistor, curves, string, geometry, switches, scales
                 low, high, tap = (corner.vdd * m / 8, corner.vdd * (m + 1) / 8, corner.vdd * code / divider.CODES)
             else:
                 low, high, tap = (volts[f"C{m}"] if m else 0.0), volts[f"C{m + 1}"], volts[f"F{k}"]
-            return (ohms["bot"](low) / scales["bot"], ohms["top"](high) / scales["top"],
+            return (ohms["bot"](low) / scales["bot"][m], ohms["top"](high) / scales["top"][m],
                     ohms["fine"](tap) / scales["fine"], ohms["out"](tap) / scales["out"])
 
         worst = None
@@ -297,53 +356,6 @@ def settling_share(estimates, limits):
     return worst
 
 
-def size_for_settling(spec, resistor, curves, string, geometry, switches, scales, leak, report=print):
-    """Fine and output switches widened until every corner's settling estimate takes no more than
-    SETTLE_SHARE of the settling rows; of the widths that do, those of the shortest switch row and then the
-    least gate width. The output switch must keep its off current within OUT_LEAK_BUDGET_A."""
-    from .cells import switch as switch_cell
-
-    limits = settling_rows(spec)
-    tallest = tallest_fingers(switches)
-    pairs = []
-    for fine_scale in SETTLE_SCALES:
-        for out_scale in SETTLE_SCALES:
-            fine, out = widened(switches["fine"], fine_scale, tallest), widened(switches["out"], out_scale, tallest)
-            widths, _ = switch_cell.outline({"switch": dict(switches, fine=fine, out=out)})
-            gate = 8 * (fine["n_w_um"] + fine["p_w_um"]) + out["n_w_um"] + out["p_w_um"]
-            leak_out = leak * (out["n_w_um"] + out["p_w_um"]) / (switches["out"]["n_w_um"] + switches["out"]["p_w_um"])
-            pairs.append({"fine": fine, "out": out, "length": 8 * widths["fine"] + widths["out"], "gate": gate,
-                          "leak": leak_out})
-
-    # Cheapest first: the first pair that settles is the answer.
-    tried = []
-    for pair in sorted(pairs, key=lambda found: (found["length"], found["gate"])):
-        trial = dict(scales, fine=pair["fine"]["n_w_um"] / switches["fine"]["n_w_um"] * scales["fine"],
-                     out=pair["out"]["n_w_um"] / switches["out"]["n_w_um"] * scales["out"])
-        sized = dict(switches, fine=pair["fine"], out=pair["out"])
-        pair["estimates"] = settling_estimate(spec, resistor, curves, string, geometry, sized, trial)
-        pair["share"], pair["where"] = settling_share(pair["estimates"], limits)
-        tried.append(pair)
-        report(f"size: fine n {pair['fine']['n_w_um']:g} um, output n {pair['out']['n_w_um']:g} um: settling "
-               f"takes {pair['share']:.0%} of its rows ({pair['where']})")
-        if pair["share"] <= SETTLE_SHARE:
-            if pair["leak"] > OUT_LEAK_BUDGET_A:
-                holding = [found for found in tried if found["leak"] <= OUT_LEAK_BUDGET_A]
-                kept = min(holding, key=lambda found: found["share"]) if holding else None
-                kept_text = (f"; of the output switches within the budget, n {kept['out']['n_w_um']:g} um gives the "
-                             f"least, {kept['share']:.0%} of the rows ({kept['where']})") if kept else ""
-                raise SickleError(f"settling needs the output switch at n {pair['out']['n_w_um']:g} um, p "
-                                  f"{pair['out']['p_w_um']:g} um, which leaks {pair['leak'] * 1e9:.2f} nA at ff and "
-                                  f"85 C, over the {OUT_LEAK_BUDGET_A * 1e9:.0f} nA budget{kept_text}; no design "
-                                  "is chosen")
-            return pair
-    best = min(tried, key=lambda found: found["share"])
-    raise SickleError(f"no fine and output switches up to {max(SETTLE_SCALES):g} times their drawn widths bring "
-                      f"the settling estimate within {SETTLE_SHARE:.0%} of the settling rows; the best, fine n "
-                      f"{best['fine']['n_w_um']:g} um and output n {best['out']['n_w_um']:g} um, takes "
-                      f"{best['share']:.0%} ({best['where']}); no design is chosen")
-
-
 def share_used(spec, corners):
     """Largest share of the mismatch rows' limits that a corner's nominal error and 5 sigma take, and where."""
     worst = (0.0, None)
@@ -355,82 +367,192 @@ def share_used(spec, corners):
     return worst
 
 
-def first_cut(spec, resistor, curves, switches, report=print):
-    """The sized design as a dict, with the figures that chose it under [first_cut]."""
-    ra_min, current_corner, limit = minimum_ra(spec, resistor)
-    ra = ra_min * (1 + CURRENT_MARGIN)
+def nominal_share(spec, corners):
+    """Largest share of the mismatch rows that the nominal errors alone take."""
+    return max(max(figures["inl_lsb"] / spec.row("inl_mc").max, figures["dnl_lsb"] / spec.row("dnl_mc").max)
+               for figures in corners.values())
 
-    switches = {name: dict(table) for name, table in switches.items()}
+# ==================================================================
+# Search
+# ==================================================================
+
+
+def area_limit(spec):
+    rows = [row.max for row in spec.rows if row.figure.endswith("area_um2") and not row.stretch and row.max is not None]
+    if not rows:
+        raise SickleError(f"{spec.path}: no binding area row to size the block against")
+    return min(rows)
+
+
+def assemble(drawn, ra, coarse, found, fine_table, out_table, bottom_counts, top_counts):
+    """The design file's tables of one candidate."""
+    switches = {name: dict(table) for name, table in drawn.items()}
     for table in switches.values():
         table.update(TIES)
+        table.pop("per_tap", None)
+    switches["bot"]["per_tap"] = list(bottom_counts)
+    switches["top"]["per_tap"] = list(top_counts)
+    switches["fine"], switches["out"] = dict(fine_table, **TIES), dict(out_table, **TIES)
+    width, fine_width = coarse["width_um"], found["fine_width"]
+    return {
+        "resistor": {"model": design_file.model_name(width), "width_um": width,
+                     "unit_length_um": round(coarse["unit_length_um"], 2), "rx_length_um": round(coarse["rx_length_um"], 2)},
+        "fine": {"model": design_file.model_name(fine_width), "width_um": fine_width,
+                 "unit_length_um": round(found["unit_length"], 2), "r7_length_um": round(found["r7_length"], 2)},
+        "string": {"ra_ohm": round(ra, 1), "r_ohm": round(found["r"], 1), "r7_ohm": round(found["r7"], 1),
+                   "rx_ohm": round(found["rx"], 1), "fine_units": 1, "r7_pieces": 1, "dummies": DUMMIES},
+        "switch": switches,
+        "logic": dict(LOGIC),
+    }
 
-    # The bottom switches sit at taps C0 to C7 and set the DNL at each
-    # coarse boundary, so they are held to the Rb budget there and at
-    # every sample between.
-    rb_worst = worst_resistance(curves, spec.corners, "bot", [m / 8 for m in range(8)])
-    bot = switches["bot"]
-    wider = widen(bot["n_w_um"], bot["n_fingers"], rb_worst, RB_BUDGET_OHM)
-    switches["bot"] = scaled(bot, wider / bot["n_w_um"])
-    bottom_scale = switches["bot"]["n_w_um"] / bot["n_w_um"]
+
+def judge(spec, resistor, curves, candidate, limits, area, leak, drawn):
+    """Settling, mismatch and area shares of a candidate against their allowances; the largest is its score."""
+    design = candidate["design"]
+    scales = {"bot": design["switch"]["bot"]["per_tap"], "top": design["switch"]["top"]["per_tap"],
+              "fine": design["switch"]["fine"]["n_w_um"] / drawn["fine"]["n_w_um"],
+              "out": design["switch"]["out"]["n_w_um"] / drawn["out"]["n_w_um"]}
+    estimates = settling_estimate(spec, resistor, curves, design, scales)
+    settle, settle_at = settling_share(estimates, limits)
+    width, height = box_estimate(design)
+    out = design["switch"]["out"]
+    leak_out = leak * (out["n_w_um"] + out["p_w_um"]) / (drawn["out"]["n_w_um"] + drawn["out"]["p_w_um"])
+    found = candidate["found"]
+    mismatch, mismatch_at = share_used(spec, found["corners"])
+    ratios = {"settling": (settle / SETTLE_SHARE, settle_at),
+              "mismatch": (mismatch / LIMIT_SHARE, mismatch_at),
+              "area": (width * height / (AREA_SHARE * area), f"area, {width * height:.0f} um2 estimated")}
+    if leak_out > OUT_LEAK_BUDGET_A:
+        ratios["leakage"] = (leak_out / OUT_LEAK_BUDGET_A, f"output switch leakage at ff and 85 C, {leak_out * 1e9:.2f} nA")
+    stop = max(ratios, key=lambda name: ratios[name][0])
+    candidate.update(estimates=estimates, settle_share=settle, settle_at=settle_at, mismatch_share=mismatch,
+                     mismatch_at=mismatch_at, box_um2=width * height, leak_out=leak_out,
+                     score=ratios[stop][0], stop=ratios[stop][1])
+    return candidate
+
+
+def describe(candidate):
+    design = candidate["design"]
+    switch = design["switch"]
+    return (f"K {candidate['found']['k']:g}, fine {design['fine']['width_um']} um, bottom units "
+            f"{switch['bot']['per_tap']}, top units {switch['top']['per_tap']}, fine switch n "
+            f"{switch['fine']['n_w_um']:g} um, output n {switch['out']['n_w_um']:g} um")
+
+
+def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT):
+    """The sized design as a dict, with the figures that chose it under [first_cut].
+
+    The search runs in three passes, each bounded by a count. First,
+    for every fine width and K, the bottom and top unit counts come
+    from one resistance budget each, taken in order of fewest units
+    until the nominal error and SIGMA_AIM sigma of every corner keep
+    within LIMIT_SHARE of the mismatch rows. Second, each such point is
+    judged with the reference fine and output switches. Third, the
+    best points are judged with every pair of fine and output widths.
+    A candidate's score is its largest share over its allowance:
+    settling, mismatch, area and output leakage. The lowest score is
+    chosen, and none if it is above 1.
+    """
+    ra_min, current_corner, current_limit = minimum_ra(spec, resistor)
+    ra = ra_min * (1 + CURRENT_MARGIN)
+    drawn = {name: dict(table) for name, table in switches.items()}
 
     leak = out_leakage(curves)
     if leak > OUT_LEAK_BUDGET_A:
         raise SickleError(f"the output switch leaks {leak * 1e9:.1f} nA at ff and 85 C, over the "
                           f"{OUT_LEAK_BUDGET_A * 1e9:.0f} nA that sizing allows; lengthen its pfet")
+    limits, area = settling_rows(spec), area_limit(spec)
+    coarse = coarse_geometry(spec, resistor, curves, ra)
 
-    # The top switches (pfet at L = 0.35 um, because in segment 7 every
-    # off one has FT near VP on one side) are widened in steps until the
-    # nominal error and 5 sigma of every corner take no more than
-    # LIMIT_SHARE of the mismatch rows.
-    drawn, best = switches["top"], None
-    for step in range(TOP_STEPS + 1):
-        top = scaled(drawn, 1 + TOP_STEP * step)
-        top_scale = top["n_w_um"] / drawn["n_w_um"]
-        found = string_at(spec, resistor, curves, ra, bottom_scale, top_scale)
-        share, where = share_used(spec, found["corners"])
-        if best is None or share < best[0]:
-            best = (share, where, top)
-        if share <= LIMIT_SHARE:
+    # Unit counts of each budget, and the widest bottom group over
+    # every sample between taps, which the Rb budget holds
+    bottom_taps = [m / 8 for m in range(divider.SEGMENTS)]
+    top_taps = [(m + 1) / 8 for m in range(divider.SEGMENTS)]
+    sweep = worst_resistance(curves, spec.corners, "bot", [0.0, 1.0])
+    bottoms = {}
+    for budget in BUDGETS_OHM:
+        counts = unit_counts(curves, spec.corners, "bot", budget, bottom_taps)
+        if budget <= RB_BUDGET_OHM and sweep / max(counts) <= RB_BUDGET_OHM:
+            bottoms.setdefault(tuple(counts), budget)
+    if not bottoms:
+        raise SickleError(f"no bottom switch of up to {UNITS_MAX} units holds the Rb budget of "
+                          f"{RB_BUDGET_OHM:.0f} ohm over the tap sweep; no design is chosen")
+    tops = {}
+    for budget in BUDGETS_OHM:
+        tops.setdefault(tuple(unit_counts(curves, spec.corners, "top", budget, top_taps)), budget)
+    pairs = sorted(((bottom, top) for bottom in bottoms for top in tops), key=lambda pair: (sum(pair[0]) + sum(pair[1]), pair))
+
+    # Pass 1: mismatch
+    points = []
+    for fine_width in [width for width in design_file.WIDTHS_UM if width <= coarse["width_um"]]:
+        for step in range(K_STEPS):
+            k = K_LOWEST + K_STEP * step
+            kept = 0
+            for bottom, top in pairs:
+                found = string_at(spec, resistor, curves, ra, k, coarse, fine_width, bottom, top, sigma=False)
+                if found is None or nominal_share(spec, found["corners"]) > LIMIT_SHARE:
+                    continue
+                add_mismatch(found, resistor, ra, coarse)
+                if share_used(spec, found["corners"])[0] <= LIMIT_SHARE:
+                    points.append(found)
+                    kept += 1
+                    if kept == POINTS_PER_K:
+                        break
+    if not points:
+        raise SickleError(f"no fine width, K from {K_LOWEST:g} to {K_LOWEST + K_STEP * (K_STEPS - 1):g} and unit "
+                          f"counts keep every corner within {LIMIT_SHARE:.0%} of the mismatch rows; no design is chosen")
+    report(f"size: {len(points)} points hold the mismatch rows; judging settling and area")
+
+    # Pass 2: settling with the reference fine and output switches
+    tallest = tallest_fingers(drawn)
+    reference = (widened(drawn["fine"], FINE_REFERENCE, tallest), widened(drawn["out"], OUT_REFERENCE, tallest))
+    judged, count = [], 0
+    for found in points:
+        if count == limit:
             break
-    else:
-        raise SickleError(f"no top switch up to {1 + TOP_STEP * TOP_STEPS:g} times {drawn['n_w_um']} um "
-                          f"keeps the corners within {LIMIT_SHARE:.0%} of the mismatch rows; the best, "
-                          f"n {best[2]['n_w_um']} um, reaches {best[0]:.0%} ({best[1]})")
-    switches["top"] = top
+        candidate = {"found": found, "design": assemble(drawn, ra, coarse, found, *reference, found["bottom"], found["top"])}
+        judged.append(judge(spec, resistor, curves, candidate, limits, area, leak, drawn))
+        count += 1
+    judged.sort(key=lambda candidate: candidate["score"])
 
-    # The fine and output switches are widened until the settling
-    # estimate of every corner keeps within SETTLE_SHARE of the rows.
-    string = {"ra_ohm": ra, "r_ohm": found["r"], "r7_ohm": found["r7"], "rx_ohm": found["rx"]}
-    geometry = {"width_um": found["width"], "unit_length_um": found["unit_length"], "r7_length_um": found["r7_length"],
-                "rx_length_um": found["rx_length"], "fine_units": FINE_UNITS, "r7_pieces": found["r7_pieces"]}
-    scales = {"bot": bottom_scale, "top": top_scale, "fine": 1.0, "out": 1.0}
-    settled = size_for_settling(spec, resistor, curves, string, geometry, switches, scales, leak, report)
-    switches["fine"], switches["out"] = settled["fine"], settled["out"]
+    # Pass 3: every fine and output width on the best points
+    for best in judged[:BEST_POINTS]:
+        found = best["found"]
+        for fine_scale in SETTLE_SCALES:
+            for out_scale in SETTLE_SCALES:
+                if count == limit:
+                    break
+                fine, out = widened(drawn["fine"], fine_scale, tallest), widened(drawn["out"], out_scale, tallest)
+                candidate = {"found": found, "design": assemble(drawn, ra, coarse, found, fine, out,
+                                                                found["bottom"], found["top"])}
+                judged.append(judge(spec, resistor, curves, candidate, limits, area, leak, drawn))
+                count += 1
+    chosen = min(judged, key=lambda candidate: candidate["score"])
+    report(f"size: {count} candidates judged; the best, {describe(chosen)}, scores {chosen['score']:.2f} "
+           f"({chosen['stop']})")
+    if chosen["score"] > 1.0:
+        raise SickleError(f"no design of the {count} judged keeps within its allowances; the best, {describe(chosen)}, "
+                          f"takes {chosen['score']:.0%} of the allowance of {chosen['stop']}; no design is chosen")
 
-    rt_worst = worst_resistance(curves, spec.corners, "top", [(m + 1) / 8 for m in range(8)])
-    record = {"current_corner": current_corner, "current_limit_ua": limit * 1e6, "leak_allowance_ua": LEAK_ALLOWANCE_A * 1e6,
-              "ra_min_ohm": ra_min, "k": float(K_FIRST), "rb_mean_tt_ohm": found["rb_mean"], "rt_mean_tt_ohm": found["rt_mean"],
-              "rb_worst_ohm": rb_worst / bottom_scale, "rt_worst_ohm": rt_worst / top_scale,
-              "limit_share": share, "limit_share_at": where,
-              "out_leak_ff85_na": settled["leak"] * 1e9, "inl_sigma_lsb": found["inl_sigma"], "dnl_sigma_lsb": found["dnl_sigma"],
-              "settle_share": settled["share"], "settle_share_at": settled["where"],
-              "load_pf": LOAD_PF, "out_net_ff": OUT_NET_FF, "wire_ff": WIRE_FF,
-              "corner": found["corners"], "settle": settled["estimates"]}
-
-    width = found["width"]
-    model = f"sky130_fd_pr__res_xhigh_po_{width:.2f}".replace(".", "p")
-    sized = {
-        "resistor": {"model": model, "width_um": width, "unit_length_um": round(found["unit_length"], 2),
-                     "r7_length_um": round(found["r7_length"], 2), "rx_length_um": round(found["rx_length"], 2)},
-        "string": {"ra_ohm": round(ra, 1), "r_ohm": round(found["r"], 1), "r7_ohm": round(found["r7"], 1),
-                   "rx_ohm": round(found["rx"], 1), "fine_units": FINE_UNITS, "r7_pieces": found["r7_pieces"],
-                   "dummies": DUMMIES},
-        "switch": switches,
-        "logic": dict(LOGIC),
-        "first_cut": record,
-    }
-    box_width, box_height = box_estimate(sized)
-    record["box_estimate_um2"] = box_width * box_height
+    found, sized = chosen["found"], chosen["design"]
+    rb_worst = max(worst_resistance(curves, spec.corners, "bot", [fraction]) / count
+                   for fraction, count in zip(bottom_taps, found["bottom"]))
+    rt_worst = max(worst_resistance(curves, spec.corners, "top", [fraction]) / count
+                   for fraction, count in zip(top_taps, found["top"]))
+    sized["first_cut"] = {
+        "current_corner": current_corner, "current_limit_ua": current_limit * 1e6,
+        "leak_allowance_ua": LEAK_ALLOWANCE_A * 1e6, "ra_min_ohm": ra_min, "k": float(found["k"]),
+        "k_bound": k_bound(ra, shortest_unit(resistor, found["fine_width"]), found["rb_mean"], found["rt_mean"]),
+        "rb_mean_tt_ohm": found["rb_mean"], "rt_mean_tt_ohm": found["rt_mean"],
+        "rb_worst_ohm": rb_worst, "rt_worst_ohm": rt_worst,
+        "bottom_budget_ohm": bottoms[tuple(found["bottom"])], "top_budget_ohm": tops[tuple(found["top"])],
+        "limit_share": chosen["mismatch_share"], "limit_share_at": chosen["mismatch_at"],
+        "out_leak_ff85_na": chosen["leak_out"] * 1e9, "inl_sigma_lsb": found["inl_sigma"],
+        "dnl_sigma_lsb": found["dnl_sigma"], "settle_share": chosen["settle_share"],
+        "settle_share_at": chosen["settle_at"], "box_estimate_um2": chosen["box_um2"],
+        "area_share": chosen["box_um2"] / area, "score": chosen["score"], "score_at": chosen["stop"],
+        "candidates": count, "load_pf": LOAD_PF, "out_net_ff": OUT_NET_FF, "wire_ff": WIRE_FF,
+        "corner": found["corners"], "settle": chosen["estimates"]}
     return sized
 
 
@@ -443,8 +565,8 @@ def main(spec_path, design_path, curves_path):
     design_file.write(design_path, sized, "sickle-tap size")
     record = sized["first_cut"]
     print(f"Ra {sized['string']['ra_ohm']:.0f} ohm ({record['ra_min_ohm']:.0f} ohm minimum at {record['current_corner']}), "
-          f"width {sized['resistor']['width_um']} um, unit {sized['resistor']['unit_length_um']} um, "
-          f"INL sigma {record['inl_sigma_lsb']:.3f} LSB, box about {record['box_estimate_um2']:.0f} um2; wrote {design_path}")
+          f"K {record['k']:g}, fine {sized['fine']['width_um']} um, settling {record['settle_share']:.0%} of its rows, "
+          f"box about {record['box_estimate_um2']:.0f} um2; wrote {design_path}")
 
 # ==================================================================
 # Bounding box
@@ -478,17 +600,16 @@ def box_estimate(design):
 
 def design_estimate(spec, resistor, curves, design):
     """Settling estimate of every corner for the design as it stands, beside the single-pole figure of the
-    worst code (string output resistance and switches into the load alone). The curves must be taken at
-    the design's own switch widths."""
-    string = {key: design["string"][key] for key in ("ra_ohm", "r_ohm", "r7_ohm", "rx_ohm")}
-    geometry = dict(design["resistor"], fine_units=design["string"]["fine_units"],
-                    r7_pieces=design["string"]["r7_pieces"])
-    scales = {name: 1.0 for name in design_file.SWITCHES}
-    found = settling_estimate(spec, resistor, curves, string, geometry, design["switch"], scales)
+    worst code (string output resistance and switches into the load alone). The curves must be taken on
+    the design's own switch cells."""
+    string = design["string"]
+    bottom_counts, top_counts = design_file.units(design, "bot"), design_file.units(design, "top")
+    scales = {"bot": bottom_counts, "top": top_counts, "fine": 1.0, "out": 1.0}
+    found = settling_estimate(spec, resistor, curves, design, scales)
     load = LOAD_PF * 1e-12 + OUT_NET_FF * 1e-15
     for corner in spec.corners:
         _, sheet = current_ratio(resistor, corner)
-        bottom, top = switch_resistances(curves, corner.name)
+        bottom, top = per_tap(curves, corner.name, bottom_counts, top_counts)
         coarse = [string["ra_ohm"] * sheet] * divider.SEGMENTS
         branch = [string["r_ohm"] * sheet] * 7 + [string["r7_ohm"] * sheet]
         volts = divider.transfer(corner.vdd, 0.0, coarse, branch, string["rx_ohm"] * sheet, bottom, top)
