@@ -19,6 +19,15 @@ def design():
     return design_file.load(DESIGN)
 
 
+@pytest.fixture
+def two_widths(design):
+    """Coarse string at 5.73 um, fine string at 1.41 um on its own shorter unit."""
+    changed = copy.deepcopy(design)
+    changed["fine"].update(model="sky130_fd_pr__res_xhigh_po_1p41", width_um=1.41, unit_length_um=14.0, r7_length_um=3.0)
+    changed["string"].update(fine_units=1, r7_pieces=1)
+    return design_file.check(changed)
+
+
 def _instances(schematic):
     return [line.split() for line in schematic.splitlines() if line.startswith("XR")]
 
@@ -35,11 +44,11 @@ def test_units_and_ports(design):
     instances = _instances(cell.schematic)
     fine_units, dummies = design["string"]["fine_units"], design["string"]["dummies"]
     pieces = design["string"]["r7_pieces"]
-    assert len(instances) == 8 + 1 + 7 * fine_units + pieces + 2 * dummies
+    assert len(instances) == 8 + 1 + 7 * fine_units + pieces + 4 * dummies
     assert all(words[3] == "VSS" and words[4] == design["resistor"]["model"] for words in instances)
-    assert sum(words[1:3] == ["VSS", "VSS"] for words in instances) == 2 * dummies
+    assert sum(words[1:3] == ["VSS", "VSS"] for words in instances) == 4 * dummies
     lengths = Counter(words[5] for words in instances)
-    assert sorted(lengths.values()) == sorted([1, pieces, 8 + 7 * fine_units + 2 * dummies])
+    assert sorted(lengths.values()) == sorted([1, pieces, 8 + 7 * fine_units + 4 * dummies])
 
 
 def test_every_unit_drawn_once(design):
@@ -52,7 +61,7 @@ def test_every_unit_drawn_once(design):
 
 def test_row_order(design):
     units = rarray.row(design)
-    dummies = design["string"]["dummies"]
+    dummies = 2 * design["string"]["dummies"]
     assert {unit.string for unit in units[:dummies] + units[-dummies:]} == {"dummy"}
     kinds = "".join(unit.string[0] for unit in units[dummies:-dummies])
     # The fine units fill the ten gaps around the nine coarse ones evenly
@@ -97,11 +106,74 @@ def test_too_short(design):
         rarray.cells(short)
 
 
-def test_netlist_in_ngspice(tmp_path, design):
+# ==================================================================
+# Two widths
+# ==================================================================
+
+def test_two_widths_own_models(two_widths):
+    cell, = rarray.cells(two_widths)
+    models = {"C": "sky130_fd_pr__res_xhigh_po_5p73", "X": "sky130_fd_pr__res_xhigh_po_5p73",
+              "F": "sky130_fd_pr__res_xhigh_po_1p41"}
+    netlist = {words[0]: words for words in _instances(cell.schematic)}
+    for name, words in netlist.items():
+        if not name.startswith("XRD"):
+            assert words[4] == models[name[2]], name
+    assert netlist["XRF0_0"][5] == "l=14.0" and netlist["XRF7_0"][5] == "l=3.0" and netlist["XRC0"][5] == "l=45.37"
+
+    # Each unit goes to its own generator at its own width, and spans that width
+    placed = [line.split()[1:] for line in cell.layout.splitlines() if line.startswith("place_unit ")]
+    assert {name for name, *_ in placed} == set(netlist)
+    for name, model, width, x1, y1, length, x2, y2 in placed:
+        assert netlist[name][4] == model and netlist[name][5] == f"l={length}"
+        assert design_file.model_name(float(width)) == model
+        assert float(x2) - float(x1) == pytest.approx(float(width))
+    assert "magic::gencell sky130::$model $name w $width l $length" in cell.layout
+
+
+def test_two_widths_dummies(two_widths):
+    units = rarray.row(two_widths)
+    count = two_widths["string"]["dummies"]
+    active = [unit for unit in units if unit.string != "dummy"]
+    for end, beside in ((units[:2 * count], active[0]), (units[::-1][:2 * count], active[-1])):
+        assert {unit.string for unit in end} == {"dummy"}
+        assert Counter(unit.width for unit in end) == {5.73: count, 1.41: count}
+        assert {unit.length for unit in end if unit.width == 1.41} == {14.0}
+        assert {unit.length for unit in end if unit.width == 5.73} == {45.37}
+        assert end[-1].width == beside.width and end[-1].model == beside.model
+    assert sum(unit.string == "dummy" for unit in units) == 4 * count
+
+    # Columns abut at the kit's spacing whatever their widths
+    devices = sorted(rarray.geometry(two_widths)["devices"], key=lambda device: device[3])
+    gaps = {round(right[3] - left[6], 3) for left, right in zip(devices, devices[1:])}
+    assert gaps == {rarray.UNIT_SPACE_UM}
+
+
+def test_two_widths_lanes(two_widths):
+    assert rarray.lanes_over(1.41) == [] and rarray.lanes_over(5.73)
+    drawn = rarray.geometry(two_widths)
+    units = {unit.column: unit for unit in drawn["units"]}
+    lanes = [net.lane for net in drawn["nets"].values() if net.lane]
+    assert {name for name, *_ in drawn["labels"]} == set(rarray.PORTS)
+    assert len(lanes) == len(set(lanes)) >= len(rarray.PORTS) - 1
+    for column, lane in lanes:
+        assert units[column].string == "coarse" and lane in rarray.lanes_over(units[column].width)
+
+    # The row is as tall as its longest unit, so a longer fine unit that stays short of the coarse one changes nothing
+    longer = copy.deepcopy(two_widths)
+    longer["fine"]["unit_length_um"] = 20.0
+    assert rarray.geometry(longer)["height"] == drawn["height"]
+
+
+@pytest.fixture(params=["committed", "two_widths"])
+def either(request, design, two_widths):
+    return design if request.param == "committed" else two_widths
+
+
+def test_netlist_in_ngspice(tmp_path, either):
     root = os.environ.get("PDK_ROOT")
     if not root:
         pytest.fail("PDK_ROOT is not set, so the kit's models can't be loaded")
-    cell, = rarray.cells(design)
+    cell, = rarray.cells(either)
     (tmp_path / "dac6_rarray.spice").write_text(cell.schematic)
     library = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
     taps = " ".join(rarray.PORTS[:-1])

@@ -18,7 +18,8 @@ PORTS = ("VN", *(f"C{k}" for k in range(1, COARSE_UNITS + 1)), "VP",
 # Geometry (um)
 # ==================================================================
 
-# The xhigh_po generator adds END_UM to l at each end and spaces units by its res_spacing
+# The xhigh_po generator adds END_UM to l at each end and spaces units by its res_spacing,
+# the same at every width
 END_UM         = 2.08
 UNIT_SPACE_UM  = 0.48
 HEAD_UM        = 1.08
@@ -44,6 +45,8 @@ class Unit:
     name: str
     string: str
     length: float
+    width: float
+    model: str
     low: str
     high: str
     flipped: bool = False
@@ -75,25 +78,32 @@ def _length(value):
 # Units
 # ==================================================================
 
+def _device(design, group):
+    """Width and model of the xhigh_po device that a design table gives."""
+    return design[group]["width_um"], design[group]["model"]
+
+
 def strings(design):
     """The coarse and fine strings, each in series order from its low end."""
-    resistor, fine_units = design["resistor"], design["string"]["fine_units"]
+    resistor, fine, fine_units = design["resistor"], design["fine"], design["string"]["fine_units"]
+    coarse_device, fine_device = _device(design, "resistor"), _device(design, "fine")
     unit = _length(resistor["unit_length_um"])
 
-    coarse = [Unit(f"XRC{k}", "coarse", unit, f"C{k}" if k else "VN", f"C{k + 1}") for k in range(COARSE_UNITS)]
-    coarse.append(Unit("XRX", "coarse", _length(resistor["rx_length_um"]), f"C{COARSE_UNITS}", "VP"))
+    coarse = [Unit(f"XRC{k}", "coarse", unit, *coarse_device, f"C{k}" if k else "VN", f"C{k + 1}")
+              for k in range(COARSE_UNITS)]
+    coarse.append(Unit("XRX", "coarse", _length(resistor["rx_length_um"]), *coarse_device, f"C{COARSE_UNITS}", "VP"))
 
     def chain(index, count, length, low, high):
         """One fine resistor as `count` equal units in series."""
         nodes = [low] + [f"MID{index}_{j}" for j in range(1, count)] + [high]
-        return [Unit(f"XRF{index}_{j}", "fine", length, nodes[j], nodes[j + 1]) for j in range(count)]
+        return [Unit(f"XRF{index}_{j}", "fine", length, *fine_device, nodes[j], nodes[j + 1]) for j in range(count)]
 
-    fine = []
+    fine_string = []
     for k in range(FINE_RESISTORS - 1):
-        fine += chain(k, fine_units, unit, f"F{k}" if k else "FB", f"F{k + 1}")
+        fine_string += chain(k, fine_units, _length(fine["unit_length_um"]), f"F{k}" if k else "FB", f"F{k + 1}")
     last = FINE_RESISTORS - 1
-    fine += chain(last, design["string"]["r7_pieces"], _length(design["fine"]["r7_length_um"]), f"F{last}", "FT")
-    return coarse, fine
+    fine_string += chain(last, design["string"]["r7_pieces"], _length(fine["r7_length_um"]), f"F{last}", "FT")
+    return coarse, fine_string
 
 
 def row(design):
@@ -108,9 +118,20 @@ def row(design):
              for order, series in enumerate((coarse, fine)) for index, unit in enumerate(series)]
     active = [unit for *_, unit in sorted(keyed, key=lambda item: item[:2])]
 
-    count, length = design["string"]["dummies"], _length(design["resistor"]["unit_length_um"])
-    dummies = [Unit(f"XRD{k}", "dummy", length, "VSS", "VSS") for k in range(2 * count)]
-    units = dummies[:count] + active + dummies[count:]
+    # Dummies of both widths at each end, those of the end unit's width beside it
+    count = design["string"]["dummies"]
+    groups = {"coarse": "resistor", "fine": "fine"}
+
+    def dummies(string):
+        group = groups[string]
+        return [Unit("", "dummy", _length(design[group]["unit_length_um"]), *_device(design, group), "VSS", "VSS")
+                for _ in range(count)]
+
+    other = {"coarse": "fine", "fine": "coarse"}
+    left, right = active[0].string, active[-1].string
+    units = dummies(other[left]) + dummies(left) + active + dummies(right) + dummies(other[right])
+    for k, unit in enumerate(unit for unit in units if unit.string == "dummy"):
+        unit.name = f"XRD{k}"
     short = [unit.name for unit in units if unit.length < LENGTH_MIN_UM]
     if short:
         raise SickleError(f"resistor units {', '.join(short)} are shorter than the kit's {LENGTH_MIN_UM} um")
@@ -132,20 +153,27 @@ def _nets(units):
     return nets
 
 
-def _lanes(nets, units, centres, width):
-    """Gives each port, and each net with ends on both sides, a vertical met2 lane over the nearest unit."""
-    lanes = [lane for lane in LANES if abs(lane) * LANE_PITCH_UM + WIRE_UM / 2 <= width / 2 - CLEAR_UM]
+def lanes_over(width):
+    """Lane offsets that fit over a unit of a width, clear of its edges and of its head stub."""
+    return [lane for lane in LANES if abs(lane) * LANE_PITCH_UM + WIRE_UM / 2 <= width / 2 - CLEAR_UM]
+
+
+def _lanes(nets, units, centres):
+    """Gives each port, and each net with ends on both sides, a vertical met2 lane over the nearest unit
+    wide enough to hold one."""
     taken = set()
-    active = [unit.column for unit in units if unit.string != "dummy"]
+    active = [unit for unit in units if unit.string != "dummy" and lanes_over(unit.width)]
     for net in nets.values():
         if net.name not in PORTS and len({side for _, side in net.ends}) < 2:
             continue
         target = sum(centres[column] for column, _ in net.ends) / len(net.ends)
-        free = ((column, lane) for column in sorted(active, key=lambda column: abs(centres[column] - target))
-                for lane in lanes if (column, lane) not in taken)
+        free = ((unit.column, lane) for unit in sorted(active, key=lambda unit: abs(centres[unit.column] - target))
+                for lane in lanes_over(unit.width) if (unit.column, lane) not in taken)
         net.lane = next(free, None)
         if net.lane is None:
-            raise SickleError(f"the resistor array has no free lane for net {net.name} over units {width} um wide")
+            widths = sorted({unit.width for unit in units if unit.string != "dummy"})
+            raise SickleError(f"the resistor array has no free lane for net {net.name} over units of "
+                              f"{', '.join(f'{width:g}' for width in widths)} um")
         taken.add(net.lane)
 
 
@@ -180,14 +208,17 @@ def _tracks(nets, side, centres):
 
 def geometry(design):
     """Devices, painted shapes, vias and port labels of the array, in um."""
-    width = design["resistor"]["width_um"]
-    pitch = width + UNIT_SPACE_UM
     units = row(design)
-    left = RING_UM + RING_SPACE_UM
-    centres = [left + unit.column * pitch + width / 2 for unit in units]
+
+    # Column centres, each unit at its own width
+    centres, right = [], RING_UM + RING_SPACE_UM
+    for unit in units:
+        centres.append(right + unit.width / 2)
+        right += unit.width + UNIT_SPACE_UM
+    total = right - UNIT_SPACE_UM + RING_SPACE_UM + RING_UM
 
     nets = _nets(units)
-    _lanes(nets, units, centres, width)
+    _lanes(nets, units, centres)
     counts = {side: _tracks(nets, side, centres) for side in SIDES}
 
     # Rows from the bottom: ring, bottom channel, units, top channel, ring
@@ -195,7 +226,6 @@ def geometry(design):
     unit_y = first["bottom"] + (counts["bottom"] - 1) * TRACK_PITCH_UM + WIRE_UM / 2 + CLEAR_UM
     first["top"] = unit_y + max(unit.length for unit in units) + 2 * END_UM + CLEAR_UM + WIRE_UM / 2
     height = first["top"] + (counts["top"] - 1) * TRACK_PITCH_UM + WIRE_UM / 2 + CLEAR_UM + RING_UM
-    total = 2 * left + len(units) * pitch - UNIT_SPACE_UM
 
     def track_y(net, side):
         return first[side] + net.tracks[side] * TRACK_PITCH_UM
@@ -221,14 +251,16 @@ def geometry(design):
         for layer in ("psc", "viali"):
             paint(layer, x1 + trim_x, y1 + trim_y, x2 - trim_x, y2 - trim_y)
 
-    # Dummies tied to the ring at both heads
-    count = design["string"]["dummies"]
-    for outer, inner, edge in ((0, count - 1, 0), (len(units) - 1, len(units) - count, total)):
+    # Dummies tied to the ring at both heads. Where the two widths differ in length, one strip
+    # covers the top heads of both, so no narrow gap is left between a strip and a head.
+    count = 2 * design["string"]["dummies"]
+    for end, edge in ((units[:count], 0), (units[len(units) - count:], total)):
         if count:
-            reach = centres[inner] + (width / 2 if edge == 0 else -width / 2)
+            inner = end[-1] if edge == 0 else end[0]
+            reach = centres[inner.column] + (inner.width / 2 if edge == 0 else -inner.width / 2)
             for side in SIDES:
-                y = head_y(units[outer], side)
-                paint("metal1", edge, y - TIE_UM / 2, reach, y + TIE_UM / 2)
+                ys = [head_y(unit, side) for unit in end]
+                paint("metal1", edge, min(ys) - TIE_UM / 2, reach, max(ys) + TIE_UM / 2)
 
     # Head stubs, tracks and lanes
     for net in nets.values():
@@ -257,8 +289,9 @@ def geometry(design):
             box = (x - WIRE_UM / 2, 0, x + WIRE_UM / 2, RING_UM)
         labels.append((port, "metal1" if port == "VSS" else "metal2", *map(_grid, box), index))
 
-    devices = [(unit.name, _grid(centres[unit.column] - width / 2), _grid(unit_y), unit.length,
-                _grid(centres[unit.column] + width / 2), _grid(unit_y + unit.length + 2 * END_UM)) for unit in units]
+    devices = [(unit.name, unit.model, unit.width, _grid(centres[unit.column] - unit.width / 2), _grid(unit_y),
+                unit.length, _grid(centres[unit.column] + unit.width / 2), _grid(unit_y + unit.length + 2 * END_UM))
+               for unit in units]
     return {"units": units, "nets": nets, "devices": devices, "shapes": shapes, "vias": vias, "labels": labels,
             "width": _grid(total), "height": _grid(height)}
 
@@ -270,15 +303,13 @@ def geometry(design):
 def schematic(design):
     order = {"coarse": 0, "fine": 1, "dummy": 2}
     units = sorted(row(design), key=lambda unit: (order[unit.string], unit.column))
-    return render(f"{NAME}.spice.j2", cell=NAME, source=design_file.DEFAULT_PATH, ports=PORTS, model=design["resistor"]["model"],
-                  units=units)
+    return render(f"{NAME}.spice.j2", cell=NAME, source=design_file.DEFAULT_PATH, ports=PORTS, units=units)
 
 
 def layout(design):
     drawn = geometry(design)
-    resistor = design["resistor"]
-    return render(f"{NAME}.tcl.j2", model=resistor["model"], unit_width=resistor["width_um"], grid=GRID_UM,
-                  devices=drawn["devices"], shapes=drawn["shapes"], vias=drawn["vias"], labels=drawn["labels"])
+    return render(f"{NAME}.tcl.j2", grid=GRID_UM, devices=drawn["devices"], shapes=drawn["shapes"],
+                  vias=drawn["vias"], labels=drawn["labels"])
 
 
 def cells(design):

@@ -2,9 +2,9 @@
     dac6_rarray.tcl.j2   Magic body of the DAC6 resistor array
     ------------------------------------------------------------------ #}
 # The wiring is computed from the generator's end caps, so a unit that lands elsewhere stops the build
-proc place_unit {name x1 y1 length x2 y2} {
+proc place_unit {name model width x1 y1 length x2 y2} {
     box ${x1}um ${y1}um ${x1}um ${y1}um
-    magic::gencell sky130::{{ model }} $name w {{ unit_width }} l $length guard 0
+    magic::gencell sky130::$model $name w $width l $length guard 0
     select cell $name
     set drawn [lmap value [box values] {expr {round($value * [cif scale out] / {{ grid }})}}]
     set wanted [lmap value [list $x1 $y1 $x2 $y2] {expr {round($value / {{ grid }})}}]
@@ -20,8 +20,8 @@ proc paint_box {layer x1 y1 x2 y2} {
 }
 
 # Units
-{% for name, x1, y1, length, x2, y2 in devices %}
-place_unit {{ name }} {{ x1 }} {{ y1 }} {{ length }} {{ x2 }} {{ y2 }}
+{% for name, model, width, x1, y1, length, x2, y2 in devices %}
+place_unit {{ name }} {{ model }} {{ width }} {{ x1 }} {{ y1 }} {{ length }} {{ x2 }} {{ y2 }}
 {% endfor %}
 
 # Ring and wiring
