@@ -210,10 +210,15 @@ def tran_bench(design, source=design_file.DEFAULT_PATH, codes=None, tmax_ns=TMAX
 
 
 def benches(design, folder):
-    """Writes the benches that follow the design: the switch bench's plain devices and the tran bench."""
+    """Writes the benches that follow the design: the switch bench's groups and plain devices, and the tran bench."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    switches = [dict(design["switch"][name], name=name) for name in design_file.SWITCHES]
+    switches = []
+    for name in design_file.SWITCHES:
+        table, count = design["switch"][name], max(design_file.units(design, name))
+        switches.append(dict(table, name=name, count=count,
+                             plain_n=(round(table["n_w_um"] * count, 6), count * table["n_fingers"]),
+                             plain_p=(round(table["p_w_um"] * count, 6), count * table["p_fingers"])))
     path = folder / "switch.sp"
     path.write_text(render("switch_bench.sp.j2", source=design_file.DEFAULT_PATH, switches=switches))
     tran = folder / "tran.sp"

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # floorplan.py   DAC6 floor-plan rules and switch row order
 # ------------------------------------------------------------------
+from .design import units
 
 SEGMENTS = 8
 
@@ -28,15 +29,21 @@ SEARCH_STEPS = 40
 # ==================================================================
 
 # Each group of switch cells is followed by a gap named after the net
-# that its B riser takes up.
-ROW = [(f"XB{m}", "bot") for m in range(SEGMENTS)] + [("FB", None)] + \
-      [(f"XT{m}", "top") for m in range(SEGMENTS)] + [("FT", None)] + \
-      [(f"XF{k}", "fine") for k in range(SEGMENTS)] + [("X", None)] + [("XO", "out"), ("OUT", None)]
+# that its B riser takes up. The unit cells of one tap sit side by side.
+def row(design):
+    """Switch instances and B riser gaps in row order, as (name, kind); a gap's kind is None."""
+    cells = []
+    for kind, prefix, gap in (("bot", "XB", "FB"), ("top", "XT", "FT")):
+        cells += [(f"{prefix}{m}_{index}", kind) for m, count in enumerate(units(design, kind))
+                  for index in range(count)]
+        cells.append((gap, None))
+    cells += [(f"XF{k}", "fine") for k in range(SEGMENTS)] + [("X", None)]
+    return cells + [("XO", "out"), ("OUT", None)]
 
 
-def row_length(widths):
-    """Length of the switch row in nm, cells and gaps, from each kind's cell width in nm."""
-    return sum(widths[kind] if kind else GROUP_GAP for _, kind in ROW)
+def row_length(cells, widths):
+    """Length of the switch row in nm, cells and gaps, from the row and each kind's cell width in nm."""
+    return sum(widths[kind] if kind else GROUP_GAP for _, kind in cells)
 
 
 def channel_height(tracks):

@@ -464,7 +464,8 @@ def box_estimate(design):
     array = rarray.geometry(design)
     widths, rows = switch.outline(design)
     row_height = rows["top"] * floorplan.GRID_NM / 1000
-    row_length = floorplan.row_length({kind: value * floorplan.GRID_NM for kind, value in widths.items()}) / 1000
+    row_length = floorplan.row_length(floorplan.row(design),
+                                      {kind: value * floorplan.GRID_NM for kind, value in widths.items()}) / 1000
     _, decoder_height, _ = decoder.outline(design)
     width = max(array["width"], row_length + (floorplan.ROW_LEFT + 2 * floorplan.STRAP) / 1000)
     height = (array["height"] + floorplan.channel_height(UPPER_TRACKS) / 1000 + row_height

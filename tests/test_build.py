@@ -32,6 +32,20 @@ def test_second_build_replaces_the_first(tmp_path):
         assert shapes(reused, cell) == shapes(fresh, cell)
 
 
+def test_switch_bench_holds_the_widest_group(tmp_path):
+    design = design_file.load(DESIGN)
+    design["switch"]["bot"]["per_tap"] = [1, 1, 2, 3, 5, 2, 1, 1]
+    design["switch"]["top"]["per_tap"] = [1, 1, 1, 3, 4, 4, 2, 1]
+    path, _ = build.benches(design_file.check(design), tmp_path)
+    cells = [words[-1] for words in (line.split() for line in path.read_text().splitlines())
+             if words and words[0].startswith("x") and words[-1].startswith("dac6_sw_")]
+    for name, count in (("bot", 5), ("top", 4), ("fine", 1), ("out", 1)):
+        assert cells.count(f"dac6_sw_{name}") == 3 * count
+    text = path.read_text()
+    assert "xpn_bot  ap_bot  en  bp_bot  vss  sky130_fd_pr__nfet_01v8  w=30.0  l=0.15  nf=5" in text
+    assert " m=" not in text
+
+
 def test_switch_bench_runs_on_the_schematics(tmp_path):
     # The bench is generated, so it is run once here at tt on the
     # schematic netlists; signoff runs it on the extracted ones.

@@ -4,9 +4,9 @@
 from dataclasses import dataclass
 
 from .. import SickleError
-from ..design import DEFAULT_PATH
-from ..floorplan import (CLEAR, DECODER_GAP, GRID_NM, GROUP_GAP, INPUT_REACH, PIN_VIA, PITCH, ROW, ROW_LEFT,
-                         SEARCH_STEP, SEARCH_STEPS, SEGMENTS, SPACE, STRAP, VIA, WIRE, channel_height)
+from ..design import DEFAULT_PATH, units
+from ..floorplan import (CLEAR, DECODER_GAP, GRID_NM, GROUP_GAP, INPUT_REACH, PIN_VIA, PITCH, ROW_LEFT, SEARCH_STEP,
+                         SEARCH_STEPS, SEGMENTS, SPACE, STRAP, VIA, WIRE, channel_height, row)
 from ..templates import render
 from . import Cell, decoder, rarray, switch
 
@@ -37,22 +37,25 @@ def fine_tap(index):
     return f"F{index}" if index else "FB"
 
 
-def switches():
-    """Every switch instance, in netlist order: bottom, top and fine by segment or tap."""
+def switches(design):
+    """Every switch instance, in netlist order: bottom, top and fine by segment or tap, each unit cell apart."""
+    bottom, top = units(design, "bot"), units(design, "top")
     found = []
     for m in range(SEGMENTS):
-        found.append(Switch(f"XB{m}", "dac6_sw_bot", coarse_tap(m), "FB", f"CY{m}", f"CYB{m}"))
-        found.append(Switch(f"XT{m}", "dac6_sw_top", coarse_tap(m + 1), "FT", f"CY{m}", f"CYB{m}"))
+        found += [Switch(f"XB{m}_{index}", "dac6_sw_bot", coarse_tap(m), "FB", f"CY{m}", f"CYB{m}")
+                  for index in range(bottom[m])]
+        found += [Switch(f"XT{m}_{index}", "dac6_sw_top", coarse_tap(m + 1), "FT", f"CY{m}", f"CYB{m}")
+                  for index in range(top[m])]
     for k in range(SEGMENTS):
         found.append(Switch(f"XF{k}", "dac6_sw_fine", fine_tap(k), "X", f"FY{k}", f"FYB{k}"))
     return found
 
 
-def schematic():
+def schematic(design):
     return render(f"{NAME}.spice.j2", rule=RULE, cell=NAME, source=DEFAULT_PATH, ports=PORTS, array_nets=rarray.PORTS,
                   coarse_y=[f"CY{m}" for m in range(SEGMENTS)], coarse_yb=[f"CYB{m}" for m in range(SEGMENTS)],
                   fine_y=[f"FY{k}" for k in range(SEGMENTS)], fine_yb=[f"FYB{k}" for k in range(SEGMENTS)],
-                  switches=switches())
+                  switches=switches(design))
 
 
 def nm(value_um):
@@ -176,13 +179,14 @@ def _parts(design):
                         for name, value in widths.items()},
             "array": (nm(array["width"]), nm(array["height"])), "lanes": lanes,
             "decoder": (nm(width), nm(height), {name: (nm(x), nm(y)) for name, (x, y) in pins.items()}),
-            "driver": (driver_width, driver_pins), "plan": plan}
+            "driver": (driver_width, driver_pins), "plan": plan, "row": row(design),
+            "switches": switches(design)}
 
 
 def row_places(parts, left):
     """x of every switch cell and of every B riser gap, from the row's left end."""
     places, x = {}, left
-    for name, kind in ROW:
+    for name, kind in parts["row"]:
         places[name] = x
         x += parts["widths"][kind] if kind else GROUP_GAP
     return places, x
@@ -198,8 +202,8 @@ def add(nets, name, pin):
 
 def upper_nets(parts, places, row_top):
     """Channel between the switch row and the array: every tap to its switches."""
-    instances = {instance.name: instance for instance in switches()}
-    kinds = dict(ROW)
+    instances = {instance.name: instance for instance in parts["switches"]}
+    kinds = dict(parts["row"])
     nets = {}
     for name, lane in parts["lanes"].items():
         if name != "VP":
@@ -214,11 +218,11 @@ def upper_nets(parts, places, row_top):
 
 def lower_nets(parts, places, row_y, coarse_x, fine_x):
     """Channel between the decoders and the switch row: every select line to its switches."""
-    kinds = dict(ROW)
+    kinds = dict(parts["row"])
     width, height, pins = parts["decoder"]
     driver_width, driver_pins = parts["driver"]
     nets = {}
-    for instance in switches():
+    for instance in parts["switches"]:
         columns = parts["columns"][kinds[instance.name]]
         add(nets, instance.en, Pin(places[instance.name] + columns["EN"], "high", row_y + PIN_VIA, True))
         add(nets, instance.enb, Pin(places[instance.name] + columns["ENB"], "high", row_y + PIN_VIA, True))
@@ -300,7 +304,7 @@ def _row(drawing, plan, parts):
     rows, places = parts["rows"], plan["places"]
     row_y, row_top = plan["row_y"], plan["row_top"]
     rail = switch.units(switch.RAIL_UM) * GRID_NM // 2
-    for name, kind in ROW:
+    for name, kind in parts["row"]:
         if kind:
             drawing.instances.append((f"dac6_sw_{kind}", name, places[name], row_y))
             continue
@@ -332,11 +336,12 @@ def _decoders(drawing, plan, parts):
     drawing.instances += [("dac6_dec8", "XDC", coarse_x, 0), ("dac6_dec8", "XDF", fine_x, 0),
                           ("dac6_drv", "XI", fine_x + dec_width, 0)]
 
-    # Rails between the decoders, and the n-well over the gap
+    # Rails between the decoders. The n-well is left off the gap, because
+    # a long strip with no tap of its own breaks nwell.4 in Magic once the
+    # fine decoder sits under a long switch row.
     gap = (coarse_x + dec_width, fine_x)
     for rail_y in (lift, lift + rows.vdd):
         drawing.rect("metal1", gap[0], rail_y - decoder.RAIL_WIDTH // 2, gap[1], rail_y + decoder.RAIL_WIDTH // 2)
-    drawing.rect("nwell", gap[0], lift + rows.well_bottom, gap[1], lift + rows.well_top)
 
     # Code inputs, the lowest bit's pin taken farthest out
     for x, bits in ((coarse_x, ("D5", "D4", "D3")), (fine_x, ("D2", "D1", "D0"))):
@@ -366,7 +371,8 @@ def _supplies(drawing, plan, parts, vss_y, vdd_y, logic_end):
     # VSS: decoder rail, switch row rail, array ring
     drawing.rect("metal1", 0, vss_y - half, plan["coarse_x"], vss_y + half)
     drawing.via(STRAP // 2, vss_y)
-    drawing.rect("metal2", 0, row_y + rows["vss"] - rail, plan["places"]["XB0"], row_y + rows["vss"] + rail)
+    row_left = plan["places"][parts["row"][0][0]]
+    drawing.rect("metal2", 0, row_y + rows["vss"] - rail, row_left, row_y + rows["vss"] + rail)
     ring_y = array_y + 3 * WIRE
     drawing.via(STRAP // 2, ring_y)
     drawing.rect("metal2", 0, vss_y - WIRE // 2, STRAP, ring_y + WIRE // 2)
@@ -421,4 +427,4 @@ def cells(design):
         bodies.append((cell.name, f"load {cell.name}\n{cell.layout}"))
     for cell in decoder.cells(design):
         bodies.append((cell.name, cell.layout))
-    return [Cell(NAME, PORTS, schematic(), layout(design, bodies))]
+    return [Cell(NAME, PORTS, schematic(design), layout(design, bodies))]
