@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import characterise, design as design_file, divider, kit, linearity, predict, size, spec as spec_file  # noqa: E402,E501
+from sickle_tap import characterise, design as design_file, divider, kit, linearity, predict, spec as spec_file  # noqa: E402,E501
 
 
 def main(codes=False):
@@ -30,16 +30,15 @@ def main(codes=False):
           "| Largest output resistance (kohm, code) |")
     print("|---|---:|---:|---:|---:|")
     for corner in spec.corners:
-        ron = {name: size.curve(curves, corner.name, name) for name in design_file.SWITCHES}
+        table = curves["corners"][corner.name]["switches"]
         grid = characterise.leak_grid(corner, netlists, characterise.spiceinit(ROOT / "build/characterise/corners" / corner.name))
-        leaks = {name: predict.OffSwitch(grid[name]) for name in ("bot", "top", "fine")}
+        ron, leaks = predict.switches(design, corner, table, grid)
         coarse, fine, rx = predict.string(design, resistor, corner.res)
         volts = predict.transfer(corner.vdd, 0.0, coarse, fine, rx, ron, leaks)
         plain = predict.transfer(corner.vdd, 0.0, coarse, fine, rx, ron)
         inl, dnl = linearity.errors(volts, corner.vdd, 0.0)
         term = np.abs(volts - plain) / (corner.vdd / divider.CODES)
-        string = divider.output_resistance(corner.vdd, 0.0, coarse, fine, rx, lambda v, m: ron["bot"](v),
-                                           lambda v, m: ron["top"](v))
+        string = divider.output_resistance(corner.vdd, 0.0, coarse, fine, rx, ron["bot"], ron["top"])
         rout = string + np.array([ron["fine"](volt) + ron["out"](volt) for volt in volts])
         worst_inl, inl_code = linearity.largest(inl)
         worst_dnl, dnl_code = linearity.largest(dnl)

@@ -35,7 +35,7 @@ def strings(ra, k, rb, rt):
 def figures(corner, ra, fine, rx, curves, resistor, design):
     _, sheet = size.current_ratio(resistor, corner)
     ron = {name: size.curve(curves, corner.name, name) for name in design_file.SWITCHES}
-    bottom, top = (lambda v, m: ron["bot"](v)), (lambda v, m: ron["top"](v))
+    bottom, top = size.per_tap(curves, corner.name, design_file.units(design, "bot"), design_file.units(design, "top"))
     coarse = [ra * sheet] * 8
     branch = [value * sheet for value in fine]
     volts, drawn = divider.transfer(corner.vdd, 0.0, coarse, branch, rx * sheet, bottom, top, string_current=True)
@@ -47,7 +47,7 @@ def figures(corner, ra, fine, rx, curves, resistor, design):
     model = {"coarse": coarse, "fine": branch, "rx": rx * sheet, "pieces": [PIECES] * 8,
              "cap_coarse": [ra * per_ohm] * 8, "cap_fine": [value * per_ohm for value in fine],
              "cap_rx": max(rx, 1.0) * per_ohm}
-    caps = size.junctions(design["switch"])
+    caps = size.junctions(design)
 
     def switch_at(code, nodes):
         m, k = divmod(code, 8)
@@ -55,7 +55,7 @@ def figures(corner, ra, fine, rx, curves, resistor, design):
             low, high, tap = corner.vdd * m / 8, corner.vdd * (m + 1) / 8, corner.vdd * code / 64
         else:
             low, high, tap = (nodes[f"C{m}"] if m else 0.0), nodes[f"C{m + 1}"], nodes[f"F{k}"]
-        return ron["bot"](low), ron["top"](high), ron["fine"](tap), ron["out"](tap)
+        return bottom(low, m), top(high, m), ron["fine"](tap), ron["out"](tap)
 
     slowest = 0.0
     for code in range(divider.CODES):

@@ -8,6 +8,9 @@
 #     .venv/bin/python doc/settling_attempts.py [CURVES]
 # CURVES, build/characterise/switches.json by default, may hold curves
 # of other fine and output switches at the committed widths.
+# The script reads the design file and calls the sizing functions of
+# commit 722006c (one resistor width, one cell for each switch), so it
+# runs on a checkout of that commit and not on later design files.
 import math
 import sys
 from pathlib import Path

@@ -213,12 +213,12 @@ def benches(design, folder):
     """Writes the benches that follow the design: the switch bench's groups and plain devices, and the tran bench."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    from .cells import switch
     switches = []
     for name in design_file.SWITCHES:
-        table, count = design["switch"][name], max(design_file.units(design, name))
-        switches.append(dict(table, name=name, count=count,
-                             plain_n=(round(table["n_w_um"] * count, 6), count * table["n_fingers"]),
-                             plain_p=(round(table["p_w_um"] * count, 6), count * table["p_fingers"])))
+        count = max(design_file.units(design, name))
+        table = switch.merged(design["switch"][name], count)
+        switches.append(dict(table, name=name, cell=f"dac6_sw_{switch.kind(name, count)}"))
     path = folder / "switch.sp"
     path.write_text(render("switch_bench.sp.j2", source=design_file.DEFAULT_PATH, switches=switches))
     tran = folder / "tran.sp"

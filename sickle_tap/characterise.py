@@ -243,12 +243,9 @@ def leak_grid(corner, netlists, folder):
 # ==================================================================
 
 def switch_netlists(design):
-    """{switch: subcircuit text} of the four switch cells, as the generator writes them."""
-    found = {cell.name: cell.schematic for cell in registry.cells(design, ("dac6_sw",))}
-    missing = [switch for switch in SWITCHES if f"dac6_sw_{switch}" not in found]
-    if missing:
-        raise SickleError(f"the switch generator gives no cell for {', '.join('dac6_sw_' + name for name in missing)}")
-    return {switch: found[f"dac6_sw_{switch}"] for switch in SWITCHES}
+    """{switch: subcircuit text} of the unit cell of each switch, as the generator writes them."""
+    from .cells import switch
+    return {name: cell.schematic for name, cell in switch.unit_cells(design).items()}
 
 
 def off_corner(spec):

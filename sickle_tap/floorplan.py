@@ -29,13 +29,13 @@ SEARCH_STEPS = 40
 # ==================================================================
 
 # Each group of switch cells is followed by a gap named after the net
-# that its B riser takes up. The unit cells of one tap sit side by side.
+# that its B riser takes up. A bottom or top switch of several units is
+# one cell of that many fingers.
 def row(design):
     """Switch instances and B riser gaps in row order, as (name, kind); a gap's kind is None."""
     cells = []
-    for kind, prefix, gap in (("bot", "XB", "FB"), ("top", "XT", "FT")):
-        cells += [(f"{prefix}{m}_{index}", kind) for m, count in enumerate(units(design, kind))
-                  for index in range(count)]
+    for name, prefix, gap in (("bot", "XB", "FB"), ("top", "XT", "FT")):
+        cells += [(f"{prefix}{m}", f"{name}_x{count}") for m, count in enumerate(units(design, name))]
         cells.append((gap, None))
     cells += [(f"XF{k}", "fine") for k in range(SEGMENTS)] + [("X", None)]
     return cells + [("XO", "out"), ("OUT", None)]

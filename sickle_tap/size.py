@@ -34,6 +34,7 @@ K_LOWEST = 8.0
 K_STEP = 0.5
 K_STEPS = 17                   # K = 8 to 16
 K_REFERENCE = 11.0             # where the coarse width is chosen
+FINE_WIDTHS_UM = design_file.WIDTHS_UM
 BUDGETS_OHM = (250.0, 400.0, 600.0, 900.0, 1400.0, 2000.0, 3000.0)   # per-tap aims of the bottom and top switches
 UNITS_MAX = 24                 # unit cells at one tap
 POINTS_PER_K = 2               # budget pairs kept at each fine width and K, fewest units first
@@ -41,6 +42,7 @@ FINE_REFERENCE = 3.0           # fine and output switches while the points are c
 OUT_REFERENCE = 6.0
 BEST_POINTS = 4                # points given every fine and output width
 SEARCH_LIMIT = 400             # candidates judged for settling and area
+PROGRESS_EVERY = 25
 
 
 def current_ratio(resistor, corner):
@@ -188,6 +190,7 @@ def string_at(spec, resistor, curves, ra, k, coarse, fine_width, bottom_counts, 
         return None
     r, r7, rx = divider.compensated(ra, k, rb_mean, rt_mean)
     unit_length, r7_length = resistor.length(r, fine_width), resistor.length(r7, fine_width)
+    rx_length = resistor.length(rx, coarse["width_um"])
 
     corners = {}
     for corner in spec.corners:
@@ -200,7 +203,7 @@ def string_at(spec, resistor, curves, ra, k, coarse, fine_width, bottom_counts, 
                                                  "inl_lsb": float(np.abs(inl).max()),
                                                  "dnl_lsb": float(np.abs(dnl).max())}
     found = {"k": k, "r": r, "r7": r7, "rx": rx, "rb_mean": rb_mean, "rt_mean": rt_mean, "fine_width": fine_width,
-             "unit_length": unit_length, "r7_length": r7_length, "corners": corners,
+             "unit_length": unit_length, "r7_length": r7_length, "rx_length": rx_length, "corners": corners,
              "bottom": list(bottom_counts), "top": list(top_counts)}
     if sigma:
         add_mismatch(found, resistor, ra, coarse)
@@ -228,7 +231,7 @@ def mismatch_sigma(resistor, coarse, found, ra, vp=1.0):
     sigmas = ([(index, "coarse", resistor.sigma(coarse["unit_length_um"], width)) for index in range(divider.SEGMENTS)]
               + [(index, "fine", resistor.sigma(found["unit_length"], fine_width)) for index in range(7)]
               + [(7, "fine", resistor.sigma(found["r7_length"], fine_width)),
-                 (0, "rx", resistor.sigma(coarse["rx_length_um"], width))])
+                 (0, "rx", resistor.sigma(found["rx_length"], width))])
     changes = []
     for index, string, sigma in sigmas:
         trial_coarse, trial_fine, trial_rx = coarse_string.copy(), fine.copy(), rx
@@ -256,7 +259,8 @@ def coarse_geometry(spec, resistor, curves, ra):
     for width in design_file.WIDTHS_UM:
         coarse = {"width_um": width, "unit_length_um": resistor.length(ra, width), "rx_length_um": resistor.length(rx, width)}
         found = {"rb_mean": rb, "rt_mean": rt, "r": r, "r7": r7, "rx": rx, "fine_width": width,
-                 "unit_length": resistor.length(r, width), "r7_length": resistor.length(r7, width)}
+                 "unit_length": resistor.length(r, width), "r7_length": resistor.length(r7, width),
+                 "rx_length": coarse["rx_length_um"]}
         inl_sigma, _ = mismatch_sigma(resistor, coarse, found, ra)
         if SIGMA_AIM * inl_sigma.max() <= stretch - NOMINAL_ALLOWANCE_LSB:
             break
@@ -396,7 +400,7 @@ def assemble(drawn, ra, coarse, found, fine_table, out_table, bottom_counts, top
     width, fine_width = coarse["width_um"], found["fine_width"]
     return {
         "resistor": {"model": design_file.model_name(width), "width_um": width,
-                     "unit_length_um": round(coarse["unit_length_um"], 2), "rx_length_um": round(coarse["rx_length_um"], 2)},
+                     "unit_length_um": round(coarse["unit_length_um"], 2), "rx_length_um": round(found["rx_length"], 2)},
         "fine": {"model": design_file.model_name(fine_width), "width_um": fine_width,
                  "unit_length_um": round(found["unit_length"], 2), "r7_length_um": round(found["r7_length"], 2)},
         "string": {"ra_ohm": round(ra, 1), "r_ohm": round(found["r"], 1), "r7_ohm": round(found["r7"], 1),
@@ -484,7 +488,7 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
 
     # Pass 1: mismatch
     points = []
-    for fine_width in [width for width in design_file.WIDTHS_UM if width <= coarse["width_um"]]:
+    for fine_width in [width for width in FINE_WIDTHS_UM if width <= coarse["width_um"]]:
         for step in range(K_STEPS):
             k = K_LOWEST + K_STEP * step
             kept = 0
@@ -513,6 +517,8 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
         candidate = {"found": found, "design": assemble(drawn, ra, coarse, found, *reference, found["bottom"], found["top"])}
         judged.append(judge(spec, resistor, curves, candidate, limits, area, leak, drawn))
         count += 1
+        if count % PROGRESS_EVERY == 0:
+            report(f"size: {count} candidates judged, best score so far {min(c['score'] for c in judged):.2f}")
     judged.sort(key=lambda candidate: candidate["score"])
 
     # Pass 3: every fine and output width on the best points
@@ -527,6 +533,9 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
                                                                 found["bottom"], found["top"])}
                 judged.append(judge(spec, resistor, curves, candidate, limits, area, leak, drawn))
                 count += 1
+                if count % PROGRESS_EVERY == 0:
+                    report(f"size: {count} candidates judged, best score so far "
+                           f"{min(c['score'] for c in judged):.2f}")
     chosen = min(judged, key=lambda candidate: candidate["score"])
     report(f"size: {count} candidates judged; the best, {describe(chosen)}, scores {chosen['score']:.2f} "
            f"({chosen['stop']})")

@@ -2,11 +2,13 @@
 # test_build.py   Magic layout runs of the build step
 # ------------------------------------------------------------------
 import shutil
+import tomllib
 
 import pytest
 
-from conftest import DESIGN, ngspice, printed
+from conftest import DESIGN, ROOT, ngspice, printed
 from sickle_tap import build, design as design_file, kit
+from sickle_tap.cells import cells as registry
 
 
 def shapes(folder, cell):
@@ -39,10 +41,12 @@ def test_switch_bench_holds_the_widest_group(tmp_path):
     path, _ = build.benches(design_file.check(design), tmp_path)
     cells = [words[-1] for words in (line.split() for line in path.read_text().splitlines())
              if words and words[0].startswith("x") and words[-1].startswith("dac6_sw_")]
-    for name, count in (("bot", 5), ("top", 4), ("fine", 1), ("out", 1)):
-        assert cells.count(f"dac6_sw_{name}") == 3 * count
+    for cell in ("dac6_sw_bot_x5", "dac6_sw_top_x4", "dac6_sw_fine", "dac6_sw_out"):
+        assert cells.count(cell) == 3
     text = path.read_text()
     assert "xpn_bot  ap_bot  en  bp_bot  vss  sky130_fd_pr__nfet_01v8  w=30.0  l=0.15  nf=5" in text
+    top = design["switch"]["top"]
+    assert f"w={5 * 0 + 4 * top['p_w_um']}  l=0.35  nf={4 * top['p_fingers']}" in text
     assert " m=" not in text
 
 
@@ -51,7 +55,8 @@ def test_switch_bench_runs_on_the_schematics(tmp_path):
     # schematic netlists; signoff runs it on the extracted ones.
     design = design_file.load(DESIGN)
     path, _ = build.benches(design, tmp_path)
-    cells = build.schematics(design, tmp_path / "cells", [f"dac6_sw_{name}" for name in design_file.SWITCHES])
+    names = [cell.name for cell in registry(design) if cell.name.startswith("dac6_sw_")]
+    cells = build.schematics(design, tmp_path / "cells", names)
     library = kit.pdk_path("libs.tech/combined/sky130.lib.spice", "the kit's model library")
     deck = path.read_text().split("\n", 1)
     includes = [f".lib {library} tt"] + [f".include {tmp_path / 'cells' / cell.name}.spice" for cell in cells]
@@ -62,3 +67,11 @@ def test_switch_bench_runs_on_the_schematics(tmp_path):
         assert printed(output, f"ion_{name}_lost_max_ua") < 0.01
         assert 0 < printed(output, f"ioff_{name}_b0_85c_na") < printed(output, f"ioff_{name}_b0_125c_na")
         assert 0 < printed(output, f"ioff_{name}_plain_bvdd_85c_na") < printed(output, f"ioff_{name}_plain_bvdd_125c_na")
+
+
+def test_signoff_lists_every_cell_the_build_writes():
+    # signoff leaves a cell that its library does not list unchecked, so
+    # the list must follow the design's unit counts
+    config = tomllib.loads((ROOT / "signoff" / "dac6.toml").read_text())
+    built = {cell.name for cell in registry(design_file.load(DESIGN))}
+    assert set(config["library"]["cells"]) == built

@@ -53,7 +53,7 @@ def _broken(design, group, key, value, switch=None):
     ("resistor", None, "width_um", 5.0, "none of the kit's"),
     ("resistor", None, "model", "sky130_fd_pr__res_xhigh_po_2p85", "does not match"),
     ("fine", None, "width_um", 1.0, "none of the kit's"),
-    ("fine", None, "model", "sky130_fd_pr__res_xhigh_po_1p41", "does not match"),
+    ("fine", None, "model", "sky130_fd_pr__res_xhigh_po_0p69", "does not match"),
     ("fine", None, "r7_length_um", None, "lacks r7_length_um"),
     ("string", None, "ra_ohm", -1.0, "positive"),
     ("string", None, "ra_ohm", "16k", "positive"),

@@ -13,7 +13,7 @@ from sickle_tap import SickleError, linearity, predict
 from conftest import ROOT
 from test_linearity import FALSE_SWEEP, LSB, bench_output, columns, write
 
-FLAT = {name: (lambda volt, value=value: value) for name, value in (("bot", 200.0), ("top", 100.0), ("fine", 1000.0))}
+FLAT = {"bot": lambda volt, m: 200.0, "top": lambda volt, m: 100.0, "fine": lambda volt: 1000.0}
 COARSE, FINE, RX = [10e3] * 8, [30e3] * 7 + [20e3], 500.0
 
 
@@ -38,7 +38,7 @@ def test_loaded_tap_by_hand():
 
 def test_no_off_current_leaves_the_transfer():
     grid = {"v": [0.0, 1.8], "into_a": [[0.0, 0.0], [0.0, 0.0]], "into_b": [[0.0, 0.0], [0.0, 0.0]]}
-    leaks = {name: predict.OffSwitch(grid) for name in ("bot", "top", "fine")}
+    leaks = {"bot": [predict.OffSwitch(grid)] * 8, "top": [predict.OffSwitch(grid)] * 8, "fine": predict.OffSwitch(grid)}
     assert np.allclose(predict.transfer(1.8, 0.0, COARSE, FINE, RX, FLAT, leaks),
                        predict.transfer(1.8, 0.0, COARSE, FINE, RX, FLAT), atol=1e-12)
 
@@ -50,7 +50,7 @@ def test_off_fine_switches_raise_out_through_the_selected_one():
     # 7 uV above Fk.
     zero = {"v": [0.0, 1.8], "into_a": [[0.0, 0.0], [0.0, 0.0]], "into_b": [[0.0, 0.0], [0.0, 0.0]]}
     drawn = {"v": [0.0, 1.8], "into_a": [[1e-9, 1e-9], [1e-9, 1e-9]], "into_b": [[-1e-9, -1e-9], [-1e-9, -1e-9]]}
-    leaks = {"bot": predict.OffSwitch(zero), "top": predict.OffSwitch(zero), "fine": predict.OffSwitch(drawn)}
+    leaks = {"bot": [predict.OffSwitch(zero)] * 8, "top": [predict.OffSwitch(zero)] * 8, "fine": predict.OffSwitch(drawn)}
     currents, from_x = predict.off_currents(0, 0, {f"F{k}": 0.1 * k for k in range(8)} | {"FT": 0.8} |
                                             {f"C{m}": 0.2 * m for m in range(1, 9)}, 0.0, leaks)
     assert from_x == pytest.approx(-7e-9, rel=1e-6)
@@ -203,6 +203,8 @@ def test_figures_of_a_matching_sweep(tmp_path, spec):
     from sickle_tap import design as design_file, kit
     from conftest import DESIGN
     design = design_file.load(DESIGN)
+    counts = [1, 2, 3, 4, 4, 3, 2, 1]
+    design["switch"]["bot"]["per_tap"] = design["switch"]["top"]["per_tap"] = counts
     corner = spec.corner("tt")
     volts = [0.0, 0.9, 1.8]
     ron = {name: {"v": volts, "ron_ohm": [ohm] * 3} for name, ohm in (("bot", 200.0), ("top", 100.0), ("fine", 1e3),
@@ -210,8 +212,9 @@ def test_figures_of_a_matching_sweep(tmp_path, spec):
     zero = [[0.0] * 3] * 3
     grid = {name: {"v": volts, "into_a": zero, "into_b": zero} for name in ("bot", "top", "fine", "out")}
     coarse, fine, rx = predict.string(design, kit.resistor(), corner.res)
-    out = predict.transfer(1.8, 0.0, coarse, fine, rx, {name: (lambda v, o=ohm: o) for name, ohm in
-                                                          (("bot", 200.0), ("top", 100.0), ("fine", 1e3))})
+    # Each tap's switch is the unit's resistance over its own count
+    out = predict.transfer(1.8, 0.0, coarse, fine, rx, {"bot": lambda v, m: 200.0 / counts[m],
+                                                        "top": lambda v, m: 100.0 / counts[m], "fine": lambda v: 1e3})
     table = columns(out=out)
     table["v(vp)"][:] = 1.8
     sweep = linearity.read_sweep(write(tmp_path, table))
@@ -223,3 +226,16 @@ def test_figures_of_a_matching_sweep(tmp_path, spec):
     del ron["fine"]
     with pytest.raises(SickleError, match="fine"):
         predict.figures(design, kit.resistor(), corner, ron, {**grid, "top": grid["bot"]}, sweep)
+
+
+def test_a_tap_of_several_units_leaks_their_sum():
+    # Segment 2's bottom switch of three units, off while segment 0 is
+    # selected, draws three times the unit's 1 nA from C2
+    zero = {"v": [0.0, 1.8], "into_a": [[0.0, 0.0], [0.0, 0.0]], "into_b": [[0.0, 0.0], [0.0, 0.0]]}
+    unit = {"v": [0.0, 1.8], "into_a": [[1e-9, 1e-9], [1e-9, 1e-9]], "into_b": [[0.0, 0.0], [0.0, 0.0]]}
+    counts = [1, 1, 3, 1, 1, 1, 1, 1]
+    leaks = {"bot": [predict.Parallel(predict.OffSwitch(unit), count) for count in counts],
+             "top": [predict.OffSwitch(zero)] * 8, "fine": predict.OffSwitch(zero)}
+    nodes = {f"F{k}": 0.1 * k for k in range(8)} | {"FT": 0.8} | {f"C{m}": 0.2 * m for m in range(1, 9)}
+    currents, _ = predict.off_currents(0, 0, nodes, 0.0, leaks)
+    assert currents["C2"] == pytest.approx(-3e-9, rel=1e-9) and currents["C1"] == pytest.approx(-1e-9, rel=1e-9)

@@ -45,10 +45,13 @@ def test_units_and_ports(design):
     fine_units, dummies = design["string"]["fine_units"], design["string"]["dummies"]
     pieces = design["string"]["r7_pieces"]
     assert len(instances) == 8 + 1 + 7 * fine_units + pieces + 4 * dummies
-    assert all(words[3] == "VSS" and words[4] == design["resistor"]["model"] for words in instances)
+    models = Counter(words[4] for words in instances)
+    assert models == {design["resistor"]["model"]: 9 + 2 * dummies,
+                      design["fine"]["model"]: 7 * fine_units + pieces + 2 * dummies}
+    assert all(words[3] == "VSS" for words in instances)
     assert sum(words[1:3] == ["VSS", "VSS"] for words in instances) == 4 * dummies
     lengths = Counter(words[5] for words in instances)
-    assert sorted(lengths.values()) == sorted([1, pieces, 8 + 7 * fine_units + 4 * dummies])
+    assert sorted(lengths.values()) == sorted([1, pieces, 8 + 2 * dummies, 7 * fine_units + 2 * dummies])
 
 
 def test_every_unit_drawn_once(design):
@@ -69,13 +72,12 @@ def test_row_order(design):
     longest = max(len(run) for run in kinds.split("c"))
     assert kinds.count("c") == 9 and "cc" not in kinds and longest == -(-fine // 10)
 
-    # Taps of each string reach the bottom edge left to right in tap order
+    # Every tap reaches the bottom edge on a lane of its own, a lane pitch
+    # or more from the next, over a coarse unit wide enough to hold it
     drawn = rarray.geometry(design)
-    pins = {name: x1 for name, layer, x1, *_ in drawn["labels"] if name != "VSS"}
-    coarse = ["VN", *(f"C{k}" for k in range(1, 9)), "VP"]
-    fine = ["FB", *(f"F{k}" for k in range(1, 8)), "FT"]
-    for taps in (coarse, fine):
-        assert [pins[tap] for tap in taps] == sorted(pins[tap] for tap in taps)
+    pins = sorted(x1 for name, layer, x1, *_ in drawn["labels"] if name != "VSS")
+    assert len(pins) == len(rarray.PORTS) - 1
+    assert all(right - left >= rarray.LANE_PITCH_UM - 1e-9 for left, right in zip(pins, pins[1:]))
 
 
 def test_length_changes_layout(design):

@@ -2,11 +2,12 @@
 # test_size.py   first-cut sizing rules
 # ------------------------------------------------------------------
 import copy
+import dataclasses
 import math
 
 import pytest
 
-from sickle_tap import SickleError, characterise, design as design_file, kit, size
+from sickle_tap import SickleError, characterise, design as design_file, kit, predict, size
 
 from conftest import DESIGN, fake_curves
 
@@ -22,12 +23,24 @@ def switches():
 
 
 @pytest.fixture(autouse=True)
-def loose_settling(monkeypatch):
-    # These tests hold the current, linearity and leakage rules; with the
-    # fake curves no switch widths settle within the rows, so the
-    # settling rows are taken as loose here. test_size_settling.py holds
-    # the settling rule itself.
+def small_search(monkeypatch):
+    # These tests hold the current, linearity, leakage and search rules on
+    # a small grid; with the fake curves no switch widths settle within
+    # the rows, so the settling rows are taken as loose here.
+    # test_size_settling.py holds the settling rule itself.
     monkeypatch.setattr(size, "settling_rows", lambda spec: (1e9, 1e9))
+    monkeypatch.setattr(size, "FINE_WIDTHS_UM", (1.41,))
+    monkeypatch.setattr(size, "K_LOWEST", 10.0)
+    monkeypatch.setattr(size, "K_STEP", 2.0)
+    monkeypatch.setattr(size, "K_STEPS", 2)
+    monkeypatch.setattr(size, "BUDGETS_OHM", (500.0, 1500.0, 3000.0))
+    monkeypatch.setattr(size, "SETTLE_SCALES", (1.0, 2.0))
+    monkeypatch.setattr(size, "BEST_POINTS", 1)
+
+
+@pytest.fixture
+def typical(spec):
+    return dataclasses.replace(spec, corners=spec.corners[:1])
 
 
 def test_minimum_ra_by_hand(spec, resistor):
@@ -39,24 +52,78 @@ def test_minimum_ra_by_hand(spec, resistor):
 
 
 def test_first_cut_by_hand(spec, resistor, switches):
-    sized = size.first_cut(spec, resistor, fake_curves(spec), switches)
-    string, record = sized["string"], sized["first_cut"]
-    assert string["ra_ohm"] == pytest.approx(1.05 * 1.98 / (8 * 24e-6 * 0.85 * 0.795), rel=1e-3)
-    # K = 23: r = (Ra + 23 Ra) / 8 = 3 Ra, Rx = Ra^2 / 24 Ra, r7 = 23 Ra - 21 Ra - Rb - Rt
-    assert string["r_ohm"] == pytest.approx(3 * string["ra_ohm"], rel=1e-4)
-    assert string["rx_ohm"] == pytest.approx(string["ra_ohm"] / 24, rel=1e-4)
-    assert string["r7_ohm"] == pytest.approx(2 * string["ra_ohm"] - record["rb_mean_tt_ohm"] - record["rt_mean_tt_ohm"], rel=1e-4)
-    assert string["r7_pieces"] == 2
-    assert sized["resistor"]["r7_length_um"] == pytest.approx(resistor.length(string["r7_ohm"] / 2, 5.73), abs=0.01)
+    sized = size.first_cut(spec, resistor, fake_curves(spec), switches, report=lambda line: None)
+    string, record, fine = sized["string"], sized["first_cut"], sized["fine"]
+    ra, k = string["ra_ohm"], record["k"]
+    assert ra == pytest.approx(1.05 * 1.98 / (8 * 24e-6 * 0.85 * 0.795), rel=1e-3)
+    # r = (Ra + K Ra) / 8, Rx = Ra^2 / (Ra + K Ra), r7 = K Ra - 7 r - Rb - Rt
+    assert string["r_ohm"] == pytest.approx(ra * (1 + k) / 8, rel=1e-4)
+    assert string["rx_ohm"] == pytest.approx(ra / (1 + k), rel=1e-4)
+    assert string["r7_ohm"] == pytest.approx(ra * (k - 7) / 8 - record["rb_mean_tt_ohm"] - record["rt_mean_tt_ohm"],
+                                             rel=1e-3)
+    assert string["fine_units"] == 1 and string["r7_pieces"] == 1
+    assert fine["width_um"] == 1.41 and fine["model"] == "sky130_fd_pr__res_xhigh_po_1p41"
+    assert fine["unit_length_um"] == pytest.approx(resistor.length(string["r_ohm"], 1.41), abs=0.01)
+    assert fine["r7_length_um"] == pytest.approx(resistor.length(string["r7_ohm"], 1.41), abs=0.01)
     assert sized["resistor"]["width_um"] == 5.73
     assert sized["resistor"]["unit_length_um"] == pytest.approx(45.4, abs=0.5)
-    # coarse mid-scale sigma is about 11.3 times the unit's, 0.032 LSB for this unit
-    assert record["inl_sigma_lsb"] == pytest.approx(11.3 * resistor.sigma(45.4, 5.73), rel=0.05)
     card = record["corner"]["ff_hot_card"]["string_ua"]
     assert card + record["leak_allowance_ua"] <= 25.0
-    assert card == pytest.approx(1.98 / (8 * string["ra_ohm"] * 0.85 * 0.795) * 1e6, rel=1e-3)
+    assert card == pytest.approx(1.98 / (8 * ra * 0.85 * 0.795) * 1e6, rel=1e-3)
+    assert record["score"] <= 1.0 and record["candidates"] <= size.SEARCH_LIMIT
     design_file.check(sized)
 
+    # The drawn units give back the string they were sized for
+    coarse, fine_string, rx = predict.string(sized, resistor, "typ")
+    assert coarse[0] == pytest.approx(ra, rel=2e-3) and rx == pytest.approx(string["rx_ohm"], rel=5e-3)
+    assert fine_string[0] == pytest.approx(string["r_ohm"], rel=2e-3)
+    assert fine_string[7] == pytest.approx(string["r7_ohm"], rel=5e-3)
+
+
+def test_per_tap_units_hold_each_tap_within_its_budget(spec):
+    # The fake curves are a tent of 4.2 kohm at mid-rail and 2.1 kohm at the
+    # rails at ss_cold_lowres, so a 1500 ohm budget needs three units at
+    # mid-rail and two at VN
+    curves = fake_curves(spec)
+    taps = [m / 8 for m in range(8)]
+    counts = size.unit_counts(curves, spec.corners, "bot", 1500.0, taps)
+    for fraction, count in zip(taps, counts):
+        worst = size.worst_resistance(curves, spec.corners, "bot", [fraction])
+        assert worst / count <= 1500.0 and (count == 1 or worst / (count - 1) > 1500.0)
+    assert counts[4] == 3 and counts[0] == 2
+    assert size.unit_counts(curves, spec.corners, "bot", 1.0, taps) == [size.UNITS_MAX] * 8
+
+
+def test_k_bound_just_under_and_over(spec, resistor):
+    # r7 = Ra (K - 7) / 8 - (Rb + Rt) is one shortest unit of the fine width
+    # exactly at the bound
+    ra, rb, rt = 16000.0, 300.0, 400.0
+    shortest = size.shortest_unit(resistor, 1.41)
+    bound = size.k_bound(ra, shortest, rb, rt)
+    assert ra * (bound - 7) / 8 - rb - rt == pytest.approx(shortest, rel=1e-9)
+    assert bound == pytest.approx(7 + 8 * (shortest + 700.0) / 16000.0)
+
+    # At the search: the typical corner's means set the bound
+    curves = fake_curves(spec)
+    counts = [1] * 8
+    rb_mean, rt_mean = size.switch_means(curves, spec.corners[0], counts, counts)
+    coarse = {"width_um": 5.73, "unit_length_um": 45.4, "rx_length_um": 2.0}
+    edge = size.k_bound(ra, shortest, rb_mean, rt_mean)
+    assert size.string_at(spec, resistor, curves, ra, edge * 0.999, coarse, 1.41, counts, counts) is None
+    found = size.string_at(spec, resistor, curves, ra, edge * 1.001, coarse, 1.41, counts, counts)
+    assert found["r7"] >= shortest and found["r7_length"] >= 0.5
+
+
+def test_narrow_fine_string_has_its_own_mismatch(spec, resistor):
+    curves = fake_curves(spec)
+    counts = [2] * 8
+    coarse = {"width_um": 5.73, "unit_length_um": 45.4, "rx_length_um": 2.0}
+    wide = size.string_at(spec, resistor, curves, 16000.0, 11.0, coarse, 5.73, counts, counts)
+    narrow = size.string_at(spec, resistor, curves, 16000.0, 11.0, coarse, 0.69, counts, counts)
+    # The coarse string sets most of the INL sigma; one fine resistor sets
+    # a fine step
+    assert wide["inl_sigma"] < narrow["inl_sigma"] < 1.3 * wide["inl_sigma"]
+    assert narrow["dnl_sigma"] > 2 * wide["dnl_sigma"]
 
 def test_widen_at_and_past_budget():
     assert size.widen(16.0, 4, 3000.0, 3000.0) == 16.0
@@ -86,10 +153,10 @@ def test_worst_resistance_sees_a_peak_between_taps_and_not_past_them(spec):
     assert size.worst_resistance(curves, corners, "bot", taps) == pytest.approx(1000.0, rel=0.01)
 
 
-def test_output_leakage_just_past_budget(spec, resistor, switches):
-    size.first_cut(spec, resistor, fake_curves(spec, leak=4.99e-9), switches)
+def test_output_leakage_just_past_budget(typical, resistor, switches):
+    size.first_cut(typical, resistor, fake_curves(typical, leak=4.99e-9), switches, report=lambda line: None)
     with pytest.raises(SickleError, match="leaks 5.0 nA"):
-        size.first_cut(spec, resistor, fake_curves(spec, leak=5.01e-9), switches)
+        size.first_cut(typical, resistor, fake_curves(typical, leak=5.01e-9), switches, report=lambda line: None)
 
 
 def test_output_leakage_sign_either_way(spec):
@@ -100,55 +167,55 @@ def test_output_leakage_sign_either_way(spec):
     assert size.out_leakage(curves) == pytest.approx(8e-9)
 
 
-def test_bottom_switch_widened(spec, resistor, switches):
+def test_bottom_switch_held_to_its_budget(spec, resistor, switches):
     peak = {"tt": 1500.0, "ss_cold": 4000.0, "ff_hot": 1000.0, "ss_cold_lowres": 6000.0}
-    sized = size.first_cut(spec, resistor, fake_curves(spec, peak), switches)
-    assert sized["switch"]["bot"]["n_w_um"] > switches["bot"]["n_w_um"]
+    sized = size.first_cut(spec, resistor, fake_curves(spec, peak), switches, report=lambda line: None)
+    assert max(sized["switch"]["bot"]["per_tap"]) > 1
     assert sized["first_cut"]["rb_worst_ohm"] <= size.RB_BUDGET_OHM
 
 
 def test_mismatch_added_to_each_corner(spec, resistor, switches, monkeypatch):
-    # With the top switch held at its drawn width, the INL of the worst
-    # corner plus SIGMA_AIM sigma must stay within LIMIT_SHARE of inl_mc.
-    monkeypatch.setattr(size, "TOP_STEPS", 0)
+    # The nominal error of the worst corner plus SIGMA_AIM sigma must stay
+    # within LIMIT_SHARE of its row
     curves = fake_curves(spec)
-    record = size.first_cut(spec, resistor, curves, switches)["first_cut"]
-    worst = max(record["corner"], key=lambda name: record["corner"][name]["inl_lsb"])
-    nominal = record["corner"][worst]["inl_lsb"]
-    assert worst.startswith("ss_cold_lowres")
-    edge = (size.LIMIT_SHARE * spec.row("inl_mc").max - nominal) / record["inl_sigma_lsb"]
-    monkeypatch.setattr(size, "SIGMA_AIM", edge * 0.99)
-    assert size.first_cut(spec, resistor, curves, switches)["first_cut"]["limit_share_at"].startswith("inl_mc at ss_cold_lowres")
-    monkeypatch.setattr(size, "SIGMA_AIM", edge * 1.01)
-    with pytest.raises(SickleError, match=r"reaches 8\d% \(inl_mc at ss_cold_lowres"):
-        size.first_cut(spec, resistor, curves, switches)
+    record = size.first_cut(spec, resistor, curves, switches, report=lambda line: None)["first_cut"]
+    at = record["limit_share_at"]
+    row, corner = at.split(" at ")[0], at.split(" at ")[1].split(",")[0]
+    key, sigma = ("inl_lsb", "inl_sigma_lsb") if row == "inl_mc" else ("dnl_lsb", "dnl_sigma_lsb")
+    nominal = record["corner"][corner][key]
+    assert record["limit_share"] == pytest.approx((nominal + size.SIGMA_AIM * record[sigma]) / spec.row(row).max,
+                                                  rel=1e-6)
+    monkeypatch.setattr(size, "SIGMA_AIM", 40.0)
+    with pytest.raises(SickleError, match="keep every corner within 80% of the mismatch rows; no design is chosen"):
+        size.first_cut(spec, resistor, curves, switches, report=lambda line: None)
 
 
-def test_top_switch_widened_until_the_corners_fit(spec, resistor, switches):
-    # The fake curves peak at 4.2 kohm at ss_cold_lowres, which the drawn
-    # top switch can't hold within the share; each step widens it.
-    sized = size.first_cut(spec, resistor, fake_curves(spec), switches)
-    assert sized["switch"]["top"]["n_w_um"] >= switches["top"]["n_w_um"]
-    assert sized["first_cut"]["limit_share"] <= size.LIMIT_SHARE
-    worse = fake_curves(spec, {"tt": 1500.0, "ss_cold": 4000.0, "ff_hot": 1000.0, "ss_cold_lowres": 8000.0})
-    wider = size.first_cut(spec, resistor, worse, switches)["switch"]["top"]
-    assert wider["n_w_um"] > sized["switch"]["top"]["n_w_um"]
-    assert wider["p_w_um"] / wider["n_w_um"] == pytest.approx(switches["top"]["p_w_um"] / switches["top"]["n_w_um"], rel=0.05)
+def test_worst_share_in_both_orders(spec):
+    low = {"inl_5sigma_lsb": 0.1, "dnl_5sigma_lsb": 0.05}
+    high = {"inl_5sigma_lsb": 0.3, "dnl_5sigma_lsb": 0.05}
+    for corners in ({"a": low, "b": high}, {"b": high, "a": low}):
+        share, where = size.share_used(spec, corners)
+        assert share == pytest.approx(0.3 / spec.row("inl_mc").max) and where.startswith("inl_mc at b")
+    fast = {"settle_ns": 500.0, "settle_tc_ns": 550.0, "code": 3}
+    slow = {"settle_ns": 700.0, "settle_tc_ns": 900.0, "code": 40}
+    for estimates in ({"fast": fast, "slow": slow}, {"slow": slow, "fast": fast}):
+        share, where = size.settling_share(estimates, (1000.0, 1000.0))
+        assert share == pytest.approx(0.9) and where.startswith("settle_tc_ns at slow, code 40")
 
 
 def test_garbled_curves(spec, resistor, switches):
     curves = fake_curves(spec)
     curves["corners"]["ss_cold"]["switches"]["bot"]["ron_ohm"][3] = math.nan
     with pytest.raises(SickleError, match="garbled"):
-        size.first_cut(spec, resistor, curves, switches)
+        size.first_cut(spec, resistor, curves, switches, report=lambda line: None)
     curves = fake_curves(spec)
     del curves["corners"]["ff_hot"]
     with pytest.raises(SickleError, match="run `sickle-tap characterise`"):
-        size.first_cut(spec, resistor, curves, switches)
+        size.first_cut(spec, resistor, curves, switches, report=lambda line: None)
     curves = fake_curves(spec)
     del curves["off"]["ff_85"]
     with pytest.raises(SickleError, match="off current"):
-        size.first_cut(spec, resistor, curves, switches)
+        size.first_cut(spec, resistor, curves, switches, report=lambda line: None)
 
 
 def test_no_current_room(spec, resistor):

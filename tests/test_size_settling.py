@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------
 import dataclasses
 import math
+import re
 import tomllib
 
 import pytest
@@ -70,43 +71,77 @@ def big_switches(spec, fine=40e3, out=40e3, leak=1e-9):
     return curves
 
 
-def test_the_cheapest_widths_that_settle_are_chosen(typical, resistor, monkeypatch):
-    switches = design_file.load(DESIGN)["switch"]
-    curves = big_switches(typical)
-    lines = []
+@pytest.fixture
+def small_search(monkeypatch):
+    monkeypatch.setattr(size, "FINE_WIDTHS_UM", (1.41,))
+    monkeypatch.setattr(size, "K_LOWEST", 10.0)
+    monkeypatch.setattr(size, "K_STEPS", 1)
+    monkeypatch.setattr(size, "BUDGETS_OHM", (1500.0,))
+    monkeypatch.setattr(size, "SETTLE_SCALES", (1.0, 2.0))
+    monkeypatch.setattr(size, "BEST_POINTS", 1)
+    monkeypatch.setattr(size, "FINE_REFERENCE", 1.0)
+    monkeypatch.setattr(size, "OUT_REFERENCE", 1.0)
+
+
+def quiet(line):
+    pass
+
+
+def estimate(typical, resistor, curves, switches, monkeypatch, widths):
+    monkeypatch.setattr(size, "FINE_WIDTHS_UM", widths)
     monkeypatch.setattr(size, "settling_rows", lambda spec: (1e9, 1e9))
-    loose = size.first_cut(typical, resistor, curves, switches, report=lines.append)["first_cut"]["settle"]["tt"]
-    assert len(lines) == 1
-    # A limit between the drawn switches' estimate and that of the
-    # widest pair: the drawn widths fail and a wider pair is chosen.
-    limit = loose["settle_ns"] * 0.9 / size.SETTLE_SHARE
-    monkeypatch.setattr(size, "settling_rows", lambda spec: (limit, limit))
-    lines.clear()
-    sized = size.first_cut(typical, resistor, curves, switches, report=lines.append)
-    record = sized["first_cut"]
-    assert record["settle_share"] <= size.SETTLE_SHARE < float(lines[0].split("takes ")[1].split("%")[0]) / 100
-    assert all(float(line.split("takes ")[1].split("%")[0]) / 100 > size.SETTLE_SHARE for line in lines[:-1])
-    assert sized["switch"]["fine"]["n_w_um"] + sized["switch"]["out"]["n_w_um"] > \
-        switches["fine"]["n_w_um"] + switches["out"]["n_w_um"]
+    return size.first_cut(typical, resistor, curves, switches, report=quiet)["first_cut"]["settle"]["tt"]
 
 
-def test_a_leaky_output_switch_is_refused_with_both_figures(typical, resistor, monkeypatch):
+def test_only_the_narrow_fine_string_settles(typical, resistor, small_search, monkeypatch):
+    # The wide fine string's bodies hold about 16 times the narrow one's
+    # charge at the same resistance; with a limit between the two
+    # estimates only 1.41 um settles
     switches = design_file.load(DESIGN)["switch"]
-    curves = big_switches(typical, fine=1e3, out=80e3, leak=4.9e-9)
-    monkeypatch.setattr(size, "settling_rows", lambda spec: (1e9, 1e9))
-    loose = size.first_cut(typical, resistor, curves, switches, report=lambda line: None)["first_cut"]["settle"]["tt"]
-    limit = loose["settle_ns"] * 0.9 / size.SETTLE_SHARE
+    curves = big_switches(typical, fine=1e3, out=1e3)
+    narrow = estimate(typical, resistor, curves, switches, monkeypatch, (1.41,))["settle_ns"]
+    wide = estimate(typical, resistor, curves, switches, monkeypatch, (5.73,))["settle_ns"]
+    assert narrow < 0.97 * wide
+    limit = (narrow + wide) / 2 / size.SETTLE_SHARE
     monkeypatch.setattr(size, "settling_rows", lambda spec: (limit, limit))
-    with pytest.raises(SickleError, match=r"leaks \d+\.\d+ nA at ff and 85 C, over the 5 nA budget.*no design is chosen"):
-        size.first_cut(typical, resistor, curves, switches, report=lambda line: None)
+    for widths in ((1.41, 5.73), (5.73, 1.41)):
+        monkeypatch.setattr(size, "FINE_WIDTHS_UM", widths)
+        sized = size.first_cut(typical, resistor, curves, switches, report=quiet)
+        assert sized["fine"]["width_um"] == 1.41 and sized["first_cut"]["settle_share"] <= size.SETTLE_SHARE
+    monkeypatch.setattr(size, "FINE_WIDTHS_UM", (5.73,))
+    with pytest.raises(SickleError, match=r"takes 1\d\d% of the allowance of settle_ns at tt.*no design is chosen"):
+        size.first_cut(typical, resistor, curves, switches, report=quiet)
 
 
-def test_settling_out_of_reach_is_refused(typical, resistor, monkeypatch):
+def test_a_leaky_output_switch_is_refused_with_its_figure(typical, resistor, small_search, monkeypatch):
+    # Only the doubled output switch settles, and at twice the drawn gate
+    # width it leaks about 9.8 nA at ff and 85 C, over the 5 nA budget
+    switches = design_file.load(DESIGN)["switch"]
+    curves = big_switches(typical, fine=1e3, out=160e3, leak=4.9e-9)
+    loose = estimate(typical, resistor, curves, switches, monkeypatch, (1.41,))["settle_ns"]
+    limit = loose * 0.45 / size.SETTLE_SHARE
+    monkeypatch.setattr(size, "settling_rows", lambda spec: (limit, limit))
+    with pytest.raises(SickleError, match=r"allowance of output switch leakage at ff and 85 C, (\d+\.\d+) nA; no design") \
+            as refused:
+        size.first_cut(typical, resistor, curves, switches, report=quiet)
+    leak = float(re.search(r"85 C, (\d+\.\d+) nA", str(refused.value))[1])
+    assert 9.5 < leak < 10.5
+
+
+def test_settling_out_of_reach_is_refused(typical, resistor, small_search, monkeypatch):
     switches = design_file.load(DESIGN)["switch"]
     monkeypatch.setattr(size, "settling_rows", lambda spec: (10.0, 10.0))
-    monkeypatch.setattr(size, "SETTLE_SCALES", (1.0, 2.0))
-    with pytest.raises(SickleError, match=r"no fine and output switches up to 2 times.*the best, fine n .* takes \d+%"):
-        size.first_cut(typical, resistor, big_switches(typical), switches, report=lambda line: None)
+    with pytest.raises(SickleError, match=r"no design of the 5 judged keeps within its allowances; the best, K 10, "
+                                          r"fine 1.41 um.* takes \d+% of the allowance of settle_ns at tt"):
+        size.first_cut(typical, resistor, big_switches(typical), switches, report=quiet)
+
+
+def test_the_search_stops_at_its_count(typical, resistor, small_search, monkeypatch):
+    switches = design_file.load(DESIGN)["switch"]
+    monkeypatch.setattr(size, "settling_rows", lambda spec: (1e9, 1e9))
+    lines = []
+    record = size.first_cut(typical, resistor, big_switches(typical), switches, report=lines.append, limit=3)["first_cut"]
+    assert record["candidates"] == 3 and "3 candidates judged" in lines[-1]
 
 
 def test_missing_settling_row_is_refused(spec):

@@ -21,7 +21,7 @@ def design():
 
 @pytest.fixture(scope="module")
 def cells(design):
-    return {cell.name: cell for cell in switch.cells(design)}
+    return {cell.name: cell for cell in switch.unit_cells(design).values()}
 
 
 def transistors(text):
@@ -39,7 +39,7 @@ def transistors(text):
 # Netlists
 # ==================================================================
 
-def test_four_cells_with_their_ports(cells):
+def test_four_unit_cells_with_their_ports(cells):
     assert sorted(cells) == ["dac6_sw_bot", "dac6_sw_fine", "dac6_sw_out", "dac6_sw_top"]
     for name, cell in cells.items():
         assert cell.ports == PORTS
@@ -66,7 +66,7 @@ def test_device_sizes_follow_the_design(cells, design):
             assert devices[tie][5] == {"w": table["tie_p_w_um"], "l": table["tie_p_l_um"], "nf": 1}
 
 
-def test_on_and_off_resistance_at_mid_rail(tmp_path, cells):
+def test_on_and_off_resistance_at_mid_rail(tmp_path, cells, design):
     library = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
     lines = ["* switch cells on and off, 10 mV across at mid-rail", f".lib {library} tt"]
     for name, cell in cells.items():
@@ -83,17 +83,21 @@ def test_on_and_off_resistance_at_mid_rail(tmp_path, cells):
     output = ngspice("\n".join(lines), tmp_path)
     ohms = {case: printed(output, f"r{index}") for index, case in enumerate(cases)}
 
-    # tt gave 112, 56, 791 and 782 ohm for bot, top, fine and out as sized
-    # in designs/dac6/design.toml (bodies tied from outside the switched
-    # wells); each window runs from just over half to just under twice
-    # that, so a factor of 2 in width, length or a lost device fails.  The
-    # square-law figure with no mobility loss (250 uA/V2, 0.45 V over
-    # threshold, nfet alone) is 56 ohm for bot and 26 ohm for top, under
-    # the windows' lower ends as a real switch must be.
-    assert 60 < ohms["dac6_sw_bot", "en enb"] < 220
-    assert 30 < ohms["dac6_sw_top", "en enb"] < 110
-    assert 400 < ohms["dac6_sw_fine", "en enb"] < 1550
-    assert 400 < ohms["dac6_sw_out", "en enb"] < 1550
+    # tt gave 449 ohm for the bottom unit (6 um each side) and 450 ohm for
+    # the top unit (6.5 um nfet, 13 um pfet at L = 0.35 um), and 791 and
+    # 782 ohm for fine and output switches of 4 um nfet (bodies tied from
+    # outside the switched wells), which scale with 1 / W to the widths of
+    # the design file; each window runs from just over half to just under
+    # twice that, so a factor of 2 in width, length or a lost
+    # device fails. The square-law figure with no mobility loss (250 uA/V2,
+    # 0.45 V over threshold, nfet alone) is 224 ohm for the bottom unit and
+    # 207 ohm for the top one, under the windows' lower ends as a real
+    # switch must be.
+    assert 250 < ohms["dac6_sw_bot", "en enb"] < 880
+    assert 250 < ohms["dac6_sw_top", "en enb"] < 880
+    for name, ohm in (("fine", 791.0), ("out", 782.0)):
+        scaled = ohm * 4.0 / design["switch"][name]["n_w_um"]
+        assert 0.51 * scaled < ohms[f"dac6_sw_{name}", "en enb"] < 1.96 * scaled
     assert ohms["dac6_sw_bot", "enb en"] > 1e6
 
 
@@ -132,14 +136,34 @@ def test_more_fingers_widen_the_cell(design):
         groups = [switch.devices(tables[name], name) for name in switch.SWITCHES]
         return switch.layout(groups[1], switch.heights(groups)).width
 
-    wider = copy.deepcopy(design["switch"])
+    # A top switch of eight units, wide enough that its pfet sets the cell
+    base = copy.deepcopy(design["switch"])
+    base["top"] = switch.merged(base["top"], 8)
+    wider = copy.deepcopy(base)
     top = wider["top"]
     finger = top["p_w_um"] / top["p_fingers"]
     top.update(p_w_um=top["p_w_um"] + 4 * finger, p_fingers=top["p_fingers"] + 4)
     pitch = switch.Mos("XMP", "pfet", switch.units(finger), switch.units(top["p_l_um"]), top["p_fingers"]).pitch
-    assert width(wider) == width(design["switch"]) + 4 * pitch
-    body = next(cell.layout for cell in switch.cells({**design, "switch": wider}) if cell.name == "dac6_sw_top")
+    assert width(wider) == width(base) + 4 * pitch
+    body = switch.unit_cells({**design, "switch": wider})["top"].layout
     assert f"XMP w {finger:g} l 0.35 nf {top['p_fingers']}" in body
+
+
+def test_each_unit_count_in_use_is_one_cell_of_that_many_fingers(design):
+    counted = copy.deepcopy(design)
+    counted["switch"]["bot"]["per_tap"] = [1, 1, 2, 2, 5, 2, 1, 1]
+    counted["switch"]["top"]["per_tap"] = [3, 1, 1, 1, 1, 1, 1, 1]
+    found = {cell.name: cell for cell in switch.cells(counted)}
+    assert sorted(found) == ["dac6_sw_bot_x1", "dac6_sw_bot_x2", "dac6_sw_bot_x5", "dac6_sw_fine", "dac6_sw_out",
+                             "dac6_sw_top_x1", "dac6_sw_top_x3"]
+    unit = design["switch"]["top"]
+    devices = transistors(found["dac6_sw_top_x3"].schematic)
+    assert devices["XMN"][5] == {"w": 3 * unit["n_w_um"], "l": unit["n_l_um"], "nf": 3 * unit["n_fingers"]}
+    assert devices["XMP"][5] == {"w": 3 * unit["p_w_um"], "l": unit["p_l_um"], "nf": 3 * unit["p_fingers"]}
+    assert devices["XTNA"][5] == {"w": unit["tie_n_w_um"], "l": unit["tie_n_l_um"], "nf": 1}
+    heights = {switch.layout(switch.devices(table, name), switch.outline(counted)[1]).height
+               for name, table in switch.tables(counted).items()}
+    assert len(heights) == 1
 
 
 def test_fingers_off_the_grid_are_refused(design):

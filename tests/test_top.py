@@ -49,8 +49,8 @@ def test_ports_and_instances(design):
     assert f".subckt dac6 {' '.join(PORTS)}" in netlist
     found = instances(netlist)
     cells = [words[-1] for words in found.values()]
-    assert cells.count("dac6_sw_bot") == sum(design_file.units(design, "bot"))
-    assert cells.count("dac6_sw_top") == sum(design_file.units(design, "top"))
+    assert len([cell for cell in cells if cell.startswith("dac6_sw_bot_x")]) == 8
+    assert len([cell for cell in cells if cell.startswith("dac6_sw_top_x")]) == 8
     assert cells.count("dac6_sw_fine") == 8
     assert cells.count("dac6_sw_out") == cells.count("dac6_rarray") == cells.count("dac6_drv") == 1
     assert cells.count("dac6_dec8") == 2
@@ -61,8 +61,8 @@ def test_each_segment_closes_its_own_taps(design):
     found = instances(top.schematic(design))
     for m in range(8):
         low = "VN" if m == 0 else f"C{m}"
-        assert found[f"XB{m}_0"][:4] == [low, "FB", f"CY{m}", f"CYB{m}"]
-        assert found[f"XT{m}_0"][:4] == [f"C{m + 1}", "FT", f"CY{m}", f"CYB{m}"]
+        assert found[f"XB{m}"][:4] == [low, "FB", f"CY{m}", f"CYB{m}"]
+        assert found[f"XT{m}"][:4] == [f"C{m + 1}", "FT", f"CY{m}", f"CYB{m}"]
         assert found[f"XF{m}"][:4] == ["FB" if m == 0 else f"F{m}", "X", f"FY{m}", f"FYB{m}"]
     assert found["XO"][:4] == ["X", "OUT", "HIZ_N", "HIZ_NB"]
 
@@ -70,26 +70,22 @@ def test_each_segment_closes_its_own_taps(design):
     assert found["XDC"][:3] == ["D3", "D4", "D5"] and found["XDF"][:3] == ["D0", "D1", "D2"]
 
 
-def test_unequal_counts_give_each_tap_its_own_cells_in_order(design):
+def test_unequal_counts_give_each_tap_its_own_cell_in_order(design):
     bottom, upper = UNEQUAL
     changed = counted(design, bottom, upper)
     netlist = top.schematic(changed)
     assert " m=" not in netlist
     names = [words[0] for words in (line.split() for line in netlist.splitlines()) if words and words[0][:2] in ("XB", "XT")]
-    expected = []
-    for m in range(8):
-        expected += [f"XB{m}_{index}" for index in range(bottom[m])] + [f"XT{m}_{index}" for index in range(upper[m])]
-    assert names == expected
+    assert names == [name for m in range(8) for name in (f"XB{m}", f"XT{m}")]
     found = instances(netlist)
     for m in range(8):
         low = "VN" if m == 0 else f"C{m}"
-        assert all(found[f"XB{m}_{index}"][:4] == [low, "FB", f"CY{m}", f"CYB{m}"] for index in range(bottom[m]))
-        assert all(found[f"XT{m}_{index}"][:4] == [f"C{m + 1}", "FT", f"CY{m}", f"CYB{m}"] for index in range(upper[m]))
+        assert found[f"XB{m}"] == [low, "FB", f"CY{m}", f"CYB{m}", "VDD", "VSS", f"dac6_sw_bot_x{bottom[m]}"]
+        assert found[f"XT{m}"] == [f"C{m + 1}", "FT", f"CY{m}", f"CYB{m}", "VDD", "VSS", f"dac6_sw_top_x{upper[m]}"]
 
-    # Row: the unit cells of a tap side by side, taps in order
-    row = [name for name, kind in floorplan.row(changed) if kind in ("bot", "top")]
-    assert row == [f"XB{m}_{index}" for m in range(8) for index in range(bottom[m])] + \
-                  [f"XT{m}_{index}" for m in range(8) for index in range(upper[m])]
+    # Row: taps in order, each cell of its own count
+    row = [(name, kind) for name, kind in floorplan.row(changed) if kind and kind[:3] in ("bot", "top")]
+    assert row == [(f"XB{m}", f"bot_x{bottom[m]}") for m in range(8)] + [(f"XT{m}", f"top_x{upper[m]}") for m in range(8)]
     assert [name for name, kind in floorplan.row(changed) if kind is None] == ["FB", "FT", "X", "OUT"]
 
 
@@ -154,14 +150,12 @@ def test_close_drops_of_one_net_share_a_via():
 
 
 def test_every_tap_reaches_its_switches(design, plan):
-    bottom, upper_count = design_file.units(design, "bot"), design_file.units(design, "top")
     upper = {net.name: net for net in plan["upper"]}
-    for m in range(1, 8):
-        assert len(upper[f"C{m}"].pins) == 1 + bottom[m] + upper_count[m - 1]
-    assert len(upper["VN"].pins) == 1 + bottom[0] and len(upper["C8"].pins) == 1 + upper_count[7]
+    assert all(len(upper[f"C{m}"].pins) == 3 for m in range(1, 8))
+    assert len(upper["VN"].pins) == 2 and len(upper["C8"].pins) == 2
     assert len(upper["FB"].pins) == 3 and len(upper["X"].pins) == 2
     lower = {net.name: net for net in plan["lower"]}
-    assert all(len(lower[f"CY{m}"].pins) == 1 + bottom[m] + upper_count[m] for m in range(8))
+    assert all(len(lower[f"CY{m}"].pins) == 3 for m in range(8))
     assert all(len(lower[f"FYB{m}"].pins) == 2 for m in range(8))
     assert all(net.track is not None for net in plan["upper"] + plan["lower"] if len(net.pins) > 1)
 
@@ -173,7 +167,7 @@ def test_unequal_counts_route(design, counts):
     changed = counted(design, *counts)
     plan = top.floorplan(changed)
     assert all(net.track is not None for net in plan["upper"] + plan["lower"] if len(net.pins) > 1)
-    assert plan["row_end"] - plan["places"]["XB0_0"] == floorplan.row_length(floorplan.row(changed),
+    assert plan["row_end"] - plan["places"]["XB0"] == floorplan.row_length(floorplan.row(changed),
                                                                             plan["parts"]["widths"])
 
 
@@ -206,7 +200,7 @@ def test_box_of_a_cell_not_built_is_refused(tmp_path):
 
 def test_row_length_is_the_drawn_row(design):
     plan = top.floorplan(design)
-    assert plan["row_end"] - plan["places"]["XB0_0"] == floorplan.row_length(floorplan.row(design),
+    assert plan["row_end"] - plan["places"]["XB0"] == floorplan.row_length(floorplan.row(design),
                                                                             plan["parts"]["widths"])
 
 

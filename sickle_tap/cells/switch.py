@@ -4,7 +4,7 @@
 from dataclasses import dataclass
 
 from .. import SickleError
-from ..design import DEFAULT_PATH, SWITCHES
+from ..design import DEFAULT_PATH, PER_TAP, SWITCHES, units as design_units
 from ..templates import render
 from . import Cell
 
@@ -230,9 +230,34 @@ def columns(width):
             "LINK": width - edge - step - column // 2, "ENB": width - edge - column // 2}
 
 
+def kind(name, count):
+    """The cell kind of a bottom or top switch of `count` units, or of the fine or output switch."""
+    return f"{name}_x{count}" if name in PER_TAP else name
+
+
+def merged(table, count):
+    """A switch table of `count` unit cells drawn as one cell, every finger of the unit repeated."""
+    table = dict(table)
+    table.pop("per_tap", None)
+    for side in ("n", "p"):
+        table[f"{side}_w_um"] = round(table[f"{side}_w_um"] * count, 6)
+        table[f"{side}_fingers"] = table[f"{side}_fingers"] * count
+    return table
+
+
+def tables(design):
+    """The switch cells of the block by kind: the bottom and top cell of each unit count in use, then the
+    fine and output switches."""
+    found = {}
+    for name in SWITCHES:
+        for count in sorted(set(design_units(design, name))):
+            found[kind(name, count)] = merged(design["switch"][name], count)
+    return found
+
+
 def outline(design):
-    """Width of each switch cell and the row heights they share, grid units."""
-    groups = {name: devices(design["switch"][name], name) for name in SWITCHES}
+    """Width of each switch cell kind and the row heights they share, grid units."""
+    groups = {name: devices(table, name) for name, table in tables(design).items()}
     rows = heights(list(groups.values()))
     return {name: layout(group, rows).width for name, group in groups.items()}, rows
 
@@ -395,18 +420,21 @@ def _size(device):
     return {"w": microns(device.width * device.fingers), "l": microns(device.length), "nf": device.fingers}
 
 
+def _cell(name, group, rows):
+    schematic = render("dac6_sw.spice.j2", rule=RULE, cell=name, source=DEFAULT_PATH,
+                       n=_size(group["XMN"]), p=_size(group["XMP"]),
+                       tie_n=_size(group["XTNA"]), tie_p=_size(group["XTPA"]))
+    return Cell(name, PORTS, schematic, render("dac6_sw.tcl.j2", drawing=layout(group, rows)))
+
+
 def cells(design):
-    tables = design["switch"]
-    groups = {name: devices(tables[name], name) for name in SWITCHES}
+    groups = {name: devices(table, name) for name, table in tables(design).items()}
     rows = heights(list(groups.values()))
-    found = []
-    for name in SWITCHES:
-        group = groups[name]
-        cell = f"dac6_sw_{name}"
-        schematic = render("dac6_sw.spice.j2", rule=RULE, cell=cell, source=DEFAULT_PATH,
-                           n=_size(group["XMN"]), p=_size(group["XMP"]),
-                           tie_n=_size(group["XTNA"]), tie_p=_size(group["XTPA"]))
-        drawing = layout(group, rows)
-        body = render("dac6_sw.tcl.j2", drawing=drawing)
-        found.append(Cell(cell, PORTS, schematic, body))
-    return found
+    return [_cell(f"dac6_sw_{name}", group, rows) for name, group in groups.items()]
+
+
+def unit_cells(design):
+    """The unit cell of each switch, on which the characterise step takes its curves."""
+    groups = {name: devices(merged(design["switch"][name], 1), name) for name in SWITCHES}
+    rows = heights(list(groups.values()))
+    return {name: _cell(f"dac6_sw_{name}", group, rows) for name, group in groups.items()}

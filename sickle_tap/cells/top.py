@@ -38,14 +38,12 @@ def fine_tap(index):
 
 
 def switches(design):
-    """Every switch instance, in netlist order: bottom, top and fine by segment or tap, each unit cell apart."""
+    """Every switch instance, in netlist order: bottom, top and fine by segment or tap."""
     bottom, top = units(design, "bot"), units(design, "top")
     found = []
     for m in range(SEGMENTS):
-        found += [Switch(f"XB{m}_{index}", "dac6_sw_bot", coarse_tap(m), "FB", f"CY{m}", f"CYB{m}")
-                  for index in range(bottom[m])]
-        found += [Switch(f"XT{m}_{index}", "dac6_sw_top", coarse_tap(m + 1), "FT", f"CY{m}", f"CYB{m}")
-                  for index in range(top[m])]
+        found.append(Switch(f"XB{m}", f"dac6_sw_bot_x{bottom[m]}", coarse_tap(m), "FB", f"CY{m}", f"CYB{m}"))
+        found.append(Switch(f"XT{m}", f"dac6_sw_top_x{top[m]}", coarse_tap(m + 1), "FT", f"CY{m}", f"CYB{m}"))
     for k in range(SEGMENTS):
         found.append(Switch(f"XF{k}", "dac6_sw_fine", fine_tap(k), "X", f"FY{k}", f"FYB{k}"))
     return found
