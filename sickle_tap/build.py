@@ -216,9 +216,9 @@ def benches(design, folder):
     from .cells import switch
     switches = []
     for name in design_file.SWITCHES:
-        count = max(design_file.units(design, name))
-        table = switch.merged(design["switch"][name], count)
-        switches.append(dict(table, name=name, cell=f"dac6_sw_{switch.kind(name, count)}"))
+        counts = max(switch.parts(design, name), key=sum)
+        table = switch.merged(design["switch"][name], sum(counts))
+        switches.append(dict(table, name=name, cells=[f"dac6_sw_{switch.kind(name, count)}" for count in counts]))
     path = folder / "switch.sp"
     path.write_text(render("switch_bench.sp.j2", source=design_file.DEFAULT_PATH, switches=switches))
     tran = folder / "tran.sp"

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------
 # floorplan.py   DAC6 floor-plan rules and switch row order
 # ------------------------------------------------------------------
-from .design import units
 
 SEGMENTS = 8
 
@@ -30,12 +29,19 @@ SEARCH_STEPS = 40
 
 # Each group of switch cells is followed by a gap named after the net
 # that its B riser takes up. A bottom or top switch of several units is
-# one cell of that many fingers.
+# one cell of that many fingers, or several side by side where one cell
+# would be too wide.
+def instance_names(prefix, tap, cells):
+    return [f"{prefix}{tap}"] if cells == 1 else [f"{prefix}{tap}_{index}" for index in range(cells)]
+
+
 def row(design):
     """Switch instances and B riser gaps in row order, as (name, kind); a gap's kind is None."""
+    from .cells import switch
     cells = []
     for name, prefix, gap in (("bot", "XB", "FB"), ("top", "XT", "FT")):
-        cells += [(f"{prefix}{m}", f"{name}_x{count}") for m, count in enumerate(units(design, name))]
+        for m, counts in enumerate(switch.parts(design, name)):
+            cells += [(instance, f"{name}_x{count}") for instance, count in zip(instance_names(prefix, m, len(counts)), counts)]
         cells.append((gap, None))
     cells += [(f"XF{k}", "fine") for k in range(SEGMENTS)] + [("X", None)]
     return cells + [("XO", "out"), ("OUT", None)]

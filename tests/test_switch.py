@@ -171,3 +171,20 @@ def test_fingers_off_the_grid_are_refused(design):
     broken["switch"]["bot"].update(n_w_um=16.0, n_fingers=3)
     with pytest.raises(SickleError, match="not on the 0.01 um grid"):
         switch.cells(broken)
+
+
+def test_a_wide_tap_is_split_into_cells_within_the_latch_up_reach(design):
+    def width(count):
+        group = switch.devices(switch.merged(design["switch"]["top"], count), "top")
+        return switch.layout(group, switch.heights([group])).width
+
+    most = switch.cell_units(design, "top")
+    assert width(most) <= switch.units(switch.CELL_WIDTH_MAX_UM) < width(most + 1)
+
+    counted = copy.deepcopy(design)
+    counted["switch"]["top"]["per_tap"] = [1, most, most + 1, 2 * most + 1, 1, 1, 1, 1]
+    found = switch.parts(counted, "top")
+    assert found[:3] == [[1], [most], [(most + 2) // 2, (most + 1) // 2]]
+    assert [sum(cells) for cells in found] == counted["switch"]["top"]["per_tap"]
+    assert all(len(cells) == -(-sum(cells) // most) and max(cells) - min(cells) <= 1 for cells in found)
+    assert switch.parts(counted, "fine") == [[1]]

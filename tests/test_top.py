@@ -10,7 +10,7 @@ import pytest
 
 from conftest import DESIGN, ROOT
 from sickle_tap import SickleError, build, design as design_file, floorplan, size
-from sickle_tap.cells import TOP, cells as registry, top
+from sickle_tap.cells import TOP, cells as registry, switch, top
 from sickle_tap.cells.top import Net, Pin
 
 PORTS = ["VP", "VN", "VDD", "VSS", "D5", "D4", "D3", "D2", "D1", "D0", "HIZ_N", "OUT"]
@@ -49,8 +49,9 @@ def test_ports_and_instances(design):
     assert f".subckt dac6 {' '.join(PORTS)}" in netlist
     found = instances(netlist)
     cells = [words[-1] for words in found.values()]
-    assert len([cell for cell in cells if cell.startswith("dac6_sw_bot_x")]) == 8
-    assert len([cell for cell in cells if cell.startswith("dac6_sw_top_x")]) == 8
+    for name in ("bot", "top"):
+        parts = switch.parts(design, name)
+        assert len([cell for cell in cells if cell.startswith(f"dac6_sw_{name}_x")]) == sum(map(len, parts))
     assert cells.count("dac6_sw_fine") == 8
     assert cells.count("dac6_sw_out") == cells.count("dac6_rarray") == cells.count("dac6_drv") == 1
     assert cells.count("dac6_dec8") == 2
@@ -61,8 +62,11 @@ def test_each_segment_closes_its_own_taps(design):
     found = instances(top.schematic(design))
     for m in range(8):
         low = "VN" if m == 0 else f"C{m}"
-        assert found[f"XB{m}"][:4] == [low, "FB", f"CY{m}", f"CYB{m}"]
-        assert found[f"XT{m}"][:4] == [f"C{m + 1}", "FT", f"CY{m}", f"CYB{m}"]
+        bottom, upper = switch.parts(design, "bot")[m], switch.parts(design, "top")[m]
+        assert all(found[name][:4] == [low, "FB", f"CY{m}", f"CYB{m}"]
+                   for name in floorplan.instance_names("XB", m, len(bottom)))
+        assert all(found[name][:4] == [f"C{m + 1}", "FT", f"CY{m}", f"CYB{m}"]
+                   for name in floorplan.instance_names("XT", m, len(upper)))
         assert found[f"XF{m}"][:4] == ["FB" if m == 0 else f"F{m}", "X", f"FY{m}", f"FYB{m}"]
     assert found["XO"][:4] == ["X", "OUT", "HIZ_N", "HIZ_NB"]
 
@@ -87,6 +91,18 @@ def test_unequal_counts_give_each_tap_its_own_cell_in_order(design):
     row = [(name, kind) for name, kind in floorplan.row(changed) if kind and kind[:3] in ("bot", "top")]
     assert row == [(f"XB{m}", f"bot_x{bottom[m]}") for m in range(8)] + [(f"XT{m}", f"top_x{upper[m]}") for m in range(8)]
     assert [name for name, kind in floorplan.row(changed) if kind is None] == ["FB", "FT", "X", "OUT"]
+
+
+def test_a_split_tap_repeats_its_instance(design):
+    most = switch.cell_units(design, "top")
+    changed = counted(design, [1] * 8, [1, 1, 1, 1, 2 * most + 1, 1, 1, 1])
+    found = instances(top.schematic(changed))
+    split = [name for name in found if name.startswith("XT4")]
+    assert split == ["XT4_0", "XT4_1", "XT4_2"]
+    assert sum(int(found[name][-1].rsplit("_x", 1)[1]) for name in split) == 2 * most + 1
+    assert all(found[name][:4] == ["C5", "FT", "CY4", "CYB4"] for name in split)
+    plan = top.floorplan(changed)
+    assert all(net.track is not None for net in plan["upper"] + plan["lower"] if len(net.pins) > 1)
 
 
 def test_registry_names_the_top_cell_exactly(design):
@@ -150,12 +166,13 @@ def test_close_drops_of_one_net_share_a_via():
 
 
 def test_every_tap_reaches_its_switches(design, plan):
+    bottom, top_cells = ([len(cells) for cells in switch.parts(design, name)] for name in ("bot", "top"))
     upper = {net.name: net for net in plan["upper"]}
-    assert all(len(upper[f"C{m}"].pins) == 3 for m in range(1, 8))
-    assert len(upper["VN"].pins) == 2 and len(upper["C8"].pins) == 2
+    assert all(len(upper[f"C{m}"].pins) == 1 + bottom[m] + top_cells[m - 1] for m in range(1, 8))
+    assert len(upper["VN"].pins) == 1 + bottom[0] and len(upper["C8"].pins) == 1 + top_cells[7]
     assert len(upper["FB"].pins) == 3 and len(upper["X"].pins) == 2
     lower = {net.name: net for net in plan["lower"]}
-    assert all(len(lower[f"CY{m}"].pins) == 3 for m in range(8))
+    assert all(len(lower[f"CY{m}"].pins) == 1 + bottom[m] + top_cells[m] for m in range(8))
     assert all(len(lower[f"FYB{m}"].pins) == 2 for m in range(8))
     assert all(net.track is not None for net in plan["upper"] + plan["lower"] if len(net.pins) > 1)
 

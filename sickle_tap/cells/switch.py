@@ -43,6 +43,7 @@ BAR_INSET_UM       = 0.16   # via1 pad inside the finger's end
 RAIL_UM            = 0.48
 LABEL_UM           = 0.50
 MIN_FINGER_UM      = 0.80   # room for the A and B bars on one finger
+CELL_WIDTH_MAX_UM  = 13.5   # every diffusion within 15 um of a tap (LU.2.1, LU.3); the taps sit at the sides
 
 # ==================================================================
 # Device generator geometry, um
@@ -245,12 +246,38 @@ def merged(table, count):
     return table
 
 
+def cell_units(design, name):
+    """Most units of a bottom or top switch that one cell holds within CELL_WIDTH_MAX_UM."""
+    unit = design["switch"][name]
+    count = 1
+    while count < 256:
+        group = devices(merged(unit, count + 1), name)
+        if layout(group, heights([group])).width > units(CELL_WIDTH_MAX_UM):
+            break
+        count += 1
+    return count
+
+
+def parts(design, name):
+    """The unit counts of the cells that make up each tap's switch: one cell, or several of nearly equal
+    counts where one would be wider than CELL_WIDTH_MAX_UM."""
+    if name not in PER_TAP:
+        return [[1]]
+    most = cell_units(design, name)
+    found = []
+    for count in design_units(design, name):
+        cells = -(-count // most)
+        base, extra = divmod(count, cells)
+        found.append([base + 1] * extra + [base] * (cells - extra))
+    return found
+
+
 def tables(design):
     """The switch cells of the block by kind: the bottom and top cell of each unit count in use, then the
     fine and output switches."""
     found = {}
     for name in SWITCHES:
-        for count in sorted(set(design_units(design, name))):
+        for count in sorted({count for tap in parts(design, name) for count in tap}):
             found[kind(name, count)] = merged(design["switch"][name], count)
     return found
 

@@ -4,9 +4,9 @@
 from dataclasses import dataclass
 
 from .. import SickleError
-from ..design import DEFAULT_PATH, units
+from ..design import DEFAULT_PATH
 from ..floorplan import (CLEAR, DECODER_GAP, GRID_NM, GROUP_GAP, INPUT_REACH, PIN_VIA, PITCH, ROW_LEFT, SEARCH_STEP,
-                         SEARCH_STEPS, SEGMENTS, SPACE, STRAP, VIA, WIRE, channel_height, row)
+                         SEARCH_STEPS, SEGMENTS, SPACE, STRAP, VIA, WIRE, channel_height, instance_names, row)
 from ..templates import render
 from . import Cell, decoder, rarray, switch
 
@@ -39,11 +39,13 @@ def fine_tap(index):
 
 def switches(design):
     """Every switch instance, in netlist order: bottom, top and fine by segment or tap."""
-    bottom, top = units(design, "bot"), units(design, "top")
+    bottom, top = switch.parts(design, "bot"), switch.parts(design, "top")
     found = []
     for m in range(SEGMENTS):
-        found.append(Switch(f"XB{m}", f"dac6_sw_bot_x{bottom[m]}", coarse_tap(m), "FB", f"CY{m}", f"CYB{m}"))
-        found.append(Switch(f"XT{m}", f"dac6_sw_top_x{top[m]}", coarse_tap(m + 1), "FT", f"CY{m}", f"CYB{m}"))
+        for prefix, kind, counts, a, b in (("XB", "bot", bottom[m], coarse_tap(m), "FB"),
+                                           ("XT", "top", top[m], coarse_tap(m + 1), "FT")):
+            for name, count in zip(instance_names(prefix, m, len(counts)), counts):
+                found.append(Switch(name, f"dac6_sw_{kind}_x{count}", a, b, f"CY{m}", f"CYB{m}"))
     for k in range(SEGMENTS):
         found.append(Switch(f"XF{k}", "dac6_sw_fine", fine_tap(k), "X", f"FY{k}", f"FYB{k}"))
     return found
