@@ -21,7 +21,8 @@ NOMINAL_ALLOWANCE_LSB = 0.08   # INL left for switches before mismatch
 FINGER_STEP_UM = 0.5
 LIMIT_SHARE = 0.8              # of each mismatch row; the rest is left for wiring and extraction
 SETTLE_SHARE = 0.8             # of each settling row; the rest is left for what the estimate leaves out
-SETTLE_SCALES = (1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)   # fine and output switch widths over their drawn ones
+FINE_SWITCH_UM = (4.0, 6.0, 8.0, 12.0, 16.0, 24.0, 32.0)   # nfet widths of the fine switch tried
+OUT_SWITCH_UM = (4.0, 6.0, 8.0, 12.0, 16.0, 24.0, 32.0)    # and of the output switch
 AREA_SHARE = 0.85              # of the area row; the floor plan's margin
 LOAD_PF = 1.0                  # the settling row's load, "into 1 pF"
 OUT_NET_FF = 50.0              # OUT apart from the load: wiring and the output switch's drain; the c_out row
@@ -38,8 +39,8 @@ FINE_WIDTHS_UM = design_file.WIDTHS_UM
 BUDGETS_OHM = (250.0, 400.0, 600.0, 900.0, 1400.0, 2000.0, 3000.0)   # per-tap aims of the bottom and top switches
 UNITS_MAX = 24                 # unit cells at one tap
 POINTS_PER_K = 2               # budget pairs kept at each fine width and K, fewest units first
-FINE_REFERENCE = 3.0           # fine and output switches while the points are compared
-OUT_REFERENCE = 6.0
+FINE_REFERENCE_UM = 12.0       # fine and output switches while the points are compared
+OUT_REFERENCE_UM = 24.0
 BEST_POINTS = 4                # points given every fine and output width
 SEARCH_LIMIT = 400             # candidates judged for settling and area
 PROGRESS_EVERY = 25
@@ -132,6 +133,11 @@ def widened(table, factor, finger_max):
         table[f"{side}_fingers"] = fingers
         table[f"{side}_w_um"] = math.ceil(width / step - 1e-9) * step
     return table
+
+
+def resized(table, n_width, finger_max):
+    """A copy of a switch table at an nfet width, the pfet in the same ratio, as widened gives it."""
+    return widened(table, n_width / table["n_w_um"], finger_max)
 
 
 def tallest_fingers(switches):
@@ -509,7 +515,7 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
 
     # Pass 2: settling with the reference fine and output switches
     tallest = tallest_fingers(drawn)
-    reference = (widened(drawn["fine"], FINE_REFERENCE, tallest), widened(drawn["out"], OUT_REFERENCE, tallest))
+    reference = (resized(drawn["fine"], FINE_REFERENCE_UM, tallest), resized(drawn["out"], OUT_REFERENCE_UM, tallest))
     judged, count = [], 0
     for found in points:
         if count == limit:
@@ -524,11 +530,11 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
     # Pass 3: every fine and output width on the best points
     for best in judged[:BEST_POINTS]:
         found = best["found"]
-        for fine_scale in SETTLE_SCALES:
-            for out_scale in SETTLE_SCALES:
+        for fine_width in FINE_SWITCH_UM:
+            for out_width in OUT_SWITCH_UM:
                 if count == limit:
                     break
-                fine, out = widened(drawn["fine"], fine_scale, tallest), widened(drawn["out"], out_scale, tallest)
+                fine, out = resized(drawn["fine"], fine_width, tallest), resized(drawn["out"], out_width, tallest)
                 candidate = {"found": found, "design": assemble(drawn, ra, coarse, found, fine, out,
                                                                 found["bottom"], found["top"])}
                 judged.append(judge(spec, resistor, curves, candidate, limits, area, leak, drawn))

@@ -34,7 +34,9 @@ def small_search(monkeypatch):
     monkeypatch.setattr(size, "K_STEP", 2.0)
     monkeypatch.setattr(size, "K_STEPS", 2)
     monkeypatch.setattr(size, "BUDGETS_OHM", (500.0, 1500.0, 3000.0))
-    monkeypatch.setattr(size, "SETTLE_SCALES", (1.0, 2.0))
+    drawn = design_file.load(DESIGN)["switch"]
+    monkeypatch.setattr(size, "FINE_SWITCH_UM", (drawn["fine"]["n_w_um"], 2 * drawn["fine"]["n_w_um"]))
+    monkeypatch.setattr(size, "OUT_SWITCH_UM", (drawn["out"]["n_w_um"], 2 * drawn["out"]["n_w_um"]))
     monkeypatch.setattr(size, "BEST_POINTS", 1)
 
 

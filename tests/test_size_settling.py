@@ -77,10 +77,12 @@ def small_search(monkeypatch):
     monkeypatch.setattr(size, "K_LOWEST", 10.0)
     monkeypatch.setattr(size, "K_STEPS", 1)
     monkeypatch.setattr(size, "BUDGETS_OHM", (1500.0,))
-    monkeypatch.setattr(size, "SETTLE_SCALES", (1.0, 2.0))
+    drawn = design_file.load(DESIGN)["switch"]
+    monkeypatch.setattr(size, "FINE_SWITCH_UM", (drawn["fine"]["n_w_um"], 2 * drawn["fine"]["n_w_um"]))
+    monkeypatch.setattr(size, "OUT_SWITCH_UM", (drawn["out"]["n_w_um"], 2 * drawn["out"]["n_w_um"]))
     monkeypatch.setattr(size, "BEST_POINTS", 1)
-    monkeypatch.setattr(size, "FINE_REFERENCE", 1.0)
-    monkeypatch.setattr(size, "OUT_REFERENCE", 1.0)
+    monkeypatch.setattr(size, "FINE_REFERENCE_UM", drawn["fine"]["n_w_um"])
+    monkeypatch.setattr(size, "OUT_REFERENCE_UM", drawn["out"]["n_w_um"])
 
 
 def quiet(line):
