@@ -226,3 +226,23 @@ def test_writers_and_sizing_leave_the_command_out():
     result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "False"
+
+
+def test_every_generated_device_takes_a_name_of_its_own(design):
+    # Magic names a generated device by a 30-bit hash of its parameters;
+    # the fine switch's nfet (5.5 um, 3 fingers) and that of dac6_sw_top_x7
+    # (6.5 um, 7 fingers) both hash to DELDWF, and in the one session of
+    # the top level the second was drawn into the first
+    cell, = registry(design, ["dac6"])
+    lines = cell.layout.splitlines()
+    names = []
+    for index, line in enumerate(lines):
+        if "magic::gencell" in line and not line.lstrip().startswith("#"):
+            following = "\n".join(lines[index + 1:index + 6])
+            assert "cellname rename [instance list celldef" in following, line
+    for line in lines:
+        words = line.split()
+        if words[:2] == ["cellname", "rename"] and words[2] == "[instance":
+            names.append(words[-1])
+    static = [name for name in names if "$" not in name]
+    assert len(static) == len(set(static)) and len(static) > 40

@@ -308,7 +308,7 @@ def schematic(design):
 
 def layout(design):
     drawn = geometry(design)
-    return render(f"{NAME}.tcl.j2", grid=GRID_UM, devices=drawn["devices"], shapes=drawn["shapes"],
+    return render(f"{NAME}.tcl.j2", cell=NAME, grid=GRID_UM, devices=drawn["devices"], shapes=drawn["shapes"],
                   vias=drawn["vias"], labels=drawn["labels"])
 
 

@@ -451,7 +451,7 @@ def _cell(name, group, rows):
     schematic = render("dac6_sw.spice.j2", rule=RULE, cell=name, source=DEFAULT_PATH,
                        n=_size(group["XMN"]), p=_size(group["XMP"]),
                        tie_n=_size(group["XTNA"]), tie_p=_size(group["XTPA"]))
-    return Cell(name, PORTS, schematic, render("dac6_sw.tcl.j2", drawing=layout(group, rows)))
+    return Cell(name, PORTS, schematic, render("dac6_sw.tcl.j2", cell=name, drawing=layout(group, rows)))
 
 
 def cells(design):

@@ -3,7 +3,7 @@
 {# ------------------------------------------------------------------ #}
 {% macro draw(cell) %}
 {% for device in cell.devices %}
-dac6_device {{ device.generator }} {{ device.gate }} {{ device.name }} {{ device.x }} {{ device.y }} w {{ device.w }} l {{ device.l }} topc {{ device.topc }}
+dac6_device {{ cell.name }} {{ device.generator }} {{ device.gate }} {{ device.name }} {{ device.x }} {{ device.y }} w {{ device.w }} l {{ device.l }} topc {{ device.topc }}
 {% endfor %}
 {% for layer, x0, y0, x1, y1 in cell.rects %}
 box values {{ x0 }} {{ y0 }} {{ x1 }} {{ y1 }}; paint {{ layer }}
@@ -12,10 +12,13 @@ box values {{ x0 }} {{ y0 }} {{ x1 }} {{ y1 }}; paint {{ layer }}
 # Devices are drawn away from the cell, then moved so that the gate
 # centre lands on the planned point, because the generator centres
 # each device on its own bounding box.
-proc dac6_device {generator gate name x y args} {
+# Device cells are named by a hash of their parameters, which two sizes
+# can share, so each takes its owner's and instance's name.
+proc dac6_device {owner generator gate name x y args} {
     box values -100000 -100000 -100000 -100000
     magic::gencell sky130::$generator $name {*}$args nf 1 m 1 guard 0 botc 0 \
         viasrc 0 viadrn 0 viagate 0 full_metal 0
+    cellname rename [instance list celldef $name] ${owner}_$name
     select cell $name
     set place [box values]
     select clear

@@ -5,6 +5,10 @@
 proc place_unit {name model width x1 y1 length x2 y2} {
     box ${x1}um ${y1}um ${x1}um ${y1}um
     magic::gencell sky130::$model $name w $width l $length guard 0
+
+    # Device cells are named by a hash of their parameters, which two
+    # lengths can share, so each takes its cell's and instance's name.
+    cellname rename [instance list celldef $name] {{ cell }}_$name
     select cell $name
     set drawn [lmap value [box values] {expr {round($value * [cif scale out] / {{ grid }})}}]
     set wanted [lmap value [list $x1 $y1 $x2 $y2] {expr {round($value / {{ grid }})}}]

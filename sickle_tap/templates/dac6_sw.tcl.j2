@@ -15,9 +15,14 @@ proc place {use x y} {
 # ==================================================================
 # Devices
 # ==================================================================
+# The generator names a device cell by a 30-bit hash of its parameters,
+# and two sizes can share a name. Where the top level draws every cell
+# in one session, a second device of that name would be drawn into the
+# first, so each device cell is renamed after its cell and instance.
 {% for device in drawing.devices %}
 box values 0 0 0 0
 magic::gencell {{ device.tcl() }}
+cellname rename [instance list celldef {{ device.name }}] {{ cell }}_{{ device.name }}
 place {{ device.name }} {{ device.x }} {{ device.y }}
 {% endfor %}
 
