@@ -27,6 +27,8 @@ AREA_SHARE = 0.85              # of the area row; the floor plan's margin
 LOAD_PF = 1.0                  # the settling row's load, "into 1 pF"
 OUT_NET_FF = 50.0              # OUT apart from the load: wiring and the output switch's drain; the c_out row
 WIRE_FF = 40.0                 # each routed tap net, FT and X; 16 fF to 89 fF on the extracted taps
+OUT_WIRE_FF = 8.3              # OUT's own wiring, as extracted from the first block
+C_OUT_SHARE = 0.8              # of the c_out row, for the output switch's drain and OUT's wiring
 LOGIC = {"n_w_um": 0.65, "n_l_um": 0.15, "p_w_um": 1.0, "p_l_um": 0.35}
 TIES = {"tie_n_w_um": 0.42, "tie_n_l_um": 0.15, "tie_p_w_um": 0.42, "tie_p_l_um": 0.35}
 
@@ -40,7 +42,7 @@ BUDGETS_OHM = (250.0, 400.0, 600.0, 900.0, 1400.0, 2000.0, 3000.0)   # per-tap a
 UNITS_MAX = 24                 # unit cells at one tap
 POINTS_PER_K = 2               # budget pairs kept at each fine width and K, fewest units first
 FINE_REFERENCE_UM = 12.0       # fine and output switches while the points are compared
-OUT_REFERENCE_UM = 24.0
+OUT_REFERENCE_UM = 12.0
 BEST_POINTS = 4                # points given every fine and output width
 SEARCH_LIMIT = 400             # candidates judged for settling and area
 PROGRESS_EVERY = 25
@@ -432,11 +434,13 @@ def judge(spec, resistor, curves, candidate, limits, area, leak, drawn):
     ratios = {"settling": (settle / SETTLE_SHARE, settle_at),
               "mismatch": (mismatch / LIMIT_SHARE, mismatch_at),
               "area": (width * height / (AREA_SHARE * area), f"area, {width * height:.0f} um2 estimated")}
+    c_out = divider.JUNCTION_F_PER_UM * (out["n_w_um"] + out["p_w_um"]) * 1e15 + OUT_WIRE_FF
+    ratios["c_out"] = (c_out / (C_OUT_SHARE * OUT_NET_FF), f"c_out, {c_out:.1f} fF estimated")
     if leak_out > OUT_LEAK_BUDGET_A:
         ratios["leakage"] = (leak_out / OUT_LEAK_BUDGET_A, f"output switch leakage at ff and 85 C, {leak_out * 1e9:.2f} nA")
     stop = max(ratios, key=lambda name: ratios[name][0])
     candidate.update(estimates=estimates, settle_share=settle, settle_at=settle_at, mismatch_share=mismatch,
-                     mismatch_at=mismatch_at, box_um2=width * height, leak_out=leak_out,
+                     mismatch_at=mismatch_at, box_um2=width * height, leak_out=leak_out, c_out_ff=c_out,
                      score=ratios[stop][0], stop=ratios[stop][1])
     return candidate
 
@@ -562,7 +566,7 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
         "rb_worst_ohm": rb_worst, "rt_worst_ohm": rt_worst,
         "bottom_budget_ohm": bottoms[tuple(found["bottom"])], "top_budget_ohm": tops[tuple(found["top"])],
         "limit_share": chosen["mismatch_share"], "limit_share_at": chosen["mismatch_at"],
-        "out_leak_ff85_na": chosen["leak_out"] * 1e9, "inl_sigma_lsb": found["inl_sigma"],
+        "out_leak_ff85_na": chosen["leak_out"] * 1e9, "c_out_ff": chosen["c_out_ff"], "inl_sigma_lsb": found["inl_sigma"],
         "dnl_sigma_lsb": found["dnl_sigma"], "settle_share": chosen["settle_share"],
         "settle_share_at": chosen["settle_at"], "box_estimate_um2": chosen["box_um2"],
         "area_share": chosen["box_um2"] / area, "score": chosen["score"], "score_at": chosen["stop"],

@@ -38,6 +38,7 @@ def small_search(monkeypatch):
     monkeypatch.setattr(size, "FINE_SWITCH_UM", (drawn["fine"]["n_w_um"], 2 * drawn["fine"]["n_w_um"]))
     monkeypatch.setattr(size, "OUT_SWITCH_UM", (drawn["out"]["n_w_um"], 2 * drawn["out"]["n_w_um"]))
     monkeypatch.setattr(size, "BEST_POINTS", 1)
+    monkeypatch.setattr(size, "C_OUT_SHARE", 10.0)
 
 
 @pytest.fixture

@@ -81,6 +81,7 @@ def small_search(monkeypatch):
     monkeypatch.setattr(size, "FINE_SWITCH_UM", (drawn["fine"]["n_w_um"], 2 * drawn["fine"]["n_w_um"]))
     monkeypatch.setattr(size, "OUT_SWITCH_UM", (drawn["out"]["n_w_um"], 2 * drawn["out"]["n_w_um"]))
     monkeypatch.setattr(size, "BEST_POINTS", 1)
+    monkeypatch.setattr(size, "C_OUT_SHARE", 10.0)
     monkeypatch.setattr(size, "FINE_REFERENCE_UM", drawn["fine"]["n_w_um"])
     monkeypatch.setattr(size, "OUT_REFERENCE_UM", drawn["out"]["n_w_um"])
 
@@ -165,3 +166,20 @@ def test_widened_adds_fingers_and_keeps_the_rows():
     assert wide["n_w_um"] >= 12.0 and wide["n_w_um"] / wide["n_fingers"] <= 6.5
     assert wide["p_w_um"] >= 24.0 and wide["p_w_um"] / wide["p_fingers"] <= 6.5
     assert size.widened(table, 1.0, {"n": 6.5, "p": 6.5}) == table
+
+
+def test_output_capacitance_just_inside_and_past_its_share(typical, resistor, small_search, monkeypatch):
+    # The output switch's drain (0.7 fF per um of gate) and OUT's wiring
+    # against C_OUT_SHARE of the c_out row; the drawn output switch alone
+    # is tried
+    switches = design_file.load(DESIGN)["switch"]
+    out = switches["out"]
+    c_out = divider.JUNCTION_F_PER_UM * (out["n_w_um"] + out["p_w_um"]) * 1e15 + size.OUT_WIRE_FF
+    monkeypatch.setattr(size, "OUT_SWITCH_UM", (out["n_w_um"],))
+    monkeypatch.setattr(size, "settling_rows", lambda spec: (1e9, 1e9))
+    monkeypatch.setattr(size, "C_OUT_SHARE", c_out / size.OUT_NET_FF / 0.99)
+    record = size.first_cut(typical, resistor, big_switches(typical), switches, report=quiet)["first_cut"]
+    assert record["c_out_ff"] == pytest.approx(c_out)
+    monkeypatch.setattr(size, "C_OUT_SHARE", c_out / size.OUT_NET_FF / 1.01)
+    with pytest.raises(SickleError, match=rf"takes 101% of the allowance of c_out, {c_out:.1f} fF estimated"):
+        size.first_cut(typical, resistor, big_switches(typical), switches, report=quiet)
