@@ -9,7 +9,7 @@ DAC6 design review table
 1. Sources
 ==========
 
-The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, R13 to R15 while the prediction was built, and R16 from a mismatch draw of the dc bench run outside CI, each by the run or test that the row names. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
+The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, R13 to R15 while the prediction was built, R16 from a mismatch draw of the dc bench run outside CI, R17 from the DRC and LVS of the resized block, and R18 and R19 from its tran bench, each by the run or test that the row names. Findings T1 to T5 come from the review of the revised settling design, "DAC6 plan design review", Section 4, which worked from the sizing step's estimate. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
 
 2. Findings
 ===========
@@ -31,13 +31,13 @@ The findings, their fixes and their coverage are listed in the following table.
      - W = 4 um, L = 0.15 um pfet, OUT at VP, code 0, 85 C: 12 nA at tt and 147 nA at ff against 10 nA.
      - high
      - Output pfet at L = 0.35 um (design file rule, refused below). Sizing refuses an output switch above 5 nA at ff and 85 C. Characterise records off current at 85 C and 125 C.
-     - tests/test_design.py (L just under 0.35 um refused), tests/test_size.py (4.99 nA passes, 5.01 nA refused), tests/test_characterise.py (one-device probe, L = 0.15 um case over budget), the project rows sw_out_leak_b0 and sw_out_leak_bvdd of signoff/dac6.toml (switch bench on the extracted cell, 5 nA at 85 C at every corner), doc/switch_cells.md. The leakage row on the extracted block gives at most 0.37 nA at ff_hot and 85 C against 10 nA (run R-TRAN).
+     - tests/test_design.py (L just under 0.35 um refused), tests/test_size.py (4.99 nA passes, 5.01 nA refused), tests/test_characterise.py (one-device probe, L = 0.15 um case over budget), the project rows sw_out_leak_b0 and sw_out_leak_bvdd of signoff/dac6.toml (switch bench on the extracted cell, 5 nA at 85 C at every corner), doc/switch_cells.md. The leakage row on the extracted resized block gives at most 0.71 nA at ff_hot and 85 C against 10 nA (run R-TRAN).
    * - 2
      - Off switches leak into the taps at ff_hot.
      - The off top switch at C8 leaks 1.3 uA to 1.7 uA into FT at 125 C. INL reaches 0.48 to 0.67 LSB.
      - high
      - All eight top switches (cell dac6_sw_top), output switch, fine switches, body ties and logic pfets at L = 0.35 um. The nodal solver of the divider takes a current into any tap. See also R2.
-     - tests/test_divider.py (an injected current moves its tap). The inl and dnl rows at ff_hot on the extracted block give 0.031 LSB and 0.039 LSB (run R-DC below). The predict bench injects the off current of every off switch from a grid over both of its sides; the term is 0.040 LSB at ff_hot, code 56, and the prediction agrees with the extracted block within 0.0093 LSB there ("DAC6 equations", Section 8). Its fault entry, off_current, is not caught by the 0.1 LSB row (R14).
+     - tests/test_divider.py (an injected current moves its tap). The inl and dnl rows at ff_hot on the extracted block give 0.039 LSB and 0.026 LSB (run R-DC below). The predict bench injects the off current of every off switch from a grid over both of its sides; on the resized block the term is 0.011 LSB at ff_hot, code 56, and the prediction agrees with the extracted block within 0.011 LSB there ("DAC6 equations", Section 8). Its fault entry, off_current, is not caught by the 0.1 LSB row (R14).
    * - 3
      - The current budget misses leakage.
      - Decoders with L = 0.15 um pfets draw 2 x 2.06 uA at ff_hot, 28.2 uA in all against 25 uA.
@@ -84,8 +84,8 @@ The findings, their fixes and their coverage are listed in the following table.
      - Mismatch is sampled only at tt, so corner error and mismatch are never added.
      - A design with 0.30 LSB nominal INL at ss_cold_lowres and sigma 0.08 LSB passes every row and still fails real parts.
      - medium
-     - Sizing adds 5 sigma of mismatch to each corner's own nominal INL and DNL, widens the top switch until every corner's sum is within 80 % of the mismatch row, and refuses a design where no width reaches that.
-     - tests/test_size.py (the sum at ss_cold_lowres just under and just over 80 % of 0.5 LSB, with the top switch held). The project rows dnl_mc_lowres and inl_mc_lowres of signoff/dac6.toml run 30 samples at ss_cold_lowres in CI. `signoff sim signoff/dac6.toml dc --samples 30 -j 6` on the tree of commit b67c097 gave 0.150 LSB DNL and 0.192 LSB INL there, both at sample 2, against sizing's 5-sigma figures of 0.156 LSB and 0.254 LSB. ss_cold and ff_hot are sampled only outside CI (pending row plan:mc_corners).
+     - Sizing adds 5 sigma of mismatch, from each resistor's own area, to each corner's own nominal INL and DNL, keeps only candidates whose sums are within 80 % of the mismatch rows at every corner, and refuses a design where none is.
+     - tests/test_size.py (the recorded share equals the worst corner's nominal error plus 5 sigma over its row, and a sigma aim that no candidate holds is refused). The project rows dnl_mc_lowres and inl_mc_lowres of signoff/dac6.toml run 30 samples at ss_cold_lowres in CI. `signoff sim signoff/dac6.toml dc --samples 30 -j 6` on the tree of commit b67c097 gave 0.150 LSB DNL and 0.192 LSB INL there, both at sample 2, against sizing's 5-sigma figures of 0.156 LSB and 0.254 LSB. ss_cold and ff_hot are sampled only outside CI (pending row plan:mc_corners).
    * - S2
      - The supply current figures can leave out the VDD current.
      - 19.5 uA from VP and 0.9 uA from VDD at ff_hot print 24.4 uA by the card, where the block draws 25.3 uA.
@@ -169,12 +169,12 @@ The findings, their fixes and their coverage are listed in the following table.
      - With each off switch's current interpolated linearly between B at VSS and B at VDD, the prediction at ff_hot differed from the extracted block by 3.48 LSB at code 48; without any off current, by 0.040 LSB. Between the two rails the current changes by decades, and with B near VDD a bottom switch draws 2.5 uA.
      - high
      - The characterise step sweeps both sides of each off switch over 37 points from 0 V to VDD, and the prediction interpolates the currents drawn from A and from B bilinearly in asinh of the current.
-     - tests/test_predict.py (decades and sign of the grid, garbled grids refused, currents of off fine switches through the selected one), the predict bench at ff_hot, 0.0093 LSB ("DAC6 equations", Section 8).
+     - tests/test_predict.py (decades and sign of the grid, garbled grids refused, currents of off fine switches through the selected one), the predict bench at ff_hot, 0.0093 LSB on the first block and 0.011 LSB on the resized one ("DAC6 equations", Section 8).
    * - R14
      - The off-current fault cannot fail the prediction row.
-     - Dropping the off currents moves the prediction by at most 0.040 LSB (ff_hot, code 56), under the row's 0.1 LSB.
+     - Dropping the off currents moved the first block's prediction by at most 0.040 LSB (ff_hot, code 56), and moves the resized block's by 0.011 LSB, under the row's 0.1 LSB.
      - low
-     - None. The term is kept in the prediction, because it brings the ff_hot figure from 0.040 LSB to 0.0093 LSB.
+     - None. The term is kept in the prediction, because it brought the first block's ff_hot figure from 0.040 LSB to 0.0093 LSB.
      - Fault entry off_current of signoff/dac6.toml, listed as a miss in signoff/pending (dac6:faults:off_current).
    * - R15
      - The thesis's printed equations do not give its DAC.
@@ -188,11 +188,59 @@ The findings, their fixes and their coverage are listed in the following table.
      - high
      - op steps gmin down by 3 at a time instead of 10, which left a false code in 6 of 200 samples at the cold corners against 78 and no overflow inside op. A false code is solved again by a tran from the op of the last code that op solved, which ramps the code to the false one through bit levels that move linearly between whole codes and holds it until it has settled, and then by source stepping ("DAC6 top level", Section 3). The sweep reader of sickle_tap/linearity.py refuses a table in which any code lies more than 50 mV outside VN to VP, draws more than 1 mA from VP or VDD, or sends current back into VP. It names each such code with its figures, and neither the dc nor the predict bench prints a figure from it.
      - tests/test_linearity.py (the committed false sweep of sample 612250111, tests/cases/dc_false_tt_612250111.txt, is refused by the reader, the dc post script and `sickle-tap linearity`; one case just inside and one just past each bound, on both rails and both supplies), tests/test_predict.py (the predict bench refuses the same sweep), tests/test_dc_bench.py (each retry of the deck on an ideal stand-in block writes its own solution), and the repeated draw of "DAC6 top level", Section 4. In that draw (commit 6f52457, 300 samples at tt and 100 at each other corner) six samples at the cold corners needed the ramp, none needed source stepping, and none was refused.
+   * - R17
+     - Two generated devices of different sizes shared one cell in the top level's layout.
+     - The resized block of commit d892778: Magic names a generated device cell by a 30-bit hash of its parameters, and the nfet of the fine switch (5.5 um, 3 fingers) and that of dac6_sw_top_x7 (6.5 um, 7 fingers) both hash to DELDWF. The top level draws every cell in one Magic session, so the second device was drawn into the first. Each cell passed DRC and LVS alone, and dac6 failed both (135 diffusion-width and 81 diffusion-spacing errors by KLayout, 173 nfets in the layout against 152 in the schematic).
+     - high
+     - Every generated device cell of the switch cells, the resistor array and the decoders is renamed after its cell and instance at once (dac6_sw_fine_XMN, for example), so no name is shared (commit 2ac023f).
+     - tests/test_top.py (every generator call of the top level's script is followed by its rename, and the names are distinct), the drc and lvs checks of dac6 in every signoff run.
+   * - R18
+     - Sizing left the output capacitance unchecked.
+     - The block resized at commit 2ac023f had a 24 um by 48 um output switch, chosen for settling. Its c_out read 49.1 fF at tt and ss_cold_lowres against the 50 fF of the project's c_out row, and 50.6 fF at the crossing ss_lowres_hot, outside the specification's corners (`signoff run` and `signoff sim signoff/crossings.toml` on that commit, outside CI).
+     - medium
+     - The score of every candidate carries its output capacitance, the output switch's drain at 0.7 fF per um of gate plus 8.3 fF of wiring, over 80 % of the c_out row, and the block was sized again.
+     - tests/test_size_settling.py (an output switch just inside and just past that share), the c_out row at every corner (run R-TRAN).
+   * - R19
+     - The tran bench read the resized block's settling 32 % slow.
+     - benches/tran_step_check.py on the tran run of commit 3b7d703 at ss_cold: code 36 from code 0 read 681.9 ns at the bench's 20 ns steps and 516.5 ns at 2 ns steps with the trapezoidal rule, outside the 2 % the check asks for. The first block's string, twice as slow, had agreed within 0.2 %.
+     - medium
+     - The bench integrates by Gear (commit 2d48468), which reads the same code at 510.9 ns at 20 ns steps and 516.1 ns at 2 ns, and keeps its run time.
+     - The time-step check of "DAC6 settling and output leakage", Section 4, on run R-TRAN (565.1 ns against 571.7 ns at ss_cold, 1.2 % apart).
+   * - T1
+     - The lowest K of the revised design's first table could not be built.
+     - At K = 7.5 the compensation leaves r7 = Ra (K - 7) / 8 - (Rb + Rt), about 1.0 kohm less the switches, while the shortest 0.69 um xhigh_po unit is 1,575 ohm. With the first block's bottom and top switches the dnl row at ss_cold_lowres then reads 0.37 LSB.
+     - high
+     - Sizing refuses a K under 7 + 8 (Rmin + Rb + Rt) / Ra, where Rmin is the shortest unit (0.5 um) of the fine width and Rb + Rt the typical corner's means. The committed design has K = 8 against a bound of 7.68 at 1.41 um, and r7 is one unit of 0.93 um.
+     - tests/test_size.py (K just under the bound refused, just over it accepted with r7 at least one shortest unit; the drawn units give back the sized string within 0.5 %).
+   * - T2
+     - The estimate left out the junctions of widened bottom and top switches.
+     - The eight top switches of the first block held 874 fF on FT and the bottom ones 269 fF on FB. With uniform widening no design of K = 8 to 15 reached the 80 % share.
+     - high
+     - Each bottom and top switch is a whole number of unit cells sized for its own tap at the worst corner, and the estimate carries every segment's junction at its tap and on FB and FT (sickle_tap/size.py, junctions). The committed design has 19 bottom and 27 top units against 32 and 64 unit widths before.
+     - The settling and settling_tc rows at every corner on the extracted block (run R-TRAN), tests/test_size_settling.py (only the narrow fine string settles under a limit between the two estimates), and the estimate beside the bench in "DAC6 settling and output leakage", Section 3.
+   * - T3
+     - The freed array area could not pay for wider switches.
+     - With a 1.41 um fine string the array shrinks to about 99 um, so the switch row sets the box.
+     - high
+     - The box estimate is the larger of the array width and the switch row length, times the height, and the search charges every switch cell against the row and scores the area against 85 % of its row. The committed block is 178.8 um by 99.9 um.
+     - The area row (17,903 um2 in run R-DC, 72 % of the row), tests/test_top.py (the estimate within 10 % of the floor plan, and the floor plan equal to the box Magic measures on the built layout).
+   * - T4
+     - Centred compensation costs the stretch INL row.
+     - Rb + Rt runs from 48 ohm to 4,814 ohm within ss_cold alone. With the compensation point at 3.9 kohm and K = 11, INL is 0.156 LSB at every corner.
+     - medium
+     - The compensation stays at the typical corner's mean Rb + Rt over the taps, and the DNL at the other corners is held by the unit counts of each tap.
+     - The inl_mc200 stretch row, printed by every signoff run (run R-DC).
+   * - T5
+     - The CI stage budget was stale.
+     - The plan gave 25 min to benches and samples against the 35.5 min measured, and the 30 samples at ss_cold_lowres add 3.5 min to 6 min.
+     - medium
+     - The stage table of doc/ci_budget.md is restated from the measured times of the CI run of the resized block, with the samples at ss_cold_lowres on their own line.
+     - .ci/run prints the time of each stage, and doc/ci_budget.md gives them.
 
 3. Run R-DC
 ===========
 
-Run R-DC is `signoff run signoff/dac6.toml -j 7` on the layout committed with this table, at the four corners of the specification table and 200 mismatch samples at tt. Its figures on the extracted block are given in the following table.
+Run R-DC is `signoff run signoff/dac6.toml -j 6` at commit 3b7d703, on the resized block, at the four corners of the specification table, 200 mismatch samples at tt and 30 at ss_cold_lowres, outside CI. Its figures on the extracted block are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -203,37 +251,42 @@ Run R-DC is `signoff run signoff/dac6.toml -j 7` on the layout committed with th
      - Missing codes
      - idd (uA)
      - idd_tc (uA)
+     - Prediction error (LSB)
    * - tt
-     - 0.013
-     - 0.005
+     - 0.035
+     - 0.023
      - 0
      - 14.05
      - 14.12
+     - 0.0080
    * - ss_cold
-     - 0.062
-     - 0.102
+     - 0.045
+     - 0.086
      - 0
      - 11.00
      - 9.31
+     - 0.0107
    * - ff_hot
-     - 0.031
      - 0.039
+     - 0.026
      - 0
-     - 18.29
-     - 23.01
+     - 18.22
+     - 22.92
+     - 0.0107
    * - ss_cold_lowres
-     - 0.088
-     - 0.139
+     - 0.074
+     - 0.125
      - 0
      - 14.87
      - 12.80
+     - 0.0120
 
-Over the 30 samples of the mismatch rows the largest INL is 0.094 LSB and the largest DNL 0.012 LSB, and over 200 samples the largest INL is 0.103 LSB. Sizing's own figures for ss_cold_lowres as simulated, 0.093 LSB INL and 0.139 LSB DNL, lie within 0.006 LSB of the bench.
+Over the 30 samples of the mismatch rows at tt the largest INL is 0.105 LSB and the largest DNL 0.043 LSB, and over 200 samples the largest INL is 0.119 LSB (stretch row inl_mc200). Over the 30 samples at ss_cold_lowres the largest DNL is 0.139 LSB and the largest INL 0.140 LSB, against sizing's 5-sigma figures of 0.179 LSB DNL and 0.248 LSB INL there. The area is 17,903 um2, 72 % of the area row. The same run caught five of the six fault entries, and off_current stays uncaught (R14).
 
 4. Run R-TRAN
 =============
 
-Run R-TRAN is `signoff sim signoff/dac6.toml tran leak -j 6` at commit 6b99e64, on the extracted block of the committed layout. Its figures are given in the following table.
+Run R-TRAN is `signoff sim signoff/dac6.toml tran -j 4` at commit 2d48468, on the extracted block of the committed layout, outside CI, with the leakage figures of run R-DC. Its figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -244,27 +297,27 @@ Run R-TRAN is `signoff sim signoff/dac6.toml tran leak -j 6` at commit 6b99e64, 
      - leak_na at 85 C
      - c_out_ff
    * - tt
-     - 891.6 (28)
-     - 891.6
-     - 0.098
-     - 13.7
+     - 452.3 (36)
+     - 452.3
+     - 0.216
+     - 27.4
    * - ss_cold
-     - 1265.0 (43)
-     - 1494.8
-     - 0.032
-     - 14.1
+     - 565.1 (43)
+     - 667.7
+     - 0.069
+     - 28.3
    * - ff_hot
-     - 729.3 (28)
-     - 729.3
-     - 0.370
-     - 13.5
+     - 390.3 (36)
+     - 390.3
+     - 0.713
+     - 26.3
    * - ss_cold_lowres
-     - 967.7 (43)
-     - 1124.7
-     - 0.032
-     - 14.1
+     - 438.6 (43)
+     - 509.8
+     - 0.069
+     - 28.3
 
-The leakage and c_out rows are met at every corner, and the settling rows are missed at ss_cold, and settling_tc also at ss_cold_lowres (R11).
+Every row of the table is met at every corner. The first block missed settling at ss_cold (1265.0 ns) and settling_tc at ss_cold and ss_cold_lowres (1494.8 ns and 1124.7 ns), at commit 6b99e64.
 
 5. Parts that held
 ==================

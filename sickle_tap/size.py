@@ -419,7 +419,8 @@ def assemble(drawn, ra, coarse, found, fine_table, out_table, bottom_counts, top
 
 
 def judge(spec, resistor, curves, candidate, limits, area, leak, drawn):
-    """Settling, mismatch and area shares of a candidate against their allowances; the largest is its score."""
+    """Settling, mismatch, area, leakage and output capacitance of a candidate against their allowances;
+    the largest share is its score."""
     design = candidate["design"]
     scales = {"bot": design["switch"]["bot"]["per_tap"], "top": design["switch"]["top"]["per_tap"],
               "fine": design["switch"]["fine"]["n_w_um"] / drawn["fine"]["n_w_um"],
@@ -464,8 +465,8 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
     judged with the reference fine and output switches. Third, the
     best points are judged with every pair of fine and output widths.
     A candidate's score is its largest share over its allowance:
-    settling, mismatch, area and output leakage. The lowest score is
-    chosen, and none if it is above 1.
+    settling, mismatch, area, output leakage and output capacitance.
+    The lowest score is chosen, and none if it is above 1.
     """
     ra_min, current_corner, current_limit = minimum_ra(spec, resistor)
     ra = ra_min * (1 + CURRENT_MARGIN)

@@ -51,9 +51,9 @@ The steps of the flow are subcommands of `sickle-tap`, as given in the following
 | Datasheet | `sickle-tap datasheet RUN --label TEXT --pictures TEXT` | doc/dac6_datasheet.md and its plots in doc/datasheet, from the folder of a signoff run (RUN, such as build/signoff/dac6), naming the run and the commit of the study and layout pictures |
 | Thesis | `sickle-tap thesis` | nothing; prints the thesis's DAC6 case by its printed equations and by the derived expression, code by code |
 
-The design file, the cell netlists, the switch bench and the tran bench are generated and committed. After a change of the equations, `make size build` regenerates them. Sizing scales the characterised switch curves to the widths that it chooses, so `make size` is repeated until the design file no longer changes.
+The design file, the cell netlists, the switch bench and the tran bench are generated and committed. After a change of the equations, `make size build` regenerates them. Sizing scales the characterised curves of the unit switch cells to the widths that it chooses, so `make size` is repeated until the design file no longer changes.
 
-Sizing holds the settling rows by an estimate of every code's step ("DAC6 settling and output leakage", Section 2). No width of the fine and output switches brings the committed string within the share of the rows that it asks for, so `sickle-tap size` now stops with that message and writes nothing. The committed design file is the one it wrote before it held settling, and the settling rows stand in signoff/pending.
+Sizing searches K, the fine string's width, the number of unit cells of each bottom and top switch at its own tap, and the widths of the fine and output switches together. It judges each candidate by the estimate of every binding row (mismatch, settling, area and output leakage, "DAC6 settling and output leakage", Section 2), within a fixed count of candidates, and prints its progress. It writes the candidate whose largest share of its allowance is least, and writes nothing where that share is over 1. A run takes about 4 minutes on one core.
 
 The block's own top cell, dac6, holds the resistor array, the switch row in one deep n-well, the two decoders and the HIZ_N driver, all generated from the design file. The dc bench (benches/dc.sp, hand-written) solves each of the 64 codes from gmin stepping, solves a code that lands on a false solution again by a tran that ramps the code from the last code solved and then by source stepping, and its post script, benches/dc.py, prints the INL, DNL, missing-code and supply-current figures. A table that still holds a false solution is refused with the code named, and no figure is printed. benches/dc_draw.py counts the retries and refusals of a mismatch draw of `signoff sim` outside CI. A sweep written by that bench, such as build/signoff/dac6/spec/dc/tt/dc.txt, can be read code by code with `sickle-tap linearity`.
 

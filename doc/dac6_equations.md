@@ -64,73 +64,73 @@ The derived form gives the plain string's boundary step of 1 + 7/K with K = 2492
 
 ## 7. DAC6 at each corner
 
-The prediction of DAC6 uses Section 2 through the nodal solution, with the characterised bottom and top switch resistances at their tap voltages and the off currents of every off switch injected at its two nodes (Section 8). The table below was printed by `.venv/bin/python doc/dac6_corners.py` at commit faecdbe, from the committed design file and the switch curves of `make characterise`. Rout includes the fine and output switches. With --codes, the script then prints each corner code by code, as `sickle-tap thesis` prints the thesis case.
+The prediction of DAC6 uses Section 2 through the nodal solution, with the characterised bottom and top switch resistances at their tap voltages and the off currents of every off switch injected at its two nodes (Section 8). The table below was printed by `.venv/bin/python doc/dac6_corners.py` at commit 3b7d703, from the committed design file and the switch curves of `make characterise`. Each bottom and top switch is the unit cell's curve over the tap's count of units. Rout includes the fine and output switches. With --codes, the script then prints each corner code by code, as `sickle-tap thesis` prints the thesis case.
 
 | Corner | Largest INL (LSB, code) | Largest DNL (LSB, step from code) | Off-current term (LSB, code) | Largest Rout (kohm, code) |
 |---|---:|---:|---:|---:|
-| tt | +0.0058 (40) | +0.0052 (39) | 0.0001 (4) | 122.9 (36) |
-| ss_cold | -0.0674 (39) | +0.1021 (39) | 0.0001 (4) | 225.2 (39) |
-| ff_hot | -0.0371 (56) | -0.0383 (55) | 0.0401 (56) | 103.1 (36) |
-| ss_cold_lowres | -0.0930 (39) | +0.1388 (39) | 0.0001 (4) | 206.9 (39) |
+| tt | +0.0272 (39) | +0.0234 (55) | 0.0001 (51) | 60.4 (36) |
+| ss_cold | -0.0501 (39) | +0.0860 (47) | 0.0001 (51) | 83.5 (42) |
+| ff_hot | +0.0285 (39) | -0.0259 (39) | 0.0114 (56) | 51.0 (35) |
+| ss_cold_lowres | -0.0790 (39) | +0.1256 (47) | 0.0001 (51) | 70.2 (41) |
 
-At ss_cold the largest Rout moves from the middle of the fine string to code 39, because the fine and output switches reach their largest resistance near 1.0 V there.
+The largest DNL at the slow corners falls at the boundary of segments 5 and 6 (the step from code 47), where the switches of segment 5 (9 bottom units at C5 and 2 top units at C6) give way to those of segment 6 (2 bottom units at C6 and 1 top unit at C7). The compensation holds the typical corner's mean Rb + Rt, so these boundaries carry what the switches depart from it.
 
 ## 8. Prediction against the extracted block
 
-The predict bench (benches/predict.py, a command bench) runs, at each corner, the dc bench's sweep on the extracted dac6 with signoff's model header, characterises the four switch cells at the same corner, and prints error_lsb, the largest per-code difference of INL or of DNL between the prediction and the sweep. Both are taken against the sweep's VP and VN, and the code of the largest difference is printed beside it.
+The predict bench (benches/predict.py, a command bench) runs, at each corner, the dc bench's sweep on the extracted dac6 with signoff's model header, characterises the unit cells of the four switches at the same corner, and prints error_lsb, the largest per-code difference of INL or of DNL between the prediction and the sweep. Both are taken against the sweep's VP and VN, and the code of the largest difference is printed beside it.
 
 The off current of an off switch is characterised with both of its sides swept from 0 V to VDD in 37 steps, and the currents drawn from A and from B are interpolated bilinearly in asinh of the current, because leakage changes by decades between grid points. Each off bottom and top switch draws its currents from its coarse node and from FB or FT. The off fine switches draw from their taps and send their current into X, which the selected fine switch returns to its tap, so OUT sits that current times the selected switch's resistance above the tap.
 
 ngspice leaves the xhigh_po body's temperature coefficient out of the card (sickle-tap architecture, Section 2.4). The prediction does the same: it takes each unit's heads and body at the corner's sheet resistance and no temperature term, so both sides treat the resistors alike. The card factor enters only the idd_tc and settling_tc rows.
 
-The figures of `signoff sim signoff/dac6.toml predict -j 4` at commit faecdbe are listed in the following table.
+The figures of the predict bench in `signoff run signoff/dac6.toml -j 6` at commit 3b7d703 (run R-DC of the design review table) are listed in the following table. Each bottom and top switch of the prediction is the unit cell's curve over its tap's count of units, and its off current is the unit's times that count.
 
 | Corner | error_lsb | Code, figure | Off-current term (LSB, code) |
 |---|---:|---:|---:|
-| tt | 0.0078 | 28, INL | 0.0001 (4) |
-| ss_cold | 0.0080 | 32, INL | 0.0001 (4) |
-| ff_hot | 0.0093 | 40, INL | 0.0401 (56) |
-| ss_cold_lowres | 0.0083 | 32, INL | 0.0001 (4) |
+| tt | 0.0080 | 32, INL | 0.0001 (51) |
+| ss_cold | 0.0107 | 32, INL | 0.0001 (51) |
+| ff_hot | 0.0107 | 39, INL | 0.0114 (56) |
+| ss_cold_lowres | 0.0120 | 32, INL | 0.0001 (51) |
 
-At code 28 at tt, the sweep's output agrees with a plain operating point of the same extracted netlist within 0.1 nV (`.venv/bin/python benches/predict_op_check.py build/sim_predict/spec/predict/tt 28`), and tests/test_predict.py holds the prediction at code 29 of a loaded string to a hand calculation.
+For the first block at commit faecdbe, the sweep's output at code 28 at tt agreed with a plain operating point of the same extracted netlist within 0.1 nV (`.venv/bin/python benches/predict_op_check.py build/sim_predict/spec/predict/tt 28`), and tests/test_predict.py holds the prediction at code 29 of a loaded string to a hand calculation.
 
-The fault entry loading_term stamps the fine branch on its own rows only, so the branch no longer loads the selected coarse resistor in the prediction. The fault entry off_current drops the off currents. At ff_hot the off-current term is 0.040 LSB at code 56, under the 0.1 LSB of the prediction row, so the second fault is not expected to be caught; its item stands in signoff/pending with that figure.
+The fault entry loading_term stamps the fine branch on its own rows only, so the branch no longer loads the selected coarse resistor in the prediction. The fault entry off_current drops the off currents. At ff_hot the off-current term is 0.011 LSB at code 56, under the 0.1 LSB of the prediction row, so the second fault is not expected to be caught; its item stands in signoff/pending with that figure.
 
 ## 9. Loading window
 
-The loading window of the sickle-tap architecture, Section 2.2, is the range of K = F / Ra in which the DNL, current and settling rows hold together. The study below was printed and plotted by `.venv/bin/python doc/loading_window.py` at commit faecdbe, with the committed Ra (16.02 kohm), resistor width and switches, at tt and ss_cold_lowres. The plain string has eight equal fine resistors of K Ra / 8 and no Rx; the compensated one follows Section 2 of the architecture, and at K = 7 it leaves no room for r7. The DNL is the nominal one, with the switches at their characterised resistance and no mismatch. The string current is the largest over the segments as simulated, without the card factor, and the settling figure is the sizing step's estimate with the card factor where it exceeds 1.
+The loading window of the sickle-tap architecture, Section 2.2, is the range of K = F / Ra in which the DNL, current and settling rows hold together. The study below was printed and plotted by `.venv/bin/python doc/loading_window.py` at commit 2d48468, with the committed Ra (16.02 kohm), coarse resistor width and switches (each tap's bottom and top switch with its own units), at tt and ss_cold_lowres. The plain string has eight equal fine resistors of K Ra / 8 and no Rx; the compensated one follows Section 2 of the architecture, and at K = 7 it leaves no room for r7. The DNL is the nominal one, with the switches at their characterised resistance and no mismatch. The string current is the largest over the segments as simulated, without the card factor, and the settling figure is the sizing step's estimate with the card factor where it exceeds 1.
 
 | K | String | Corner | Largest DNL (LSB) | String current (uA) | Settling (ns) | With card (ns) |
 |---:|---|---|---:|---:|---:|---:|
-| 7 | plain | tt | 0.929 | 14.26 | 513 | 513 |
-| 7 | plain | ss_cold_lowres | 1.277 | 15.10 | 917 | 1066 |
+| 7 | plain | tt | 0.954 | 14.26 | 500 | 500 |
+| 7 | plain | ss_cold_lowres | 1.053 | 15.10 | 488 | 568 |
 | 7 | compensated | tt | no r7 | | | |
 | 7 | compensated | ss_cold_lowres | no r7 | | | |
-| 11 | plain | tt | 0.617 | 14.19 | 604 | 604 |
-| 11 | plain | ss_cold_lowres | 0.860 | 15.02 | 992 | 1153 |
-| 11 | compensated | tt | 0.010 | 14.04 | 605 | 605 |
-| 11 | compensated | ss_cold_lowres | 0.273 | 14.87 | 979 | 1138 |
-| 15 | plain | tt | 0.461 | 14.15 | 707 | 707 |
-| 15 | plain | ss_cold_lowres | 0.649 | 14.98 | 1049 | 1220 |
-| 15 | compensated | tt | 0.008 | 14.04 | 706 | 706 |
-| 15 | compensated | ss_cold_lowres | 0.208 | 14.87 | 1024 | 1190 |
-| 23 | plain | tt | 0.307 | 14.12 | 939 | 939 |
-| 23 | plain | ss_cold_lowres | 0.435 | 14.95 | 1148 | 1334 |
-| 23 | compensated | tt | 0.005 | 14.04 | 938 | 938 |
-| 23 | compensated | ss_cold_lowres | 0.139 | 14.87 | 1112 | 1292 |
-| 31 | plain | tt | 0.230 | 14.10 | 1216 | 1216 |
-| 31 | plain | ss_cold_lowres | 0.327 | 14.93 | 1248 | 1450 |
-| 31 | compensated | tt | 0.004 | 14.04 | 1214 | 1214 |
-| 31 | compensated | ss_cold_lowres | 0.104 | 14.87 | 1223 | 1422 |
-| 40 | plain | tt | 0.179 | 14.08 | 1563 | 1563 |
-| 40 | plain | ss_cold_lowres | 0.255 | 14.91 | 1443 | 1677 |
-| 40 | compensated | tt | 0.003 | 14.04 | 1560 | 1560 |
-| 40 | compensated | ss_cold_lowres | 0.081 | 14.87 | 1416 | 1646 |
-| 60 | plain | tt | 0.120 | 14.07 | 2459 | 2459 |
-| 60 | plain | ss_cold_lowres | 0.172 | 14.90 | 2073 | 2409 |
-| 60 | compensated | tt | 0.002 | 14.04 | 2456 | 2456 |
-| 60 | compensated | ss_cold_lowres | 0.055 | 14.87 | 2072 | 2408 |
+| 11 | plain | tt | 0.634 | 14.19 | 612 | 612 |
+| 11 | plain | ss_cold_lowres | 0.706 | 15.02 | 561 | 652 |
+| 11 | compensated | tt | 0.017 | 14.04 | 609 | 609 |
+| 11 | compensated | ss_cold_lowres | 0.097 | 14.87 | 556 | 646 |
+| 15 | plain | tt | 0.475 | 14.15 | 734 | 734 |
+| 15 | plain | ss_cold_lowres | 0.531 | 14.98 | 656 | 763 |
+| 15 | compensated | tt | 0.013 | 14.04 | 730 | 730 |
+| 15 | compensated | ss_cold_lowres | 0.075 | 14.87 | 654 | 760 |
+| 23 | plain | tt | 0.316 | 14.11 | 1005 | 1005 |
+| 23 | plain | ss_cold_lowres | 0.355 | 14.95 | 870 | 1011 |
+| 23 | compensated | tt | 0.008 | 14.04 | 1001 | 1001 |
+| 23 | compensated | ss_cold_lowres | 0.050 | 14.87 | 868 | 1008 |
+| 31 | plain | tt | 0.237 | 14.10 | 1316 | 1316 |
+| 31 | plain | ss_cold_lowres | 0.267 | 14.93 | 1117 | 1298 |
+| 31 | compensated | tt | 0.006 | 14.04 | 1312 | 1312 |
+| 31 | compensated | ss_cold_lowres | 0.037 | 14.87 | 1114 | 1295 |
+| 40 | plain | tt | 0.185 | 14.08 | 1700 | 1700 |
+| 40 | plain | ss_cold_lowres | 0.208 | 14.91 | 1418 | 1648 |
+| 40 | compensated | tt | 0.005 | 14.04 | 1695 | 1695 |
+| 40 | compensated | ss_cold_lowres | 0.029 | 14.87 | 1415 | 1645 |
+| 60 | plain | tt | 0.124 | 14.07 | 2676 | 2676 |
+| 60 | plain | ss_cold_lowres | 0.140 | 14.90 | 2172 | 2525 |
+| 60 | compensated | tt | 0.003 | 14.04 | 2670 | 2670 |
+| 60 | compensated | ss_cold_lowres | 0.020 | 14.87 | 2169 | 2520 |
 
 ![Largest DNL, string current and settling against K](loading_window.png)
 
-The plain string needs K above 40 for the DNL row at ss_cold_lowres, where its settling estimate with the card factor is above 1.6 us, so it has no window. The compensated string holds the DNL row from K = 15 up. Its settling at ss_cold_lowres stays above 1 us with the card factor at every K, because the string's body capacitance and the regular-Vt switches set the time constant there ("DAC6 settling and output leakage", Section 7), so the window is closed by settling alone.
+The plain string needs K above 40 for the DNL row at ss_cold_lowres, where its settling estimate with the card factor is above 1.6 us, so it has no window. The compensated string holds the DNL row at every K that leaves room for r7, because each tap's switch keeps its departure from the typical corner small. With the body capacitance of the coarse width on both strings, as in this study, its settling with the card factor stays within 1 us up to K = 15 and passes it from K = 23 on. The committed design draws the fine string at 1.41 um, whose bodies hold about a sixteenth of that charge, and takes K = 8 ("DAC6 settling and output leakage", Section 7).

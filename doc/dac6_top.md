@@ -12,7 +12,14 @@ The dac6 cell assembles the resistor array, the switch cells, the two 1-of-8 dec
 | HIZ_N | input | Output switch on while high |
 | OUT | output | Tap voltage |
 
-Segment m closes its bottom switch (Cm to FB) and its top switch (Cm+1 to FT) from coarse decoder output CYm, and fine switch XFk joins Fk to X from fine decoder output FYk. Each bottom and top switch is a group of unit cells in parallel, and the design file gives the count for each tap ([switch.bot] and [switch.top] per_tap). The unit cells of bottom switch m are the instances XBm_0 to XBm_(n-1), and those of top switch m are XTm_0 onwards. The committed design has four bottom and eight top unit cells at every tap. The output switch XO joins X to OUT, and the driver XI (one inverter on the decoders' rows) gives HIZ_NB.
+Segment m closes its bottom switch XBm (Cm to FB) and its top switch XTm (Cm+1 to FT) from coarse decoder output CYm, and fine switch XFk joins Fk to X from fine decoder output FYk. The output switch XO joins X to OUT, and the driver XI (one inverter on the decoders' rows) gives HIZ_NB.
+
+Each bottom and top switch has its own width, a whole number of unit cells that the design file gives for its tap ([switch.bot] and [switch.top], per_tap). A switch of n units is drawn as one cell, dac6_sw_bot_xn or dac6_sw_top_xn, with every finger of the unit repeated n times. Where that cell would be wider than 13.5 um, the switch is split into several cells of nearly equal counts, named XTm_0, XTm_1 and so on, because every diffusion of a cell must lie within 15 um of the taps at its sides (latch-up rules LU.2.1 and LU.3). The committed design has the unit counts listed in the following table.
+
+| Tap switch | Segment 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| Bottom (at Cm) | 1 | 1 | 1 | 1 | 2 | 9 | 2 | 2 |
+| Top (at Cm+1) | 1 | 1 | 1 | 1 | 19 (7 + 6 + 6) | 2 | 1 | 1 |
 
 ## 2. Floor plan
 
@@ -20,15 +27,15 @@ The parts are stacked from the bottom edge as given in the following table. The 
 
 | Part | Height (um) | Contents |
 |---|---:|---|
-| Decoders and driver | 6.55 | coarse decoder at x = 2.8 um, fine decoder and driver from x = 542.06 um |
+| Decoders and driver | 6.55 | coarse decoder at x = 2.8 um, fine decoder and driver from x = 122.8 um |
 | Lower channel | 7.62 | 16 met1 tracks, the select lines to EN and ENB |
-| Switch row | 25.76 | 32 bottom and 64 top unit cells, XF0 to XF7 and XO from x = 1.5 um, in one deep n-well |
-| Upper channel | 8.08 | 17 met1 tracks, the taps to the switch A columns |
-| Resistor array | 53.77 | 36 columns, 226.28 um wide |
+| Switch row | 25.76 | XB0 to XB7, XT0 to XT7 (XT4 in three cells), XF0 to XF7 and XO from x = 1.5 um, in one deep n-well |
+| Upper channel | 6.24 | 13 met1 tracks, the taps to the switch A columns |
+| Resistor array | 53.77 | 25 columns, 106.13 um wide |
 
-The box is 595.51 um by 101.78 um, 60,611 um2 by the floor plan and 60,698 um2 as signoff measures the GDS. The switch row sets the width, so the committed design is far over the 25,000 um2 area row until the per-tap counts are sized. Sizing's estimate, which gives each channel a track count from its nets rather than routing it, is 58,693 um2.
+The box is 178.79 um by 99.94 um, 17,868 um2 by the floor plan and 17,903 um2 as signoff measures the GDS, 72 % of the area row. The switch row sets the width. Sizing's estimate, which gives each channel a track count from its nets rather than routing it, is 17,622 um2.
 
-Abutted switch cells of one group share their B rail, and the unit cells of one tap are placed side by side in tap order. A gap of 1 um after each group cuts B, and there a met1 riser takes FB, FT, X or OUT up from the B rail. The deep n-well, the n-well ring and the VDD and VSS rails are painted across the three gaps inside the row, so every switch cell sits in one deep n-well split by n-well strips. Each channel is routed with horizontal met1 tracks and vertical met2 drops by the constrained left-edge rule, and the row and the fine decoder are shifted in 50 nm steps to the placement with the fewest tracks. VSS is joined by a met2 strap on the left edge and VDD by one on the right. The decoders' rails are carried across the gap between them in met1, and each decoder keeps its own n-well and taps.
+Abutted switch cells of one group share their B rail, and the cells of a split switch are placed side by side. A gap of 1 um after each group cuts B, and there a met1 riser takes FB, FT, X or OUT up from the B rail. The deep n-well, the n-well ring and the VDD and VSS rails are painted across the three gaps inside the row, so every switch cell sits in one deep n-well split by n-well strips. Each channel is routed with horizontal met1 tracks and vertical met2 drops by the constrained left-edge rule, and the row and the fine decoder are shifted in 50 nm steps to the placement with the fewest tracks. VSS is joined by a met2 strap on the left edge and VDD by one on the right. The decoders' rails are carried across the gap between them in met1, and each decoder keeps its own n-well and taps.
 
 The built layout is shown below (doc/dac6_layout_plot.py on build/gds/dac6.gds).
 

@@ -13,24 +13,24 @@ Every switch of DAC6 is a bulk-switched transmission gate of nfet_01v8 and pfet_
 
 XTNS and XTPD sit outside the wells that they tie. XTNS is drawn in the p-substrate between the switched n-well and the deep n-well, with its body at VSS, and XTPD in an n-well band at VDD that extends the deep n-well ring. Drawn inside the switched wells, as in the first layout, their rail diffusions were forward-biased into a body that follows A while the switch is on (Section 5).
 
-The four sizes are written by `sickle-tap size` into designs/dac6/design.toml and are listed in the following table. The bottom and top cells are unit cells, and each bottom or top switch is a group of them in parallel, with a count for each tap (per_tap in the design file). Widths are totals over the fingers of one cell. Every body-tie device is 0.42 um wide, the nfet ties at L = 0.15 um and the pfet ties at L = 0.35 um.
+The sizes are written by `sickle-tap size` into designs/dac6/design.toml. The bottom and top switches are given as a unit cell and a count of units for each tap (per_tap), and a switch of n units is drawn as one cell, dac6_sw_bot_xn or dac6_sw_top_xn, with every finger of the unit repeated n times. A switch wider than 13.5 um is split into several such cells ("DAC6 top level", Section 1). The units and the fine and output switches are listed in the following table. Widths are totals over the fingers. Every body-tie device is 0.42 um wide, the nfet ties at L = 0.15 um and the pfet ties at L = 0.35 um, and each cell has one set of them whatever its width.
 
-| Cell | Use | nfet W / L (um) | pfet W / L (um) | Fingers (n, p) | Cells per tap |
+| Switch | Use | nfet W / L (um) | pfet W / L (um) | Fingers (n, p) | Units at C0 to C7, or C1 to C8 |
 |---|---|---|---|---|---|
-| dac6_sw_bot | bottom switches at C0 to C7 | 6 / 0.15 | 6 / 0.15 | 1, 1 | 4 at every tap |
-| dac6_sw_top | top switches at C1 to C8 | 6.5 / 0.15 | 13 / 0.35 | 1, 2 | 8 at every tap |
-| dac6_sw_fine | fine switches | 4 / 0.15 | 4 / 0.35 | 1, 1 | 1 |
-| dac6_sw_out | output switch | 4 / 0.15 | 8 / 0.35 | 1, 2 | 1 |
+| bottom unit | bottom switches at C0 to C7 | 6 / 0.15 | 6 / 0.15 | 1, 1 | 1, 1, 1, 1, 2, 9, 2, 2 |
+| top unit | top switches at C1 to C8 | 6.5 / 0.15 | 13 / 0.35 | 1, 2 | 1, 1, 1, 1, 19, 2, 1, 1 |
+| dac6_sw_fine | fine switches | 16.5 / 0.15 | 16.5 / 0.35 | 3, 3 | |
+| dac6_sw_out | output switch | 12 / 0.15 | 24 / 0.35 | 4, 8 | |
 
-The committed counts are transitional and not yet sized. Four bottom and eight top unit cells hold the same main gates as the earlier single cells (24 um, and 52 um with 104 um) that Sections 3 and 4 measured, but four and eight times their body-tie devices.
+Sections 3 and 4 measured the first block's single cells of 24 um (bottom) and 52 um with 104 um (top), which hold the main gates of four bottom and eight top units.
 
 The top switches have their pfet at L = 0.35 um because in segment 7 node FT sits near VP, so every off top switch then has its pfet source near VDD. With the bottom switch cell (pfet L = 0.15 um) in that place, the characterised off currents injected into the divider equations gave 0.15 LSB INL at ff and 85 C and 0.71 LSB at 125 C (`sickle-tap characterise` at commit 30d7a46, bottom cell at 24 um). The bottom switches keep L = 0.15 um, because FB never rises above C7 and an off bottom pfet then has its gate at least VP / 8 above its source.
 
-Sizing widens the bottom switch until its largest resistance at the taps C0 to C7, and at every 10 mV sample between them, is within the Rb budget of 3 kohm at every corner. It widens the top switch until each corner's nominal INL and DNL by the divider equations, plus 5 sigma of resistor mismatch, take at most 80 % of the mismatch rows. The record of that step is the [first_cut] table of the design file.
+Sizing gives each tap the fewest units that hold the switch's worst resistance at that tap, over the corners, within a budget, and searches the budgets of the bottom and top switches. The bottom switch at its widest tap must also hold the Rb budget of 3 kohm over the whole tap sweep at every corner. The record of that step is the [first_cut] table of the design file.
 
 ## 2. Measurement
 
-The testbench benches/switch.sp is written by `sickle-tap build` from the design file. It holds each switch beside a plain transmission gate of the same devices, with the nfet body at VSS and the pfet body at VDD, both on and off. The bottom and top switches are measured as the group of their widest tap, that is the largest per_tap count of unit cells in parallel, and their plain gates have the summed widths and fingers. The figure names (ron_bot_max_ohm, for example) are those of the single cells before. The tap (A) is swept from 0 V to VDD in 0.1 V steps with VDD as the last point, and B is held 10 mV below A. The on-resistance is 10 mV divided by the current out of B. Current that enters A and does not leave at B is printed as ion_CELL_lost_max_ua. For the off current, EN is low, B is held at VSS and then at VDD, and the tap is swept again. The figure is the larger of |I(A)| and |I(B)| over the whole sweep, so it covers OUT at either rail whichever side of the output switch OUT is on. The off sweep is repeated at 85 C and at 125 C in the same ngspice run.
+The testbench benches/switch.sp is written by `sickle-tap build` from the design file. It holds each switch beside a plain transmission gate of the same devices, with the nfet body at VSS and the pfet body at VDD, both on and off. The bottom and top switches are measured at their widest tap, in the cells that the block draws there, and their plain gates have the summed widths and fingers. The tap (A) is swept from 0 V to VDD in 0.1 V steps with VDD as the last point, and B is held 10 mV below A. The on-resistance is 10 mV divided by the current out of B. Current that enters A and does not leave at B is printed as ion_CELL_lost_max_ua. For the off current, EN is low, B is held at VSS and then at VDD, and the tap is swept again. The figure is the larger of |I(A)| and |I(B)| over the whole sweep, so it covers OUT at either rail whichever side of the output switch OUT is on. The off sweep is repeated at 85 C and at 125 C in the same ngspice run.
 
 Every figure in Sections 3 and 4 was printed by
 
