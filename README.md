@@ -57,6 +57,6 @@ Sizing searches K, the fine string's width, the number of unit cells of each bot
 
 The block's own top cell, dac6, holds the resistor array, the switch row in one deep n-well, the two decoders and the HIZ_N driver, all generated from the design file. The dc bench (benches/dc.sp, hand-written) solves each of the 64 codes from gmin stepping, solves a code that lands on a false solution again by a tran that ramps the code from the last code solved and then by source stepping, and its post script, benches/dc.py, prints the INL, DNL, missing-code and supply-current figures. A table that still holds a false solution is refused with the code named, and no figure is printed. benches/dc_draw.py counts the retries and refusals of a mismatch draw of `signoff sim` outside CI. A sweep written by that bench, such as build/signoff/dac6/spec/dc/tt/dc.txt, can be read code by code with `sickle-tap linearity`.
 
-The tran bench (benches/tran.sp) enters each code from the farther of codes 0 and 63 into 1 pF, and its post script, benches/tran.py, prints the settling figures through sickle_tap/settling.py. The leak bench (benches/leak.sp, hand-written) holds OUT at either rail with the output switch off. Three studies run outside CI after a signoff run or sim: benches/tran_step_check.py repeats the slowest code at a tenth of the time step, signoff/crossings.toml adds three corners for `signoff sim`, and doc/settling_attempts.py with doc/lvt_curves.py evaluates the settling estimate of variants of the string and switches.
+The tran bench (benches/tran.sp) enters each code from the farther of codes 0 and 63 into 1 pF, and its post script, benches/tran.py, prints the settling figures through sickle_tap/settling.py. The leak bench (benches/leak.sp, hand-written) holds OUT at either rail with the output switch off. Three studies run outside CI after a signoff run or sim: benches/tran_step_check.py repeats the slowest code at a tenth of the time step, signoff/crossings.toml adds three corners for `signoff sim`, and doc/settling_attempts.py, with curves from doc/lvt_curves.py, evaluated the settling estimate of variants of the first block's string and switches (settling_attempts.py reads the design file of commit 722006c).
 
 The predict bench (benches/predict.py, a command bench) runs the dc sweep of the extracted block at each corner beside the tool's prediction, with the switch cells characterised at that corner and the off current of every off switch taken into account, and prints error_lsb. The derivation behind the prediction, the thesis comparison and the loading-window study (doc/loading_window.py) are in "DAC6 equations". benches/predict_op_check.py repeats one code of the bench's sweep as a plain operating point, outside CI.

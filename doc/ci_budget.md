@@ -2,44 +2,48 @@
 
 ## 1. Measurement
 
-The stage times below were printed by .ci/run on a clean clone of main at commit 5b9c414, run as
+The stage times below were printed by .ci/run on a clean clone of main at commit b7ca3d9, run as
 
     git clone CHECKOUT ci && cd ci
-    env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" PYTHON_EXE="$PYTHON_EXE" HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run
+    env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" PYTHON_EXE="$PYTHON_EXE" HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
 
-so that it ran on 2 cores with an empty HOME. Another CI run held two other cores of the eight for most of the time. The run ended in SIGNOFF OPEN with exit code 0 after 2,884 s (48.1 min) of wall time. The signoff stage ran the rebuilt and lef checks, drc, lvs and pex of the eight cells, the switch bench, the dc, tran, leak and predict benches at four corners, 200 mismatch samples of the dc bench at tt and 30 at ss_cold_lowres, the model bench at tt, and the six fault entries. The characterise step is not part of CI. It runs in about 6 s with two workers, and the tests run it at one corner.
+so that it ran on 2 cores with an empty HOME. A mismatch draw outside CI held five of the other six cores for the first 13 min. The run ended in SIGNOFF OPEN with exit code 0 after 2,434 s (40.6 min) of wall time. The signoff stage ran the rebuilt and lef checks, drc, lvs and pex of the thirteen cells, the switch bench, the dc, tran, leak and predict benches at four corners, 200 mismatch samples of the dc bench at tt and 30 at ss_cold_lowres, the model bench at tt, and the six fault entries. The characterise step is not part of CI. It runs in about 6 s with two workers, and the tests run it at one corner.
 
 ## 2. Stages against the plan
 
-The measured times and the budget of the sickle-tap architecture, Section 5.5, are given in the following table. The run at commit 6e03e89 is kept beside it for comparison.
+The measured times and the budget of the sickle-tap architecture, Section 5.5, are given in the following table. The run at commit 5b9c414, on the first block, is kept beside it for comparison.
 
-| Stage of .ci/run | 5b9c414 (2 cores) | 6e03e89 (2 cores) | Plan's stage | Budget (2 cores) |
+| Stage of .ci/run | b7ca3d9 (2 cores) | 5b9c414 (2 cores) | Plan's stage | Budget (2 cores) |
 |---|---:|---:|---|---:|
-| tools | 0 s | 0 s | | |
-| venv | 21 s | 24 s | Virtual environment and packages | 3 min |
-| tests | 66 s | 62 s | Unit tests, with the characterise step at four corners | 4 min |
-| build | 4 s | 3 s | Generation of every view | 3 min |
+| tools | 1 s | 0 s | | |
+| venv | 24 s | 21 s | Virtual environment and packages | 3 min |
+| tests | 95 s | 66 s | Unit tests, with the characterise step at four corners | 4 min |
+| build | 7 s | 4 s | Generation of every view | 3 min |
 | netlists (committed equal to rebuilt) | 0 s | 0 s | | |
-| signoff: rebuilt, lef, drc, lvs, pex | 27 s | 17 s | DRC, LVS and extraction | 6 min |
-| signoff: spec (benches at four corners and the samples) | 2,521 s | 2,131 s | Benches at four corners; mismatch samples | 8 min + 17 min |
-| signoff: faults (six entries) | 271 s | 245 s | Faults | 12 min |
-| total | 2,884 s | 2,466 s | | 60 min |
+| signoff: rebuilt, lef, drc, lvs, pex | about 20 s | 27 s | DRC, LVS and extraction | 6 min |
+| signoff: spec, benches at four corners | about 270 s | | Benches at four corners | 8 min |
+| signoff: spec, 200 samples at tt | about 1,570 s | | Mismatch samples | 17 min |
+| signoff: spec, 30 samples at ss_cold_lowres | about 230 s | | (not in the plan) | |
+| signoff: spec, whole | 2,072 s | 2,521 s | | |
+| signoff: faults (six entries) | 235 s | 271 s | Faults | 12 min |
+| total | 2,434 s | 2,884 s | | 60 min |
 
-The spec stage grew by 390 s. The 30 samples at ss_cold_lowres took 17 s to 22 s each, 561 s of core time or about 280 s on two cores. The 200 samples at tt took 3,608 s of core time against 3,466 s for all 204 dc runs at commit 6e03e89, through the gentler gmin stepping of the dc bench (Section 4), and the model bench took 22 s (Section 5). The whole run leaves 11.9 min under the 60 min limit. The next design step adds no sample set without taking the same time out elsewhere.
+The spec stage's parts are the core time of their runs (Section 3) over two cores, and they add up to the stage within a few seconds. The spec stage fell by 449 s against the first block. The tran bench holds each code for 2 us instead of 3 us, because the sizing step sets the hold from its slowest estimate, and it takes 78 s to 81 s a corner against 141 s to 167 s. The tests grew by 29 s with the sizing searches of the new tests. The whole run leaves 19.4 min under the 60 min limit.
 
 ## 3. Benches
 
-The run folders of the run at commit 6e03e89 give the time of each bench run, on one core, from its deck to its last output file, as listed in the following table.
+The run folders of the same run give the time of each bench run, on one core, from its deck to its last output file, as listed in the following table.
 
 | Bench | Runs | Time of one run | Core time |
 |---|---:|---:|---:|
-| dc, four corners and 200 samples at tt | 204 | 14 s to 24 s | 3,466 s |
-| tran (128 holds of 3 us, 20 ns steps, then the ac run for c_out) | 4 | 141 s to 167 s | 612 s |
-| leak (six operating points at 85 C) | 4 | 9 s to 10 s | 37 s |
-| predict (dc sweep, switch on-resistance and off-current grids) | 4 | 16 s to 24 s | 74 s |
-| switch | 4 | 1 s to 2 s | 7 s |
+| dc, four corners, 200 samples at tt and 30 at ss_cold_lowres | 234 | 13 s to 20 s | 3,658 s |
+| tran (128 holds of 2 us, 20 ns steps by Gear, then the ac run for c_out) | 4 | 78 s to 81 s | 318 s |
+| leak (six operating points at 85 C) | 4 | 7 s to 8 s | 29 s |
+| predict (dc sweep, switch on-resistance and off-current grids) | 4 | 15 s to 31 s | 88 s |
+| switch | 4 | 3 s | 13 s |
+| model (dc sweep and two high-impedance points at tt) | 1 | 20 s | 20 s |
 
-The spec stage is 35.5 min against the plan's 25 min for benches and samples together, because the dc bench solves each code by op from gmin stepping instead of one .dc sweep (review row R7), which costs about twice the sweep's time. The faults stage holds the four dc faults (each its row at four corners) and the two prediction faults (each four predict runs). The whole run leaves 18.9 min under the 60 min limit.
+Of the dc bench's core time, the 200 samples at tt took 3,134 s and the 30 samples at ss_cold_lowres 455 s.
 
 ## 4. DC bench before and after the solve repair
 

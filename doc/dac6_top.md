@@ -92,6 +92,19 @@ Three earlier forms of the bench were drawn with the same seed and samples, and 
 | ramp, trtol = 1 | ss_cold_lowres | 38 | 1 | 0 | 1 |
 | ramp, trtol = 1 | ff_hot | 0 | 0 | 0 | 0 |
 
+The resized block was drawn again at the two corners that CI does not sample, with the same seed, by
+
+    signoff sim signoff/dac6.toml dc --samples 100 --seed 20261225 --corner ss_cold,ff_hot -j 5
+
+at commit b7ca3d9 on five cores, in 13 min, outside CI. The following table was written by benches/dc_draw.py from its run folder.
+
+| Corner | Samples | Retried by the ramp | By source stepping | Unsolved | Refused | Largest INL (LSB, sample) | Largest DNL (LSB, sample) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| ff_hot | 100 | 0 | 0 | 0 | 0 | 0.133 (612250021) | 0.039 (612250043) |
+| ss_cold | 100 | 2 | 0 | 0 | 0 | 0.149 (612250047) | 0.102 (612250047) |
+
+Both corners hold the limits of inl_mc (0.5 LSB) and dnl_mc (0.25 LSB) in every sample. Sizing's 5-sigma figures for the same corners are 0.220 LSB INL and 0.140 LSB DNL at ss_cold and 0.199 LSB INL and 0.079 LSB DNL at ff_hot, as simulated.
+
 ## 5. Views
 
 `sickle-tap build` writes the symbol and the LEF abstract of dac6 to build/views, and `make views` copies them to views/, where they are committed. signoff's rebuilt check holds each committed view equal to the one just built, and its lef check holds the abstract true of the layout.
