@@ -35,13 +35,18 @@ def instance_names(prefix, tap, cells):
     return [f"{prefix}{tap}"] if cells == 1 else [f"{prefix}{tap}_{index}" for index in range(cells)]
 
 
+def tap_cells(design, name, prefix):
+    """The instances and cell kinds of each segment's bottom or top switch, segment by segment."""
+    from .cells import switch
+    return [list(zip(instance_names(prefix, m, len(counts)), (switch.kind(name, count) for count in counts)))
+            for m, counts in enumerate(switch.parts(design, name))]
+
+
 def row(design):
     """Switch instances and B riser gaps in row order, as (name, kind); a gap's kind is None."""
-    from .cells import switch
     cells = []
     for name, prefix, gap in (("bot", "XB", "FB"), ("top", "XT", "FT")):
-        for m, counts in enumerate(switch.parts(design, name)):
-            cells += [(instance, f"{name}_x{count}") for instance, count in zip(instance_names(prefix, m, len(counts)), counts)]
+        cells += [cell for segment in tap_cells(design, name, prefix) for cell in segment]
         cells.append((gap, None))
     cells += [(f"XF{k}", "fine") for k in range(SEGMENTS)] + [("X", None)]
     return cells + [("XO", "out"), ("OUT", None)]

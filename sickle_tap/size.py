@@ -172,24 +172,24 @@ def unit_counts(curves, corners, name, budget, fractions):
     return counts
 
 
-def switch_means(curves, corner, bottom_counts, top_counts):
-    """Mean bottom and top switch resistance over the taps at a corner, each tap with its own units."""
-    bottom, top = curve(curves, corner.name, "bot"), curve(curves, corner.name, "top")
-    rb = float(np.mean([bottom(m / 8 * corner.vdd) / bottom_counts[m] for m in range(divider.SEGMENTS)]))
-    rt = float(np.mean([top((m + 1) / 8 * corner.vdd) / top_counts[m] for m in range(divider.SEGMENTS)]))
-    return rb, rt
-
-
 def per_tap(curves, corner, bottom_counts, top_counts):
     """Bottom and top switch resistance against tap voltage and segment, each segment with its own units."""
     bottom, top = curve(curves, corner, "bot"), curve(curves, corner, "top")
     return (lambda volt, m: bottom(volt) / bottom_counts[m]), (lambda volt, m: top(volt) / top_counts[m])
 
 
+def switch_means(curves, corner, bottom_counts, top_counts):
+    """Mean bottom and top switch resistance over the taps at a corner, each tap with its own units."""
+    bottom, top = per_tap(curves, corner.name, bottom_counts, top_counts)
+    rb = float(np.mean([bottom(m / 8 * corner.vdd, m) for m in range(divider.SEGMENTS)]))
+    rt = float(np.mean([top((m + 1) / 8 * corner.vdd, m) for m in range(divider.SEGMENTS)]))
+    return rb, rt
+
+
 def string_at(spec, resistor, curves, ra, k, coarse, fine_width, bottom_counts, top_counts, sigma=True):
     """Compensated string, fine geometry and the figures of every corner for one candidate.
 
-    coarse holds the coarse string's width, unit length and Rx length.
+    coarse holds the coarse string's width and unit length.
     Returns None where K is under the bound of one drawable r7.
     """
     typical = spec.corners[0]
@@ -265,10 +265,10 @@ def coarse_geometry(spec, resistor, curves, ra):
     rb, rt = switch_means(curves, typical, counts, counts)
     r, r7, rx = divider.compensated(ra, K_REFERENCE, rb, rt)
     for width in design_file.WIDTHS_UM:
-        coarse = {"width_um": width, "unit_length_um": resistor.length(ra, width), "rx_length_um": resistor.length(rx, width)}
+        coarse = {"width_um": width, "unit_length_um": resistor.length(ra, width)}
         found = {"rb_mean": rb, "rt_mean": rt, "r": r, "r7": r7, "rx": rx, "fine_width": width,
                  "unit_length": resistor.length(r, width), "r7_length": resistor.length(r7, width),
-                 "rx_length": coarse["rx_length_um"]}
+                 "rx_length": resistor.length(rx, width)}
         inl_sigma, _ = mismatch_sigma(resistor, coarse, found, ra)
         if SIGMA_AIM * inl_sigma.max() <= stretch - NOMINAL_ALLOWANCE_LSB:
             break

@@ -110,7 +110,7 @@ def test_k_bound_just_under_and_over(spec, resistor):
     curves = fake_curves(spec)
     counts = [1] * 8
     rb_mean, rt_mean = size.switch_means(curves, spec.corners[0], counts, counts)
-    coarse = {"width_um": 5.73, "unit_length_um": 45.4, "rx_length_um": 2.0}
+    coarse = {"width_um": 5.73, "unit_length_um": 45.4}
     edge = size.k_bound(ra, shortest, rb_mean, rt_mean)
     assert size.string_at(spec, resistor, curves, ra, edge * 0.999, coarse, 1.41, counts, counts) is None
     found = size.string_at(spec, resistor, curves, ra, edge * 1.001, coarse, 1.41, counts, counts)
@@ -120,7 +120,7 @@ def test_k_bound_just_under_and_over(spec, resistor):
 def test_narrow_fine_string_has_its_own_mismatch(spec, resistor):
     curves = fake_curves(spec)
     counts = [2] * 8
-    coarse = {"width_um": 5.73, "unit_length_um": 45.4, "rx_length_um": 2.0}
+    coarse = {"width_um": 5.73, "unit_length_um": 45.4}
     wide = size.string_at(spec, resistor, curves, 16000.0, 11.0, coarse, 5.73, counts, counts)
     narrow = size.string_at(spec, resistor, curves, 16000.0, 11.0, coarse, 0.69, counts, counts)
     # The coarse string sets most of the INL sigma; one fine resistor sets

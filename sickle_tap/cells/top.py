@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from .. import SickleError
 from ..design import DEFAULT_PATH
 from ..floorplan import (CLEAR, DECODER_GAP, GRID_NM, GROUP_GAP, INPUT_REACH, PIN_VIA, PITCH, ROW_LEFT, SEARCH_STEP,
-                         SEARCH_STEPS, SEGMENTS, SPACE, STRAP, VIA, WIRE, channel_height, instance_names, row)
+                         SEARCH_STEPS, SEGMENTS, SPACE, STRAP, VIA, WIRE, channel_height, row, tap_cells)
 from ..templates import render
 from . import Cell, decoder, rarray, switch
 
@@ -39,13 +39,11 @@ def fine_tap(index):
 
 def switches(design):
     """Every switch instance, in netlist order: bottom, top and fine by segment or tap."""
-    bottom, top = switch.parts(design, "bot"), switch.parts(design, "top")
+    bottom, top = tap_cells(design, "bot", "XB"), tap_cells(design, "top", "XT")
     found = []
     for m in range(SEGMENTS):
-        for prefix, kind, counts, a, b in (("XB", "bot", bottom[m], coarse_tap(m), "FB"),
-                                           ("XT", "top", top[m], coarse_tap(m + 1), "FT")):
-            for name, count in zip(instance_names(prefix, m, len(counts)), counts):
-                found.append(Switch(name, f"dac6_sw_{kind}_x{count}", a, b, f"CY{m}", f"CYB{m}"))
+        found += [Switch(name, f"dac6_sw_{kind}", coarse_tap(m), "FB", f"CY{m}", f"CYB{m}") for name, kind in bottom[m]]
+        found += [Switch(name, f"dac6_sw_{kind}", coarse_tap(m + 1), "FT", f"CY{m}", f"CYB{m}") for name, kind in top[m]]
     for k in range(SEGMENTS):
         found.append(Switch(f"XF{k}", "dac6_sw_fine", fine_tap(k), "X", f"FY{k}", f"FYB{k}"))
     return found
