@@ -24,7 +24,7 @@ The step searches K from 8 to 16 in steps of 0.5, every xhigh_po width of the fi
 
 ## 3. Bench and estimate
 
-The bench figures below were printed by `signoff sim signoff/dac6.toml tran -j 4` at commit 2d48468, on the block extracted from the committed layout, outside CI. The estimate of the same design was printed by `sickle-tap estimate` at that commit from the switch curves of `sickle-tap characterise`. The single-pole figure is the same step through the string's output resistance and the switches alone, into 1.05 pF.
+The bench figures below were printed by `signoff sim signoff/dac6.toml tran -j 4 --out OUT` at commit 2d48468, with OUT a folder outside the project, on the block extracted from the committed layout, outside CI. The estimate of the same design was printed by `sickle-tap estimate` at that commit from the switch curves of `sickle-tap characterise`. The single-pole figure is the same step through the string's output resistance and the switches alone, into 1.05 pF.
 
 | Corner | Bench settle_ns (code) | Bench settle_tc_ns | Estimate (code) | Estimate with card | Estimate over bench | Single pole |
 |---|---:|---:|---:|---:|---:|---:|
@@ -41,9 +41,9 @@ The same bench integrated by the trapezoidal rule, as it did before commit 2d484
 
 The slowest code at ss_cold was simulated again with a maximum time step ten times smaller, by
 
-    .venv/bin/python benches/tran_step_check.py /work/runs/sim_tran/spec/tran/ss_cold
+    .venv/bin/python benches/tran_step_check.py OUT/spec/tran/ss_cold
 
-at commit 2d48468, on the extracted netlist and model header of the run of Section 3. Code 43 entered from code 0 settles in 565.1 ns at 20 ns steps and in 571.7 ns at 2 ns steps, 1.2 % apart, within the 2 % asked for.
+at commit 2d48468, where OUT is the run folder of Section 3, on that run's extracted netlist and model header. Code 43 entered from code 0 settles in 565.1 ns at 20 ns steps and in 571.7 ns at 2 ns steps, 1.2 % apart, within the 2 % asked for.
 
 With the trapezoidal rule the bench failed that check on the resized block. Code 36 read 681.9 ns at 20 ns steps, 532.0 ns at 10 ns, 517.6 ns at 6.7 ns, 516.8 ns at 5 ns and 516.5 ns at 2 ns (the same script with its divisor changed, at commit 3b7d703). By Gear the same code reads 510.9 ns at 20 ns, 515.9 ns at 5 ns and 516.1 ns at 2 ns, so the bench now integrates by Gear at 20 ns steps and keeps its run time. The first block, whose string was twice as slow, had passed the check with the trapezoidal rule (1265.0 ns against 1267.2 ns).
 
