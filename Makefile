@@ -6,8 +6,10 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 TOOL    := $(BIN)/sickle-tap
 WORKERS ?= 2
+TRIALS  ?= 40
+SEED    ?= 1
 
-.PHONY: all venv tools lock netlists layout views build characterise size signoff test clean
+.PHONY: all venv tools lock netlists layout views build characterise size refine signoff test clean
 
 all: signoff
 
@@ -52,6 +54,9 @@ characterise: venv tools
 
 size: characterise
 	$(TOOL) size
+
+refine: characterise
+	$(TOOL) refine --trials $(TRIALS) --seed $(SEED) --workers $(WORKERS)
 
 # ==================================================================
 # Sign-off and tests

@@ -2,7 +2,6 @@
 # model.py   Verilog-A model against the extracted dac6
 # ------------------------------------------------------------------
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sickle_tap import SickleError, linearity, model, post  # noqa: E402
+from sickle_tap.runner import BENCH_FAILED, Runner  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import predict as dc_run  # noqa: E402
@@ -95,27 +95,15 @@ def hiz_deck(osdi, vdd, header, netlist):
         ".end", ""])
 
 
-def run(folder, name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        try:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL, timeout=NGSPICE_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise SickleError(f"ngspice did not finish {name}.sp within {NGSPICE_TIMEOUT_S} s; see {log}") from None
-    text = log.read_text(errors="replace")
-    found = [line for line in text.split("\n") if dc_run.FAILED.search(line)]
-    if result.returncode != 0 or found:
-        raise SickleError(f"ngspice failed on {name}.sp: {'; '.join(found[:3]) or result.returncode}; see {log}")
-    return text
+def run(folder, name, deck, outputs=()):
+    runs = Runner(folder, init=None, timeout=NGSPICE_TIMEOUT_S, failed=BENCH_FAILED)
+    return runs.run(deck, name, outputs).log
 
 
 def model_sweep(folder, osdi, vdd):
     if not Path(osdi).is_file():
         raise SickleError(f"{osdi} does not exist; `make build` compiles it from views/dac6.va")
-    (folder / "model.txt").unlink(missing_ok=True)
-    run(folder, "model_transfer", transfer_deck(osdi, vdd))
+    run(folder, "model_transfer", transfer_deck(osdi, vdd), ["model.txt"])
     return linearity.read_sweep(folder / "model.txt")
 
 

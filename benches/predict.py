@@ -2,8 +2,6 @@
 # predict.py   predicted against simulated INL and DNL per code
 # ------------------------------------------------------------------
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,14 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sickle_tap import SickleError, characterise, design as design_file, kit, linearity, post, predict  # noqa: E402
+from sickle_tap.runner import BENCH_FAILED, Runner  # noqa: E402
 from sickle_tap.spec import Corner  # noqa: E402
 
 DESIGN = ROOT / design_file.DEFAULT_PATH
 DC_DECK = ROOT / "benches" / "dc.sp"
 NGSPICE_TIMEOUT_S = 1200
-FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                    r"Unable to open input file")
 
 
 def dc_deck(header, netlist):
@@ -32,18 +28,8 @@ def dc_deck(header, netlist):
 
 def simulate(folder, header, netlist):
     """Runs the dc sweep in the run folder with signoff's start-up file and reads it."""
-    (folder / "predict_dc.sp").write_text(dc_deck(header, netlist))
-    (folder / "dc.txt").unlink(missing_ok=True)
-    log = folder / "predict_dc.log"
-    with open(log, "w") as out:
-        try:
-            result = subprocess.run(["ngspice", "-b", "predict_dc.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL, timeout=NGSPICE_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise SickleError(f"ngspice did not finish the dc sweep within {NGSPICE_TIMEOUT_S} s; see {log}") from None
-    found = [line for line in log.read_text(errors="replace").split("\n") if FAILED.search(line)]
-    if result.returncode != 0 or found:
-        raise SickleError(f"ngspice failed on the dc sweep: {'; '.join(found[:3]) or result.returncode}; see {log}")
+    runs = Runner(folder, init=None, timeout=NGSPICE_TIMEOUT_S, failed=BENCH_FAILED)
+    runs.run(dc_deck(header, netlist), "predict_dc", ["dc.txt"])
     return linearity.read_sweep(folder / "dc.txt")
 
 
@@ -63,8 +49,9 @@ def main():
         sweep = simulate(folder, post.setting("SIGNOFF_HEADER"), post.setting("SIGNOFF_NETLIST"))
         design = design_file.load(DESIGN)
         netlists = characterise.switch_netlists(design)
-        ron = characterise.on_resistance(here, netlists, characterise.spiceinit(folder / "ron"))
-        grid = characterise.leak_grid(here, netlists, characterise.spiceinit(folder / "leak"))
+        runs = Runner(folder / "switches")
+        ron = characterise.on_resistance(here, netlists, runs)
+        grid = characterise.leak_grid(here, netlists, runs)
         found = predict.figures(design, kit.resistor(), here, ron, grid, sweep)
     except SickleError as error:
         print(f"predict.py: {error}", file=sys.stderr)

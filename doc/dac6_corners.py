@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sickle_tap import characterise, design as design_file, divider, kit, linearity, predict, spec as spec_file  # noqa: E402,E501
+from sickle_tap.runner import Runner  # noqa: E402
 
 
 def main(codes=False):
@@ -31,7 +32,7 @@ def main(codes=False):
     print("|---|---:|---:|---:|---:|")
     for corner in spec.corners:
         table = curves["corners"][corner.name]["switches"]
-        grid = characterise.leak_grid(corner, netlists, characterise.spiceinit(ROOT / "build/characterise/corners" / corner.name))
+        grid = characterise.leak_grid(corner, netlists, Runner(ROOT / "build/characterise/corners" / corner.name))
         ron, leaks = predict.switches(design, corner, table, grid)
         coarse, fine, rx = predict.string(design, resistor, corner.res)
         volts = predict.transfer(corner.vdd, 0.0, coarse, fine, rx, ron, leaks)

@@ -177,15 +177,22 @@ POINTS_PER_LINE = 6
 
 
 def hold_ns(design):
-    """Hold of each code in the tran bench, from the sizing record's slowest estimate where there is one."""
-    estimates = design.get("first_cut", {}).get("settle")
+    """Hold of each code in the tran bench, from the slowest settling estimate of the refine record, or of
+    the sizing record where the design was not refined."""
+    record = "refine" if "refine" in design else "first_cut"
+    estimates = design.get(record, {}).get("settle")
     if not estimates:
         return HOLD_NS
     try:
         slowest = max(float(figures["settle_ns"]) for figures in estimates.values())
     except (TypeError, ValueError, KeyError, AttributeError):
-        raise SickleError("the design's [first_cut.settle] tables are garbled; run sickle-tap size again") from None
-    return max(HOLD_MIN_NS, math.ceil(HOLD_PER_SETTLE * slowest / HOLD_STEP_NS) * HOLD_STEP_NS)
+        raise SickleError(f"the design's [{record}.settle] tables are garbled; run sickle-tap size again") from None
+    return hold_for(slowest)
+
+
+def hold_for(slowest_ns):
+    """Hold of each code for a slowest settling estimate."""
+    return max(HOLD_MIN_NS, math.ceil(HOLD_PER_SETTLE * slowest_ns / HOLD_STEP_NS) * HOLD_STEP_NS)
 
 
 def steps(values, hold, edge):
@@ -199,10 +206,10 @@ def steps(values, hold, edge):
     return ["  ".join(text[start:start + POINTS_PER_LINE]) for start in range(0, len(text), POINTS_PER_LINE)]
 
 
-def tran_bench(design, source=design_file.DEFAULT_PATH, codes=None, tmax_ns=TMAX_NS):
-    """The tran deck; codes and tmax_ns replace the bench's sequence and time step for a check run."""
+def tran_bench(design, source=design_file.DEFAULT_PATH, codes=None, tmax_ns=TMAX_NS, hold=None):
+    """The tran deck; codes, tmax_ns and hold replace the bench's sequence, time step and hold."""
     codes = settling.sequence() if codes is None else list(codes)
-    hold = hold_ns(design)
+    hold = hold_ns(design) if hold is None else hold
     bits = [{"index": bit, "lines": steps([(code >> bit) & 1 for code in codes], hold, EDGE_NS)} for bit in range(6)]
     return render("tran.sp.j2", source=source, bits=bits, code_lines=steps(codes, hold, EDGE_NS), holds=len(codes),
                   hold_ns=hold, edge_ns=EDGE_NS, stop_ns=len(codes) * hold, tmax_ns=tmax_ns, load_pf=size.LOAD_PF,

@@ -4,15 +4,11 @@
 import concurrent.futures
 import json
 import math
-import os
-import queue
 import re
-import shutil
-import subprocess
-import time
 from pathlib import Path
 
-from . import SickleError, cells as registry, design as design_file, kit, spec as spec_file
+from . import SickleError, design as design_file, kit, spec as spec_file
+from .runner import Runner
 from .spec import Corner
 from .templates import render
 
@@ -22,9 +18,6 @@ DROP_V = 0.01
 LEAK_TOLERANCE = 0.01
 OFF_PROCESS = "ff"
 OFF_TEMPS = (85, 125)
-NGSPICE_TIMEOUT_S = 600
-
-SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set rndseed=1")
 
 # ==================================================================
 # Model loading
@@ -82,51 +75,8 @@ def taps(vdd):
 
 
 # ==================================================================
-# ngspice runs
+# Output tables
 # ==================================================================
-
-_ERROR = re.compile(r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|iteration limit reached|timestep too small|"
-                    r"no such command|is not a valid .* line|undefined parameter|unable to open|unknown subckt|"
-                    r"could not find a valid modelname|too (few|many) parameters|no such vector|singular matrix|"
-                    r"failed to converge|non-convergence", re.I | re.M)
-
-
-def spiceinit(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    return folder
-
-
-def ngspice(deck, name, folder, outputs=()):
-    """Runs one deck in its own folder and refuses it on any error or missing output."""
-    if shutil.which("ngspice") is None:
-        raise SickleError("ngspice is not on PATH")
-    folder = spiceinit(folder)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-
-    # HOME is pointed at the run folder so that no user start-up file
-    # changes the run.
-    environment = dict(os.environ, HOME=str(folder.resolve()), SPICE_USERINIT_DIR=str(folder.resolve()))
-    with open(log, "w") as out:
-        try:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                    env=environment, timeout=NGSPICE_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise SickleError(f"ngspice did not finish {name} within {NGSPICE_TIMEOUT_S} s; see {log}") from None
-    text = log.read_text(errors="replace")
-    found = [line.strip() for line in text.split("\n") if _ERROR.search(line)]
-    if result.returncode != 0 or found:
-        reason = "; ".join(found[:3]) or f"exit code {result.returncode}"
-        raise SickleError(f"ngspice failed on {name}: {reason}; see {log}")
-    for output in outputs:
-        if not (folder / output).is_file():
-            raise SickleError(f"ngspice wrote no {output} for {name}; see {log}")
-    return text
-
 
 def table(path, names, points):
     """Columns of a wrdata file by vector name, each checked for length and finite values."""
@@ -160,7 +110,7 @@ def table(path, names, points):
 # Decks
 # ==================================================================
 
-def on_resistance(corner, netlists, folder):
+def on_resistance(corner, netlists, runner):
     """{switch: {"v": [...], "ron_ohm": [...]}} at one corner, with 10 mV across each switch."""
     points = taps(corner.vdd)
     name = f"ron_{corner.name}"
@@ -168,7 +118,7 @@ def on_resistance(corner, netlists, folder):
     deck = render("characterise_ron.sp.j2", title=f"on-resistance of the switches at {corner.name}",
                   models=models(corner), temp=corner.temp, vdd=corner.vdd, netlists=list(netlists.values()),
                   switches=list(netlists), step=STEP_V, drop=DROP_V, points=len(points), data=data)
-    ngspice(deck, name, folder, [data])
+    folder = runner.run(deck, name, [data]).folder
     names = ["v(tap)"] + [f"i(v{side}_{switch})" for switch in netlists for side in "ab"]
     columns = table(Path(folder, data), names, points)
     curves = {}
@@ -188,7 +138,7 @@ def on_resistance(corner, netlists, folder):
     return curves
 
 
-def off_current(corner, netlists, folder, temps=OFF_TEMPS):
+def off_current(corner, netlists, runner, temps=OFF_TEMPS):
     """{temp: {switch: {"v", "ioff_b0_a", "ioff_bvdd_a"}}}, amperes into A, switch off."""
     points = taps(corner.vdd)
     name = f"off_{corner.name}"
@@ -196,7 +146,7 @@ def off_current(corner, netlists, folder, temps=OFF_TEMPS):
     deck = render("characterise_off.sp.j2", title=f"off current of the switches at {corner.name}",
                   models=models(corner), temps=list(temps), vdd=corner.vdd, netlists=list(netlists.values()),
                   switches=list(netlists), step=STEP_V, points=len(points), data=data)
-    ngspice(deck, name, folder, data)
+    folder = runner.run(deck, name, data).folder
     found = {}
     for temp, output in zip(temps, data):
         names = ["v(tap)"] + [f"i(va_{side}_{switch})" for switch in netlists for side in ("b0", "bvdd")]
@@ -209,7 +159,7 @@ def off_current(corner, netlists, folder, temps=OFF_TEMPS):
 LEAK_POINTS = 37                # each side from 0 to vdd
 
 
-def leak_grid(corner, netlists, folder):
+def leak_grid(corner, netlists, runner):
     """{switch: {"v": [...], "into_a", "into_b": rows by A, columns by B}}, amperes, switch off.
 
     Both sides are swept from 0 to vdd, so that an off switch's current
@@ -222,7 +172,7 @@ def leak_grid(corner, netlists, folder):
     deck = render("characterise_leak.sp.j2", title=f"off current of the switches over both sides at {corner.name}",
                   models=models(corner), temp=corner.temp, vdd=corner.vdd, netlists=list(netlists.values()),
                   switches=list(netlists), step=f"{step:.9g}", data=data)
-    ngspice(deck, name, folder, [data])
+    folder = runner.run(deck, name, [data]).folder
     names = ["v(side_a)", "v(side_b)"] + [f"i({side}_{switch})" for switch in netlists for side in ("va", "vb")]
     grid = [(a, b) for b in points for a in points]
     columns = table(Path(folder, data), names, grid)
@@ -255,30 +205,22 @@ def off_corner(spec):
     raise SickleError(f"{spec.path}: no corner at the {OFF_PROCESS} process to take the off-current supply from")
 
 
-def characterise(spec, netlists, folder, workers=2):
-    """Runs every deck, at most `workers` at once, each worker in its own run folder."""
-    if workers < 1:
-        raise SickleError(f"workers must be 1 or more, not {workers}")
-    folders = queue.Queue()
-    for index in range(workers):
-        folders.put(spiceinit(Path(folder, f"worker{index + 1}")))
+def characterise(spec, netlists, folder, workers=2, report=print):
+    """Runs every deck through one runner, at most `workers` at once, each worker in its own run folder."""
+    runs = Runner(folder, workers)
     supply = off_corner(spec)
     leak = Corner(OFF_PROCESS, OFF_PROCESS, supply.vdd, OFF_TEMPS[0])
 
     def job(describe, function, *arguments):
-        run = folders.get()
-        start = time.monotonic()
         try:
-            result = function(*arguments, run)
+            result = function(*arguments, runs)
         except SickleError:
-            print(f"characterise: {describe} failed after {time.monotonic() - start:.1f} s ({run})", flush=True)
+            report(f"characterise: {describe} failed")
             raise
-        finally:
-            folders.put(run)
-        print(f"characterise: {describe} in {time.monotonic() - start:.1f} s ({run})", flush=True)
+        report(f"characterise: {describe} done")
         return result
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=runs.workers) as pool:
         ron = {corner.name: pool.submit(job, f"on-resistance at {corner.name}", on_resistance, corner, netlists)
                for corner in spec.corners}
         off = pool.submit(job, f"off current at {OFF_PROCESS}, {supply.vdd} V, {' and '.join(map(str, OFF_TEMPS))} C",

@@ -20,6 +20,11 @@ def _estimate(args):
     size.estimate_main(args.spec, args.design, args.switches)
 
 
+def _refine(args):
+    from . import refine
+    refine.main(args.spec, args.design, args.switches, args.trials, args.seed, args.workers, args.folder)
+
+
 def _thesis(args):
     from . import thesis
     print(thesis.report())
@@ -94,6 +99,16 @@ def parser():
     step.add_argument("--design", default=DESIGN)
     step.add_argument("--switches", default="build/characterise/switches.json")
     step.set_defaults(run=_size)
+
+    step = commands.add_parser("refine", help="optuna trials of batch ngspice around the design, the best written back")
+    step.add_argument("--trials", type=int, required=True, help="exactly this many trials, the design as it stands first")
+    step.add_argument("--seed", type=int, required=True, help="seed of optuna's TPE sampler")
+    step.add_argument("--workers", type=int, default=2, help="ngspice runs at once, each in its own folder")
+    step.add_argument("--spec", default=SPEC)
+    step.add_argument("--design", default=DESIGN)
+    step.add_argument("--switches", default="build/characterise/switches.json")
+    step.add_argument("--folder", default="build/refine", help="where the workers' run folders go")
+    step.set_defaults(run=_refine)
 
     step = commands.add_parser("estimate", help="settling estimate of the design as it stands, per corner")
     step.add_argument("--spec", default=SPEC)

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import SickleError, characterise, design as design_file, divider, kit, predict, spec as spec_file
+from .runner import Runner
 from .templates import render
 
 VIEW = "views/dac6.va"
@@ -50,8 +51,9 @@ def main(spec_path, design_path, output=VIEW, work="build/model"):
     corner = spec.corners[0]
     design = design_file.load(design_path)
     netlists = characterise.switch_netlists(design)
-    ron = characterise.on_resistance(corner, netlists, characterise.spiceinit(Path(work) / "ron"))
-    grid = characterise.leak_grid(corner, netlists, characterise.spiceinit(Path(work) / "leak"))
+    runs = Runner(work)
+    ron = characterise.on_resistance(corner, netlists, runs)
+    grid = characterise.leak_grid(corner, netlists, runs)
     rows = table(design, kit.resistor(), corner, ron, grid)
     path = Path(output)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -319,7 +319,7 @@ def junctions(design):
     return caps
 
 
-def settling_estimate(spec, resistor, curves, design, scales):
+def settling_estimate(spec, resistor, curves, design, scales, slowest=1):
     """Settling estimate of every corner: the slowest code's time as simulated and with the card factor.
 
     Each code is entered from the settled state of the farther of codes
@@ -328,6 +328,7 @@ def settling_estimate(spec, resistor, curves, design, scales):
     solved exactly, with every switch at the resistance of its final
     operating point. scales holds each switch's width over the cell the
     curves were taken on: a list of 8 for the bottom and top switches.
+    Each corner also names its `slowest` codes, slowest first.
     """
     caps = junctions(design)
     found = {}
@@ -346,14 +347,16 @@ def settling_estimate(spec, resistor, curves, design, scales):
             return (ohms["bot"](low) / scales["bot"][m], ohms["top"](high) / scales["top"][m],
                     ohms["fine"](tap) / scales["fine"], ohms["out"](tap) / scales["out"])
 
-        worst = None
+        times = []
         for code in range(divider.CODES):
             time, wave = divider.step_out(settling.far(code), code, corner.vdd, 0.0, model, switch_at, caps)
-            seconds = settling.settle(time, wave, 0.0, lsb)
-            if worst is None or seconds > worst[0]:
-                worst = (seconds, code)
-        seconds, code = worst
-        found[corner.name] = {"settle_ns": seconds * 1e9, "settle_tc_ns": seconds * factor * 1e9, "code": code}
+            times.append((settling.settle(time, wave, 0.0, lsb), code))
+
+        # Slowest first, the lower code first on a tie
+        times.sort(key=lambda entry: (-entry[0], entry[1]))
+        seconds, code = times[0]
+        found[corner.name] = {"settle_ns": seconds * 1e9, "settle_tc_ns": seconds * factor * 1e9, "code": code,
+                              "slowest": [code for _, code in times[:slowest]]}
     return found
 
 
@@ -444,6 +447,12 @@ def judge(spec, resistor, curves, candidate, limits, area, leak, drawn):
                      mismatch_at=mismatch_at, box_um2=width * height, leak_out=leak_out, c_out_ff=c_out,
                      score=ratios[stop][0], stop=ratios[stop][1])
     return candidate
+
+
+def recorded(estimates):
+    """The settling estimate of each corner as the design file keeps it: times and the slowest code."""
+    return {name: {key: figures[key] for key in ("settle_ns", "settle_tc_ns", "code")}
+            for name, figures in estimates.items()}
 
 
 def describe(candidate):
@@ -572,7 +581,7 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
         "settle_share_at": chosen["settle_at"], "box_estimate_um2": chosen["box_um2"],
         "area_share": chosen["box_um2"] / area, "score": chosen["score"], "score_at": chosen["stop"],
         "candidates": count, "load_pf": LOAD_PF, "out_net_ff": OUT_NET_FF, "wire_ff": WIRE_FF,
-        "corner": found["corners"], "settle": chosen["estimates"]}
+        "corner": found["corners"], "settle": recorded(chosen["estimates"])}
     return sized
 
 

@@ -10,6 +10,7 @@ import pytest
 from conftest import CASES, DESIGN, ngspice, printed
 from sickle_tap import SickleError, characterise
 from sickle_tap import design as design_file
+from sickle_tap.runner import Runner
 from sickle_tap.spec import Corner
 
 LIBRARY = CASES / "models.lib.spice"
@@ -130,20 +131,8 @@ def test_incomplete_curve_file_fails(spec, tmp_path):
 
 
 # ==================================================================
-# ngspice runs
+# Output tables
 # ==================================================================
-
-def test_deck_with_an_error_fails(tmp_path):
-    deck = "* broken\nv1 a 0 1\nx1 a 0 no_such_cell\n.control\nop\nwrdata out.txt v(a)\n.endc\n.end\n"
-    with pytest.raises(SickleError, match="ngspice failed on broken"):
-        characterise.ngspice(deck, "broken", tmp_path, ["out.txt"])
-
-
-def test_deck_without_its_output_fails(tmp_path):
-    deck = "* quiet\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(SickleError, match="wrote no out.txt"):
-        characterise.ngspice(deck, "quiet", tmp_path, ["out.txt"])
-
 
 def test_short_data_file_fails(tmp_path):
     path = tmp_path / "short.txt"
@@ -155,7 +144,7 @@ def test_short_data_file_fails(tmp_path):
 def test_resistor_reads_as_its_value_and_a_leak_fails(tmp_path):
     corner = Corner("ss_cold_lowres", "ss", 1.62, -40, "low", "low")
     plain = ".subckt dac6_sw_bot A B EN ENB VDD VSS\nr1 A B 1k\n.ends\n"
-    curves = characterise.on_resistance(corner, {"bot": plain}, tmp_path / "plain")
+    curves = characterise.on_resistance(corner, {"bot": plain}, Runner(tmp_path / "plain"))
     assert curves["bot"]["v"] == characterise.taps(1.62)
     assert curves["bot"]["ron_ohm"] == pytest.approx([1000.0] * len(characterise.taps(1.62)), rel=1e-6)
 
@@ -163,12 +152,12 @@ def test_resistor_reads_as_its_value_and_a_leak_fails(tmp_path):
     # 100 kohm to VSS takes 1 % of the 10 uA at 0.01 V, which the 1 %
     # tolerance lets through, and 2 % at 0.02 V, the first point past it.
     with pytest.raises(SickleError, match="switch bot at 0.02 V takes .* into A but passes"):
-        characterise.on_resistance(corner, {"bot": leaky}, tmp_path / "leaky")
+        characterise.on_resistance(corner, {"bot": leaky}, Runner(tmp_path / "leaky"))
 
 
 def test_sweep_matches_an_operating_point(tmp_path):
     corner = Corner("tt", "tt", 1.8, 27)
-    curves = characterise.on_resistance(corner, {"bot": netlist("bot")}, tmp_path / "sweep")
+    curves = characterise.on_resistance(corner, {"bot": netlist("bot")}, Runner(tmp_path / "sweep"))
     middle = round(0.9 / characterise.STEP_V)
     swept = curves["bot"]["ron_ohm"][middle]
     assert curves["bot"]["v"][middle] == pytest.approx(0.9)
@@ -191,7 +180,7 @@ def test_sweep_matches_an_operating_point(tmp_path):
 
 def test_off_current_matches_device_probes(tmp_path):
     text = netlist("out")
-    found = characterise.off_current(Corner("ff", "ff", 1.98, 85), {"out": text}, tmp_path / "cell", temps=(85,))
+    found = characterise.off_current(Corner("ff", "ff", 1.98, 85), {"out": text}, Runner(tmp_path / "cell"), temps=(85,))
     curve = found[85]["out"]
     cell_low, cell_high = -curve["ioff_bvdd_a"][0], curve["ioff_b0_a"][-1]
 
