@@ -5,7 +5,6 @@
 #     .venv/bin/python benches/fine4_nfet_open.py [build/signoff/dac6]
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,10 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sickle_tap import SickleError, kit, linearity, spec as spec_file  # noqa: E402
+from sickle_tap.runner import BENCH_FAILED, BENCH_INIT, Runner  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_lowres")
 MAIN_NFET = re.compile(r"^(X\S+) (x fy4 f4|f4 fy4 x) (\S+) sky130_fd_pr__nfet_01v8 .* w=4 l=0.15$", re.M)
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 
 
 def opened(netlist):
@@ -31,11 +30,7 @@ def run(source, folder):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text(opened((source / "cells.spice").read_text()))
-    shutil.copy(source / "run.sp", folder / "run.sp")
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    with open(folder / "run.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True,
-                       env={"SPICE_USERINIT_DIR": str(folder), "PATH": "/usr/local/bin:/usr/bin:/bin"}, timeout=600)
+    Runner(folder, init=BENCH_INIT, failed=BENCH_FAILED).run((source / "run.sp").read_text(), "run", ["dc.txt"])
     return linearity.read_sweep(folder / "dc.txt")
 
 

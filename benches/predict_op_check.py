@@ -6,7 +6,6 @@
 # header and extracted netlist it reuses (not part of CI):
 #     .venv/bin/python benches/predict_op_check.py [build/signoff/dac6/spec/predict/tt] [CODE]
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sickle_tap import SickleError, linearity  # noqa: E402
+from sickle_tap.runner import BENCH_FAILED, BENCH_INIT, Runner  # noqa: E402
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nunset ngbehavior\n"
 AGREE_V = 1e-6
 
 
@@ -49,13 +48,9 @@ def main(source="build/signoff/dac6/spec/predict/tt", code="28"):
     folder.mkdir(parents=True)
     shutil.copy(source / "header.spice", folder / "header.spice")
     shutil.copy(source / "cells.spice", folder / "cells.spice")
-    (folder / "op.sp").write_text(deck(code, vdd))
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                            env={"SPICE_USERINIT_DIR": str(folder), "PATH": "/usr/local/bin:/usr/bin:/bin"})
-    (folder / "op.log").write_text(result.stdout + result.stderr)
-    values = [line.split("=")[1] for line in result.stdout.splitlines() if line.strip().startswith("v(out) =")]
-    if result.returncode != 0 or len(values) != 1:
+    log = Runner(folder, init=BENCH_INIT, failed=BENCH_FAILED).run(deck(code, vdd), "op").log
+    values = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith("v(out) =")]
+    if len(values) != 1:
         raise SickleError(f"the operating point printed no v(out); see {folder / 'op.log'}")
     plain, swept = float(values[0]), float(sweep.out[code])
     gap = abs(plain - swept)

@@ -7,7 +7,6 @@
 #     .venv/bin/python benches/tran_step_check.py [build/signoff/dac6/spec/tran/ss_cold]
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,10 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sickle_tap import SickleError, build, design as design_file, settling  # noqa: E402
+from sickle_tap.runner import BENCH_FAILED, BENCH_INIT, Runner  # noqa: E402
 
 DIVISOR = 10
 AGREE = 0.02
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nunset ngbehavior\n"
 
 
 def ci_figure(folder):
@@ -55,11 +54,8 @@ def main(source="build/signoff/dac6/spec/tran/ss_cold"):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(source / "cells.spice", folder / "cells.spice")
-    (folder / "run.sp").write_text(title + "\n" + header(source) + rest)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    with open(folder / "run.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True,
-                       env={"SPICE_USERINIT_DIR": str(folder), "PATH": "/usr/local/bin:/usr/bin:/bin"}, timeout=3600)
+    runner = Runner(folder, init=BENCH_INIT, timeout=3600, failed=BENCH_FAILED)
+    runner.run(title + "\n" + header(source) + rest, "run", ["tran.txt"])
     times = settling.code_times(settling.read_wave(folder / "tran.txt"))
     if code not in times:
         raise SickleError(f"the check run did not measure code {code}")
@@ -74,5 +70,5 @@ def main(source="build/signoff/dac6/spec/tran/ss_cold"):
 if __name__ == "__main__":
     try:
         sys.exit(main(*sys.argv[1:]))
-    except (SickleError, subprocess.CalledProcessError) as error:
+    except SickleError as error:
         sys.exit(f"tran_step_check: {error}")

@@ -15,7 +15,7 @@ from tqdm import tqdm
 from . import ROOT, SickleError, build, characterise, design as design_file, divider, kit, linearity, settling, size
 from . import spec as spec_file
 from .cells import cells as registry
-from .runner import BENCH_FAILED, Runner
+from .runner import BENCH_FAILED, BENCH_INIT, Runner
 
 # ==================================================================
 # Search ranges around the design as it stands
@@ -36,9 +36,6 @@ TIE = 1e-3                     # binding margins closer than this share of a lim
 # Decks
 # ==================================================================
 
-# signoff's start-up lines for its benches, with ngbehavior left unset
-# as signoff/dac6.toml asks
-INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10")
 DC_DECK = ROOT / "benches" / "dc.sp"
 BENCHES = ("dc", "tran")
 OUTPUTS = {"dc": "dc.txt", "tran": "tran.txt"}
@@ -531,7 +528,7 @@ def main(spec_path, design_path, curves_path, trials, seed, workers, folder="bui
     design = design_file.load(design_path)
     curves = characterise.read(curves_path, spec)
     chosen_corners = None if corners is None else [spec.corner(name) for name in corners]
-    runner = Runner(folder, workers, init=INIT, failed=BENCH_FAILED)
+    runner = Runner(folder, workers, init=BENCH_INIT, failed=BENCH_FAILED)
     refine = Refine(spec, design, curves, runner, chosen_corners, benches)
     command = f"sickle-tap refine --trials {trials} --seed {seed} --workers {workers}"
     report_path = Path(report_path or Path(design_path).with_name("refine_trials.csv"))

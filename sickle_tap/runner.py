@@ -16,6 +16,10 @@ from . import SickleError
 TIMEOUT_S = 600
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set rndseed=1")
 
+# signoff's start-up lines for its benches, with ngbehavior left unset
+# as signoff/dac6.toml asks
+BENCH_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10")
+
 # A characterisation deck must solve at once. A bench deck that
 # retries a code on its own (the dc bench) may pass through a failed
 # op on the way, so only errors that void the run count there.

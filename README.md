@@ -14,7 +14,7 @@ The tests are run as follows.
 
     make test
 
-Both commands create the virtual environment in .venv and install the package and its Python packages (numpy, scipy, optuna, Jinja2, spicelib, matplotlib and pytest from PyPI) before they start. All of these are served under their own names, so no substitute is used. matplotlib draws the datasheet's plots and those of the studies under doc/.
+Both commands create the virtual environment in .venv and install the package and its Python packages (numpy, scipy, optuna, Jinja2, spicelib, tqdm, matplotlib and pytest from PyPI) before they start. All of these are served under their own names, so no substitute is used. spicelib runs every batch ngspice run of the tool, optuna drives the refine step, tqdm shows its progress, and matplotlib draws the datasheet's plots and those of the studies under doc/.
 
 ## 2. Sign-off
 
@@ -43,6 +43,7 @@ The steps of the flow are subcommands of `sickle-tap`, as given in the following
 |---|---|---|
 | Characterise | `sickle-tap characterise` | switch curves per corner, build/characterise/switches.json |
 | Size | `sickle-tap size` | designs/dac6/design.toml |
+| Refine | `sickle-tap refine --trials N --seed S --workers W` | designs/dac6/design.toml with a [refine] table, and designs/dac6/refine_trials.csv, one line a trial |
 | Estimate | `sickle-tap estimate` | nothing; prints the settling estimate of the design as it stands at each corner |
 | Build | `sickle-tap build` | cells/*.spice, benches/switch.sp, benches/tran.sp, build/tcl, build/gds, build/views/dac6.sym, build/views/dac6.lef |
 | Views | `make views` | views/dac6.sym (xschem symbol) and views/dac6.lef (LEF abstract), copied from build/views |
@@ -54,6 +55,10 @@ The steps of the flow are subcommands of `sickle-tap`, as given in the following
 The design file, the cell netlists, the switch bench and the tran bench are generated and committed. After a change of the equations, `make size build` regenerates them. Sizing scales the characterised curves of the unit switch cells to the widths that it chooses, so `make size` is repeated until the design file no longer changes.
 
 Sizing searches K, the fine string's width, the number of unit cells of each bottom and top switch at its own tap, and the widths of the fine and output switches together. It judges each candidate by the estimate of every binding row (mismatch, settling, area and output leakage, "DAC6 settling and output leakage", Section 2), within a fixed count of candidates, and prints its progress. It writes the candidate whose largest share of its allowance is least, and writes nothing where that share is over 1. A run takes about 4 minutes on one core.
+
+The refine step starts from the design file as it stands and runs exactly N trials of optuna's TPE sampler with the given seed, the design itself being the first. Each trial varies Ra (95 % to 140 % of the design's), K, the fine string's width, the unit count of every bottom and top switch and the widths of the fine and output switches, within the ranges stated at the head of sickle_tap/refine.py. It writes the trial's schematic netlists with the build step's templates and runs, at every corner of the specification table, the dc bench's deck and a tran deck of the four slowest codes of the settling estimate, at most W ngspice runs at once, each worker in its own folder under build/refine. Mismatch is the dc figure plus 5 sigma from the equations, the area is the box estimate, and the leakage is the characterised output switch at ff and 85 C. A trial scores the smallest margin, as a share of the limit, over the binding rows of the table; the stretch rows break ties only between trials that meet every binding row. A trial that breaks a sizing rule (output leakage, the capacitance of OUT, the Rb budget), or whose run fails, times out or leaves a figure missing or unreadable, scores minus infinity with its reason, and the search goes on. The prediction and model rows compare the tool with the extracted block and are not scored. The best trial is written to the design file with a [refine] table, [first_cut] is kept, and nothing is written where no trial meets every binding row. `make refine` runs 40 trials with seed 1 after the characterise step, and doc/dac6_refine.md records the run behind the committed design.
+
+Every ngspice run of the tool, from the characterise step, the refine step, the predict and model benches and the study scripts in benches/, goes through one runner (sickle_tap/runner.py) built on spicelib's ngspice simulator and run queue. The signoff benches keep their own decks.
 
 The block's own top cell, dac6, holds the resistor array, the switch row in one deep n-well, the two decoders and the HIZ_N driver, all generated from the design file. The dc bench (benches/dc.sp, hand-written) solves each of the 64 codes from gmin stepping, solves a code that lands on a false solution again by a tran that ramps the code from the last code solved and then by source stepping, and its post script, benches/dc.py, prints the INL, DNL, missing-code and supply-current figures. A table that still holds a false solution is refused with the code named, and no figure is printed. benches/dc_draw.py counts the retries and refusals of a mismatch draw of `signoff sim` outside CI. A sweep written by that bench, such as build/signoff/dac6/spec/dc/tt/dc.txt, can be read code by code with `sickle-tap linearity`.
 
