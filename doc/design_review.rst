@@ -9,7 +9,7 @@ DAC6 design review table
 1. Sources
 ==========
 
-The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, R13 to R15 while the prediction was built, R16 from a mismatch draw of the dc bench run outside CI, R17 from the DRC and LVS of the resized block, and R18 and R19 from its tran bench, each by the run or test that the row names. Findings T1 to T5 come from the review of the revised settling design, "DAC6 plan design review", Section 4, which worked from the sizing step's estimate. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
+The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, R13 to R15 while the prediction was built, R16 from a mismatch draw of the dc bench run outside CI, R17 from the DRC and LVS of the resized block, R18 and R19 from its tran bench, and R20 to R22 while the refine step was built, each by the run or test that the row names. Findings T1 to T5 come from the review of the revised settling design, "DAC6 plan design review", Section 4, which worked from the sizing step's estimate. Findings W1 to W5 come from the review of the wire-resistance, model and budget revision, "DAC6 plan design review", Section 6. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
 
 2. Findings
 ===========
@@ -60,8 +60,8 @@ The findings, their fixes and their coverage are listed in the following table.
      - The optimiser trades a binding row for a stretch row.
      - Maximising the smallest margin over all rows raises Ra until settling fails at ss_cold.
      - medium
-     - Binding rows only are scored, and stretch rows break ties.
-     - Not built yet. The refine step is pending (plan:step:refine).
+     - The refine step (sickle_tap/refine.py) scores a trial by its smallest margin over the binding rows of the table, each as a share of its limit, to 0.001 of a limit. The stretch rows break ties only between trials that meet every binding row. A trial whose run fails, times out, or leaves a figure missing or unreadable scores minus infinity with its reason, and the search goes on.
+     - tests/test_refine.py: a binding margin against a stretch margin in both orders, unequal smallest margins in both orders, a tie broken by a stretch row only where every binding row is met, a trial with a missing figure that loses to a trial that misses its rows, a garbled line of a dc sweep that fails its trial, and a failed run that scores minus infinity while the search runs on. The full refine of "DAC6 refine", Section 2.
    * - 7
      - The worst switch-to-string crossing was not a corner.
      - At ss, -40 C, 1.62 V and low resistance a W = 6.4 um switch reaches 0.283 LSB DNL.
@@ -206,6 +206,24 @@ The findings, their fixes and their coverage are listed in the following table.
      - medium
      - The bench integrates by Gear (commit 2d48468), which reads the same code at 510.9 ns at 20 ns steps and 516.1 ns at 2 ns, and keeps its run time.
      - The time-step check of "DAC6 settling and output leakage", Section 4, on run R-TRAN (565.1 ns against 571.7 ns at ss_cold, 1.2 % apart).
+   * - R20
+     - spicelib ran another ngspice than the one on PATH, under its own compatibility mode.
+     - tests/test_predict.py runs the predict bench with a stand-in ngspice first on PATH. Once the bench ran through spicelib, the stand-in was passed over for /usr/local/bin/ngspice, and spicelib put -D ngbehavior=kiltpsa on every command line, which overrides the run folder's .spiceinit (hsa for the characterisation decks, none for the benches).
+     - medium
+     - The runner's simulator (sickle_tap/runner.py) is spicelib's NGspiceSimulator with the executable taken from PATH and no compatibility switch.
+     - tests/test_predict.py (the stand-in's false sweep is refused), tests/test_runner.py (the characterise step's curves equal those of the earlier runner within ngspice's reltol and abstol).
+   * - R21
+     - With Ra fixed, the refine's score could not move.
+     - The first two trials of a refine over K, the fine width, the unit counts and the switch widths scored 0.0834 and 0.0831, both set by idd_tc at ff_hot (22.9 uA against 25 uA), a figure of Ra alone. Every trial of that search would tie to within the leakage of its switches.
+     - medium
+     - Ra is a parameter of the refine, from 95 % to 140 % of the design's, as the plan's optimiser lists it (sickle-tap architecture, Section 4.1), so that current, settling, DNL and area margins are traded against each other.
+     - The full refine of "DAC6 refine", Section 2.
+   * - R22
+     - A refine trial could break a sizing rule that only a project row of the sign-off holds.
+     - Trials 3 and 4 of a first full refine drew the output switch at 16 um, since 14.5 um and 15 um round up to whole steps of its four fingers, and its drain and wiring came to an estimated 41.9 fF against the 40 fF that sizing keeps under the c_out row. Both trials were refused by the rule, spent in vain.
+     - low
+     - The output switch's range ends where its estimated drain capacitance, at the width drawn in whole finger steps, reaches that allowance, and a trial that breaks a sizing rule (output switch leakage at ff and 85 C, the capacitance of OUT, the Rb budget over the tap sweep) fails with its reason.
+     - tests/test_refine.py (leakage, c_out and the widest bottom group each just inside and just past its rule; the output switch's range ends at 14 um for the committed 12 um by 24 um switch, since 14.5 um is drawn as 16 um in its four fingers; a trial under the K bound fails with its reason and runs no deck), the c_out and sw_rb rows of signoff/dac6.toml at every corner.
    * - T1
      - The lowest K of the revised design's first table could not be built.
      - At K = 7.5 the compensation leaves r7 = Ra (K - 7) / 8 - (Rb + Rt), about 1.0 kohm less the switches, while the shortest 0.69 um xhigh_po unit is 1,575 ohm. With the first block's bottom and top switches the dnl row at ss_cold_lowres then reads 0.37 LSB.
@@ -236,6 +254,36 @@ The findings, their fixes and their coverage are listed in the following table.
      - medium
      - The stage table of doc/ci_budget.md is restated from the measured times of the CI run of the resized block, with the samples at ss_cold_lowres on their own line.
      - .ci/run prints the time of each stage, and doc/ci_budget.md gives them.
+   * - W1
+     - A plain continuation of the dc deck lands on false branches, so the CI budget did not close.
+     - `dc vcode 0 63 1` in place of the op loop gave false codes at tt (8, 9, 40, 56), ss_cold (21 to 63) and ff_hot (16, 17, 32 to 63); with a 1.7 s retry for each, a ss_cold run costs about 82 s against 16 s.
+     - high
+     - Not built yet. A deck that re-seeds each code from the last true solution, timed with its retries at ss_cold and ff_hot, is the plan's fix.
+     - None yet; plan:mc_corners stands in signoff/pending.
+   * - W2
+     - The wire-resistance reading blamed the straps for what the fine branch's wiring does.
+     - The codes at coarse taps move linearly (53 ohm at VP, 17.5 ohm at VN), while each segment droops a further 0.0028 LSB a step from 251 ohm to 326 ohm of uncompensated wiring in FB, FT and the coarse tap wires.
+     - high
+     - Not built yet. Straps at VP and VN, the drawn fine-branch wiring subtracted from r7, and the dc rows signed off on an RC extraction (the locked dac6_rc.limits.toml, copied into signoff/) are the plan's fix.
+     - None yet; plan:rc_signoff stands in signoff/pending.
+   * - W3
+     - No off-current grid exists for the model's high-impedance current at 85 C at three of four processes.
+     - At 85 C the block draws 216 pA at tt, 69 pA at ss and 713 pA at ff, and no grid of another temperature or process comes within a factor of 2. The bench compares magnitudes apart, so a model of the wrong sign passes.
+     - medium
+     - Not built yet. Two-sided grids at 85 C and 125 C at every process, a model that holds them, and a signed comparison point by point are the plan's fix.
+     - None yet. The model row runs at tt only, as the table names.
+   * - W4
+     - The trim bench runs the block below the supply range, where DNL misses its row.
+     - At VP = VDD = 1.55 V the dc deck reads DNL 0.294 LSB at ss_cold_lowres and 0.214 LSB at ss_cold, on the step from code 39.
+     - medium
+     - Not built yet; the calibration step adds dc rows at the trip supply.
+     - None yet; bod:calibration stands in signoff/pending.
+   * - W5
+     - The refine step's reproducibility test did not fit its budget line.
+     - One trial at four corners costs about 408 s of core time on the extracted block, so two refines of even one trial take 6.8 min on 2 cores.
+     - medium
+     - The test runs a dc-only objective at tt with one worker, 3 trials twice, on the schematic; the rule that a full trial runs every corner with both decks is a unit test of the corner list.
+     - tests/test_refine.py (three trials give the same best trial twice; a trial runs the dc and tran decks at every corner of the table). Its measured time is in doc/ci_budget.md.
 
 3. Run R-DC
 ===========

@@ -232,6 +232,15 @@ def describe(params):
             f"fine switch {params['fine_n_w_um']:g} um, output switch {params['out_n_w_um']:g} um")
 
 
+def c_out_ff(out):
+    """OUT apart from the load as sizing estimates it: the output switch's drain and OUT's own wiring."""
+    return divider.JUNCTION_F_PER_UM * (out["n_w_um"] + out["p_w_um"]) * 1e15 + size.OUT_WIRE_FF
+
+
+def c_out_allowed():
+    return size.C_OUT_SHARE * size.OUT_NET_FF
+
+
 class Refine:
     """One refine: the starting design, the switch curves, the runner and the scored rows."""
 
@@ -249,20 +258,18 @@ class Refine:
         self.start = {name: table for name, table in design.items() if name not in ("refine",)}
         self.params = parameters(design)
         self.drawn = {name: dict(table) for name, table in design["switch"].items()}
+        self.tallest = size.tallest_fingers(self.drawn)
         self.bounds = ranges(self.params)
 
-        # The output switch's range ends where its drain reaches the
-        # c_out allowance, with the pfet in the design's ratio.
-        out = self.drawn["out"]
-        per_um = divider.JUNCTION_F_PER_UM * 1e15 * (1 + out["p_w_um"] / out["n_w_um"])
-        widest = (size.C_OUT_SHARE * size.OUT_NET_FF - size.OUT_WIRE_FF) / per_um
+        # The output switch's range ends where its drain, drawn in whole
+        # finger steps, reaches the c_out allowance.
         kind, low, high, step = self.bounds["out_n_w_um"]
-        high = min(high, math.floor(widest / step) * step)
+        while high > low and c_out_ff(size.resized(self.drawn["out"], high, self.tallest)) > c_out_allowed():
+            high -= step
         if high < self.params["out_n_w_um"]:
             raise SickleError(f"the output switch of {self.params['out_n_w_um']:g} um already holds more than the "
-                              f"c_out allowance of {size.C_OUT_SHARE * size.OUT_NET_FF:g} fF")
+                              f"c_out allowance of {c_out_allowed():g} fF")
         self.bounds["out_n_w_um"] = (kind, low, high, step)
-        self.tallest = size.tallest_fingers(self.drawn)
         self.coarse = {"width_um": design["resistor"]["width_um"], "unit_length_um": design["resistor"]["unit_length_um"]}
         self.ra = design["string"]["ra_ohm"]
         self.leak_a = size.out_leakage(curves)
@@ -306,11 +313,9 @@ class Refine:
         if figures["leak.leak_na"] > size.OUT_LEAK_BUDGET_A * 1e9:
             raise SickleError(f"the output switch leaks {figures['leak.leak_na']:.2f} nA at ff and 85 C, over the "
                               f"{size.OUT_LEAK_BUDGET_A * 1e9:g} nA that sizing allows")
-        out = design["switch"]["out"]
-        c_out = divider.JUNCTION_F_PER_UM * (out["n_w_um"] + out["p_w_um"]) * 1e15 + size.OUT_WIRE_FF
-        if c_out > size.C_OUT_SHARE * size.OUT_NET_FF:
-            raise SickleError(f"OUT holds an estimated {c_out:.1f} fF, over the {size.C_OUT_SHARE * size.OUT_NET_FF:g} fF "
-                              "that sizing allows")
+        c_out = c_out_ff(design["switch"]["out"])
+        if c_out > c_out_allowed():
+            raise SickleError(f"OUT holds an estimated {c_out:.1f} fF, over the {c_out_allowed():g} fF that sizing allows")
         widest = max(design["switch"]["bot"]["per_tap"])
         rb = size.worst_resistance(self.curves, self.spec.corners, "bot", [0.0, 1.0]) / widest
         if rb > size.RB_BUDGET_OHM:
@@ -495,6 +500,33 @@ def write_report(path, refine, trials, command):
         writer.writeheader()
         writer.writerows(rows)
     return path
+
+# ==================================================================
+# Margins of a signoff run
+# ==================================================================
+
+
+def run_margins(run, spec):
+    """{row: (margin, where, value)} of every binding row of the table in a signoff run's spec/values.csv, at
+    its worst corner or sample, and the name of the row of the smallest margin. A row that the run does
+    not hold, or holds unmeasured anywhere, fails."""
+    from . import datasheet
+    found = datasheet.values(run)
+    margins = {}
+    for row in spec.binding():
+        entries = [(where, value) for name, where, value, _ in found if name == row.name]
+        if not entries:
+            raise SickleError(f"{run}: the run holds no figure of row {row.name}")
+        unmeasured = [where for where, value in entries if value is None]
+        if unmeasured:
+            raise SickleError(f"{run}: row {row.name} is not measured at {', '.join(unmeasured)}")
+        scored = []
+        for where, value in entries:
+            share = margin(row, value)
+            scored.append((math.inf if share is None else share, where, value))
+        margins[row.name] = min(scored, key=lambda item: item[0])
+    return margins, min(margins, key=lambda name: margins[name][0])
+
 
 # ==================================================================
 # Design file record

@@ -1,13 +1,14 @@
 # ------------------------------------------------------------------
 # test_refine.py   refine step: scoring, trials and reproducibility
 # ------------------------------------------------------------------
+import copy
 import math
 import shutil
 
 import pytest
 
 from conftest import CASES, SPEC
-from sickle_tap import SickleError, characterise, design as design_file, refine, spec as spec_file
+from sickle_tap import SickleError, characterise, design as design_file, divider, refine, size, spec as spec_file
 from sickle_tap.runner import Run, RunFailed
 from sickle_tap.spec import Row
 
@@ -268,3 +269,102 @@ def test_three_trials_give_the_same_best_trial_twice(spec, tmp_path):
         assert written["refine"]["chosen_trial"] == found.number and written["refine"]["seed"] == 7
         chosen.append((found.number, found.params, found.score.binding, written["string"], written["switch"]))
     assert chosen[0] == chosen[1]
+
+
+# ==================================================================
+# Sizing rules of a trial
+# ==================================================================
+
+
+def test_a_trial_past_a_sizing_rule_is_refused(spec, tmp_path):
+    stand = stand_refine(spec, tmp_path)
+    design, found = stand.design(stand.params)
+    figures = stand.equations(design, found)
+    stand.rules(design, figures)
+
+    # Output leakage at ff and 85 C against the 5 nA budget
+    with pytest.raises(SickleError, match="leaks 5.01 nA"):
+        stand.rules(design, dict(figures, **{"leak.leak_na": 5.01}))
+    stand.rules(design, dict(figures, **{"leak.leak_na": 4.99}))
+
+    # OUT's drain and wiring against 80 % of the c_out row, the pfet at
+    # twice the nfet: 0.7 fF/um x 3 W + 8.3 fF
+    out = design["switch"]["out"]
+    for width, refused in ((15.0, False), (15.2, True)):
+        wide = copy.deepcopy(design)
+        wide["switch"]["out"].update(n_w_um=width, p_w_um=2 * width)
+        c_out = divider.JUNCTION_F_PER_UM * 3 * width * 1e15 + 8.3
+        assert (c_out > 40.0) == refused
+        if refused:
+            with pytest.raises(SickleError, match=f"{c_out:.1f} fF, over the 40 fF"):
+                stand.rules(wide, figures)
+        else:
+            stand.rules(wide, figures)
+    assert out["n_w_um"] == 12.0
+
+    # The widest bottom group over the tap sweep against the Rb budget
+    sweep = size.worst_resistance(stand.curves, spec.corners, "bot", [0.0, 1.0])
+    narrow = copy.deepcopy(design)
+    units = math.ceil(sweep / 3000.0)
+    narrow["switch"]["bot"]["per_tap"] = [1] * 7 + [units]
+    stand.rules(narrow, figures)
+    narrow["switch"]["bot"]["per_tap"] = [1] * 7 + [units - 1]
+    with pytest.raises(SickleError, match="3000 ohm Rb budget"):
+        stand.rules(narrow, figures)
+
+
+def test_the_output_switch_range_ends_at_the_c_out_allowance(spec, tmp_path):
+    # The 12 um switch is drawn in 4 fingers, so 14.5 um is drawn as
+    # 16 um, whose drain and wiring come to 41.9 fF against 40 fF
+    stand = stand_refine(spec, tmp_path)
+    kind, low, high, step = stand.bounds["out_n_w_um"]
+    assert (kind, low, high, step) == ("float", 6.0, 14.0, 0.5)
+    for width, drawn in ((14.0, 14.0), (14.5, 16.0)):
+        table = size.resized(stand.drawn["out"], width, stand.tallest)
+        assert table["n_w_um"] == drawn
+        assert (refine.c_out_ff(table) > refine.c_out_allowed()) == (width > high)
+
+
+# ==================================================================
+# Margins of a signoff run
+# ==================================================================
+
+HELD = {"dnl": 0.1, "dnl_mc": 0.1, "missing_codes": 0, "inl": 0.2, "inl_mc": 0.2, "idd": 20.0, "idd_tc": 20.0,
+        "settling": 500.0, "settling_tc": 600.0, "leakage": 1.0, "area": 18000.0, "prediction": 0.01, "model": 0.01}
+
+
+def values_file(folder, figures, extra=()):
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"{name},tt,{value},,extracted" for name, value in figures.items()]
+    lines += list(extra)
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_the_smallest_margin_of_a_run_in_either_order(spec, tmp_path):
+    for first, second in ((0.15, 0.2), (0.2, 0.15)):
+        run = values_file(tmp_path / f"{first}", dict(HELD, dnl=first, dnl_mc=second))
+        margins, name = refine.run_margins(run, spec)
+        assert name == ("dnl" if first > second else "dnl_mc")
+        assert margins[name][0] == pytest.approx(0.2)
+    assert margins["missing_codes"][0] == math.inf
+
+
+def test_a_run_just_past_a_limit_has_a_negative_margin(spec, tmp_path):
+    run = values_file(tmp_path, HELD, ["inl_mc,tt sample 3,0.5001,LSB,extracted", "inl_mc,tt sample 4,0.4,LSB,extracted"])
+    margins, name = refine.run_margins(run, spec)
+    assert name == "inl_mc" and margins["inl_mc"][1] == "tt sample 3" and margins["inl_mc"][0] < 0
+    run = values_file(tmp_path / "missing", dict(HELD, missing_codes=1))
+    assert refine.run_margins(run, spec)[1] == "missing_codes"
+
+
+def test_a_run_without_a_row_or_its_value_fails(spec, tmp_path):
+    held = dict(HELD)
+    del held["leakage"]
+    with pytest.raises(SickleError, match="no figure of row leakage"):
+        refine.run_margins(values_file(tmp_path / "absent", held), spec)
+    with pytest.raises(SickleError, match="row leakage is not measured at tt"):
+        refine.run_margins(values_file(tmp_path / "empty", held, ["leakage,tt,,nA,extracted"]), spec)
+    with pytest.raises(SickleError, match="is not a number"):
+        refine.run_margins(values_file(tmp_path / "garbled", held, ["leakage,tt,1.2.3,nA,extracted"]), spec)

@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------
+# dac6_refine.py   tables of "DAC6 refine" from a refine and two runs
+# ------------------------------------------------------------------
+# Run after `sickle-tap refine` and a `signoff run` of the first cut and
+# of the refined design (not part of CI):
+#     .venv/bin/python doc/dac6_refine.py FIRST_RUN REFINED_RUN [TRIALS_CSV]
+import csv
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sickle_tap import SickleError, datasheet, design as design_file, refine, spec as spec_file  # noqa: E402
+
+SPEC = ROOT / "signoff" / "dac6.limits.toml"
+DESIGN = ROOT / design_file.DEFAULT_PATH
+
+
+def trials(path):
+    with open(path, newline="") as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def shown(value, digits=4):
+    if value is None or value == "":
+        return "-"
+    value = float(value)
+    if math.isinf(value):
+        return "none" if value > 0 else "-inf"
+    return f"{value:.{digits}g}"
+
+
+def first_against_refined(spec, rows, chosen):
+    """Each scored row's schematic figure at its worst corner, trial 0 against the chosen trial."""
+    first = rows[0]
+    picked = rows[chosen]
+    print("| Row | Limit | First cut (trial 0) | Refined (trial %d) |" % chosen)
+    print("|---|---:|---:|---:|")
+    for row in spec.rows:
+        if row.name not in first:
+            continue
+        limit = f"{'at most' if row.max is not None else 'at least'} {row.max if row.max is not None else row.min:g}"
+        mark = " (stretch)" if row.stretch else ""
+        print(f"| {row.name}{mark} | {limit} {row.unit} | {shown(first[row.name])} | {shown(picked[row.name])} |")
+    print(f"| smallest binding margin | | {shown(first['binding_margin'], 3)} ({first['binding_at']}) | "
+          f"{shown(picked['binding_margin'], 3)} ({picked['binding_at']}) |")
+
+
+def schematic_against_extracted(spec, design, run):
+    """The refined design's schematic figure of each row at each corner beside the extracted block's."""
+    found = datasheet.values(run)
+    record = design["refine"]["corner"]
+    print("| Row | Corner | Schematic | Extracted | Extracted minus schematic |")
+    print("|---|---|---:|---:|---:|")
+    for row in spec.rows:
+        key = row.figure + refine.SIGMA if row.samples else row.figure
+        if key not in refine.NAMES:
+            continue
+        for corner in spec.corners:
+            if row.corners and corner.name not in row.corners:
+                continue
+            schematic = record.get(corner.name, {}).get(refine.NAMES[key])
+            entries = [value for name, where, value, _ in found
+                       if name == row.name and where.split()[0] == corner.name and value is not None]
+            if not entries:
+                continue
+            extracted = (max if row.max is not None else min)(entries)
+            difference = "-" if schematic is None else shown(extracted - schematic)
+            print(f"| {row.name} | {corner.name} | {shown(schematic)} | {shown(extracted)} | {difference} |")
+
+
+def margins(spec, first_run, refined_run):
+    first, first_name = refine.run_margins(first_run, spec)
+    refined, refined_name = refine.run_margins(refined_run, spec)
+    print("| Row | First cut, margin (where) | Refined, margin (where) |")
+    print("|---|---:|---:|")
+    for name in first:
+        print(f"| {name} | {shown(first[name][0], 3)} ({first[name][1]}) | "
+              f"{shown(refined[name][0], 3)} ({refined[name][1]}) |")
+    print(f"| smallest | {shown(first[first_name][0], 3)} ({first_name}) | "
+          f"{shown(refined[refined_name][0], 3)} ({refined_name}) |")
+
+
+def main(first_run, refined_run, report=None):
+    spec = spec_file.load(SPEC)
+    design = design_file.load(DESIGN)
+    if "refine" not in design:
+        raise SickleError(f"{DESIGN} holds no [refine] table")
+    rows = trials(report or ROOT / design["refine"]["report"])
+    print("## first cut against refined, schematic\n")
+    first_against_refined(spec, rows, design["refine"]["chosen_trial"])
+    print("\n## refined, schematic against extracted\n")
+    schematic_against_extracted(spec, design, Path(refined_run))
+    print("\n## margins on the extracted block\n")
+    margins(spec, Path(first_run), Path(refined_run))
+
+
+if __name__ == "__main__":
+    try:
+        main(*sys.argv[1:])
+    except SickleError as error:
+        sys.exit(f"dac6_refine: {error}")
