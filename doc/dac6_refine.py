@@ -7,6 +7,7 @@
 import csv
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from sickle_tap import SickleError, datasheet, design as design_file, refine, spec as spec_file  # noqa: E402
 
 SPEC = ROOT / "signoff" / "dac6.limits.toml"
+CONFIG = ROOT / "signoff" / "dac6.toml"
 DESIGN = ROOT / design_file.DEFAULT_PATH
 
 
@@ -72,9 +74,16 @@ def schematic_against_extracted(spec, design, run):
             print(f"| {row.name} | {corner.name} | {shown(schematic)} | {shown(extracted)} | {difference} |")
 
 
-def margins(spec, first_run, refined_run):
-    first, first_name = refine.run_margins(first_run, spec)
-    refined, refined_name = refine.run_margins(refined_run, spec)
+def project_rows():
+    """The project's own rows of signoff/dac6.toml."""
+    entries = tomllib.loads(CONFIG.read_text()).get("spec", [])
+    return [spec_file.Row(entry["name"], entry["figure"], entry.get("max"), entry.get("min"), entry.get("unit", ""),
+                          entry.get("samples", 0), False, tuple(entry.get("corners", ()))) for entry in entries]
+
+
+def margins(rows, first_run, refined_run):
+    first, first_name = refine.run_margins(first_run, rows)
+    refined, refined_name = refine.run_margins(refined_run, rows)
     print("| Row | First cut, margin (where) | Refined, margin (where) |")
     print("|---|---:|---:|")
     for name in first:
@@ -94,8 +103,10 @@ def main(first_run, refined_run, report=None):
     first_against_refined(spec, rows, design["refine"]["chosen_trial"])
     print("\n## refined, schematic against extracted\n")
     schematic_against_extracted(spec, design, Path(refined_run))
-    print("\n## margins on the extracted block\n")
-    margins(spec, Path(first_run), Path(refined_run))
+    print("\n## margins on the extracted block, binding rows of the table\n")
+    margins(spec.binding(), Path(first_run), Path(refined_run))
+    print("\n## margins on the extracted block, project rows\n")
+    margins(project_rows(), Path(first_run), Path(refined_run))
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ DAC6 design review table
 1. Sources
 ==========
 
-The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, R13 to R15 while the prediction was built, R16 from a mismatch draw of the dc bench run outside CI, R17 from the DRC and LVS of the resized block, R18 and R19 from its tran bench, and R20 to R22 while the refine step was built, each by the run or test that the row names. Findings T1 to T5 come from the review of the revised settling design, "DAC6 plan design review", Section 4, which worked from the sizing step's estimate. Findings W1 to W5 come from the review of the wire-resistance, model and budget revision, "DAC6 plan design review", Section 6. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
+The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, R13 to R15 while the prediction was built, R16 from a mismatch draw of the dc bench run outside CI, R17 from the DRC and LVS of the resized block, R18 and R19 from its tran bench, and R20 to R23 while the refine step was built and run, each by the run or test that the row names. Findings T1 to T5 come from the review of the revised settling design, "DAC6 plan design review", Section 4, which worked from the sizing step's estimate. Findings W1 to W5 come from the review of the wire-resistance, model and budget revision, "DAC6 plan design review", Section 6. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
 
 2. Findings
 ===========
@@ -224,6 +224,12 @@ The findings, their fixes and their coverage are listed in the following table.
      - low
      - The output switch's range ends where its estimated drain capacitance, at the width drawn in whole finger steps, reaches that allowance, and a trial that breaks a sizing rule (output switch leakage at ff and 85 C, the capacitance of OUT, the Rb budget over the tap sweep) fails with its reason.
      - tests/test_refine.py (leakage, c_out and the widest bottom group each just inside and just past its rule; the output switch's range ends at 14 um for the committed 12 um by 24 um switch, since 14.5 um is drawn as 16 um in its four fingers; a trial under the K bound fails with its reason and runs no deck), the c_out and sw_rb rows of signoff/dac6.toml at every corner.
+   * - R23
+     - The refine's decks solved some schematic netlists to NaN.
+     - Trial 12 of the full refine at commit ed5a58f (an output switch of 6 um in 4 fingers) failed op at every code of the dc deck at all four corners, each node at NaN, and the runs were ended at the 600 s limit. The decks ran under signoff's start-up lines, without HSPICE compatibility, where the kit's cards evaluate an nfet_01v8 of 6 um in 4 fingers (or in 3 or 5) to NaN, while 6 um in 2 fingers solves. The extracted netlists give every finger as a device of its own, so the benches on the layout are not affected.
+     - high
+     - The refine's decks run under the characterisation's start-up lines (ngbehavior=hsa). Trial 12's dc deck then solves at tt in 26 s with no retry, and the first cut's schematic sweep at tt agrees with the one without HSPICE compatibility within 2e-7 LSB at every code.
+     - tests/test_runner.py (6 um in 4 fingers solves under the tool's start-up lines and is refused under signoff's), the second full refine of "DAC6 refine", Section 2.
    * - T1
      - The lowest K of the revised design's first table could not be built.
      - At K = 7.5 the compensation leaves r7 = Ra (K - 7) / 8 - (Rb + Rt), about 1.0 kohm less the switches, while the shortest 0.69 um xhigh_po unit is 1,575 ohm. With the first block's bottom and top switches the dnl row at ss_cold_lowres then reads 0.37 LSB.

@@ -15,7 +15,7 @@ from tqdm import tqdm
 from . import ROOT, SickleError, build, characterise, design as design_file, divider, kit, linearity, settling, size
 from . import spec as spec_file
 from .cells import cells as registry
-from .runner import BENCH_FAILED, BENCH_INIT, Runner
+from .runner import BENCH_FAILED, SPICEINIT, Runner
 
 # ==================================================================
 # Search ranges around the design as it stands
@@ -241,6 +241,24 @@ def c_out_allowed():
     return size.C_OUT_SHARE * size.OUT_NET_FF
 
 
+# Nets of the top cell that the layout routes, which the sizing
+# estimate gives size.WIRE_FF of wiring each; OUT gets its own wiring,
+# size.OUT_WIRE_FF, beside the output switch's drain.
+ROUTED = ("C1", "C2", "C3", "C4", "C5", "C6", "C7", "C8", "FB", "F1", "F2", "F3", "F4", "F5", "F6", "F7", "FT", "X")
+
+
+def wiring(netlist):
+    """The schematic netlists with the sizing estimate's wiring on the routed nets of the top cell, for
+    the tran deck. Without it the schematic settled 16 % to 19 % faster than the extracted block."""
+    end = ".ends dac6\n"
+    if netlist.count(end) != 1:
+        raise SickleError("the trial's netlist has no single end of the dac6 subcircuit to add its wiring to")
+    lines = ["* Wiring allowance of the refine step's tran deck"]
+    lines += [f"CW{net} {net} VSS {size.WIRE_FF:g}f" for net in ROUTED]
+    lines.append(f"CWOUT OUT VSS {size.OUT_WIRE_FF:g}f")
+    return netlist.replace(end, "\n".join(lines) + "\n" + end)
+
+
 class Refine:
     """One refine: the starting design, the switch curves, the runner and the scored rows."""
 
@@ -335,14 +353,17 @@ class Refine:
     def decks(self, number, design, estimates):
         """(corner, bench, deck) of every run of a trial."""
         netlist = "\n".join(cell.schematic for cell in registry(design))
+        wired = wiring(netlist)
         hold = build.hold_for(max(figures["settle_ns"] for figures in estimates.values()))
         found = []
         for corner in self.corners:
-            head = [*characterise.models(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", netlist]
+            models = [*characterise.models(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
             for bench in self.benches:
                 if bench == "dc":
+                    head = [*models, netlist]
                     body = DC_DECK.read_text().split("\n")
                 else:
+                    head = [*models, wired]
                     codes = estimates[corner.name]["slowest"]
                     sequence = [code for slow in codes for code in (settling.far(slow), slow)]
                     body = build.tran_bench(design, source=f"refine trial {number}", codes=sequence,
@@ -506,14 +527,14 @@ def write_report(path, refine, trials, command):
 # ==================================================================
 
 
-def run_margins(run, spec):
-    """{row: (margin, where, value)} of every binding row of the table in a signoff run's spec/values.csv, at
-    its worst corner or sample, and the name of the row of the smallest margin. A row that the run does
-    not hold, or holds unmeasured anywhere, fails."""
+def run_margins(run, rows):
+    """{row: (margin, where, value)} of each of the given rows in a signoff run's spec/values.csv, at its
+    worst corner or sample, and the name of the row of the smallest margin. A row that the run does not
+    hold, or holds unmeasured anywhere, fails."""
     from . import datasheet
     found = datasheet.values(run)
     margins = {}
-    for row in spec.binding():
+    for row in rows:
         entries = [(where, value) for name, where, value, _ in found if name == row.name]
         if not entries:
             raise SickleError(f"{run}: the run holds no figure of row {row.name}")
@@ -560,7 +581,10 @@ def main(spec_path, design_path, curves_path, trials, seed, workers, folder="bui
     design = design_file.load(design_path)
     curves = characterise.read(curves_path, spec)
     chosen_corners = None if corners is None else [spec.corner(name) for name in corners]
-    runner = Runner(folder, workers, init=BENCH_INIT, failed=BENCH_FAILED)
+    # The schematic netlists give multi-finger devices by nf, which the
+    # kit's cards evaluate only in HSPICE compatibility mode: without it
+    # an nfet_01v8 of 6 um in 4 fingers solves to NaN everywhere.
+    runner = Runner(folder, workers, init=SPICEINIT, failed=BENCH_FAILED)
     refine = Refine(spec, design, curves, runner, chosen_corners, benches)
     command = f"sickle-tap refine --trials {trials} --seed {seed} --workers {workers}"
     report_path = Path(report_path or Path(design_path).with_name("refine_trials.csv"))

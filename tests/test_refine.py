@@ -240,6 +240,18 @@ def test_a_trial_runs_both_decks_at_every_corner_of_the_table(spec, tmp_path):
     tran = [deck for corner, bench, deck in decks if bench == "tran" and corner.name == "ss_cold"][0]
     assert ".temp -40" in tran and ".param vdd=1.62" in tran and ".subckt dac6 " in tran
 
+    # Only the tran deck carries the wiring allowance, inside the top cell
+    dc = [deck for corner, bench, deck in decks if bench == "dc" and corner.name == "ss_cold"][0]
+    assert "CW" not in dc
+    top = tran[tran.index(".subckt dac6 "):tran.index(".ends dac6\n")]
+    assert "CWC1 C1 VSS 40f" in top and "CWFB FB VSS 40f" in top and "CWX X VSS 40f" in top
+    assert "CWOUT OUT VSS 8.3f" in top and top.count("\nCW") == 19
+
+
+def test_wiring_needs_one_top_cell():
+    with pytest.raises(SickleError, match="no single end of the dac6 subcircuit"):
+        refine.wiring(".subckt dac6_rarray A B\n.ends dac6_rarray\n")
+
 
 @pytest.mark.parametrize("trials", [0, -2, 1.5, True])
 def test_a_count_of_trials_that_is_no_whole_number_fails(spec, tmp_path, trials):
@@ -345,7 +357,7 @@ def values_file(folder, figures, extra=()):
 def test_the_smallest_margin_of_a_run_in_either_order(spec, tmp_path):
     for first, second in ((0.15, 0.2), (0.2, 0.15)):
         run = values_file(tmp_path / f"{first}", dict(HELD, dnl=first, dnl_mc=second))
-        margins, name = refine.run_margins(run, spec)
+        margins, name = refine.run_margins(run, spec.binding())
         assert name == ("dnl" if first > second else "dnl_mc")
         assert margins[name][0] == pytest.approx(0.2)
     assert margins["missing_codes"][0] == math.inf
@@ -353,18 +365,18 @@ def test_the_smallest_margin_of_a_run_in_either_order(spec, tmp_path):
 
 def test_a_run_just_past_a_limit_has_a_negative_margin(spec, tmp_path):
     run = values_file(tmp_path, HELD, ["inl_mc,tt sample 3,0.5001,LSB,extracted", "inl_mc,tt sample 4,0.4,LSB,extracted"])
-    margins, name = refine.run_margins(run, spec)
+    margins, name = refine.run_margins(run, spec.binding())
     assert name == "inl_mc" and margins["inl_mc"][1] == "tt sample 3" and margins["inl_mc"][0] < 0
     run = values_file(tmp_path / "missing", dict(HELD, missing_codes=1))
-    assert refine.run_margins(run, spec)[1] == "missing_codes"
+    assert refine.run_margins(run, spec.binding())[1] == "missing_codes"
 
 
 def test_a_run_without_a_row_or_its_value_fails(spec, tmp_path):
     held = dict(HELD)
     del held["leakage"]
     with pytest.raises(SickleError, match="no figure of row leakage"):
-        refine.run_margins(values_file(tmp_path / "absent", held), spec)
+        refine.run_margins(values_file(tmp_path / "absent", held), spec.binding())
     with pytest.raises(SickleError, match="row leakage is not measured at tt"):
-        refine.run_margins(values_file(tmp_path / "empty", held, ["leakage,tt,,nA,extracted"]), spec)
+        refine.run_margins(values_file(tmp_path / "empty", held, ["leakage,tt,,nA,extracted"]), spec.binding())
     with pytest.raises(SickleError, match="is not a number"):
-        refine.run_margins(values_file(tmp_path / "garbled", held, ["leakage,tt,1.2.3,nA,extracted"]), spec)
+        refine.run_margins(values_file(tmp_path / "garbled", held, ["leakage,tt,1.2.3,nA,extracted"]), spec.binding())

@@ -106,3 +106,18 @@ def test_characterise_keeps_the_curves_of_its_own_runner(tmp_path):
 
     walk(found, reference, "")
     assert len(compared) > 5000
+
+
+def test_a_finger_split_device_solves_under_the_tools_start_up_lines(tmp_path):
+    # An nfet_01v8 of 6 um in 4 fingers solves to NaN without HSPICE
+    # compatibility, and runs past its time in the dc bench's retries
+    from sickle_tap.runner import BENCH_FAILED, BENCH_INIT, SPICEINIT
+    from sickle_tap.spec import Corner
+    deck = "\n".join(["* four fingers", *characterise.models(Corner("tt", "tt", 1.8, 27)),
+                      "vd d 0 0.9", "vg g 0 1.8", "xm d g 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4",
+                      ".control", "op", "print i(vd)", ".endc", ".end"])
+    log = Runner(tmp_path / "tool", init=SPICEINIT, failed=BENCH_FAILED).run(deck, "fingers").log
+    current = float(log.split("i(vd) =")[1].split()[0])
+    assert -3e-3 < current < -2e-3
+    with pytest.raises(RunFailed, match="could not be simulated"):
+        Runner(tmp_path / "bench", init=BENCH_INIT, failed=BENCH_FAILED).run(deck, "fingers")
