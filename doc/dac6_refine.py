@@ -2,8 +2,9 @@
 # dac6_refine.py   tables of "DAC6 refine" from a refine and two runs
 # ------------------------------------------------------------------
 # Run after `sickle-tap refine` and a `signoff run` of the first cut and
-# of the refined design (not part of CI):
-#     .venv/bin/python doc/dac6_refine.py FIRST_RUN REFINED_RUN [TRIALS_CSV]
+# of the refined design, and of an earlier refined design if given (not
+# part of CI):
+#     .venv/bin/python doc/dac6_refine.py FIRST_RUN REFINED_RUN [EARLIER_RUN]
 import csv
 import math
 import sys
@@ -32,6 +33,8 @@ def shown(value, digits=4):
     value = float(value)
     if math.isinf(value):
         return "none" if value > 0 else "-inf"
+    if abs(value) >= 1e4:
+        return f"{value:,.0f}"
     return f"{value:.{digits}g}"
 
 
@@ -81,32 +84,37 @@ def project_rows():
                           entry.get("samples", 0), False, tuple(entry.get("corners", ()))) for entry in entries]
 
 
-def margins(rows, first_run, refined_run):
-    first, first_name = refine.run_margins(first_run, rows)
-    refined, refined_name = refine.run_margins(refined_run, rows)
-    print("| Row | First cut, margin (where) | Refined, margin (where) |")
-    print("|---|---:|---:|")
-    for name in first:
-        print(f"| {name} | {shown(first[name][0], 3)} ({first[name][1]}) | "
-              f"{shown(refined[name][0], 3)} ({refined[name][1]}) |")
-    print(f"| smallest | {shown(first[first_name][0], 3)} ({first_name}) | "
-          f"{shown(refined[refined_name][0], 3)} ({refined_name}) |")
+def margins(rows, runs):
+    """The margin of each row at its worst corner or sample in each run, {label: folder}, and the smallest."""
+    found = {label: refine.run_margins(folder, rows) for label, folder in runs.items()}
+    print("| Row | " + " | ".join(f"{label}, margin (where)" for label in runs) + " |")
+    print("|---|" + "---:|" * len(runs))
+    names = next(iter(found.values()))[0]
+    for name in names:
+        print(f"| {name} | " + " | ".join(f"{shown(margins[name][0], 3)} ({margins[name][1]})"
+                                           for margins, _ in found.values()) + " |")
+    print("| smallest | " + " | ".join(f"{shown(margins[least][0], 3)} ({least})"
+                                        for margins, least in found.values()) + " |")
 
 
-def main(first_run, refined_run, report=None):
+def main(first_run, refined_run, earlier_run=None):
     spec = spec_file.load(SPEC)
     design = design_file.load(DESIGN)
     if "refine" not in design:
         raise SickleError(f"{DESIGN} holds no [refine] table")
-    rows = trials(report or ROOT / design["refine"]["report"])
+    rows = trials(ROOT / design["refine"]["report"])
     print("## first cut against refined, schematic\n")
     first_against_refined(spec, rows, design["refine"]["chosen_trial"])
     print("\n## refined, schematic against extracted\n")
     schematic_against_extracted(spec, design, Path(refined_run))
+    runs = {"First cut": Path(first_run)}
+    if earlier_run:
+        runs["Run A"] = Path(earlier_run)
+    runs["Refined"] = Path(refined_run)
     print("\n## margins on the extracted block, binding rows of the table\n")
-    margins(spec.binding(), Path(first_run), Path(refined_run))
+    margins(spec.binding(), runs)
     print("\n## margins on the extracted block, project rows\n")
-    margins(project_rows(), Path(first_run), Path(refined_run))
+    margins(project_rows(), runs)
 
 
 if __name__ == "__main__":

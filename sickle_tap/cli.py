@@ -42,7 +42,7 @@ def _model(args):
 
 def _datasheet(args):
     from . import datasheet
-    datasheet.main(args.folder, args.label, args.pictures)
+    datasheet.main(args.folder, args.label, args.pictures, layout=args.layout)
 
 
 def _characterise(args):
@@ -135,6 +135,7 @@ def parser():
     step.add_argument("--label", required=True, help="the run's command and commit, printed with every figure")
     step.add_argument("--pictures", required=True,
                       help="how the loading-window and layout pictures were drawn, such as 'at commit abc1234'")
+    step.add_argument("--layout", help="how the layout picture was drawn, where it differs from --pictures")
     step.set_defaults(run=_datasheet)
 
     step = commands.add_parser("thesis", help="the thesis's DAC6 case, printed form beside the derived expression")

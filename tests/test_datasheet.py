@@ -90,6 +90,20 @@ def test_document_and_plots_written(tmp_path):
         assert f"(figures/{name}.png)" in text
 
 
+def test_the_layout_picture_may_name_its_own_commit(tmp_path):
+    run = run_folder(tmp_path, ["settling,ss_cold,640.0,ns,layout"])
+    output, figures = tmp_path / "doc" / "sheet.md", tmp_path / "doc" / "figures"
+    figures.parent.mkdir()
+    datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, output, figures, ROOT / "views" / "dac6.va",
+                   layout="at commit def5678")
+    text = output.read_text()
+    assert "The plot was drawn at commit abc1234." in text
+    assert "from build/gds/dac6.gds, at commit def5678." in text
+    with pytest.raises(SickleError, match="--layout"):
+        datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, output, figures, ROOT / "views" / "dac6.va",
+                       layout=" ")
+
+
 def test_unnamed_run_or_model_without_table_refused(tmp_path):
     run = run_folder(tmp_path, ["settling,ss_cold,640.0,ns,layout"])
     with pytest.raises(SickleError, match="--label"):

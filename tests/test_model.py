@@ -37,8 +37,12 @@ def test_table_against_the_hand_figures():
     # string draws VP / (8 Ra).
     design = design_file.load(DESIGN)
     design["switch"]["bot"]["per_tap"] = design["switch"]["top"]["per_tap"] = [1] * 8
-    cut = design["first_cut"]
-    rb, rt = cut["rb_mean_tt_ohm"], cut["rt_mean_tt_ohm"]
+    # The string is compensated for the sum Rb + Rt = F - 7 r - r7 of the
+    # switches it was sized or refined with; Rb is the first cut's
+    string = design["string"]
+    k = design.get("refine", design["first_cut"])["k"]
+    rb = design["first_cut"]["rb_mean_tt_ohm"]
+    rt = k * string["ra_ohm"] - 7 * string["r_ohm"] - string["r7_ohm"] - rb
     ron = {"bot": flat(rb), "top": flat(rt), "fine": flat(1000.0), "out": flat(2000.0)}
     grid = {name: no_leak() for name in ("bot", "top", "fine")}
     rows = model.table(design, kit.resistor(), tt(), ron, grid)

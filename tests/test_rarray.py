@@ -23,6 +23,7 @@ def design():
 def two_widths(design):
     """Coarse string at 5.73 um, fine string at 1.41 um on its own shorter unit."""
     changed = copy.deepcopy(design)
+    changed["resistor"].update(model="sky130_fd_pr__res_xhigh_po_5p73", width_um=5.73, unit_length_um=45.37)
     changed["fine"].update(model="sky130_fd_pr__res_xhigh_po_1p41", width_um=1.41, unit_length_um=14.0, r7_length_um=3.0)
     changed["string"].update(fine_units=1, r7_pieces=1)
     return design_file.check(changed)

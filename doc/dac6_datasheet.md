@@ -2,7 +2,7 @@
 
 # DAC6 datasheet
 
-Every figure and table below comes from the run `signoff run signoff/dac6.toml -j 6` at commit 2d48468, outside CI, unless a section names another.
+Every figure and table below comes from the run `signoff run signoff/dac6.toml -j 8` at commit 989bbe9, outside CI, unless a section names another.
 
 ## 1. Description
 
@@ -33,27 +33,27 @@ Each row is given at every corner of the specification table on the extracted bl
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowres | Worst | Margin | Status |
 |---|---|---:|---:|---:|---:|---:|---:|---|
-| Largest \|DNL\| over the 63 code steps | at most 0.25 LSB | 0.0226 | 0.08593 | 0.02632 | 0.1251 | 0.1251 | 50 % | met |
-| Largest \|DNL\| in each of 30 mismatch samples | at most 0.25 LSB | 0.04282 |  |  |  | 0.04282 | 83 % | met |
+| Largest \|DNL\| over the 63 code steps | at most 0.25 LSB | 0.02435 | 0.06347 | 0.01711 | 0.09155 | 0.09155 | 63 % | met |
+| Largest \|DNL\| in each of 30 mismatch samples | at most 0.25 LSB | 0.03593 |  |  |  | 0.03593 | 86 % | met |
 | Code steps below 0.1 LSB or negative | at most 0  | 0 | 0 | 0 | 0 | 0 |  | met |
-| Largest \|INL\| against VN + code (VP - VN) / 64 | at most 0.5 LSB | 0.03476 | 0.04504 | 0.03914 | 0.07445 | 0.07445 | 85 % | met |
-| Largest \|INL\| in each of 30 mismatch samples | at most 0.5 LSB | 0.1055 |  |  |  | 0.1055 | 79 % | met |
-| Static current from VP and VDD, worst code | at most 25 uA | 14.05 | 11 | 18.22 | 14.87 | 18.22 | 27 % | met |
-| Static current with the card's body temperature coefficient on the VP current | at most 25 uA | 14.12 | 9.305 | 22.92 | 12.8 | 22.92 | 8 % | met |
-| Settling to 0.5 LSB into 1 pF, worst code | at most 1000 ns | 452.3 | 565.1 | 390.3 | 438.6 | 565.1 | 43 % | met |
-| Settling time scaled by the card's resistance factor where it exceeds 1 | at most 1000 ns | 452.3 | 667.7 | 390.3 | 509.8 | 667.7 | 33 % | met |
-| Output current with HIZ_N low, OUT at either rail, 85 C | at most 10 nA | 0.2159 | 0.06928 | 0.7131 | 0.06926 | 0.7131 | 93 % | met |
-| Bounding box of the layout | at most 25000 um2 |  |  |  |  | 17,903 | 28 % | met |
-| Largest difference per code between predicted and extracted INL or DNL | at most 0.1 LSB | 0.008003 | 0.0107 | 0.01067 | 0.01202 | 0.01202 | 88 % | met |
-| Largest difference per code between the Verilog-A model and the extracted netlist | at most 0.1 LSB | 0.008003 |  |  |  | 0.008003 | 92 % | met |
-| Largest \|INL\| in each of 200 mismatch samples (stretch) | at most 0.25 LSB | 0.1188 |  |  |  | 0.1188 | 52 % | met |
-| Static current with the card's body temperature coefficient, worst code (stretch) | at most 10 uA | 14.12 | 9.305 | 22.92 | 12.8 | 22.92 | -129 % | missed |
-| bottom switch on-resistance over the tap sweep, the Rb budget (project) | at most 3000 ohm | 122.9 | 997.7 | 67.9 | 997.7 | 997.7 | 67 % | met |
-| output switch off current at 85 C, B at VSS; sizing's budget under the leakage row (project) | at most 5 nA | 0.2204 | 0.07052 | 0.7348 | 0.07052 | 0.7348 | 85 % | met |
-| output switch off current at 85 C, B at VDD (project) | at most 5 nA | 0.2263 | 0.07494 | 0.7373 | 0.07494 | 0.7373 | 85 % | met |
-| capacitance of OUT apart from the load, output switch off: wiring and the switch's drain (project) | at most 50 fF | 27.43 | 28.28 | 26.31 | 28.28 | 28.28 | 43 % | met |
-| Largest \|DNL\| in each of 30 mismatch samples at ss_cold_lowres (project) | at most 0.25 LSB |  |  |  | 0.1389 | 0.1389 | 44 % | met |
-| Largest \|INL\| in each of 30 mismatch samples at ss_cold_lowres (project) | at most 0.5 LSB |  |  |  | 0.1402 | 0.1402 | 72 % | met |
+| Largest \|INL\| against VN + code (VP - VN) / 64 | at most 0.5 LSB | 0.02801 | 0.0669 | 0.02721 | 0.08675 | 0.08675 | 83 % | met |
+| Largest \|INL\| in each of 30 mismatch samples | at most 0.5 LSB | 0.0952 |  |  |  | 0.0952 | 81 % | met |
+| Static current from VP and VDD, worst code | at most 25 uA | 12.01 | 9.398 | 15.59 | 12.71 | 15.59 | 38 % | met |
+| Static current with the card's body temperature coefficient on the VP current | at most 25 uA | 12.07 | 7.953 | 19.6 | 10.94 | 19.6 | 22 % | met |
+| Settling to 0.5 LSB into 1 pF, worst code | at most 1000 ns | 573.5 | 678.8 | 493.7 | 518.6 | 678.8 | 32 % | met |
+| Settling time scaled by the card's resistance factor where it exceeds 1 | at most 1000 ns | 573.5 | 802.1 | 493.7 | 602.7 | 802.1 | 20 % | met |
+| Output current with HIZ_N low, OUT at either rail, 85 C | at most 10 nA | 0.1694 | 0.05394 | 0.5825 | 0.05394 | 0.5825 | 94 % | met |
+| Bounding box of the layout | at most 25000 um2 |  |  |  |  | 19,715 | 21 % | met |
+| Largest difference per code between predicted and extracted INL or DNL | at most 0.1 LSB | 0.008217 | 0.01319 | 0.009532 | 0.01556 | 0.01556 | 84 % | met |
+| Largest difference per code between the Verilog-A model and the extracted netlist | at most 0.1 LSB | 0.008217 |  |  |  | 0.008217 | 92 % | met |
+| Largest \|INL\| in each of 200 mismatch samples (stretch) | at most 0.25 LSB | 0.1274 |  |  |  | 0.1274 | 49 % | met |
+| Static current with the card's body temperature coefficient, worst code (stretch) | at most 10 uA | 12.07 | 7.953 | 19.6 | 10.94 | 19.6 | -96 % | missed |
+| bottom switch on-resistance over the tap sweep, the Rb budget (project) | at most 3000 ohm | 92.15 | 748.3 | 50.93 | 748.3 | 748.3 | 75 % | met |
+| output switch off current at 85 C, B at VSS; sizing's budget under the leakage row (project) | at most 5 nA | 0.1728 | 0.05486 | 0.6003 | 0.05486 | 0.6003 | 88 % | met |
+| output switch off current at 85 C, B at VDD (project) | at most 5 nA | 0.1785 | 0.05901 | 0.6037 | 0.05901 | 0.6037 | 88 % | met |
+| capacitance of OUT apart from the load, output switch off: wiring and the switch's drain (project) | at most 50 fF | 24.12 | 24.83 | 23.14 | 24.83 | 24.83 | 50 % | met |
+| Largest \|DNL\| in each of 30 mismatch samples at ss_cold_lowres (project) | at most 0.25 LSB |  |  |  | 0.1116 | 0.1116 | 55 % | met |
+| Largest \|INL\| in each of 30 mismatch samples at ss_cold_lowres (project) | at most 0.5 LSB |  |  |  | 0.1489 | 0.1489 | 70 % | met |
 
 ## 4. Linearity
 
@@ -63,25 +63,25 @@ INL and DNL of every code at each corner are plotted below.
 
 ## 5. Settling
 
-The slowest code, 43 at ss_cold, settles in 565 ns into 1 pF. Its hold is plotted below with the 0.5 LSB band about its final value.
+The slowest code, 43 at ss_cold, settles in 679 ns into 1 pF. Its hold is plotted below with the 0.5 LSB band about its final value.
 
 ![Slowest settling](datasheet/settling.png)
 
 ## 6. Output resistance
 
-The output resistance of every code, from the model table at tt, peaks at 60.4 kohm at code 36. The thesis on an analog vector-quantization system, Section 3.5, puts the largest output resistance of its own case, about 5 kohm, at code 100000, which is marked for comparison ("DAC6 equations", Section 5). This section comes from views/dac6.va, not from the run.
+The output resistance of every code, from the model table at tt, peaks at 73.0 kohm at code 36. The thesis on an analog vector-quantization system, Section 3.5, puts the largest output resistance of its own case, about 5 kohm, at code 100000, which is marked for comparison ("DAC6 equations", Section 5). This section comes from views/dac6.va, not from the run.
 
 ![Output resistance per code](datasheet/resistance.png)
 
 ## 7. Loading window
 
-The loading-window study (doc/loading_window.py, outside CI) gives DNL, current and settling against K for the plain and the compensated string. The plot was drawn at commit 2d48468.
+The loading-window study (doc/loading_window.py, outside CI) gives DNL, current and settling against K for the plain and the compensated string. The plot was drawn at commit 2d48468, for the first cut.
 
 ![Loading window](loading_window.png)
 
 ## 8. Layout
 
-The layout is drawn by doc/dac6_layout_plot.py from build/gds/dac6.gds, at commit 2d48468.
+The layout is drawn by doc/dac6_layout_plot.py from build/gds/dac6.gds, at commit 989bbe9.
 
 ![dac6 layout](dac6_layout.png)
 

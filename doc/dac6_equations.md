@@ -64,7 +64,7 @@ The derived form gives the plain string's boundary step of 1 + 7/K with K = 2492
 
 ## 7. DAC6 at each corner
 
-The prediction of DAC6 uses Section 2 through the nodal solution, with the characterised bottom and top switch resistances at their tap voltages and the off currents of every off switch injected at its two nodes (Section 8). The table below was printed by `.venv/bin/python doc/dac6_corners.py` at commit 3b7d703, from the committed design file and the switch curves of `make characterise`. Each bottom and top switch is the unit cell's curve over the tap's count of units. Rout includes the fine and output switches. With --codes, the script then prints each corner code by code, as `sickle-tap thesis` prints the thesis case.
+The prediction of DAC6 uses Section 2 through the nodal solution, with the characterised bottom and top switch resistances at their tap voltages and the off currents of every off switch injected at its two nodes (Section 8). The table below was printed by `.venv/bin/python doc/dac6_corners.py` at commit 3b7d703, from the design file of that commit (the first cut) and the switch curves of `make characterise`. Each bottom and top switch is the unit cell's curve over the tap's count of units. Rout includes the fine and output switches. With --codes, the script then prints each corner code by code, as `sickle-tap thesis` prints the thesis case.
 
 | Corner | Largest INL (LSB, code) | Largest DNL (LSB, step from code) | Off-current term (LSB, code) | Largest Rout (kohm, code) |
 |---|---:|---:|---:|---:|
@@ -98,7 +98,7 @@ The fault entry loading_term stamps the fine branch on its own rows only, so the
 
 ## 9. Loading window
 
-The loading window of the sickle-tap architecture, Section 2.2, is the range of K = F / Ra in which the DNL, current and settling rows hold together. The study below was printed and plotted by `.venv/bin/python doc/loading_window.py` at commit 2d48468, with the committed Ra (16.02 kohm), coarse resistor width and switches (each tap's bottom and top switch with its own units), at tt and ss_cold_lowres. The plain string has eight equal fine resistors of K Ra / 8 and no Rx; the compensated one follows Section 2 of the architecture, and at K = 7 it leaves no room for r7. The DNL is the nominal one, with the switches at their characterised resistance and no mismatch. The string current is the largest over the segments as simulated, without the card factor, and the settling figure is the sizing step's estimate with the card factor where it exceeds 1.
+The loading window of the sickle-tap architecture, Section 2.2, is the range of K = F / Ra in which the DNL, current and settling rows hold together. The study below was printed and plotted by `.venv/bin/python doc/loading_window.py` at commit 2d48468, with the first cut's Ra (16.02 kohm), coarse resistor width and switches (each tap's bottom and top switch with its own units), at tt and ss_cold_lowres. The plain string has eight equal fine resistors of K Ra / 8 and no Rx; the compensated one follows Section 2 of the architecture, and at K = 7 it leaves no room for r7. The DNL is the nominal one, with the switches at their characterised resistance and no mismatch. The string current is the largest over the segments as simulated, without the card factor, and the settling figure is the sizing step's estimate with the card factor where it exceeds 1.
 
 | K | String | Corner | Largest DNL (LSB) | String current (uA) | Settling (ns) | With card (ns) |
 |---:|---|---|---:|---:|---:|---:|
@@ -133,4 +133,4 @@ The loading window of the sickle-tap architecture, Section 2.2, is the range of 
 
 ![Largest DNL, string current and settling against K](loading_window.png)
 
-The plain string needs K above 40 for the DNL row at ss_cold_lowres, where its settling estimate with the card factor is above 1.6 us, so it has no window. The compensated string holds the DNL row at every K that leaves room for r7, because each tap's switch keeps its departure from the typical corner small. With the body capacitance of the coarse width on both strings, as in this study, its settling with the card factor stays within 1 us up to K = 15 and passes it from K = 23 on. The committed design draws the fine string at 1.41 um, whose bodies hold about a sixteenth of that charge, and takes K = 8 ("DAC6 settling and output leakage", Section 7).
+The plain string needs K above 40 for the DNL row at ss_cold_lowres, where its settling estimate with the card factor is above 1.6 us, so it has no window. The compensated string holds the DNL row at every K that leaves room for r7, because each tap's switch keeps its departure from the typical corner small. With the body capacitance of the coarse width on both strings, as in this study, its settling with the card factor stays within 1 us up to K = 15 and passes it from K = 23 on. The first cut drew the fine string at 1.41 um, whose bodies hold about a sixteenth of that charge, and took K = 8 ("DAC6 settling and output leakage", Section 7). The refined design keeps that width at K = 8.5 ("DAC6 refine").

@@ -2,7 +2,7 @@
 
 ## 1. Benches
 
-The settling rows are measured by benches/tran.sp, which `sickle-tap build` writes from the design file. It drives the extracted dac6 with HIZ_N high and 1 pF on OUT. Each code is entered from the farther of codes 0 and 63 (code 63 before codes 0 to 31, code 0 before codes 32 to 63), so the bench holds 128 codes, and every bit moves at the same instant with 1 ns edges. Each hold lasts three times the sizing step's slowest estimate, rounded up to 0.5 us and at least 2 us (2 us for the committed design), and the maximum time step is 20 ns. The post script, benches/tran.py, finds the holds on the recorded code and calls the settling module of the package, sickle_tap/settling.py, which the sizing step also uses. The figures are listed in the following table.
+The settling rows are measured by benches/tran.sp, which `sickle-tap build` writes from the design file. It drives the extracted dac6 with HIZ_N high and 1 pF on OUT. Each code is entered from the farther of codes 0 and 63 (code 63 before codes 0 to 31, code 0 before codes 32 to 63), so the bench holds 128 codes, and every bit moves at the same instant with 1 ns edges. Each hold lasts three times the sizing step's slowest estimate, rounded up to 0.5 us and at least 2 us, and the maximum time step is 20 ns. A refined design takes the refine step's estimate instead, and the committed design, refined at commit 989bbe9, holds each code for 2.5 us. The post script, benches/tran.py, finds the holds on the recorded code and calls the settling module of the package, sickle_tap/settling.py, which the sizing step also uses. The figures are listed in the following table.
 
 | Figure | Definition |
 |---|---|
@@ -20,11 +20,11 @@ The sizing step estimates the settling of every code at every corner. Each step 
 
 A single pole (the string's output resistance at the code plus the fine and output switches, into the load) reads low, because the string's own capacitance charges through the same resistance as the load.
 
-The step searches K from 8 to 16 in steps of 0.5, every xhigh_po width of the fine string up to the coarse width, and the unit counts of the bottom and top switches from one resistance budget each (250 ohm to 3 kohm at the switch's own tap and worst corner). K must leave r7 at least one shortest unit of the fine width. For each fine width and K, the budget pairs are taken in order of fewest units, and the first two whose nominal error plus 5 sigma of mismatch keeps within 80 % of the mismatch rows at every corner go on. Each of those is judged with a 12 um fine and a 12 um output switch (nfet widths), and the best four with every pair of 4 um to 32 um. A candidate's score is the largest of its shares of the settling rows, the mismatch rows and the area row, each over its allowance (80 %, 80 % and 85 %), of its output switch leakage at ff and 85 C over 5 nA, and of its output capacitance (the output switch's drain at 0.7 fF per um of gate, and 8.3 fF of wiring) over 80 % of the c_out row. The step writes the candidate of the least score, and writes nothing where that score is over 1, naming the row that stops the best one. It judges at most 400 candidates and printed 332 for the committed design.
+The step searches K from 8 to 16 in steps of 0.5, every xhigh_po width of the fine string up to the coarse width, and the unit counts of the bottom and top switches from one resistance budget each (250 ohm to 3 kohm at the switch's own tap and worst corner). K must leave r7 at least one shortest unit of the fine width. For each fine width and K, the budget pairs are taken in order of fewest units, and the first two whose nominal error plus 5 sigma of mismatch keeps within 80 % of the mismatch rows at every corner go on. Each of those is judged with a 12 um fine and a 12 um output switch (nfet widths), and the best four with every pair of 4 um to 32 um. A candidate's score is the largest of its shares of the settling rows, the mismatch rows and the area row, each over its allowance (80 %, 80 % and 85 %), of its output switch leakage at ff and 85 C over 5 nA, and of its output capacitance (the output switch's drain at 0.7 fF per um of gate, and 8.3 fF of wiring) over 80 % of the c_out row. The step writes the candidate of the least score, and writes nothing where that score is over 1, naming the row that stops the best one. It judges at most 400 candidates and printed 332 for the first cut, the design file of commit 3b7d703, which the refine step then refined ("DAC6 refine").
 
 ## 3. Bench and estimate
 
-The bench figures below were printed by `signoff sim signoff/dac6.toml tran -j 4 --out OUT` at commit 2d48468, with OUT a folder outside the project, on the block extracted from the committed layout, outside CI. The estimate of the same design was printed by `sickle-tap estimate` at that commit from the switch curves of `sickle-tap characterise`. The single-pole figure is the same step through the string's output resistance and the switches alone, into 1.05 pF.
+The bench figures below were printed by `signoff sim signoff/dac6.toml tran -j 4 --out OUT` at commit 2d48468, with OUT a folder outside the project, on the block extracted from the layout of that commit, outside CI. The estimate of the same design was printed by `sickle-tap estimate` at that commit from the switch curves of `sickle-tap characterise`. The single-pole figure is the same step through the string's output resistance and the switches alone, into 1.05 pF.
 
 | Corner | Bench settle_ns (code) | Bench settle_tc_ns | Estimate (code) | Estimate with card | Estimate over bench | Single pole |
 |---|---:|---:|---:|---:|---:|---:|
@@ -97,7 +97,7 @@ The first block (K = 23, both strings of 5.73 um units, one bottom and one top s
 
 With the committed switches, the best pair of the committed string leaves the estimate at 144 % of the rows, K = 15 at 110 %, and K = 15 at 2.85 um at 99 %. With low-Vt nfets, whose resistance at ss_cold peaks at 23.7 kohm in the fine switch and 15.3 kohm in the output switch against 100 kohm and 65 kohm, K = 15 at 2.85 um reaches 94 %. The low-Vt output switch leaks 0.19 nA at ff and 85 C and 0.88 nA at 125 C. None of the variants reached the sizing step's 80 %.
 
-The fourth attempt is the committed design. It gives the fine string its own width, so that its bodies hold a few femtofarads where the first block's held 655 fF, and gives each bottom and top switch its own number of units, so that only the two switches at tap C5, where the switches' dead zone lies at the slow corners, are wide (9 bottom units and 19 top units). With those two changes K could fall to 8, which halves the output resistance at mid-scale. Its estimate and bench figures are listed in the following table (Section 3).
+The fourth attempt is the first cut of commit 3b7d703, from which the refine step later drew the committed design ("DAC6 refine"). It gives the fine string its own width, so that its bodies hold a few femtofarads where the first block's held 655 fF, and gives each bottom and top switch its own number of units, so that only the two switches at tap C5, where the switches' dead zone lies at the slow corners, are wide (9 bottom units and 19 top units). With those two changes K could fall to 8, which halves the output resistance at mid-scale. Its estimate and bench figures are listed in the following table (Section 3).
 
 | String and switches | Fine n (um) | Output n (um) | tt | ss_cold | ff_hot | ss_cold_lowres | Share of the rows |
 |---|---:|---:|---:|---:|---:|---:|---:|

@@ -14,26 +14,26 @@ The dac6 cell assembles the resistor array, the switch cells, the two 1-of-8 dec
 
 Segment m closes its bottom switch XBm (Cm to FB) and its top switch XTm (Cm+1 to FT) from coarse decoder output CYm, and fine switch XFk joins Fk to X from fine decoder output FYk. The output switch XO joins X to OUT, and the driver XI (one inverter on the decoders' rows) gives HIZ_NB.
 
-Each bottom and top switch has its own width, a whole number of unit cells that the design file gives for its tap ([switch.bot] and [switch.top], per_tap). A switch of n units is drawn as one cell, dac6_sw_bot_xn or dac6_sw_top_xn, with every finger of the unit repeated n times. Where that cell would be wider than 13.5 um, the switch is split into several cells of nearly equal counts, named XTm_0, XTm_1 and so on, because every diffusion of a cell must lie within 15 um of the taps at its sides (latch-up rules LU.2.1 and LU.3). The committed design has the unit counts listed in the following table.
+Each bottom and top switch has its own width, a whole number of unit cells that the design file gives for its tap ([switch.bot] and [switch.top], per_tap). A switch of n units is drawn as one cell, dac6_sw_bot_xn or dac6_sw_top_xn, with every finger of the unit repeated n times. Where that cell would be wider than 13.5 um, the switch is split into several cells of nearly equal counts, named XTm_0, XTm_1 and so on, because every diffusion of a cell must lie within 15 um of the taps at its sides (latch-up rules LU.2.1 and LU.3). The committed design, refined at commit 989bbe9 ("DAC6 refine"), has the unit counts listed in the following table.
 
 | Tap switch | Segment 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| Bottom (at Cm) | 1 | 1 | 1 | 1 | 2 | 9 | 2 | 2 |
-| Top (at Cm+1) | 1 | 1 | 1 | 1 | 19 (7 + 6 + 6) | 2 | 1 | 1 |
+| Bottom (at Cm) | 1 | 2 | 1 | 2 | 1 | 12 | 3 | 2 |
+| Top (at Cm+1) | 2 | 1 | 2 | 2 | 20 (7 + 7 + 6) | 3 | 1 | 2 |
 
 ## 2. Floor plan
 
-The parts are stacked from the bottom edge as given in the following table. The figures are those of the committed design file.
+The parts are stacked from the bottom edge as given in the following table. The figures are those of the committed design file of commit 989bbe9, from the floor plan of sickle_tap/cells/top.py.
 
 | Part | Height (um) | Contents |
 |---|---:|---|
-| Decoders and driver | 6.55 | coarse decoder at x = 2.8 um, fine decoder and driver from x = 122.8 um |
+| Decoders and driver | 6.55 | coarse decoder at x = 2.8 um, fine decoder and driver from x = 126.78 um |
 | Lower channel | 7.62 | 16 met1 tracks, the select lines to EN and ENB |
 | Switch row | 25.76 | XB0 to XB7, XT0 to XT7 (XT4 in three cells), XF0 to XF7 and XO from x = 1.5 um, in one deep n-well |
 | Upper channel | 6.24 | 13 met1 tracks, the taps to the switch A columns |
-| Resistor array | 53.77 | 25 columns, 106.13 um wide |
+| Resistor array | 61.50 | 25 columns, 106.13 um wide |
 
-The box is 178.79 um by 99.94 um, 17,868 um2 by the floor plan and 17,903 um2 as signoff measures the GDS, 72 % of the area row. The switch row sets the width. Sizing's estimate, which gives each channel a track count from its nets rather than routing it, is 17,622 um2.
+The box is 182.77 um by 107.67 um, 19,679 um2 by the floor plan and 19,715 um2 as signoff measures the GDS (`signoff run` at commit 989bbe9), 79 % of the area row. The switch row sets the width. Sizing's estimate, which gives each channel a track count from its nets rather than routing it, is 19,427 um2. The first cut, at commit 3b7d703, was 178.79 um by 99.94 um and 17,903 um2.
 
 Abutted switch cells of one group share their B rail, and the cells of a split switch are placed side by side. A gap of 1 um after each group cuts B, and there a met1 riser takes FB, FT, X or OUT up from the B rail. The deep n-well, the n-well ring and the VDD and VSS rails are painted across the three gaps inside the row, so every switch cell sits in one deep n-well split by n-well strips. Each channel is routed with horizontal met1 tracks and vertical met2 drops by the constrained left-edge rule, and the row and the fine decoder are shifted in 50 nm steps to the placement with the fewest tracks. VSS is joined by a met2 strap on the left edge and VDD by one on the right. The decoders' rails are carried across the gap between them in met1, and each decoder keeps its own n-well and taps.
 
@@ -59,7 +59,7 @@ The ramp of commit 2d6da65 was compared with op at tt without mismatch, in a cop
 
 ## 4. Mismatch draw
 
-The dc bench was run outside CI on 300 mismatch samples at tt and 100 at each of ss_cold, ss_cold_lowres and ff_hot, with a seed that CI does not use, on the extracted block of the committed layout. The commands were
+The dc bench was run outside CI on 300 mismatch samples at tt and 100 at each of ss_cold, ss_cold_lowres and ff_hot, with a seed that CI does not use, on the extracted block of the layout of that time (the commit named below). The commands were
 
     signoff sim signoff/dac6.toml dc --samples 300 --seed 20261225 --corner tt -j 5
     signoff sim signoff/dac6.toml dc --samples 100 --seed 20261225 --corner ss_cold,ss_cold_lowres,ff_hot -j 5

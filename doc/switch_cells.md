@@ -13,20 +13,20 @@ Every switch of DAC6 is a bulk-switched transmission gate of nfet_01v8 and pfet_
 
 XTNS and XTPD sit outside the wells that they tie. XTNS is drawn in the p-substrate between the switched n-well and the deep n-well, with its body at VSS, and XTPD in an n-well band at VDD that extends the deep n-well ring. Drawn inside the switched wells, as in the first layout, their rail diffusions were forward-biased into a body that follows A while the switch is on (Section 5).
 
-The sizes are written by `sickle-tap size` into designs/dac6/design.toml. The bottom and top switches are given as a unit cell and a count of units for each tap (per_tap), and a switch of n units is drawn as one cell, dac6_sw_bot_xn or dac6_sw_top_xn, with every finger of the unit repeated n times. A switch wider than 13.5 um is split into several such cells ("DAC6 top level", Section 1). The units and the fine and output switches are listed in the following table. Widths are totals over the fingers. Every body-tie device is 0.42 um wide, the nfet ties at L = 0.15 um and the pfet ties at L = 0.35 um, and each cell has one set of them whatever its width.
+The sizes are written by `sickle-tap size` into designs/dac6/design.toml and refined by `sickle-tap refine` ("DAC6 refine"). The bottom and top switches are given as a unit cell and a count of units for each tap (per_tap), and a switch of n units is drawn as one cell, dac6_sw_bot_xn or dac6_sw_top_xn, with every finger of the unit repeated n times. A switch wider than 13.5 um is split into several such cells ("DAC6 top level", Section 1). The units and the fine and output switches of the committed design, refined at commit 989bbe9, are listed in the following table. Widths are totals over the fingers. Every body-tie device is 0.42 um wide, the nfet ties at L = 0.15 um and the pfet ties at L = 0.35 um, and each cell has one set of them whatever its width.
 
 | Switch | Use | nfet W / L (um) | pfet W / L (um) | Fingers (n, p) | Units at C0 to C7, or C1 to C8 |
 |---|---|---|---|---|---|
-| bottom unit | bottom switches at C0 to C7 | 6 / 0.15 | 6 / 0.15 | 1, 1 | 1, 1, 1, 1, 2, 9, 2, 2 |
-| top unit | top switches at C1 to C8 | 6.5 / 0.15 | 13 / 0.35 | 1, 2 | 1, 1, 1, 1, 19, 2, 1, 1 |
-| dac6_sw_fine | fine switches | 16.5 / 0.15 | 16.5 / 0.35 | 3, 3 | |
-| dac6_sw_out | output switch | 12 / 0.15 | 24 / 0.35 | 4, 8 | |
+| bottom unit | bottom switches at C0 to C7 | 6 / 0.15 | 6 / 0.15 | 1, 1 | 1, 2, 1, 2, 1, 12, 3, 2 |
+| top unit | top switches at C1 to C8 | 6.5 / 0.15 | 13 / 0.35 | 1, 2 | 2, 1, 2, 2, 20, 3, 1, 2 |
+| dac6_sw_fine | fine switches | 22 / 0.15 | 22 / 0.35 | 4, 4 | |
+| dac6_sw_out | output switch | 10 / 0.15 | 20 / 0.35 | 4, 8 | |
 
 Sections 3 and 4 measured the first block's single cells of 24 um (bottom) and 52 um with 104 um (top), which hold the main gates of four bottom and eight top units.
 
 The top switches have their pfet at L = 0.35 um because in segment 7 node FT sits near VP, so every off top switch then has its pfet source near VDD. With the bottom switch cell (pfet L = 0.15 um) in that place, the characterised off currents injected into the divider equations gave 0.15 LSB INL at ff and 85 C and 0.71 LSB at 125 C (`sickle-tap characterise` at commit 30d7a46, bottom cell at 24 um). The bottom switches keep L = 0.15 um, because FB never rises above C7 and an off bottom pfet then has its gate at least VP / 8 above its source.
 
-Sizing gives each tap the fewest units that hold the switch's worst resistance at that tap, over the corners, within a budget, and searches the budgets of the bottom and top switches. The bottom switch at its widest tap must also hold the Rb budget of 3 kohm over the whole tap sweep at every corner. The record of that step is the [first_cut] table of the design file.
+Sizing gives each tap the fewest units that hold the switch's worst resistance at that tap, over the corners, within a budget, and searches the budgets of the bottom and top switches. The bottom switch at its widest tap must also hold the Rb budget of 3 kohm over the whole tap sweep at every corner. The record of that step is the [first_cut] table of the design file, and the refine step's is the [refine] table.
 
 ## 2. Measurement
 
