@@ -273,7 +273,7 @@ class Refine:
         if "dc" in self.benches and not DC_DECK.is_file():
             raise SickleError(f"the dc bench {DC_DECK} does not exist")
         self.resistor = kit.resistor()
-        self.start = {name: table for name, table in design.items() if name not in ("refine",)}
+        self.start = {name: table for name, table in design.items() if name != "refine"}
         self.params = parameters(design)
         self.drawn = {name: dict(table) for name, table in design["switch"].items()}
         self.tallest = size.tallest_fingers(self.drawn)
@@ -291,7 +291,6 @@ class Refine:
         self.coarse = {"width_um": design["resistor"]["width_um"], "unit_length_um": design["resistor"]["unit_length_um"]}
         self.ra = design["string"]["ra_ohm"]
         self.leak_a = size.out_leakage(curves)
-        self.area = size.area_limit(spec)
 
     # ------------------------------------------------------------------
     # A trial's design and its equation figures

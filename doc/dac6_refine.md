@@ -139,6 +139,21 @@ The project rows of signoff/dac6.toml are given in the following table for the s
 | inl_mc_lowres | 0.72 (ss_cold_lowres sample 26) | 0.644 (ss_cold_lowres sample 27) | 0.702 (ss_cold_lowres sample 28) |
 | smallest | 0.434 (c_out) | 0.306 (dnl_mc_lowres) | 0.503 (c_out) |
 
-## 6. Limits of the method
+## 6. Mismatch at ss_cold and ff_hot
+
+CI draws mismatch samples at tt and ss_cold_lowres only (pending row plan:mc_corners). The refined block was drawn at the two other corners once, outside CI, with a seed that CI does not use:
+
+    taskset -c 2-7 signoff sim signoff/dac6.toml dc --samples 100 --seed 20261225 --corner ss_cold,ff_hot -j 5
+
+at commit f8563bf, in 824 s while a CI run held two other cores. The following table was written by benches/dc_draw.py from its run folder.
+
+| Corner | Samples | Retried by the ramp | By source stepping | Unsolved | Refused | Largest INL (LSB, sample) | Largest DNL (LSB, sample) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| ff_hot | 100 | 0 | 0 | 0 | 0 | 0.113 (612250068) | 0.041 (612250015) |
+| ss_cold | 100 | 3 | 0 | 0 | 0 | 0.133 (612250067) | 0.078 (612250045) |
+
+Every sample holds the limits of inl_mc and dnl_mc with a margin of 0.73 and 0.69 or more. The same draw on the first cut, at commit b7ca3d9, gave 0.149 LSB and 0.102 LSB at ss_cold.
+
+## 7. Limits of the method
 
 The schematic's dc figures agree with the extracted block's within 0.01 LSB at every corner in both runs, and the wire resistance, which neither the schematic nor the capacitance-only extraction holds, is left to the RC sign-off (pending row plan:rc_signoff). The mismatch figure is the nominal error plus 5 sigma at the worst corner, which reads well above the 30 samples that the table runs at tt. The tran deck measures four codes at each corner, the slowest of the estimate, and the signoff bench measures all 64. In both signoff runs of the refined designs the bench's slowest code (36 at tt and ff_hot, 43 at ss_cold and ss_cold_lowres) was the slowest of the tran deck's four at every corner. The leakage figure is the output switch alone at ff and 85 C, while the leak bench measures the whole block. The refine scores the rows of the specification table only, so the project rows hold only through the sizing rules of Section 1, and the 30 samples at ss_cold_lowres only through the 5-sigma figure at that corner.
