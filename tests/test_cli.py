@@ -57,3 +57,17 @@ def test_build_refuses_garbled_design(tmp_path):
     result = run("build", "--design", CASES / "garbled.toml", "--cells", tmp_path / "cells", "--build", tmp_path / "build")
     assert result.returncode == 2 and "not readable as TOML" in result.stderr
     assert not (tmp_path / "cells").exists()
+
+
+@pytest.mark.parametrize("words, reason", [
+    (("--trials", "0", "--seed", "1"), "number of trials"),
+    (("--trials", "3", "--seed", "1", "--switches", CASES / "absent.json"), "absent.json"),
+    (("--trials", "3", "--seed", "1", "--workers", "0"), "workers must be"),
+])
+def test_refine_refuses_bad_input_and_leaves_the_design(words, reason, design_copy, tmp_path):
+    before = design_copy.read_text()
+    result = run("refine", "--design", design_copy, "--switches", CASES / "switches_3e7b975.json",
+                 "--folder", tmp_path / "runs", *words)
+    assert result.returncode == 2 and reason in result.stderr, result.stderr
+    assert design_copy.read_text() == before
+    assert not (design_copy.parent / "refine_trials.csv").exists()
