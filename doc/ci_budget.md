@@ -2,33 +2,33 @@
 
 ## 1. Measurement
 
-The stage times below were printed by .ci/run on a clean clone of main at commit b7ca3d9, run as
+The stage times below were printed by .ci/run on a clean clone of main at commit f8563bf, the refined block, run as
 
     git clone CHECKOUT ci && cd ci
     env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" PYTHON_EXE="$PYTHON_EXE" HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
 
-so that it ran on 2 cores with an empty HOME. A mismatch draw outside CI held five of the other six cores for the first 13 min. The run ended in SIGNOFF OPEN with exit code 0 after 2,434 s (40.6 min) of wall time. The signoff stage ran the rebuilt and lef checks, drc, lvs and pex of the thirteen cells, the switch bench, the dc, tran, leak and predict benches at four corners, 200 mismatch samples of the dc bench at tt and 30 at ss_cold_lowres, the model bench at tt, and the six fault entries. The characterise step is not part of CI. It runs in about 6 s with two workers, and the tests run it at one corner.
+so that it ran on 2 cores with an empty HOME. A mismatch draw outside CI held five of the other six cores for the first 14 min, as in the run of commit b7ca3d9 on the first cut. The run ended in SIGNOFF OPEN with exit code 0 after 3,017 s (50.3 min) of wall time. The signoff stage ran the rebuilt and lef checks, drc, lvs and pex of the fifteen cells, the switch bench, the dc, tran, leak and predict benches at four corners, 200 mismatch samples of the dc bench at tt and 30 at ss_cold_lowres, the model bench at tt, and the six fault entries. The refine step and the characterise step are not part of CI. The tests run three refine trials twice at tt and the characterise step at four corners.
 
 ## 2. Stages against the plan
 
-The measured times and the budget of the sickle-tap architecture, Section 5.5, are given in the following table. The run at commit 5b9c414, on the first block, is kept beside it for comparison.
+The measured times and the budget of the sickle-tap architecture, Section 5.5, are given in the following table.
 
-| Stage of .ci/run | b7ca3d9 (2 cores) | 5b9c414 (2 cores) | Plan's stage | Budget (2 cores) |
+| Stage of .ci/run | f8563bf, refined (2 cores) | b7ca3d9, first cut (2 cores) | Plan's stage | Budget (2 cores) |
 |---|---:|---:|---|---:|
-| tools | 1 s | 0 s | | |
-| venv | 24 s | 21 s | Virtual environment and packages | 3 min |
-| tests | 95 s | 66 s | Unit tests, with the characterise step at four corners | 4 min |
-| build | 7 s | 4 s | Generation of every view | 3 min |
+| tools | 0 s | 1 s | | |
+| venv | 27 s | 24 s | (with the tests) | |
+| tests | 209 s | 95 s | Virtual environment, packages and unit tests; the refine step's reproducibility test | 2 min; 2 min |
+| build | 6 s | 7 s | Generation of every view, DRC, LVS and extraction | 1 min |
 | netlists (committed equal to rebuilt) | 0 s | 0 s | | |
-| signoff: rebuilt, lef, drc, lvs, pex | about 20 s | 27 s | DRC, LVS and extraction | 6 min |
-| signoff: spec, benches at four corners | about 270 s | | Benches at four corners | 8 min |
-| signoff: spec, 200 samples at tt | about 1,570 s | | Mismatch samples | 17 min |
-| signoff: spec, 30 samples at ss_cold_lowres | about 230 s | | (not in the plan) | |
-| signoff: spec, whole | 2,072 s | 2,521 s | | |
-| signoff: faults (six entries) | 235 s | 271 s | Faults | 12 min |
-| total | 2,434 s | 2,884 s | | 60 min |
+| signoff: rebuilt, lef, drc, lvs, pex | about 23 s | about 20 s | (with the build) | |
+| signoff: spec, benches at four corners | about 409 s | about 270 s | tran, leak, predict, switch and model benches | 5 min |
+| signoff: spec, 200 samples at tt | about 1,785 s | about 1,570 s | 234 runs of the dc bench | 31 min |
+| signoff: spec, 30 samples at ss_cold_lowres | about 277 s | about 230 s | (with the dc runs) | |
+| signoff: spec, whole | 2,507 s | 2,072 s | | |
+| signoff: faults (six entries) | 267 s | 235 s | Faults | 5 min |
+| total | 3,017 s | 2,434 s | | 60 min |
 
-The spec stage's parts are the core time of their runs (Section 3) over two cores, and they add up to the stage within a few seconds. The spec stage fell by 449 s against the first block. The tran bench holds each code for 2 us instead of 3 us, because the sizing step sets the hold from its slowest estimate, and it takes 78 s to 81 s a corner against 141 s to 167 s. The tests grew by 29 s with the sizing searches of the new tests. The whole run leaves 19.4 min under the 60 min limit.
+The spec stage's parts are the core time of their runs (Section 3) over two cores, and they add up to the stage within 40 s. The refined block costs 435 s more in the spec stage than the first cut. Its extracted netlist holds more switch devices (12 bottom units and 20 top units at C5, a 22 um fine switch in four fingers), so a dc run takes 18.0 s on average against 15.6 s. The tran bench holds each code for 2.5 us instead of 2 us, because the settling estimate of the refined design is longer, and takes 132 s to 153 s a corner. The tests grew by 114 s, of which the refine step's reproducibility test is about 95 s (Section 6). The whole run leaves 9.7 min under the 60 min limit, which the RC sign-off of the plan (7 min) would nearly use up, so a cheaper dc deck (review row W1) is now needed before more samples enter CI.
 
 ## 3. Benches
 
@@ -36,14 +36,14 @@ The run folders of the same run give the time of each bench run, on one core, fr
 
 | Bench | Runs | Time of one run | Core time |
 |---|---:|---:|---:|
-| dc, four corners, 200 samples at tt and 30 at ss_cold_lowres | 234 | 13 s to 20 s | 3,658 s |
-| tran (128 holds of 2 us, 20 ns steps by Gear, then the ac run for c_out) | 4 | 78 s to 81 s | 318 s |
-| leak (six operating points at 85 C) | 4 | 7 s to 8 s | 29 s |
-| predict (dc sweep, switch on-resistance and off-current grids) | 4 | 15 s to 31 s | 88 s |
-| switch | 4 | 3 s | 13 s |
-| model (dc sweep and two high-impedance points at tt) | 1 | 20 s | 20 s |
+| dc, four corners, 200 samples at tt and 30 at ss_cold_lowres | 234 | 12 s to 27 s | 4,211 s |
+| tran (128 holds of 2.5 us, 20 ns steps by Gear, then the ac run for c_out) | 4 | 132 s to 153 s | 562 s |
+| leak (six operating points at 85 C) | 4 | 8 s to 10 s | 35 s |
+| predict (dc sweep, switch on-resistance and off-current grids) | 4 | 19 s to 30 s | 93 s |
+| switch | 4 | 4 s to 5 s | 18 s |
+| model (dc sweep and two high-impedance points at tt) | 1 | 23 s | 23 s |
 
-Of the dc bench's core time, the 200 samples at tt took 3,134 s and the 30 samples at ss_cold_lowres 455 s.
+Of the dc bench's core time, the 200 samples at tt took 3,570 s and the 30 samples at ss_cold_lowres 554 s.
 
 ## 4. DC bench before and after the solve repair
 
@@ -62,3 +62,7 @@ At this point op solves every code with either deck, so the new deck runs no ret
 ## 5. Views and model bench
 
 The model bench took 28 s on one core at tt (`signoff sim signoff/dac6.toml model -j 1` on the tree of commit 4eeb7b2), of which the dc bench on the extracted block is most. Magic writes the LEF abstract and OpenVAF compiles the model in about 1 s of the build stage, and signoff's lef and rebuilt checks each took under 1 s. tests/test_views.py and tests/test_model.py add under 2 s to the tests stage.
+
+## 6. Refine test
+
+tests/test_refine.py runs three refine trials at tt on the dc deck alone with one worker, twice, and holds the best trial of both refines equal (review row W5). It took 95 s by pytest's own timing on an otherwise idle machine, and the whole tests stage took 209 s on 2 cores in the CI run of Section 1. tests/test_runner.py adds about 25 s, most of it the characterise step at four corners with two workers.
