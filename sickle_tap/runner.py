@@ -70,7 +70,6 @@ class Runner:
             raise SickleError("ngspice is not on PATH")
         folder = Path(folder)
         self.timeout = timeout
-        self.init = init
         self.failed = failed
         paths = [folder] if workers == 1 else [folder / f"worker{index + 1}" for index in range(workers)]
         self.free = queue.Queue()
@@ -121,13 +120,10 @@ class Runner:
         where = log or folder
         if task.exception_text and "Timeout" in task.exception_text:
             raise RunFailed(f"ngspice did not finish {name} within {self.timeout:g} s; see {where}")
-        if task.retcode != 0:
-            found = [line.strip() for line in text.split("\n") if self.failed.search(line)]
+        found = [line.strip() for line in text.split("\n") if self.failed.search(line)]
+        if task.retcode != 0 or found:
             reason = "; ".join(found[:3]) or task.exception_text or f"exit code {task.retcode}"
             raise RunFailed(f"ngspice failed on {name}: {reason}; see {where}")
-        found = [line.strip() for line in text.split("\n") if self.failed.search(line)]
-        if found:
-            raise RunFailed(f"ngspice failed on {name}: {'; '.join(found[:3])}; see {where}")
         for output in outputs:
             if not (folder / output).is_file():
                 raise RunFailed(f"ngspice wrote no {output} for {name}; see {where}")
