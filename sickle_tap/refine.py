@@ -12,7 +12,7 @@ from pathlib import Path
 import optuna
 from tqdm import tqdm
 
-from . import ROOT, SickleError, build, characterise, design as design_file, divider, kit, linearity, settling, size
+from . import ROOT, SickleError, build, characterise, design as design_file, kit, linearity, settling, size
 from . import spec as spec_file
 from .cells import cells as registry
 from .runner import BENCH_FAILED, SPICEINIT, Runner
@@ -232,15 +232,6 @@ def describe(params):
             f"fine switch {params['fine_n_w_um']:g} um, output switch {params['out_n_w_um']:g} um")
 
 
-def c_out_ff(out):
-    """OUT apart from the load as sizing estimates it: the output switch's drain and OUT's own wiring."""
-    return divider.JUNCTION_F_PER_UM * (out["n_w_um"] + out["p_w_um"]) * 1e15 + size.OUT_WIRE_FF
-
-
-def c_out_allowed():
-    return size.C_OUT_SHARE * size.OUT_NET_FF
-
-
 # Nets of the top cell that the layout routes, which the sizing
 # estimate gives size.WIRE_FF of wiring each; OUT gets its own wiring,
 # size.OUT_WIRE_FF, beside the output switch's drain.
@@ -282,15 +273,16 @@ class Refine:
         # The output switch's range ends where its drain, drawn in whole
         # finger steps, reaches the c_out allowance.
         kind, low, high, step = self.bounds["out_n_w_um"]
-        while high > low and c_out_ff(size.resized(self.drawn["out"], high, self.tallest)) > c_out_allowed():
+        while high > low and size.c_out_ff(size.resized(self.drawn["out"], high, self.tallest)) > size.c_out_allowed():
             high -= step
         if high < self.params["out_n_w_um"]:
             raise SickleError(f"the output switch of {self.params['out_n_w_um']:g} um already holds more than the "
-                              f"c_out allowance of {c_out_allowed():g} fF")
+                              f"c_out allowance of {size.c_out_allowed():g} fF")
         self.bounds["out_n_w_um"] = (kind, low, high, step)
         self.coarse = {"width_um": design["resistor"]["width_um"], "unit_length_um": design["resistor"]["unit_length_um"]}
         self.ra = design["string"]["ra_ohm"]
         self.leak_a = size.out_leakage(curves)
+        self.bottom_sweep_ohm = size.worst_resistance(curves, spec.corners, "bot", [0.0, 1.0])
 
     # ------------------------------------------------------------------
     # A trial's design and its equation figures
@@ -318,8 +310,7 @@ class Refine:
 
     def equations(self, design, found):
         """Figures that no deck measures: mismatch sigma, the box and the output switch's leakage."""
-        out, drawn = design["switch"]["out"], self.drawn["out"]
-        leak = self.leak_a * (out["n_w_um"] + out["p_w_um"]) / (drawn["n_w_um"] + drawn["p_w_um"])
+        leak = size.out_leak(self.leak_a, design["switch"]["out"], self.drawn["out"])
         width, height = size.box_estimate(design)
         return {"leak.leak_na": leak * 1e9, "dac6.area_um2": width * height,
                 "inl_sigma": found["inl_sigma"], "dnl_sigma": found["dnl_sigma"]}
@@ -330,20 +321,17 @@ class Refine:
         if figures["leak.leak_na"] > size.OUT_LEAK_BUDGET_A * 1e9:
             raise SickleError(f"the output switch leaks {figures['leak.leak_na']:.2f} nA at ff and 85 C, over the "
                               f"{size.OUT_LEAK_BUDGET_A * 1e9:g} nA that sizing allows")
-        c_out = c_out_ff(design["switch"]["out"])
-        if c_out > c_out_allowed():
-            raise SickleError(f"OUT holds an estimated {c_out:.1f} fF, over the {c_out_allowed():g} fF that sizing allows")
-        widest = max(design["switch"]["bot"]["per_tap"])
-        rb = size.worst_resistance(self.curves, self.spec.corners, "bot", [0.0, 1.0]) / widest
+        c_out = size.c_out_ff(design["switch"]["out"])
+        if c_out > size.c_out_allowed():
+            raise SickleError(f"OUT holds an estimated {c_out:.1f} fF, over the {size.c_out_allowed():g} fF that sizing allows")
+        rb = self.bottom_sweep_ohm / max(design["switch"]["bot"]["per_tap"])
         if rb > size.RB_BUDGET_OHM:
             raise SickleError(f"the widest bottom switch reaches {rb:.0f} ohm over the tap sweep, over the "
                               f"{size.RB_BUDGET_OHM:g} ohm Rb budget")
 
     def estimates(self, design):
-        scales = {"bot": design["switch"]["bot"]["per_tap"], "top": design["switch"]["top"]["per_tap"],
-                  "fine": design["switch"]["fine"]["n_w_um"] / self.drawn["fine"]["n_w_um"],
-                  "out": design["switch"]["out"]["n_w_um"] / self.drawn["out"]["n_w_um"]}
-        return size.settling_estimate(self.spec, self.resistor, self.curves, design, scales, slowest=SLOWEST)
+        return size.settling_estimate(self.spec, self.resistor, self.curves, design, size.scales(design, self.drawn),
+                                      slowest=SLOWEST)
 
     # ------------------------------------------------------------------
     # Decks of a trial
@@ -353,14 +341,14 @@ class Refine:
         """(corner, bench, deck) of every run of a trial."""
         netlist = "\n".join(cell.schematic for cell in registry(design))
         wired = wiring(netlist)
+        dc_body = DC_DECK.read_text().split("\n")
         hold = build.hold_for(max(figures["settle_ns"] for figures in estimates.values()))
         found = []
         for corner in self.corners:
             models = [*characterise.models(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
             for bench in self.benches:
                 if bench == "dc":
-                    head = [*models, netlist]
-                    body = DC_DECK.read_text().split("\n")
+                    head, body = [*models, netlist], dc_body
                 else:
                     head = [*models, wired]
                     codes = estimates[corner.name]["slowest"]

@@ -421,25 +421,46 @@ def assemble(drawn, ra, coarse, found, fine_table, out_table, bottom_counts, top
     }
 
 
+def scales(design, drawn):
+    """Each switch's width over the cell its curves were taken on: the unit counts of the bottom and top
+    switches, and the nfet width ratios of the fine and output switches."""
+    switch = design["switch"]
+    return {"bot": switch["bot"]["per_tap"], "top": switch["top"]["per_tap"],
+            "fine": switch["fine"]["n_w_um"] / drawn["fine"]["n_w_um"],
+            "out": switch["out"]["n_w_um"] / drawn["out"]["n_w_um"]}
+
+
+def out_leak(leak, out, drawn_out):
+    """The output switch's off current, that of its drawn cell scaled by the gate widths."""
+    return leak * (out["n_w_um"] + out["p_w_um"]) / (drawn_out["n_w_um"] + drawn_out["p_w_um"])
+
+
+def c_out_ff(out):
+    """OUT apart from the load: the output switch's drain and OUT's own wiring, in fF."""
+    return divider.JUNCTION_F_PER_UM * (out["n_w_um"] + out["p_w_um"]) * 1e15 + OUT_WIRE_FF
+
+
+def c_out_allowed():
+    """The share of the c_out row that sizing gives the output switch's drain and OUT's wiring, in fF."""
+    return C_OUT_SHARE * OUT_NET_FF
+
+
 def judge(spec, resistor, curves, candidate, limits, area, leak, drawn):
     """Settling, mismatch, area, leakage and output capacitance of a candidate against their allowances;
     the largest share is its score."""
     design = candidate["design"]
-    scales = {"bot": design["switch"]["bot"]["per_tap"], "top": design["switch"]["top"]["per_tap"],
-              "fine": design["switch"]["fine"]["n_w_um"] / drawn["fine"]["n_w_um"],
-              "out": design["switch"]["out"]["n_w_um"] / drawn["out"]["n_w_um"]}
-    estimates = settling_estimate(spec, resistor, curves, design, scales)
+    estimates = settling_estimate(spec, resistor, curves, design, scales(design, drawn))
     settle, settle_at = settling_share(estimates, limits)
     width, height = box_estimate(design)
     out = design["switch"]["out"]
-    leak_out = leak * (out["n_w_um"] + out["p_w_um"]) / (drawn["out"]["n_w_um"] + drawn["out"]["p_w_um"])
+    leak_out = out_leak(leak, out, drawn["out"])
     found = candidate["found"]
     mismatch, mismatch_at = share_used(spec, found["corners"])
     ratios = {"settling": (settle / SETTLE_SHARE, settle_at),
               "mismatch": (mismatch / LIMIT_SHARE, mismatch_at),
               "area": (width * height / (AREA_SHARE * area), f"area, {width * height:.0f} um2 estimated")}
-    c_out = divider.JUNCTION_F_PER_UM * (out["n_w_um"] + out["p_w_um"]) * 1e15 + OUT_WIRE_FF
-    ratios["c_out"] = (c_out / (C_OUT_SHARE * OUT_NET_FF), f"c_out, {c_out:.1f} fF estimated")
+    c_out = c_out_ff(out)
+    ratios["c_out"] = (c_out / c_out_allowed(), f"c_out, {c_out:.1f} fF estimated")
     if leak_out > OUT_LEAK_BUDGET_A:
         ratios["leakage"] = (leak_out / OUT_LEAK_BUDGET_A, f"output switch leakage at ff and 85 C, {leak_out * 1e9:.2f} nA")
     stop = max(ratios, key=lambda name: ratios[name][0])

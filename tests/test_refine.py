@@ -334,7 +334,7 @@ def test_the_output_switch_range_ends_at_the_c_out_allowance(spec, tmp_path):
     for width, drawn in ((14.0, 14.0), (14.5, 16.0)):
         table = size.resized(stand.drawn["out"], width, stand.tallest)
         assert table["n_w_um"] == drawn
-        assert (refine.c_out_ff(table) > refine.c_out_allowed()) == (width > high)
+        assert (size.c_out_ff(table) > size.c_out_allowed()) == (width > high)
 
 
 # ==================================================================
