@@ -9,7 +9,7 @@ WORKERS ?= 2
 TRIALS  ?= 40
 SEED    ?= 1
 
-.PHONY: all venv tools lock netlists layout views build characterise size refine signoff test clean
+.PHONY: all venv tools lock netlists layout views build characterise size refine compensate signoff test clean
 
 all: signoff
 
@@ -58,12 +58,16 @@ size: characterise
 refine: characterise
 	$(TOOL) refine --trials $(TRIALS) --seed $(SEED) --workers $(WORKERS)
 
+compensate: venv
+	$(TOOL) compensate
+
 # ==================================================================
 # Sign-off and tests
 # ==================================================================
 
 signoff: build
 	signoff run signoff/dac6.toml
+	signoff run signoff/dac6_rc.toml
 
 test: venv tools
 	$(BIN)/python -m pytest -q

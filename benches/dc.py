@@ -15,15 +15,14 @@ SWEEP = "dc.txt"
 JUDGED = ("inl_lsb", "dnl_lsb", "missing_codes", "idd_ua", "idd_tc_ua")
 
 
-def main():
-    try:
-        folder, temp, res, factor = post.run()
-        sweep = linearity.read_sweep(folder / SWEEP)
-        result = linearity.figures(sweep, factor)
-    except SickleError as error:
-        print(f"dc.py: {error}", file=sys.stderr)
-        return 1
+def measure():
+    """The run folder, its sweep and the figures of the sweep."""
+    folder, temp, res, factor = post.run()
+    sweep = linearity.read_sweep(folder / SWEEP)
+    return folder, sweep, linearity.figures(sweep, factor), (temp, res, factor)
 
+
+def show(result, temp, res, factor):
     # Signoff judges every "name = number" line, so the notes below
     # carry no equals sign.
     for name in JUDGED:
@@ -32,6 +31,15 @@ def main():
     print(f"# worst INL at code {result['inl_code']}, worst DNL on the step from code {result['dnl_code']}")
     print(f"# worst idd at code {result['idd_code']}, worst idd_tc at code {result['idd_tc_code']}")
     print(f"# card factor {factor:.5f} at {temp:g} C with res {res}")
+
+
+def main():
+    try:
+        _, _, result, corner = measure()
+    except SickleError as error:
+        print(f"dc.py: {error}", file=sys.stderr)
+        return 1
+    show(result, *corner)
     return 0
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import SickleError, characterise, design as design_file, kit, linearity, post, predict  # noqa: E402
+from sickle_tap import SickleError, characterise, design as design_file, kit, linearity, post, predict, wiring  # noqa: E402
 from sickle_tap.runner import BENCH_FAILED, Runner  # noqa: E402
 from sickle_tap.spec import Corner  # noqa: E402
 
@@ -46,13 +46,20 @@ def main():
     try:
         folder, _, _, _ = post.run()
         here = corner()
-        sweep = simulate(folder, post.setting("SIGNOFF_HEADER"), post.setting("SIGNOFF_NETLIST"))
+        netlist = post.setting("SIGNOFF_NETLIST")
+        sweep = simulate(folder, post.setting("SIGNOFF_HEADER"), netlist)
         design = design_file.load(DESIGN)
+        # The prediction holds the drawn wiring only where the netlist holds wire resistors
+        try:
+            text = Path(netlist).read_text()
+        except OSError as error:
+            raise SickleError(f"the netlist {netlist} can't be read: {error.strerror}") from None
+        wires, count = wiring.for_netlist(design, text)
         netlists = characterise.switch_netlists(design)
         runs = Runner(folder / "switches")
         ron = characterise.on_resistance(here, netlists, runs)
         grid = characterise.leak_grid(here, netlists, runs)
-        found = predict.figures(design, kit.resistor(), here, ron, grid, sweep)
+        found = predict.figures(design, kit.resistor(), here, ron, grid, sweep, wires)
     except SickleError as error:
         print(f"predict.py: {error}", file=sys.stderr)
         return 1
@@ -63,6 +70,8 @@ def main():
     print(f"# largest difference of {found['kind']} at code {found['code']}, predicted minus simulated "
           f"{found['signed_lsb']:+.4f} LSB")
     print(f"# off-current term up to {found['off_lsb']:.4f} LSB, at code {found['off_code']}")
+    print(f"# the netlist holds {count} wire resistors in dac6; the prediction "
+          f"{'carries' if wires else 'holds no'} drawn wiring")
     return 0
 
 

@@ -9,7 +9,7 @@ DAC6 design review table
 1. Sources
 ==========
 
-The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, R13 to R15 while the prediction was built, R16 from a mismatch draw of the dc bench run outside CI, R17 from the DRC and LVS of the resized block, R18 and R19 from its tran bench, and R20 to R23 while the refine step was built and run, each by the run or test that the row names. Findings T1 to T5 come from the review of the revised settling design, "DAC6 plan design review", Section 4, which worked from the sizing step's estimate. Findings W1 to W5 come from the review of the wire-resistance, model and budget revision, "DAC6 plan design review", Section 6. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
+The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, R13 to R15 while the prediction was built, R16 from a mismatch draw of the dc bench run outside CI, R17 from the DRC and LVS of the resized block, R18 and R19 from its tran bench, R20 to R23 while the refine step was built and run, and R24 to R26 while the wire resistance was built, each by the run or test that the row names. Findings T1 to T5 come from the review of the revised settling design, "DAC6 plan design review", Section 4, which worked from the sizing step's estimate. Findings W1 to W5 come from the review of the wire-resistance, model and budget revision, "DAC6 plan design review", Section 6. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
 
 2. Findings
 ===========
@@ -230,6 +230,24 @@ The findings, their fixes and their coverage are listed in the following table.
      - high
      - The refine's decks run under the characterisation's start-up lines (ngbehavior=hsa). Trial 12's dc deck then solves at tt in 26 s with no retry, and the first cut's schematic sweep at tt agrees with the one without HSPICE compatibility within 2e-7 LSB at every code.
      - tests/test_runner.py (6 um in 4 fingers solves under the tool's start-up lines and is refused under signoff's), the second full refine of "DAC6 refine", Section 2.
+   * - R24
+     - The in-segment droop on the RC extraction comes from the joins of the fine string, not from FB, FT and the coarse tap wires.
+     - The floor plan's networks of the block of commit 7bd9c59 with its straps give 58 ohm to 81 ohm of wiring in every step of the fine string (two heads of 10.6 ohm each on the 1.41 um units, four single vias of 4.5 ohm, and the met2 stubs), 8 x 58 / 178 kohm = 0.0026 LSB a step, while FB, FT and the coarse tap wires (200 ohm to 320 ohm a segment) lie outside the fine taps, apart from the part of FB above where fine switch 0 leaves it, and land on the coarse boundary.
+     - medium
+     - The sizing and refine steps take the mean join wiring of a step out of r0 to r6 (61.9 ohm in the committed design) as well as the coarse tap wires, FB and FT out of r7 (290.7 ohm) and the wiring above C8 out of Rx (19.4 ohm), and the prediction splits each net's wiring where its fine or coarse tap leaves the string ("DAC6 top level", Section 6).
+     - tests/test_wiring.py (each wire is its element in series; the compensation is taken once), and the RC sign-off: the mean DNL of the in-segment steps at tt moved from -0.0018 LSB with the straps alone to -0.0004 LSB compensated.
+   * - R25
+     - Magic's extraction reads the xhigh_po head at 1.6 times its contacts by cut count.
+     - The head of a 5.73 um unit, from the met1 over it to the body's terminal, read 2.62 ohm in a resistance extraction of the array by Magic, and that of a 1.41 um unit 10.58 ohm, where the licon slots and mcons of the kit's technology file give about 1.6 ohm at 5.73 um.
+     - low
+     - The floor plan holds the head at the measured 15.0 ohm um over its width (sickle_tap/wiring.py), and computes every other piece from the technology file's sheet and contact resistances. The VP strap then reads 3.76 ohm against Magic's 3.76 ohm.
+     - tests/test_wiring.py (VP, VN and FB of every segment against the RC extraction within 20 %; the VP strap by hand).
+   * - R26
+     - A dense solve of the wiring networks took 0.23 s a call on a loaded machine.
+     - `sickle-tap compensate` took 96 s under a signoff run of 6 workers, all of it in numpy's dense solve of 100 to 250 nodes under OpenBLAS's own threads, against 0.36 s with one BLAS thread.
+     - low
+     - The networks are solved by scipy's sparse solver, which takes one thread; the compensation takes under 1 s.
+     - tests/test_wiring.py, whose compensation cases run in under 1 s.
    * - T1
      - The lowest K of the revised design's first table could not be built.
      - At K = 7.5 the compensation leaves r7 = Ra (K - 7) / 8 - (Rb + Rt), about 1.0 kohm less the switches, while the shortest 0.69 um xhigh_po unit is 1,575 ohm. With the first block's bottom and top switches the dnl row at ss_cold_lowres then reads 0.37 LSB.
@@ -270,8 +288,8 @@ The findings, their fixes and their coverage are listed in the following table.
      - The wire-resistance reading blamed the straps for what the fine branch's wiring does.
      - The codes at coarse taps move linearly (53 ohm at VP, 17.5 ohm at VN), while each segment droops a further 0.0028 LSB a step from 251 ohm to 326 ohm of uncompensated wiring in FB, FT and the coarse tap wires.
      - high
-     - Not built yet. Straps at VP and VN, the drawn fine-branch wiring subtracted from r7, and the dc rows signed off on an RC extraction (the locked dac6_rc.limits.toml, copied into signoff/) are the plan's fix.
-     - None yet; plan:rc_signoff stands in signoff/pending.
+     - VP and VN reach the ends of the coarse string through met2 straps of 3.76 ohm and 3.97 ohm in the RC extraction (53 ohm and 17.5 ohm before). The floor plan draws every net of the string path as a network of known pieces (sickle_tap/wiring.py), and its wiring is taken out of r7, r0 to r6 and Rx (R24) and counted in the K bound, which moves from 7.53 to 7.65 against the design's K of 8.5, so no resize was needed. The prediction carries the drawn wiring where the netlist holds wire resistors. signoff/dac6_rc.toml holds the dc rows of the locked dac6_rc.limits.toml and a prediction row on the RC extraction at the four corners.
+     - tests/test_wiring.py (the floor plan's VP, VN and FB of every segment within 20 % of the RC extraction); `signoff run signoff/dac6_rc.toml` in CI, where the prediction agrees with the sweep within 0.009 LSB to 0.017 LSB ("DAC6 top level", Section 6).
    * - W3
      - No off-current grid exists for the model's high-impedance current at 85 C at three of four processes.
      - At 85 C the block draws 216 pA at tt, 69 pA at ss and 713 pA at ff, and no grid of another temperature or process comes within a factor of 2. The bench compares magnitudes apart, so a model of the wrong sign passes.

@@ -25,6 +25,11 @@ def _refine(args):
     refine.main(args.spec, args.design, args.switches, args.trials, args.seed, args.workers, args.folder)
 
 
+def _compensate(args):
+    from . import size
+    size.compensate_main(args.design)
+
+
 def _thesis(args):
     from . import thesis
     print(thesis.report())
@@ -109,6 +114,10 @@ def parser():
     step.add_argument("--switches", default="build/characterise/switches.json")
     step.add_argument("--folder", default="build/refine", help="where the workers' run folders go")
     step.set_defaults(run=_refine)
+
+    step = commands.add_parser("compensate", help="the drawn wiring of the floor plan taken out of r, r7 and Rx")
+    step.add_argument("--design", default=DESIGN)
+    step.set_defaults(run=_compensate)
 
     step = commands.add_parser("estimate", help="settling estimate of the design as it stands, per corner")
     step.add_argument("--spec", default=SPEC)

@@ -42,10 +42,12 @@ def offset_lsb(ra, fine_branch, rb):
 # ==================================================================
 
 
-def solve(m, vp, vn, coarse, fine, rx, rb, rt, inject=None):
+def solve(m, vp, vn, coarse, fine, rx, rb, rt, inject=None, vn_ohm=0.0):
     """Node voltages with segment m selected: C0..C8 and F0..F7.
 
     inject maps a node name (C1..C8, F0..F7, FT) to a current into it in amperes.
+    vn_ohm is a series resistance between the VN pin and tap C0 (the
+    strap), which then is a node of its own.
     """
     coarse, fine = np.asarray(coarse, float), np.asarray(fine, float)
     if coarse.shape != (SEGMENTS,) or fine.shape != (SEGMENTS,):
@@ -54,8 +56,12 @@ def solve(m, vp, vn, coarse, fine, rx, rb, rt, inject=None):
         raise SickleError(f"segment {m} is outside 0 to 7")
     if min(coarse.min(), fine.min(), rx, rb, rt) <= 0:
         raise SickleError("every resistance of the string must be positive")
+    if vn_ohm < 0:
+        raise SickleError("the VN strap can't be a negative resistance")
 
     names = [f"C{index}" for index in range(1, 9)] + [f"F{index}" for index in range(8)] + ["FT"]
+    if vn_ohm > 0:
+        names.insert(0, "C0")
     number = {name: index for index, name in enumerate(names)}
     conductance = np.zeros((len(names), len(names)))
     current = np.zeros(len(names))
@@ -68,8 +74,10 @@ def solve(m, vp, vn, coarse, fine, rx, rb, rt, inject=None):
                 if other in number:
                     conductance[number[node], number[other]] -= g
                 else:
-                    current[number[node]] += g * (vn if other == "C0" else vp)
+                    current[number[node]] += g * (vn if other in ("C0", "VN") else vp)
 
+    if vn_ohm > 0:
+        branch("VN", "C0", vn_ohm)
     for index in range(SEGMENTS):
         branch(f"C{index}", f"C{index + 1}", coarse[index])
     branch("C8", "VP", rx)
@@ -84,30 +92,46 @@ def solve(m, vp, vn, coarse, fine, rx, rb, rt, inject=None):
         current[number[node]] += amperes
     volts = np.linalg.solve(conductance, current)
     result = dict(zip(names, volts))
-    result["C0"], result["VP"] = vn, vp
+    result.setdefault("C0", vn)
+    result["VP"] = vp
     return result
 
 
-def _segment(m, vp, vn, coarse, fine, rx, rb, rt, inject=None):
-    """Nodes of segment m with the bottom and top switch resistances taken at the tap voltages they see."""
+def wired(m, coarse, fine, rx, wires):
+    """Coarse, fine and Rx resistances of segment m with the drawn wiring in series, and the VN strap."""
+    if wires is None:
+        return np.asarray(coarse, float), np.asarray(fine, float), rx, 0.0
+    return (np.asarray(coarse, float) + np.asarray(wires.coarse), np.asarray(fine, float) + np.asarray(wires.fine[m]),
+            rx + wires.rx, wires.vn)
+
+
+def _segment(m, vp, vn, coarse, fine, rx, rb, rt, inject=None, wires=None):
+    """Nodes of segment m with the bottom and top switch resistances taken at the tap voltages they see.
+
+    With wires (sickle_tap.wiring.Wires), each element carries its drawn
+    wiring in series; the returned switch resistances include it.
+    """
     bottom, top = rb, rt
+    coarse, fine, rx, vn_ohm = wired(m, coarse, fine, rx, wires)
+    add_bottom, add_top = (wires.bottom[m], wires.top[m]) if wires is not None else (0.0, 0.0)
     nodes = None
     for _ in range(4 if callable(rb) or callable(rt) else 1):
         guess = nodes or {f"C{m}": vn + (vp - vn) * m / 8, f"C{m + 1}": vn + (vp - vn) * (m + 1) / 8}
-        bottom = rb(guess[f"C{m}"], m) if callable(rb) else rb
-        top = rt(guess[f"C{m + 1}"], m) if callable(rt) else rt
-        nodes = solve(m, vp, vn, coarse, fine, rx, bottom, top, inject and inject(m))
+        bottom = (rb(guess[f"C{m}"], m) if callable(rb) else rb) + add_bottom
+        top = (rt(guess[f"C{m + 1}"], m) if callable(rt) else rt) + add_top
+        nodes = solve(m, vp, vn, coarse, fine, rx, bottom, top, inject and inject(m), vn_ohm)
     return nodes, bottom, top
 
 
-def transfer(vp, vn, coarse, fine, rx, rb, rt, inject=None, string_current=False):
-    """Output of all 64 codes; rb and rt may be callables of the tap voltage and segment."""
+def transfer(vp, vn, coarse, fine, rx, rb, rt, inject=None, string_current=False, wires=None):
+    """Output of all 64 codes; rb and rt may be callables of the tap voltage and segment. With wires, the
+    drawn wiring is in series with each element."""
     out = np.empty(CODES)
     drawn = np.empty(SEGMENTS)
     for m in range(SEGMENTS):
-        nodes, _, _ = _segment(m, vp, vn, coarse, fine, rx, rb, rt, inject)
+        nodes, _, _ = _segment(m, vp, vn, coarse, fine, rx, rb, rt, inject, wires)
         out[SEGMENTS * m:SEGMENTS * (m + 1)] = [nodes[f"F{k}"] for k in range(SEGMENTS)]
-        drawn[m] = (vp - nodes["C8"]) / rx
+        drawn[m] = (vp - nodes["C8"]) / (rx + (wires.rx if wires is not None else 0.0))
     return (out, drawn) if string_current else out
 
 

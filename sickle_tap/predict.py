@@ -125,27 +125,28 @@ def off_currents(m, k, nodes, vn, leaks):
 # ==================================================================
 
 
-def transfer(vp, vn, coarse, fine, rx, ron, leaks=None):
+def transfer(vp, vn, coarse, fine, rx, ron, leaks=None, wires=None):
     """OUT of every code with OUT unloaded.
 
     ron maps bot and top to a switch's on-resistance against its tap
     voltage and segment, and fine to one against its tap voltage. With leaks, the off switches' currents are injected and
     the node voltages solved again; the current that the off fine
     switches draw from X flows through the selected one and drops across
-    it.
+    it. With wires (sickle_tap.wiring.Wires), every element of the
+    string carries its drawn wiring in series.
     """
     bottom, top = ron["bot"], ron["top"]
     if not leaks:
-        return divider.transfer(vp, vn, coarse, fine, rx, bottom, top)
+        return divider.transfer(vp, vn, coarse, fine, rx, bottom, top, wires=wires)
     out = np.empty(divider.CODES)
     for m in range(divider.SEGMENTS):
-        plain, _, _ = divider._segment(m, vp, vn, coarse, fine, rx, bottom, top)
+        plain, _, _ = divider._segment(m, vp, vn, coarse, fine, rx, bottom, top, wires=wires)
         for k in range(divider.SEGMENTS):
             nodes = plain
             for _ in range(OFF_PASSES - 1):
                 currents, _ = off_currents(m, k, nodes, vn, leaks)
                 nodes, _, _ = divider._segment(m, vp, vn, coarse, fine, rx, bottom, top,
-                                               lambda segment, found=currents: found)
+                                               lambda segment, found=currents: found, wires)
             _, from_x = off_currents(m, k, nodes, vn, leaks)
             tap = nodes[f"F{k}"]
             out[divider.SEGMENTS * m + k] = tap - from_x * ron["fine"](tap)
@@ -204,17 +205,19 @@ def switches(design, corner, ron, grid):
     return curves, leaks
 
 
-def figures(design, resistor, corner, ron, grid, sweep):
+def figures(design, resistor, corner, ron, grid, sweep, wires=None):
     """The comparison of one corner, from characterised on-resistance curves and off-current grids.
 
     ron and grid are what characterise.on_resistance and leak_grid give
-    at the corner. Also returns the size of the off-current term.
+    at the corner. wires is the drawn wiring (sickle_tap.wiring.Wires)
+    where the netlist of the sweep holds wire resistance, and None where
+    it holds none. Also returns the size of the off-current term.
     """
     curves, leaks = switches(design, corner, ron, grid)
     coarse, fine, rx = string(design, resistor, corner.res)
-    predicted = transfer(corner.vdd, 0.0, coarse, fine, rx, curves, leaks)
+    predicted = transfer(corner.vdd, 0.0, coarse, fine, rx, curves, leaks, wires)
     found = compare(sweep, predicted)
-    plain = transfer(corner.vdd, 0.0, coarse, fine, rx, curves)
+    plain = transfer(corner.vdd, 0.0, coarse, fine, rx, curves, wires=wires)
     term = np.abs(predicted - plain) / (corner.vdd / divider.CODES)
     found.update(off_lsb=float(term.max()), off_code=int(np.argmax(term)), predicted=predicted)
     return found

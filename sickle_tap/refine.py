@@ -264,6 +264,10 @@ class Refine:
         if "dc" in self.benches and not DC_DECK.is_file():
             raise SickleError(f"the dc bench {DC_DECK} does not exist")
         self.resistor = kit.resistor()
+        # Trials run on the schematic, which holds no wire resistance, so
+        # each runs its string as the equations give it; the drawn wiring
+        # is taken out of the design that is written (size.compensate_wiring).
+        design = size.without_wiring(design)
         self.start = {name: table for name, table in design.items() if name != "refine"}
         self.params = parameters(design)
         self.drawn = {name: dict(table) for name, table in design["switch"].items()}
@@ -587,7 +591,7 @@ def main(spec_path, design_path, curves_path, trials, seed, workers, folder="bui
     if chosen.score.failed or chosen.score.binding < 0:
         raise SickleError(f"no trial of {trials} meets every binding row (best: trial {chosen.number}, "
                           f"{chosen.score.reason or chosen.score.binding_at}); {design_path} is left as it stands")
-    refined = dict(chosen.design)
+    refined, _ = size.compensate_wiring(chosen.design, refine.resistor)
     if "first_cut" in design:
         refined["first_cut"] = design["first_cut"]
     refined["refine"] = record(refine, chosen, seed, trials, runner.workers, report_path)

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # size.py   first-cut sizing of DAC6 from the equations
 # ------------------------------------------------------------------
+import copy
 import math
 
 import numpy as np
@@ -152,9 +153,10 @@ def tallest_fingers(switches):
 # ==================================================================
 
 
-def k_bound(ra, r_min, rb, rt):
-    """Lowest K at which r7 = Ra (K - 7) / 8 - (Rb + Rt) is still one drawable unit of r_min."""
-    return 7 + divider.SEGMENTS * (r_min + rb + rt) / ra
+def k_bound(ra, r_min, rb, rt, wiring=0.0):
+    """Lowest K at which r7 = Ra (K - 7) / 8 - (Rb + Rt) - Rw is still one drawable unit of r_min, with Rw
+    the drawn wiring that r7 compensates."""
+    return 7 + divider.SEGMENTS * (r_min + rb + rt + wiring) / ra
 
 
 def shortest_unit(resistor, width):
@@ -584,7 +586,9 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
         raise SickleError(f"no design of the {count} judged keeps within its allowances; the best, {describe(chosen)}, "
                           f"takes {chosen['score']:.0%} of the allowance of {chosen['stop']}; no design is chosen")
 
-    found, sized = chosen["found"], chosen["design"]
+    found = chosen["found"]
+    sized, wires = compensate_wiring(chosen["design"], resistor)
+    wire_r7 = sized["string"]["wire_r7_ohm"]
     rb_worst = max(worst_resistance(curves, spec.corners, "bot", [fraction]) / count
                    for fraction, count in zip(bottom_taps, found["bottom"]))
     rt_worst = max(worst_resistance(curves, spec.corners, "top", [fraction]) / count
@@ -592,7 +596,7 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
     sized["first_cut"] = {
         "current_corner": current_corner, "current_limit_ua": current_limit * 1e6,
         "leak_allowance_ua": LEAK_ALLOWANCE_A * 1e6, "ra_min_ohm": ra_min, "k": float(found["k"]),
-        "k_bound": k_bound(ra, shortest_unit(resistor, found["fine_width"]), found["rb_mean"], found["rt_mean"]),
+        "k_bound": k_bound(ra, shortest_unit(resistor, found["fine_width"]), found["rb_mean"], found["rt_mean"], wire_r7),
         "rb_mean_tt_ohm": found["rb_mean"], "rt_mean_tt_ohm": found["rt_mean"],
         "rb_worst_ohm": rb_worst, "rt_worst_ohm": rt_worst,
         "bottom_budget_ohm": bottoms[tuple(found["bottom"])], "top_budget_ohm": tops[tuple(found["top"])],
@@ -688,4 +692,89 @@ def estimate_main(spec_path, design_path, curves_path):
               f"{figures['single_pole_ns']:>10.0f}{figures['settle_ns']:>9.0f}{figures['settle_tc_ns']:>11.0f}")
     share, where = settling_share(found, limits)
     print(f"the estimate takes {share:.0%} of the settling rows ({where}); sizing asks for {SETTLE_SHARE:.0%} or less")
+    return found
+
+# ==================================================================
+# Drawn wiring
+# ==================================================================
+
+# The fine branch's wiring is taken out of the fine resistors as the
+# switches' typical resistance is out of r7 (sickle-tap architecture,
+# Section 2.9): the mean join wiring of each fine step out of r (r0 to
+# r6), the coarse tap wires, FB and FT out of r7, and the wiring between
+# C8 and the VP pin out of Rx. The design keeps the amounts under
+# [string] as wire_r_ohm, wire_r7_ohm and wire_rx_ohm, so that the
+# equations' values are r_ohm + wire_r_ohm and so on, and compensating
+# again starts from those.
+WIRING_PASSES = 3
+WIRE_KEYS = {"r_ohm": "wire_r_ohm", "r7_ohm": "wire_r7_ohm", "rx_ohm": "wire_rx_ohm"}
+
+
+def without_wiring(design):
+    """The design with its string as the equations give it, before the drawn wiring is taken out."""
+    found = copy.deepcopy(design)
+    string = found["string"]
+    resistor = kit.resistor()
+    for key, wire in WIRE_KEYS.items():
+        string[key] = round(string[key] + string.pop(wire, 0.0), 1)
+    _lengths(found, resistor)
+    return found
+
+
+def _lengths(design, resistor):
+    string, fine, coarse = design["string"], design["fine"], design["resistor"]
+    fine["unit_length_um"] = round(float(resistor.length(string["r_ohm"] / string["fine_units"], fine["width_um"])), 2)
+    fine["r7_length_um"] = round(float(resistor.length(string["r7_ohm"] / string["r7_pieces"], fine["width_um"])), 2)
+    coarse["rx_length_um"] = round(float(resistor.length(string["rx_ohm"], coarse["width_um"])), 2)
+
+
+def compensate_wiring(design, resistor=None, passes=WIRING_PASSES):
+    """The design with its drawn wiring taken out of r, r7 and Rx, and the wiring it compensated.
+
+    The wiring depends a little on the lengths it sets, so the floor plan
+    is drawn again until the lengths repeat. Refuses a design whose r7
+    would be shorter than one drawable unit, which moves the K bound by
+    8 Rw / Ra.
+    """
+    from . import wiring
+    resistor = resistor or kit.resistor()
+    plain = without_wiring(design)
+    equations = {key: plain["string"][key] for key in WIRE_KEYS}
+    found = copy.deepcopy(plain)
+    wires = None
+    for _ in range(passes):
+        wires = wiring.string_wires(found)
+        step, top = wires.compensated()
+        taken = {"r_ohm": step, "r7_ohm": top, "rx_ohm": wires.rx}
+        before = (found["fine"]["unit_length_um"], found["fine"]["r7_length_um"], found["resistor"]["rx_length_um"])
+        for key, wire in WIRE_KEYS.items():
+            found["string"][key] = round(float(equations[key] - taken[key]), 1)
+            found["string"][wire] = round(float(taken[key]), 1)
+        shortest = shortest_unit(resistor, found["fine"]["width_um"])
+        if found["string"]["r7_ohm"] / found["string"]["r7_pieces"] < shortest:
+            raise SickleError(f"r7 of {equations['r7_ohm']:.0f} ohm less {top:.0f} ohm of drawn wiring is under one "
+                              f"drawable unit of {shortest:.0f} ohm; K must rise by the wiring's 8 Rw / Ra")
+        _lengths(found, resistor)
+        after = (found["fine"]["unit_length_um"], found["fine"]["r7_length_um"], found["resistor"]["rx_length_um"])
+        if after == before:
+            break
+    return design_file.check(found, "compensated design"), wires
+
+
+COMPENSATE = "sickle-tap compensate"
+
+
+def compensate_main(design_path):
+    """Rewrites the design file with its drawn wiring taken out; the header names the command that wrote
+    the file before, then this one."""
+    design = design_file.load(design_path)
+    found, wires = compensate_wiring(design)
+    before = design_file.generator(design_path)
+    command = before if before.endswith(COMPENSATE) else f"{before}`, then `{COMPENSATE}"
+    design_file.write(design_path, found, command)
+    string = found["string"]
+    print(f"took {string['wire_r_ohm']:.1f} ohm out of each of r0 to r6, {string['wire_r7_ohm']:.1f} ohm out of r7 "
+          f"and {string['wire_rx_ohm']:.1f} ohm out of Rx; VP strap and Rx wiring {wires.rx:.1f} ohm, VN strap "
+          f"{wires.vn:.1f} ohm; fine branch wiring {min(map(wires.branch, range(8))):.0f} ohm to "
+          f"{max(map(wires.branch, range(8))):.0f} ohm a segment; wrote {design_path}")
     return found

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from sickle_tap import SickleError, build, design as design_file, divider, kit, model, spec as spec_file
+from sickle_tap import SickleError, build, design as design_file, divider, kit, model, size, spec as spec_file
 
 from conftest import DESIGN, ROOT
 
@@ -35,7 +35,9 @@ def test_table_against_the_hand_figures():
     # With constant bottom and top switches at the compensation's own
     # values the transfer is code / 64 plus 8 Rb / (Ra + F) LSB, and the
     # string draws VP / (8 Ra).
-    design = design_file.load(DESIGN)
+    # The hand figures hold for the string as the equations give it,
+    # before the drawn wiring is taken out of r, r7 and Rx.
+    design = size.without_wiring(design_file.load(DESIGN))
     design["switch"]["bot"]["per_tap"] = design["switch"]["top"]["per_tap"] = [1] * 8
     # The string is compensated for the sum Rb + Rt = F - 7 r - r7 of the
     # switches it was sized or refined with; Rb is the first cut's

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import copy
 import os
+import re
 from collections import Counter
 from pathlib import Path
 
@@ -74,11 +75,14 @@ def test_row_order(design):
     assert kinds.count("c") == 9 and "cc" not in kinds and longest == -(-fine // 10)
 
     # Every tap reaches the bottom edge on a lane of its own, a lane pitch
-    # or more from the next, over a coarse unit wide enough to hold it
+    # or more from the next, over a coarse unit wide enough to hold it;
+    # VN's strap ends on the left edge and VP's on the top edge
     drawn = rarray.geometry(design)
-    pins = sorted(x1 for name, layer, x1, *_ in drawn["labels"] if name != "VSS")
-    assert len(pins) == len(rarray.PORTS) - 1
+    labels = {name: box for name, layer, *box, _ in drawn["labels"]}
+    pins = sorted(box[0] for name, box in labels.items() if name not in ("VSS", "VN", "VP"))
+    assert len(pins) == len(rarray.PORTS) - 3 and all(labels[name][1] == 0 for name in labels if name.startswith("C"))
     assert all(right - left >= rarray.LANE_PITCH_UM - 1e-9 for left, right in zip(pins, pins[1:]))
+    assert labels["VN"][0] == 0 and labels["VP"][3] == drawn["height"]
 
 
 def test_length_changes_layout(design):
@@ -96,7 +100,7 @@ def test_missing_key(tmp_path, design):
     with pytest.raises(SickleError, match="unit_length_um"):
         rarray.cells(broken)
 
-    text = DESIGN.read_text().replace("dummies    = 2\n", "")
+    text = re.sub(r"(?m)^dummies\s*=\s*2\n", "", DESIGN.read_text())
     (tmp_path / "design.toml").write_text(text)
     with pytest.raises(SickleError, match="dummies"):
         design_file.load(tmp_path / "design.toml")
@@ -157,7 +161,8 @@ def test_two_widths_lanes(two_widths):
     units = {unit.column: unit for unit in drawn["units"]}
     lanes = [net.lane for net in drawn["nets"].values() if net.lane]
     assert {name for name, *_ in drawn["labels"]} == set(rarray.PORTS)
-    assert len(lanes) == len(set(lanes)) >= len(rarray.PORTS) - 1
+    # Every port but VSS and VP, which reaches its pin by its strap
+    assert len(lanes) == len(set(lanes)) >= len(rarray.PORTS) - 2
     for column, lane in lanes:
         assert units[column].string == "coarse" and lane in rarray.lanes_over(units[column].width)
 

@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from sickle_tap import SickleError, characterise, design as design_file, kit, predict, size
+from sickle_tap import SickleError, characterise, design as design_file, kit, predict, size, wiring
 
 from conftest import DESIGN, fake_curves
 
@@ -59,11 +59,15 @@ def test_first_cut_by_hand(spec, resistor, switches):
     string, record, fine = sized["string"], sized["first_cut"], sized["fine"]
     ra, k = string["ra_ohm"], record["k"]
     assert ra == pytest.approx(1.05 * 1.98 / (8 * 24e-6 * 0.85 * 0.795), rel=1e-3)
-    # r = (Ra + K Ra) / 8, Rx = Ra^2 / (Ra + K Ra), r7 = K Ra - 7 r - Rb - Rt
-    assert string["r_ohm"] == pytest.approx(ra * (1 + k) / 8, rel=1e-4)
-    assert string["rx_ohm"] == pytest.approx(ra / (1 + k), rel=1e-4)
-    assert string["r7_ohm"] == pytest.approx(ra * (k - 7) / 8 - record["rb_mean_tt_ohm"] - record["rt_mean_tt_ohm"],
-                                             rel=1e-3)
+    # r = (Ra + K Ra) / 8, Rx = Ra^2 / (Ra + K Ra), r7 = K Ra - 7 r - Rb - Rt, each less the drawn wiring
+    # that the floor plan gives it
+    assert string["r_ohm"] + string["wire_r_ohm"] == pytest.approx(ra * (1 + k) / 8, rel=1e-4)
+    assert string["rx_ohm"] + string["wire_rx_ohm"] == pytest.approx(ra / (1 + k), rel=1e-4)
+    assert string["r7_ohm"] + string["wire_r7_ohm"] == pytest.approx(
+        ra * (k - 7) / 8 - record["rb_mean_tt_ohm"] - record["rt_mean_tt_ohm"], rel=1e-3)
+    step, top = wiring.string_wires(sized).compensated()
+    assert string["wire_r_ohm"] == pytest.approx(step, abs=0.1) and string["wire_r7_ohm"] == pytest.approx(top, abs=0.1)
+    assert 20 < string["wire_r_ohm"] < 200 and 100 < string["wire_r7_ohm"] < 1000
     assert string["fine_units"] == 1 and string["r7_pieces"] == 1
     assert fine["width_um"] == 1.41 and fine["model"] == "sky130_fd_pr__res_xhigh_po_1p41"
     assert fine["unit_length_um"] == pytest.approx(resistor.length(string["r_ohm"], 1.41), abs=0.01)

@@ -39,6 +39,16 @@ GRID_UM        = 0.005
 LENGTH_STEP_UM = 0.01
 SIDES          = ("bottom", "top")
 
+# Straps from the VN and VP pins to the ends of the coarse string
+# (sickle-tap architecture, Section 2.9). The generator's met1 covers a
+# head HEAD_UM from the unit's end by HEAD_HALF_UM each way and comes
+# HEAD_INSET_UM inside its sides; the strap's via1 keeps STRAP_INSET_UM
+# inside that met1, and its met2 covers the via1 by the same.
+HEAD_HALF_UM   = 1.02
+HEAD_INSET_UM  = 0.02
+STRAP_INSET_UM = 0.1
+STRAP_NETS     = ("VN", "VP")
+
 
 @dataclass
 class Unit:
@@ -158,13 +168,13 @@ def lanes_over(width):
     return [lane for lane in LANES if abs(lane) * LANE_PITCH_UM + WIRE_UM / 2 <= width / 2 - CLEAR_UM]
 
 
-def _lanes(nets, units, centres):
+def _lanes(nets, units, centres, reserved):
     """Gives each port, and each net with ends on both sides, a vertical met2 lane over the nearest unit
-    wide enough to hold one."""
-    taken = set()
+    wide enough to hold one. VP has its strap instead, and `reserved` holds the lanes under the straps."""
+    taken = set(reserved)
     active = [unit for unit in units if unit.string != "dummy" and lanes_over(unit.width)]
     for net in nets.values():
-        if net.name not in PORTS and len({side for _, side in net.ends}) < 2:
+        if net.name == "VP" or (net.name not in PORTS and len({side for _, side in net.ends}) < 2):
             continue
         target = sum(centres[column] for column, _ in net.ends) / len(net.ends)
         free = ((unit.column, lane) for unit in sorted(active, key=lambda unit: abs(centres[unit.column] - target))
@@ -218,7 +228,17 @@ def geometry(design):
     total = right - UNIT_SPACE_UM + RING_SPACE_UM + RING_UM
 
     nets = _nets(units)
-    _lanes(nets, units, centres)
+    ends = {name: nets[name].ends[0] for name in STRAP_NETS}
+    if any(len(nets[name].ends) != 1 or units[ends[name][0]].string != "coarse" for name in STRAP_NETS):
+        raise SickleError("VN and VP must each end the coarse string at one unit")
+
+    # The VN strap comes in from the left edge over the left half of its
+    # head, so no lane may cross it there; the VP strap rises from its
+    # head to the top edge over the whole unit.
+    vn_column, vp_column = ends["VN"][0], ends["VP"][0]
+    reserved = {(vn_column, lane) for lane in LANES if lane < 0}
+    reserved |= {(vp_column, lane) for lane in LANES}
+    _lanes(nets, units, centres, reserved)
     counts = {side: _tracks(nets, side, centres) for side in SIDES}
 
     # Rows from the bottom: ring, bottom channel, units, top channel, ring
@@ -262,8 +282,34 @@ def geometry(design):
                 ys = [head_y(unit, side) for unit in end]
                 paint("metal1", edge, min(ys) - TIE_UM / 2, reach, max(ys) + TIE_UM / 2)
 
-    # Head stubs, tracks and lanes
+    # Straps: a via1 field over the head's met1, and met2 from it to the
+    # left edge (VN) or the top edge (VP)
+    straps = {}
+    for name in STRAP_NETS:
+        column, side = ends[name]
+        unit, x = units[column], centres[column]
+        y = head_y(unit, side)
+        left = x - unit.width / 2 + HEAD_INSET_UM + STRAP_INSET_UM
+        right = x + unit.width / 2 - HEAD_INSET_UM - STRAP_INSET_UM
+        if name == "VN":
+            right = x + LANES[0] * LANE_PITCH_UM - WIRE_UM / 2 - TRACK_SPACE_UM - 2 * STRAP_INSET_UM
+        low, high = y - HEAD_HALF_UM + STRAP_INSET_UM, y + HEAD_HALF_UM - STRAP_INSET_UM
+        vias.append(tuple(map(_grid, (left, low, right, high))))
+        inset = STRAP_INSET_UM
+        if name == "VN":
+            box = (0, low - inset, right + inset, high + inset)
+            pin = (0, low - inset, RING_UM, high + inset)
+        else:
+            box = (left - inset, low - inset, right + inset, height)
+            pin = (left - inset, height - RING_UM, right + inset, height)
+        paint("metal2", *box)
+        straps[name] = {"box": tuple(map(_grid, box)), "pin": tuple(map(_grid, pin)), "via": vias[-1],
+                        "head_y": _grid(y), "column": column}
+
+    # Head stubs, tracks and lanes; VP has its strap alone
     for net in nets.values():
+        if net.name == "VP":
+            continue
         for column, side in net.ends:
             x, y, to = centres[column], head_y(units[column], side), track_y(net, side)
             via(x, y)
@@ -279,11 +325,14 @@ def geometry(design):
                 via(x, y)
             paint("metal2", x - WIRE_UM / 2, 0 if net.name in PORTS else min(ys), x + WIRE_UM / 2, max(ys))
 
-    # Taps at the bottom edge on met2, VSS on the ring's left side
+    # Taps at the bottom edge on met2, VN and VP on their straps, VSS on
+    # the ring's left side
     labels = []
     for index, port in enumerate(PORTS, start=1):
         if port == "VSS":
             box = (0, height / 2 - 1, RING_UM, height / 2 + 1)
+        elif port in straps:
+            box = straps[port]["pin"]
         else:
             x = _lane_x(nets[port], centres)
             box = (x - WIRE_UM / 2, 0, x + WIRE_UM / 2, RING_UM)
@@ -292,8 +341,10 @@ def geometry(design):
     devices = [(unit.name, unit.model, unit.width, _grid(centres[unit.column] - unit.width / 2), _grid(unit_y),
                 unit.length, _grid(centres[unit.column] + unit.width / 2), _grid(unit_y + unit.length + 2 * END_UM))
                for unit in units]
+    lanes = {net.name: _grid(_lane_x(net, centres)) for net in nets.values() if net.lane}
     return {"units": units, "nets": nets, "devices": devices, "shapes": shapes, "vias": vias, "labels": labels,
-            "width": _grid(total), "height": _grid(height)}
+            "lanes": lanes, "straps": straps, "centres": [_grid(x) for x in centres], "unit_y": _grid(unit_y),
+            "tracks_y": {side: _grid(first[side]) for side in SIDES}, "width": _grid(total), "height": _grid(height)}
 
 
 # ==================================================================

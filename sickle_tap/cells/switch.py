@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # switch.py   bulk-switched transmission gate cells
 # ------------------------------------------------------------------
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .. import SickleError
 from ..design import DEFAULT_PATH, PER_TAP, SWITCHES, units as design_units
@@ -167,6 +167,7 @@ class Drawing:
     devices: list
     shapes: list
     labels: list
+    points: dict = field(default_factory=dict)     # the A and B paths, for the wiring's networks
 
     def paint(self, layer, x0, y0, x1, y1):
         self.shapes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -397,8 +398,11 @@ def layout(group, rows):
     via(link_x, rows["b"])
 
     # Main gate, A and B bars
+    drawing.points = {"a_x": a_x, "link_x": link_x, "b_y": rows["b"], "devices": {}}
     for device, a_y, b_y in ((mn, a_bar_n, b_bar_n), (mp, a_bar_p, b_bar_p)):
         a_side, b_side = device.contacts[0::2], device.contacts[1::2]
+        drawing.points["devices"][device.kind] = {"a_y": a_y, "b_y": b_y, "a": list(a_side), "b": list(b_side),
+                                                  "width": device.width}
         bar(a_x, a_side[-1], a_y)
         bar(b_side[0], link_x, b_y)
         for x in a_side + [a_x]:

@@ -168,7 +168,7 @@ def _parts(design):
     widths, rows = switch.outline(design)
     grid = {key: value * GRID_NM for key, value in rows.items()}
     array = rarray.geometry(design)
-    lanes = {name: nm((x0 + x1) / 2) for name, _, x0, _, x1, _, _ in array["labels"] if name != "VSS"}
+    lanes = {name: nm(x) for name, x in array["lanes"].items()}
     plan = decoder.Plan(design["logic"])
     width, height, pins = decoder.outline(design)
     _, driver, driver_pins, driver_width = decoder.driver(design)
@@ -176,6 +176,7 @@ def _parts(design):
             "columns": {name: {key: value * GRID_NM for key, value in switch.columns(value).items()}
                         for name, value in widths.items()},
             "array": (nm(array["width"]), nm(array["height"])), "lanes": lanes,
+            "straps": {name: tuple(nm(value) for value in strap["pin"]) for name, strap in array["straps"].items()},
             "decoder": (nm(width), nm(height), {name: (nm(x), nm(y)) for name, (x, y) in pins.items()}),
             "driver": (driver_width, driver_pins), "plan": plan, "row": row(design),
             "switches": switches(design)}
@@ -204,8 +205,7 @@ def upper_nets(parts, places, row_top):
     kinds = dict(parts["row"])
     nets = {}
     for name, lane in parts["lanes"].items():
-        if name != "VP":
-            add(nets, name, Pin(lane, "high", parts["array_y"]))
+        add(nets, name, Pin(lane, "high", parts["array_y"]))
     for name, instance in instances.items():
         add(nets, instance.a, Pin(places[name] + parts["columns"][kinds[name]]["A"], "low", row_top - PIN_VIA, True))
     add(nets, "X", Pin(places["XO"] + parts["columns"]["out"]["A"], "low", row_top - PIN_VIA, True))
@@ -396,11 +396,10 @@ def drawing(design):
     draw_channel(result, plan["upper"], plan["row_top"])
     draw_channel(result, plan["lower"], parts["decoder"][1])
 
-    # VP and VN labelled on their array lanes
-    for name in ("VP", "VN"):
-        x = parts["lanes"][name]
-        result.rect("metal2", x - WIRE // 2, plan["array_y"], x + WIRE // 2, plan["array_y"] + 2 * WIRE)
-        result.label(name, "metal2", x - WIRE // 2, plan["array_y"], x + WIRE // 2, plan["array_y"] + 2 * WIRE)
+    # VP and VN labelled where their straps meet the block's top and left edges
+    for name, (x0, y0, x1, y1) in parts["straps"].items():
+        result.rect("metal2", x0, plan["array_y"] + y0, x1, plan["array_y"] + y1)
+        result.label(name, "metal2", x0, plan["array_y"] + y0, x1, plan["array_y"] + y1)
     return plan, result
 
 

@@ -18,7 +18,7 @@ Both commands create the virtual environment in .venv and install the package an
 
 ## 2. Sign-off
 
-The project's sign-off is the machine's `signoff` command, run as `signoff run signoff/dac6.toml`. Only a last line of SIGNOFF PASS means that DAC6 is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending with its reason, and the block is not signed off while that list holds a row.
+The project's sign-off is the machine's `signoff` command, which the project needs and does not write. It runs twice: `signoff run signoff/dac6.toml` holds every row of the specification table on signoff's default extraction, which holds capacitance only, and `signoff run signoff/dac6_rc.toml` holds the dc rows again (the locked signoff/dac6_rc.limits.toml) on an extraction with wire resistance, with a project row on the tool's prediction of the same sweep. Only a last line of SIGNOFF PASS from both means that DAC6 is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending with its reason, and the block is not signed off while that list holds a row.
 
 ## 3. Tools
 
@@ -44,6 +44,7 @@ The steps of the flow are subcommands of `sickle-tap`, as given in the following
 | Characterise | `sickle-tap characterise` | switch curves per corner, build/characterise/switches.json |
 | Size | `sickle-tap size` | designs/dac6/design.toml |
 | Refine | `sickle-tap refine --trials N --seed S --workers W` | designs/dac6/design.toml with a [refine] table, and designs/dac6/refine_trials.csv, one line a trial |
+| Compensate | `sickle-tap compensate` | designs/dac6/design.toml with the floor plan's drawn wiring taken out of r, r7 and Rx (the size and refine steps do this themselves before they write) |
 | Estimate | `sickle-tap estimate` | nothing; prints the settling estimate of the design as it stands at each corner |
 | Build | `sickle-tap build` | cells/*.spice, benches/switch.sp, benches/tran.sp, build/tcl, build/gds, build/views/dac6.sym, build/views/dac6.lef |
 | Views | `make views` | views/dac6.sym (xschem symbol) and views/dac6.lef (LEF abstract), copied from build/views |
@@ -60,8 +61,10 @@ The refine step starts from the design file as it stands and runs exactly N tria
 
 Every ngspice run of the tool, from the characterise step, the refine step, the predict and model benches and the study scripts in benches/, goes through one runner (sickle_tap/runner.py) built on spicelib's ngspice simulator and run queue. The signoff benches keep their own decks.
 
+The floor plan also gives the wire resistance of the string path (sickle_tap/wiring.py). Each net from VP through the units to VN, the coarse tap wires, FB, FT and the joins of the fine string is drawn as a resistor network of its met1 and met2 pieces, vias and contacts, with the sheet and contact resistances of the kit's Magic technology file and a head resistance of the xhigh_po units measured once by Magic. VP and VN reach the ends of the coarse string through straps of under 5 ohm. The sizing and refine steps take the mean drawn wiring of each fine step out of r0 to r6, that of the coarse tap wires, FB and FT out of r7 and that above C8 out of Rx, and record the amounts in [string] of the design file. The prediction carries the drawn wiring wherever the netlist that it is compared with holds wire resistors, and none on the capacitance-only extraction, where r7 then over-compensates by the wiring. The refine step runs its trials on the schematic, which holds no wire resistance, with the string as the equations give it, and compensates only the design that it writes.
+
 The block's own top cell, dac6, holds the resistor array, the switch row in one deep n-well, the two decoders and the HIZ_N driver, all generated from the design file. The dc bench (benches/dc.sp, hand-written) solves each of the 64 codes from gmin stepping, solves a code that lands on a false solution again by a tran that ramps the code from the last code solved and then by source stepping, and its post script, benches/dc.py, prints the INL, DNL, missing-code and supply-current figures. A table that still holds a false solution is refused with the code named, and no figure is printed. benches/dc_draw.py counts the retries and refusals of a mismatch draw of `signoff sim` outside CI. A sweep written by that bench, such as build/signoff/dac6/spec/dc/tt/dc.txt, can be read code by code with `sickle-tap linearity`.
 
 The tran bench (benches/tran.sp) enters each code from the farther of codes 0 and 63 into 1 pF, and its post script, benches/tran.py, prints the settling figures through sickle_tap/settling.py. The leak bench (benches/leak.sp, hand-written) holds OUT at either rail with the output switch off. Three studies run outside CI after a signoff run or sim: benches/tran_step_check.py repeats the slowest code at a tenth of the time step, signoff/crossings.toml adds three corners for `signoff sim`, and doc/settling_attempts.py, with curves from doc/lvt_curves.py, evaluated the settling estimate of variants of the first block's string and switches (settling_attempts.py reads the design file of commit 722006c).
 
-The predict bench (benches/predict.py, a command bench) runs the dc sweep of the extracted block at each corner beside the tool's prediction, with the switch cells characterised at that corner and the off current of every off switch taken into account, and prints error_lsb. The derivation behind the prediction, the thesis comparison and the loading-window study (doc/loading_window.py) are in "DAC6 equations". benches/predict_op_check.py repeats one code of the bench's sweep as a plain operating point, outside CI.
+The predict bench (benches/predict.py, a command bench) runs the dc sweep of the extracted block at each corner beside the tool's prediction, with the switch cells characterised at that corner and the off current of every off switch taken into account, and prints error_lsb. In signoff/dac6_rc.toml the dc bench's post script is benches/dc_rc.py, which prints the dc figures and, as prediction_lsb, the same comparison on the sweep of the RC extraction. signoff/dac6_rc_settle.toml runs the tran bench on the RC extraction for a study outside CI. The derivation behind the prediction, the thesis comparison and the loading-window study (doc/loading_window.py) are in "DAC6 equations". benches/predict_op_check.py repeats one code of the bench's sweep as a plain operating point, outside CI.
