@@ -156,4 +156,4 @@ Every sample holds the limits of inl_mc and dnl_mc with a margin of 0.73 and 0.6
 
 ## 7. Limits of the method
 
-The schematic's dc figures agree with the extracted block's within 0.01 LSB at every corner in both runs, and the wire resistance, which neither the schematic nor the capacitance-only extraction holds, is left to the RC sign-off (pending row plan:rc_signoff). The mismatch figure is the nominal error plus 5 sigma at the worst corner, which reads well above the 30 samples that the table runs at tt. The tran deck measures four codes at each corner, the slowest of the estimate, and the signoff bench measures all 64. In both signoff runs of the refined designs the bench's slowest code (36 at tt and ff_hot, 43 at ss_cold and ss_cold_lowres) was the slowest of the tran deck's four at every corner. The leakage figure is the output switch alone at ff and 85 C, while the leak bench measures the whole block. The refine scores the rows of the specification table only, so the project rows hold only through the sizing rules of Section 1, and the 30 samples at ss_cold_lowres only through the 5-sigma figure at that corner.
+The schematic's dc figures agree with the extracted block's within 0.01 LSB at every corner in both runs, and the wire resistance, which neither the schematic nor the capacitance-only extraction holds, was left to the RC sign-off, which signoff/dac6_rc.toml has held since commit 4b7c611 ("DAC6 top level", Section 6). The trials run on the schematic with the string as the equations give it, and since that commit the refine step takes the drawn wiring out of r, r7 and Rx of the design that it writes; the committed design had it taken out by `sickle-tap compensate`. The mismatch figure is the nominal error plus 5 sigma at the worst corner, which reads well above the 30 samples that the table runs at tt. The tran deck measures four codes at each corner, the slowest of the estimate, and the signoff bench measures all 64. In both signoff runs of the refined designs the bench's slowest code (36 at tt and ff_hot, 43 at ss_cold and ss_cold_lowres) was the slowest of the tran deck's four at every corner. The leakage figure is the output switch alone at ff and 85 C, while the leak bench measures the whole block. The refine scores the rows of the specification table only, so the project rows hold only through the sizing rules of Section 1, and the 30 samples at ss_cold_lowres only through the 5-sigma figure at that corner.

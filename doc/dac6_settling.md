@@ -105,3 +105,18 @@ The fourth attempt is the first cut of commit 3b7d703, from which the refine ste
 | The same, extracted block (bench) | 16.5 | 12 | 452 / 452 | 565 / 668 | 390 / 390 | 439 / 510 | 67 % |
 
 Settling and settling_tc are met at every corner of the specification table, and both rows have left signoff/pending.
+
+## 8. Settling on the RC extraction
+
+The plan measures settling on the extraction with wire resistance once at ss_cold for each new layout, outside CI (sickle-tap architecture, Section 2.9). The block with straps and compensated wiring was run by
+
+    signoff sim signoff/dac6_rc_settle.toml tran --corner ss_cold
+
+on the tree of commit 4b7c611 before it was committed, in 11.8 min on one core while a signoff run held six others. signoff/dac6_rc_settle.toml extracts dac6 with parasitics "rc" and runs the tran bench with ngspice's options klu and cshunt=1e-17. Without cshunt the first run stopped at its initial time point ("Timestep too small; initial timepoint: trouble with node xdut.fyb7"), a select line of the fine decoder whose pieces the extraction joins through resistors of up to 2e10 ohm. cshunt puts 0.01 fF from every node to ground, under 1e-5 of the 1 pF load. The figures are given in the following table, beside those of the capacitance-only extraction of the same tree (`signoff run signoff/dac6.toml -j 6`, also before the commit).
+
+| Extraction | Slowest code | settle_ns | settle_tc_ns |
+|---|---:|---:|---:|
+| capacitance only | 43 from code 0 | 677.6 | 800.7 |
+| with wire resistance | 43 from code 0 | 682.0 | 806.0 |
+
+The wire resistance makes the slowest code 4.4 ns (0.65 %) slower, within the under 1 % that the plan expects of a few hundred ohms against tens of kilohms, and the settling rows keep 19 % of their 1000 ns. The tran rows stay on the capacitance-only extraction of signoff/dac6.toml.

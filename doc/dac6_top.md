@@ -23,7 +23,7 @@ Each bottom and top switch has its own width, a whole number of unit cells that 
 
 ## 2. Floor plan
 
-The parts are stacked from the bottom edge as given in the following table. The figures are those of the committed design file of commit 989bbe9, from the floor plan of sickle_tap/cells/top.py.
+The parts are stacked from the bottom edge as given in the following table. The figures are those of the committed design file of commit 989bbe9, from the floor plan of sickle_tap/cells/top.py, and the straps and compensated lengths of Section 6 (commit 4b7c611) leave every one of them unchanged.
 
 | Part | Height (um) | Contents |
 |---|---:|---|
@@ -35,7 +35,7 @@ The parts are stacked from the bottom edge as given in the following table. The 
 
 The box is 182.77 um by 107.67 um, 19,679 um2 by the floor plan and 19,715 um2 as signoff measures the GDS (`signoff run` at commit 989bbe9), 79 % of the area row. The switch row sets the width. Sizing's estimate, which gives each channel a track count from its nets rather than routing it, is 19,427 um2. The first cut, at commit 3b7d703, was 178.79 um by 99.94 um and 17,903 um2.
 
-Abutted switch cells of one group share their B rail, and the cells of a split switch are placed side by side. A gap of 1 um after each group cuts B, and there a met1 riser takes FB, FT, X or OUT up from the B rail. The deep n-well, the n-well ring and the VDD and VSS rails are painted across the three gaps inside the row, so every switch cell sits in one deep n-well split by n-well strips. Each channel is routed with horizontal met1 tracks and vertical met2 drops by the constrained left-edge rule, and the row and the fine decoder are shifted in 50 nm steps to the placement with the fewest tracks. VSS is joined by a met2 strap on the left edge and VDD by one on the right. The decoders' rails are carried across the gap between them in met1, and each decoder keeps its own n-well and taps.
+Abutted switch cells of one group share their B rail, and the cells of a split switch are placed side by side. A gap of 1 um after each group cuts B, and there a met1 riser takes FB, FT, X or OUT up from the B rail. The deep n-well, the n-well ring and the VDD and VSS rails are painted across the three gaps inside the row, so every switch cell sits in one deep n-well split by n-well strips. Each channel is routed with horizontal met1 tracks and vertical met2 drops by the constrained left-edge rule, and the row and the fine decoder are shifted in 50 nm steps to the placement with the fewest tracks. VSS is joined by a met2 strap on the left edge and VDD by one on the right. VP is labelled on the top edge and VN on the left edge, at the ends of their straps to the coarse string (Section 6.1). The decoders' rails are carried across the gap between them in met1, and each decoder keeps its own n-well and taps.
 
 The built layout is shown below (doc/dac6_layout_plot.py on build/gds/dac6.gds).
 
@@ -128,3 +128,72 @@ The model bench (benches/model.py, a command bench at tt) runs the dc bench on t
 |---|---:|---:|
 | Largest per-code difference | 0.0078 LSB at code 28 | |
 | Current into OUT, HIZ_N low | 7.5 pA | 0.0018 pA |
+
+## 6. Wire resistance
+
+signoff extracts the block with capacitance only unless a cell sets parasitics "rc", and in a resistor string the string current and the fine current flow through the metal. The block is therefore also signed off on an extraction with wire resistance, by `signoff run signoff/dac6_rc.toml`, which sets parasitics "rc" on dac6, runs the dc bench at the four corners of the locked signoff/dac6_rc.limits.toml with ngspice's KLU solver, and holds its dc rows and a project row on the prediction (sickle-tap architecture, Section 2.9). The post script benches/dc_rc.py prints the dc figures of benches/dc.py and, as prediction_lsb, the largest difference of INL or DNL between the same sweep and the tool's prediction at that corner, held at the 0.1 LSB of the prediction row.
+
+### 6.1 Straps
+
+VP reached Rx, and VN the first coarse unit, through 0.32 um met2 lanes to pins in the middle of the block. Both now reach the ends of the coarse string through met2 straps with a field of via1 cuts over the unit's head. The VP strap rises over the whole width of Rx from its head to the block's top edge, where VP is labelled, and no lane may cross it. The VN strap comes in from the block's left edge at the height of the first unit's bottom head and covers the left half of that head, so no lane left of the unit's middle crosses it. The resistance from each pin to the end of the unit's body, by a resistance solve of the extracted netlist (the solve of tests/test_wiring.py), is given in the following table.
+
+| Path | Block of commit 7bd9c59 | Block of commit 4b7c611 | Floor plan of commit 4b7c611 |
+|---|---:|---:|---:|
+| VP pin to Rx | 58.8 ohm | 3.76 ohm | 3.76 ohm |
+| VN pin to the first coarse unit | 17.5 ohm | 3.97 ohm | 3.81 ohm |
+
+Of each strap's 3.8 ohm, 2.62 ohm is the generator's head from its met1 to the body's terminal, which no strap removes (review row R25).
+
+### 6.2 Drawn wiring of the string path
+
+sickle_tap/wiring.py draws each net of the string path as a resistor network from the floor plan: the head of every unit, the met2 stubs, met1 tracks and met2 lanes of the array, the drops and tracks of the channel under it, the FB and FT risers and B rails of the switch row, and in each bottom and top switch cell its A column, link column, met2 bars and the contact columns of its two devices. Each piece takes the sheet resistance of its layer and width, each via and contact its cuts by the GDS output's rules, with the sheet and contact resistances of the default ngspice style of the kit's Magic technology file (met1 and met2 0.125 ohm per square, via1 4.5 ohm, mcon 9.3 ohm, n and p diffusion contacts 185 ohm and 585 ohm per cut). The head is held at 15.0 ohm um over the unit's width, as Magic extracted it (R25). From each network the tool takes the resistance that adds to every element of the string equations: to each coarse unit and Rx the wiring between the points where its taps' switches leave the string, to the bottom switch of segment m the coarse tap wire, its own wiring and FB up to where fine switch 0 leaves it, to the top switch the coarse tap wire and all of FT, and to each fine resistor the wiring between the points where its fine switches leave it. In the committed design these come to the figures of the following table (floor plan at commit 4b7c611).
+
+| Wiring | Least | Greatest |
+|---|---:|---:|
+| Added to a coarse unit | 15.4 ohm | 31.0 ohm |
+| Added to Rx, with the VP strap | 19.4 ohm | |
+| VN strap | 1.2 ohm | |
+| Added to the bottom switch, a segment | 77 ohm | 113 ohm |
+| Added to the top switch, a segment | 128 ohm | 170 ohm |
+| Added to r1 to r6 (a join of the fine string each side) | 58.2 ohm | 59.3 ohm |
+| Added to r0, and to r7 | 80.7 ohm, 41.7 ohm | |
+| Whole fine branch, a segment | 695 ohm | 752 ohm |
+
+The joins of the fine string (two heads of 10.6 ohm on the 1.41 um units, four single vias and the stubs) put 58 ohm into every fine step, and these, not FB and FT, make the in-segment droop that the plan's review found (R24). The floor plan's resistance of the VP path, the VN path and FB of every segment is compared with the RC extraction of the same block by tests/test_wiring.py on the fixture tests/fixtures/dac6_rc_wires.spice, the wire resistors of those nets written by tests/fixtures/rc_wires.py from that extraction. FB reads 75.6 ohm to 93.7 ohm by the floor plan against 68.2 ohm to 88.3 ohm by the extraction, 6 % to 11 % high, and the straps as in Section 6.1, all within the 20 % that the test holds.
+
+### 6.3 Compensation
+
+The sizing and refine steps take the mean drawn wiring of a fine step out of r0 to r6 (61.9 ohm each), the mean of the coarse tap wires, FB, FT and the wiring of r7 out of r7 (290.7 ohm), and the wiring above C8 out of Rx (19.4 ohm), as the typical switch resistance is taken out of r7, and `sickle-tap compensate` did so for the committed design (the design file's [string] keeps the amounts as wire_r_ohm, wire_r7_ohm and wire_rx_ohm). The fine unit went from 15.04 um to 15.00 um, r7 from 2.04 um to 1.85 um and Rx from 5.51 um to 5.45 um. The wiring that r7 compensates is counted in the K bound of Section 2.8 of the plan, which moves from 7.53 to 7.65 against the design's K of 8.5, so no resize was needed. The refine step runs its trials on the schematic, which holds no wire resistance, with the string as the equations give it, and compensates only the design that it writes. The prediction carries the drawn wiring wherever the netlist that it is given holds wire resistors, and none on the capacitance-only extraction, where r7 over-compensates by the drawn wiring.
+
+### 6.4 Figures before and after
+
+The dc rows at the four corners, on both extractions, before this work (the block of commit 7bd9c59) and after it (commit 4b7c611), are given in the following table. The RC figures before were run by `signoff run signoff/dac6_rc.toml -j 4` on the tree of commit 7bd9c59 with a first draft of that file (the same cells and dc bench, benches/dc.py as post script and no prediction row). The capacitance-only figures before are those of `signoff run signoff/dac6.toml -j 8` at commit 989bbe9, the same block ("DAC6 refine", Section 4). The figures after were run by `signoff run signoff/dac6_rc.toml -j 4` and `signoff run signoff/dac6.toml -j 6` on the tree of commit 4b7c611 before it was committed.
+
+| Row | Corner | C only, before | RC, before | C only, after | RC, after |
+|---|---|---:|---:|---:|---:|
+| inl (LSB) | tt | 0.0280 | 0.0430 | 0.0411 | 0.0328 |
+| inl (LSB) | ss_cold | 0.0669 | 0.0574 | 0.0734 | 0.0718 |
+| inl (LSB) | ff_hot | 0.0272 | 0.0460 | 0.0436 | 0.0311 |
+| inl (LSB) | ss_cold_lowres | 0.0868 | 0.0829 | 0.0934 | 0.0911 |
+| dnl (LSB) | tt | 0.0244 | 0.0395 | 0.0220 | 0.0316 |
+| dnl (LSB) | ss_cold | 0.0635 | 0.0711 | 0.0553 | 0.0634 |
+| dnl (LSB) | ff_hot | 0.0171 | 0.0238 | 0.0257 | 0.0157 |
+| dnl (LSB) | ss_cold_lowres | 0.0916 | 0.1016 | 0.0835 | 0.0943 |
+| idd_tc (uA) | ff_hot | 19.60 | 19.56 | 19.61 | 19.57 |
+| prediction (LSB) | tt | 0.0082 | | 0.0082 | 0.0090 |
+| prediction (LSB) | ss_cold | 0.0132 | | 0.0132 | 0.0143 |
+| prediction (LSB) | ff_hot | 0.0096 | | 0.0096 | 0.0104 |
+| prediction (LSB) | ss_cold_lowres | 0.0156 | | 0.0156 | 0.0170 |
+
+No missing code appears in any run. The prediction row of the capacitance-only extraction is the predict bench's, and that of the RC extraction the project row prediction_rc. On the RC extraction after this work, the prediction with the drawn wiring agrees with the sweep within 0.009 LSB to 0.017 LSB, under the 0.02 LSB asked of it. At tt, a line fitted to the INL of the eight codes at the coarse taps fell by 0.019 LSB over the 64 codes before this work, the gain error of the VP and VN wiring. It rises by 0.006 LSB with the straps alone (a run at tt between the two, `signoff sim signoff/dac6_rc.toml dc --corner tt` with the straps and the string of commit 7bd9c59) and by 0.018 LSB compensated. The prediction's equations at tt, with the switch curves of `sickle-tap characterise` on the unit cells of the committed design, give the rise and the largest errors of the following table (`.venv/bin/python doc/dac6_wiring_trend.py` at commit 4b7c611).
+
+| String | Rise at the coarse taps (LSB) | Largest \|INL\| (LSB) | Largest \|DNL\| (LSB) |
+|---|---:|---:|---:|
+| as the equations give it, no wiring | +0.0091 | 0.0198 | 0.0251 |
+| as the equations give it, drawn wiring | +0.0006 | 0.0265 | 0.0361 |
+| compensated, no wiring | +0.0215 | 0.0335 | 0.0220 |
+| compensated, drawn wiring | +0.0129 | 0.0240 | 0.0278 |
+| compensated, drawn wiring, Rx at its equation value | +0.0046 | 0.0198 | 0.0277 |
+| compensated, drawn wiring, no wiring in the coarse units | +0.0084 | 0.0252 | 0.0266 |
+
+The switches alone give a rise of 0.009 LSB. Taking the wiring above C8 out of Rx makes the top of the string exact and so removes the fall that had hidden that rise, and the first coarse unit, which carries 15 ohm of wiring against 25 ohm to 31 ohm for the others, adds 0.004 LSB. Leaving Rx at its equation value would cut the rise to 0.005 LSB only by a gain error of the same size as the switches' rise, so the compensation of Rx is kept. The mean DNL of the steps inside the segments at tt went from -0.0022 LSB before and -0.0018 LSB with the straps alone to -0.0004 LSB, so the compensation removed the droop of the fine steps. The largest INL on the RC extraction rose at ss_cold and ss_cold_lowres by 0.014 LSB and 0.008 LSB, because the bottom side's wiring now stands in series with the bottom switch, an offset of 8 Rw / (Ra + F) like the switch's own. The capacitance-only extraction, which holds none of the wiring, now reads r7 over-compensated: its INL rose by 0.013 LSB to 0.016 LSB at tt and ff_hot. Every row holds at every corner on both extractions.
