@@ -42,24 +42,30 @@ def corner():
                   post.setting("SIGNOFF_RES"), post.setting("SIGNOFF_CAP"))
 
 
+def compare(folder, here, sweep, netlist):
+    """The prediction at a corner against a sweep, the switch cells characterised in the run folder, and
+    the count of wire resistors in the netlist of the sweep. The prediction holds the drawn wiring only
+    where the netlist holds wire resistors."""
+    design = design_file.load(DESIGN)
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SickleError(f"the netlist {netlist} can't be read: {error.strerror}") from None
+    wires, count = wiring.for_netlist(design, text)
+    netlists = characterise.switch_netlists(design)
+    runs = Runner(folder / "switches")
+    ron = characterise.on_resistance(here, netlists, runs)
+    grid = characterise.leak_grid(here, netlists, runs)
+    return predict.figures(design, kit.resistor(), here, ron, grid, sweep, wires), count
+
+
 def main():
     try:
         folder, _, _, _ = post.run()
         here = corner()
         netlist = post.setting("SIGNOFF_NETLIST")
         sweep = simulate(folder, post.setting("SIGNOFF_HEADER"), netlist)
-        design = design_file.load(DESIGN)
-        # The prediction holds the drawn wiring only where the netlist holds wire resistors
-        try:
-            text = Path(netlist).read_text()
-        except OSError as error:
-            raise SickleError(f"the netlist {netlist} can't be read: {error.strerror}") from None
-        wires, count = wiring.for_netlist(design, text)
-        netlists = characterise.switch_netlists(design)
-        runs = Runner(folder / "switches")
-        ron = characterise.on_resistance(here, netlists, runs)
-        grid = characterise.leak_grid(here, netlists, runs)
-        found = predict.figures(design, kit.resistor(), here, ron, grid, sweep, wires)
+        found, count = compare(folder, here, sweep, netlist)
     except SickleError as error:
         print(f"predict.py: {error}", file=sys.stderr)
         return 1
@@ -71,7 +77,7 @@ def main():
           f"{found['signed_lsb']:+.4f} LSB")
     print(f"# off-current term up to {found['off_lsb']:.4f} LSB, at code {found['off_code']}")
     print(f"# the netlist holds {count} wire resistors in dac6; the prediction "
-          f"{'carries' if wires else 'holds no'} drawn wiring")
+          f"{'carries' if count else 'holds no'} drawn wiring")
     return 0
 
 

@@ -1,9 +1,7 @@
 # ------------------------------------------------------------------
-# dac6_wiring_trend.py   INL at the coarse taps by the equations, with
-#                        and without the drawn wiring and its
-#                        compensation ("DAC6 top level", Section 6.4)
+# dac6_wiring_trend.py   coarse-tap INL rise with and without wiring
 # ------------------------------------------------------------------
-# Run after `sickle-tap characterise` (not part of CI):
+# The table of "DAC6 top level", Section 6.4. Run after `sickle-tap characterise` (not part of CI):
 #     .venv/bin/python doc/dac6_wiring_trend.py
 # It prints, at tt and with the characterised switch curves, the slope
 # of a line fitted to the INL of codes 0, 8, ..., 56 over the 64 codes,

@@ -1,15 +1,9 @@
 # ------------------------------------------------------------------
 # wiring.py   drawn wire resistance of the DAC6 string path
 # ------------------------------------------------------------------
-# The string current flows from VP through the units to VN, and the
-# fine current through the coarse tap wires, the bottom and top
-# switches, FB and FT (sickle-tap architecture, Section 2.9). This
-# module draws each of those nets as a resistor network from the floor
-# plan, every piece with its layer, width and length or its cuts, and
-# the kit's sheet and contact resistances from the extraction style of
-# its Magic technology file. The networks give the series resistances
-# that the string equations add to each coarse unit, fine resistor and
-# switch.
+# Each net of the string path is drawn as a resistor network from the
+# floor plan, with the sheet and contact resistances of the kit's Magic
+# technology file (sickle-tap architecture, Section 2.9).
 import re
 import warnings
 from dataclasses import dataclass, field
