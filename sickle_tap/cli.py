@@ -47,7 +47,7 @@ def _model(args):
 
 def _datasheet(args):
     from . import datasheet
-    datasheet.main(args.folder, args.label, args.pictures, layout=args.layout)
+    datasheet.main(args.folder, args.label, args.pictures, layout=args.layout, rc=args.rc, rc_label=args.rc_label)
 
 
 def _characterise(args):
@@ -145,6 +145,8 @@ def parser():
     step.add_argument("--pictures", required=True,
                       help="how the loading-window and layout pictures were drawn, such as 'at commit abc1234'")
     step.add_argument("--layout", help="how the layout picture was drawn, where it differs from --pictures")
+    step.add_argument("--rc", metavar="RC_RUN", help="the folder of a run of signoff/dac6_rc.toml, such as build/signoff/dac6_rc")
+    step.add_argument("--rc-label", help="that run's command and commit")
     step.set_defaults(run=_datasheet)
 
     step = commands.add_parser("thesis", help="the thesis's DAC6 case, printed form beside the derived expression")

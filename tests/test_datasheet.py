@@ -115,3 +115,28 @@ def test_unnamed_run_or_model_without_table_refused(tmp_path):
     with pytest.raises(SickleError, match="no output resistance"):
         datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, tmp_path / "sheet.md", tmp_path / "figures",
                        bare)
+
+
+def test_the_rc_run_adds_its_dc_rows(tmp_path):
+    run = run_folder(tmp_path, ["settling,ss_cold,640.0,ns,layout"])
+    rc = tmp_path / "rc"
+    (rc / "spec").mkdir(parents=True)
+    (rc / "spec" / "values.csv").write_text(HEADER + "inl,tt,0.031,LSB,layout\ninl,ss_cold,0.072,LSB,layout\n"
+                                            "prediction_rc,tt,0.009,LSB,layout\n")
+    output, figures = tmp_path / "doc" / "sheet.md", tmp_path / "doc" / "figures"
+    figures.parent.mkdir()
+    datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, output, figures, ROOT / "views" / "dac6.va",
+                   rc=rc, rc_label="rc run at commit abc1234")
+    text = output.read_text()
+    assert "by the run rc run at commit abc1234" in text
+    assert "| 0.031 | 0.072 |  |  | 0.072 | 86 % | met |" in text
+    assert "tool's prediction with the drawn wiring (project)" in text
+
+    # Either without the other, or an RC run with no dc figure, is refused
+    with pytest.raises(SickleError, match="--rc-label"):
+        datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, output, figures, ROOT / "views" / "dac6.va",
+                       rc=rc)
+    (rc / "spec" / "values.csv").write_text(HEADER + "area,dac6,19715,um2,layout\n")
+    with pytest.raises(SickleError, match="no dc row"):
+        datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, output, figures, ROOT / "views" / "dac6.va",
+                       rc=rc, rc_label="rc run")
