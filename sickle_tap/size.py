@@ -202,22 +202,31 @@ def string_at(spec, resistor, curves, ra, k, coarse, fine_width, bottom_counts, 
     unit_length, r7_length = resistor.length(r, fine_width), resistor.length(r7, fine_width)
     rx_length = resistor.length(rx, coarse["width_um"])
 
-    corners = {}
-    for corner in spec.corners:
-        bottom, top = per_tap(curves, corner.name, bottom_counts, top_counts)
-        for ratio, label in zip(current_ratio(resistor, corner), ("card", "sim")):
-            ohm = ra * ratio
-            volts = divider.transfer(corner.vdd, 0.0, [ohm] * 8, [r * ratio] * 7 + [r7 * ratio], rx * ratio, bottom, top)
-            inl, dnl = divider.errors(volts, corner.vdd, 0.0)
-            corners[f"{corner.name}_{label}"] = {"string_ua": corner.vdd / (divider.SEGMENTS * ohm) * 1e6,
-                                                 "inl_lsb": float(np.abs(inl).max()),
-                                                 "dnl_lsb": float(np.abs(dnl).max())}
+    corners = corner_figures(spec, resistor, curves, ra, (r, r7, rx), bottom_counts, top_counts)
     found = {"k": k, "r": r, "r7": r7, "rx": rx, "rb_mean": rb_mean, "rt_mean": rt_mean, "fine_width": fine_width,
              "unit_length": unit_length, "r7_length": r7_length, "rx_length": rx_length, "corners": corners,
              "bottom": list(bottom_counts), "top": list(top_counts)}
     if sigma:
         add_mismatch(found, resistor, ra, coarse)
     return found
+
+
+def corner_figures(spec, resistor, curves, ra, fine, bottom_counts, top_counts, wires=None):
+    """String current, INL and DNL at every corner, by the card and as simulated, for r, r7 and Rx in
+    `fine`; with wires (sickle_tap.wiring.Wires), the drawn wiring is in series with every element."""
+    r, r7, rx = fine
+    corners = {}
+    for corner in spec.corners:
+        bottom, top = per_tap(curves, corner.name, bottom_counts, top_counts)
+        for ratio, label in zip(current_ratio(resistor, corner), ("card", "sim")):
+            ohm = ra * ratio
+            volts = divider.transfer(corner.vdd, 0.0, [ohm] * 8, [r * ratio] * 7 + [r7 * ratio], rx * ratio, bottom, top,
+                                     wires=wires)
+            inl, dnl = divider.errors(volts, corner.vdd, 0.0)
+            corners[f"{corner.name}_{label}"] = {"string_ua": corner.vdd / (divider.SEGMENTS * ohm) * 1e6,
+                                                 "inl_lsb": float(np.abs(inl).max()),
+                                                 "dnl_lsb": float(np.abs(dnl).max())}
+    return corners
 
 
 def add_mismatch(found, resistor, ra, coarse):
@@ -589,6 +598,17 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
     found = chosen["found"]
     sized, wires = compensate_wiring(chosen["design"], resistor)
     wire_r7 = sized["string"]["wire_r7_ohm"]
+
+    # The estimate recorded is that of the drawn block: the compensated
+    # string with its drawn wiring in series
+    string = sized["string"]
+    drawn_corners = corner_figures(spec, resistor, curves, ra, (string["r_ohm"], string["r7_ohm"], string["rx_ohm"]),
+                                   found["bottom"], found["top"], wires)
+    for name, figures in drawn_corners.items():
+        figures["inl_5sigma_lsb"] = figures["inl_lsb"] + SIGMA_AIM * found["inl_sigma"]
+        figures["dnl_5sigma_lsb"] = figures["dnl_lsb"] + SIGMA_AIM * found["dnl_sigma"]
+    found = dict(found, corners=drawn_corners)
+    mismatch_share, mismatch_at = share_used(spec, drawn_corners)
     rb_worst = max(worst_resistance(curves, spec.corners, "bot", [fraction]) / count
                    for fraction, count in zip(bottom_taps, found["bottom"]))
     rt_worst = max(worst_resistance(curves, spec.corners, "top", [fraction]) / count
@@ -600,7 +620,7 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
         "rb_mean_tt_ohm": found["rb_mean"], "rt_mean_tt_ohm": found["rt_mean"],
         "rb_worst_ohm": rb_worst, "rt_worst_ohm": rt_worst,
         "bottom_budget_ohm": bottoms[tuple(found["bottom"])], "top_budget_ohm": tops[tuple(found["top"])],
-        "limit_share": chosen["mismatch_share"], "limit_share_at": chosen["mismatch_at"],
+        "limit_share": mismatch_share, "limit_share_at": mismatch_at,
         "out_leak_ff85_na": chosen["leak_out"] * 1e9, "c_out_ff": chosen["c_out_ff"], "inl_sigma_lsb": found["inl_sigma"],
         "dnl_sigma_lsb": found["dnl_sigma"], "settle_share": chosen["settle_share"],
         "settle_share_at": chosen["settle_at"], "box_estimate_um2": chosen["box_um2"],

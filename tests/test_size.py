@@ -68,6 +68,15 @@ def test_first_cut_by_hand(spec, resistor, switches):
     step, top = wiring.string_wires(sized).compensated()
     assert string["wire_r_ohm"] == pytest.approx(step, abs=0.1) and string["wire_r7_ohm"] == pytest.approx(top, abs=0.1)
     assert 20 < string["wire_r_ohm"] < 200 and 100 < string["wire_r7_ohm"] < 1000
+
+    # The recorded estimate is that of the compensated string with its drawn wiring
+    counts = sized["switch"]["bot"]["per_tap"], sized["switch"]["top"]["per_tap"]
+    drawn = (string["r_ohm"], string["r7_ohm"], string["rx_ohm"])
+    wired = size.corner_figures(spec, resistor, fake_curves(spec), ra, drawn, *counts, wiring.string_wires(sized))
+    bare = size.corner_figures(spec, resistor, fake_curves(spec), ra, drawn, *counts)
+    for name in ("tt_sim", "ss_cold_lowres_sim"):
+        assert record["corner"][name]["dnl_lsb"] == pytest.approx(wired[name]["dnl_lsb"], rel=1e-3)
+        assert record["corner"][name]["dnl_lsb"] != pytest.approx(bare[name]["dnl_lsb"], rel=1e-2)
     assert string["fine_units"] == 1 and string["r7_pieces"] == 1
     assert fine["width_um"] == 1.41 and fine["model"] == "sky130_fd_pr__res_xhigh_po_1p41"
     assert fine["unit_length_um"] == pytest.approx(resistor.length(string["r_ohm"], 1.41), abs=0.01)

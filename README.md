@@ -61,7 +61,7 @@ The refine step starts from the design file as it stands and runs exactly N tria
 
 Every ngspice run of the tool, from the characterise step, the refine step, the predict and model benches and the study scripts in benches/, goes through one runner (sickle_tap/runner.py) built on spicelib's ngspice simulator and run queue. The signoff benches keep their own decks.
 
-The floor plan also gives the wire resistance of the string path (sickle_tap/wiring.py). Each net from VP through the units to VN, the coarse tap wires, FB, FT and the joins of the fine string is drawn as a resistor network of its met1 and met2 pieces, vias and contacts, with the sheet and contact resistances of the kit's Magic technology file and a head resistance of the xhigh_po units measured once by Magic. VP and VN reach the ends of the coarse string through straps of under 5 ohm. The sizing and refine steps take the mean drawn wiring of each fine step out of r0 to r6, that of the coarse tap wires, FB and FT out of r7 and that above C8 out of Rx, and record the amounts in [string] of the design file. The prediction carries the drawn wiring wherever the netlist that it is compared with holds wire resistors, and none on the capacitance-only extraction, where r7 then over-compensates by the wiring. The refine step runs its trials on the schematic, which holds no wire resistance, with the string as the equations give it, and compensates only the design that it writes.
+The floor plan also gives the wire resistance of the string path (sickle_tap/wiring.py). Each net from VP through the units to VN, the coarse tap wires, FB, FT and the joins of the fine string is drawn as a resistor network of its met1 and met2 pieces, vias and contacts, with the sheet and contact resistances of the kit's Magic technology file and a head resistance of the xhigh_po units measured once by Magic. VP and VN reach the ends of the coarse string through straps of under 5 ohm. The sizing and refine steps take the mean drawn wiring of each fine step out of r0 to r6, that of the coarse tap wires, FB and FT out of r7 and that above C8 out of Rx, and record the amounts in [string] of the design file. The string figures that the sizing step records under [first_cut] are those of the compensated string with its drawn wiring. The prediction carries the drawn wiring wherever the netlist that it is compared with holds wire resistors, and none on the capacitance-only extraction, where r7 then over-compensates by the wiring. The refine step runs its trials on the schematic, which holds no wire resistance, with the string as the equations give it, and compensates only the design that it writes.
 
 The block's own top cell, dac6, holds the resistor array, the switch row in one deep n-well, the two decoders and the HIZ_N driver, all generated from the design file. The dc bench (benches/dc.sp, hand-written) solves each of the 64 codes from gmin stepping, solves a code that lands on a false solution again by a tran that ramps the code from the last code solved and then by source stepping, and its post script, benches/dc.py, prints the INL, DNL, missing-code and supply-current figures. A table that still holds a false solution is refused with the code named, and no figure is printed. benches/dc_draw.py counts the retries and refusals of a mismatch draw of `signoff sim` outside CI. A sweep written by that bench, such as build/signoff/dac6/spec/dc/tt/dc.txt, can be read code by code with `sickle-tap linearity`.
 
