@@ -53,6 +53,10 @@ xdut   vp vn vdd vss d5 d4 d3 d2 d1 d0 hiz_n out  dac6
 * default 10. At the cold corners the default left a false code in
 * four samples of ten and now and then overflowed the body
 * expression inside op, which voids the run.
+* A false code is first solved again by op with gmin divided by 2 at a
+* step, because on the extraction with wire resistance one code landed
+* on a false branch at 3 and solved at 2, 5 and 10 in one op each
+* (12 s), where the ramp took 14 min.
 option noopiter gminfactor=3
 alias judge let false = -i(vvp) lt 0 or abs(i(vvp)) gt 1m or abs(i(vvdd)) gt 1m or v(out) lt v(vn) - 50m or v(out) gt v(vp) + 50m
 set wr_singlescale
@@ -69,6 +73,13 @@ while index lt 64
   op
   judge
   if false
+    echo "dc.sp: code $&index false after gmin stepping, solved again with gmin divided by 2 at a step"
+    option gminfactor=2
+    op
+    option gminfactor=3
+    judge
+  end
+  if false
     let from = anchor
     if anchor lt 0
       let from = index + 1
@@ -76,7 +87,7 @@ while index lt 64
     let move = index - from
     let ramp = 1u * abs(move)
     let hold = ramp + 20u
-    echo "dc.sp: code $&index false after gmin stepping, ramped again from code $&from"
+    echo "dc.sp: code $&index false after gmin stepping by 2, ramped again from code $&from"
     alter vcode dc = $&from
     alter @vramp[pwl] = [ 0 0 $&ramp $&move $&hold $&move ]
     option method=gear trtol=1

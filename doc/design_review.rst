@@ -9,7 +9,7 @@ DAC6 design review table
 1. Sources
 ==========
 
-The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, R13 to R15 while the prediction was built, R16 from a mismatch draw of the dc bench run outside CI, R17 from the DRC and LVS of the resized block, R18 and R19 from its tran bench, R20 to R23 while the refine step was built and run, and R24 to R27 while the wire resistance was built, each by the run or test that the row names. Findings T1 to T5 come from the review of the revised settling design, "DAC6 plan design review", Section 4, which worked from the sizing step's estimate. Findings W1 to W5 come from the review of the wire-resistance, model and budget revision, "DAC6 plan design review", Section 6. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
+The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, R13 to R15 while the prediction was built, R16 from a mismatch draw of the dc bench run outside CI, R17 from the DRC and LVS of the resized block, R18 and R19 from its tran bench, R20 to R23 while the refine step was built and run, and R24 to R28 while the wire resistance was built and run in CI, each by the run or test that the row names. Findings T1 to T5 come from the review of the revised settling design, "DAC6 plan design review", Section 4, which worked from the sizing step's estimate. Findings W1 to W5 come from the review of the wire-resistance, model and budget revision, "DAC6 plan design review", Section 6. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
 
 2. Findings
 ===========
@@ -254,6 +254,12 @@ The findings, their fixes and their coverage are listed in the following table.
      - low
      - The study's configuration adds ngspice's cshunt=1e-17 (0.01 fF from every node to ground, under 1e-5 of the load). The run then settles code 43 in 682.0 ns against 677.6 ns on the capacitance-only extraction. CI runs no tran bench on the RC extraction.
      - The study of "DAC6 settling and output leakage", Section 8, outside CI.
+   * - R28
+     - A false code on the RC extraction cost the CI run 14 min.
+     - In the CI run of commit 71f9609 on 2 cores, code 0 at tt on the RC extraction landed on a false branch after gmin stepping at a factor of 3 (OUT at 4.3 V), and the ramp, a tran of the RC netlist, took 14 min, so CI took 65.5 min. The RC netlist differs from run to run, and the four runs of the same commit before it had solved every code by op.
+     - high
+     - The dc bench solves a false code once more by op at a factor of 2 before the ramp. On the same netlist code 0 then solves in one more op, and the whole run takes 94 s on one core ("DAC6 top level", Section 6.5).
+     - tests/test_dc_bench.py (a code false after the first op is solved by the second without a ramp; a code false after both is ramped from the code below), the CI run of doc/ci_budget.md.
    * - T1
      - The lowest K of the revised design's first table could not be built.
      - At K = 7.5 the compensation leaves r7 = Ra (K - 7) / 8 - (Rb + Rt), about 1.0 kohm less the switches, while the shortest 0.69 um xhigh_po unit is 1,575 ohm. With the first block's bottom and top switches the dnl row at ss_cold_lowres then reads 0.37 LSB.

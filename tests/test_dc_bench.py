@@ -37,9 +37,10 @@ def test_every_retry_writes_its_own_solution(tmp_path):
     text = DECK.read_text()
     assert text.count(FALSE_CHECK) == 1
     output, sweep = run(tmp_path / "retried", text.replace(FALSE_CHECK, "v(out) gt v(vp) - 10"))
-    assert "dc.sp: code 0 false after gmin stepping, ramped again from code 1" in output
-    assert "dc.sp: code 37 false after gmin stepping, ramped again from code 36" not in output
+    assert "dc.sp: code 0 false after gmin stepping by 2, ramped again from code 1" in output
+    assert "dc.sp: code 37 false after gmin stepping by 2, ramped again from code 36" not in output
     for code in (0, 37, 63):
+        assert f"dc.sp: code {code} false after gmin stepping, solved again with gmin divided by 2 at a step" in output
         assert f"dc.sp: code {code} false after the ramp, solved again by source stepping" in output
         assert f"dc.sp: code {code} false after every method" in output
     assert np.array_equal(sweep.codes, np.arange(64))
@@ -48,9 +49,23 @@ def test_every_retry_writes_its_own_solution(tmp_path):
 
 
 def test_ramp_retry_from_the_last_solved_code(tmp_path):
-    # Only code 37 is made false after op, so its ramp starts at 36.
-    text = DECK.read_text().replace("  op\n  judge\n", "  op\n  judge\n  let false = false or v(code) eq 37\n", 1)
+    # Only code 37 is made false after both ops, so its ramp starts at 36.
+    plant = "let false = false or v(code) eq 37\n"
+    text = DECK.read_text().replace("  op\n  judge\n", "  op\n  judge\n  " + plant, 1)
+    text = text.replace("    option gminfactor=3\n    judge\n", "    option gminfactor=3\n    judge\n    " + plant, 1)
+    assert text.count("v(code) eq 37") == 2
     output, sweep = run(tmp_path / "ramped", text)
-    assert "dc.sp: code 37 false after gmin stepping, ramped again from code 36" in output
+    assert "dc.sp: code 37 false after gmin stepping, solved again with gmin divided by 2 at a step" in output
+    assert "dc.sp: code 37 false after gmin stepping by 2, ramped again from code 36" in output
     assert "false after the ramp" not in output
+    assert sweep.out[37] == pytest.approx(1.8 * 37 / 64, abs=1e-9)
+
+
+def test_gentler_gmin_stepping_solves_before_the_ramp(tmp_path):
+    # Code 37 is made false after the first op only, so the second op at
+    # gmin divided by 2 solves it and no ramp runs
+    text = DECK.read_text().replace("  op\n  judge\n", "  op\n  judge\n  let false = false or v(code) eq 37\n", 1)
+    output, sweep = run(tmp_path / "gentler", text)
+    assert "dc.sp: code 37 false after gmin stepping, solved again with gmin divided by 2 at a step" in output
+    assert "ramped again" not in output and "dc.sp: code 36" not in output
     assert sweep.out[37] == pytest.approx(1.8 * 37 / 64, abs=1e-9)

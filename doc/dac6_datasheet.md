@@ -2,7 +2,7 @@
 
 # DAC6 datasheet
 
-Every figure and table below comes from the run `signoff run signoff/dac6.toml -j 8` at commit 989bbe9, outside CI, unless a section names another.
+Every figure and table below comes from the run `signoff run signoff/dac6.toml` within .ci/run on a clean clone of commit 71f9609, on 2 cores, unless a section names another.
 
 ## 1. Description
 
@@ -33,27 +33,38 @@ Each row is given at every corner of the specification table on the extracted bl
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowres | Worst | Margin | Status |
 |---|---|---:|---:|---:|---:|---:|---:|---|
-| Largest \|DNL\| over the 63 code steps | at most 0.25 LSB | 0.02435 | 0.06347 | 0.01711 | 0.09155 | 0.09155 | 63 % | met |
-| Largest \|DNL\| in each of 30 mismatch samples | at most 0.25 LSB | 0.03593 |  |  |  | 0.03593 | 86 % | met |
+| Largest \|DNL\| over the 63 code steps | at most 0.25 LSB | 0.02198 | 0.0553 | 0.02574 | 0.08354 | 0.08354 | 67 % | met |
+| Largest \|DNL\| in each of 30 mismatch samples | at most 0.25 LSB | 0.03708 |  |  |  | 0.03708 | 85 % | met |
 | Code steps below 0.1 LSB or negative | at most 0  | 0 | 0 | 0 | 0 | 0 |  | met |
-| Largest \|INL\| against VN + code (VP - VN) / 64 | at most 0.5 LSB | 0.02801 | 0.0669 | 0.02721 | 0.08675 | 0.08675 | 83 % | met |
-| Largest \|INL\| in each of 30 mismatch samples | at most 0.5 LSB | 0.0952 |  |  |  | 0.0952 | 81 % | met |
-| Static current from VP and VDD, worst code | at most 25 uA | 12.01 | 9.398 | 15.59 | 12.71 | 15.59 | 38 % | met |
-| Static current with the card's body temperature coefficient on the VP current | at most 25 uA | 12.07 | 7.953 | 19.6 | 10.94 | 19.6 | 22 % | met |
-| Settling to 0.5 LSB into 1 pF, worst code | at most 1000 ns | 573.5 | 678.8 | 493.7 | 518.6 | 678.8 | 32 % | met |
-| Settling time scaled by the card's resistance factor where it exceeds 1 | at most 1000 ns | 573.5 | 802.1 | 493.7 | 602.7 | 802.1 | 20 % | met |
-| Output current with HIZ_N low, OUT at either rail, 85 C | at most 10 nA | 0.1694 | 0.05394 | 0.5825 | 0.05394 | 0.5825 | 94 % | met |
+| Largest \|INL\| against VN + code (VP - VN) / 64 | at most 0.5 LSB | 0.04107 | 0.07341 | 0.04356 | 0.09338 | 0.09338 | 81 % | met |
+| Largest \|INL\| in each of 30 mismatch samples | at most 0.5 LSB | 0.1087 |  |  |  | 0.1087 | 78 % | met |
+| Static current from VP and VDD, worst code | at most 25 uA | 12.01 | 9.4 | 15.59 | 12.71 | 15.59 | 38 % | met |
+| Static current with the card's body temperature coefficient on the VP current | at most 25 uA | 12.07 | 7.954 | 19.61 | 10.94 | 19.61 | 22 % | met |
+| Settling to 0.5 LSB into 1 pF, worst code | at most 1000 ns | 572.5 | 677.6 | 492.9 | 517.7 | 677.6 | 32 % | met |
+| Settling time scaled by the card's resistance factor where it exceeds 1 | at most 1000 ns | 572.5 | 800.7 | 492.9 | 601.6 | 800.7 | 20 % | met |
+| Output current with HIZ_N low, OUT at either rail, 85 C | at most 10 nA | 0.1695 | 0.05396 | 0.5828 | 0.05396 | 0.5828 | 94 % | met |
 | Bounding box of the layout | at most 25000 um2 |  |  |  |  | 19,715 | 21 % | met |
-| Largest difference per code between predicted and extracted INL or DNL | at most 0.1 LSB | 0.008217 | 0.01319 | 0.009532 | 0.01556 | 0.01556 | 84 % | met |
-| Largest difference per code between the Verilog-A model and the extracted netlist | at most 0.1 LSB | 0.008217 |  |  |  | 0.008217 | 92 % | met |
-| Largest \|INL\| in each of 200 mismatch samples (stretch) | at most 0.25 LSB | 0.1274 |  |  |  | 0.1274 | 49 % | met |
-| Static current with the card's body temperature coefficient, worst code (stretch) | at most 10 uA | 12.07 | 7.953 | 19.6 | 10.94 | 19.6 | -96 % | missed |
+| Largest difference per code between predicted and extracted INL or DNL | at most 0.1 LSB | 0.008219 | 0.01324 | 0.009556 | 0.01564 | 0.01564 | 84 % | met |
+| Largest difference per code between the Verilog-A model and the extracted netlist | at most 0.1 LSB | 0.008219 |  |  |  | 0.008219 | 92 % | met |
+| Largest \|INL\| in each of 200 mismatch samples (stretch) | at most 0.25 LSB | 0.1387 |  |  |  | 0.1387 | 45 % | met |
+| Static current with the card's body temperature coefficient, worst code (stretch) | at most 10 uA | 12.07 | 7.954 | 19.61 | 10.94 | 19.61 | -96 % | missed |
 | bottom switch on-resistance over the tap sweep, the Rb budget (project) | at most 3000 ohm | 92.15 | 748.3 | 50.93 | 748.3 | 748.3 | 75 % | met |
 | output switch off current at 85 C, B at VSS; sizing's budget under the leakage row (project) | at most 5 nA | 0.1728 | 0.05486 | 0.6003 | 0.05486 | 0.6003 | 88 % | met |
 | output switch off current at 85 C, B at VDD (project) | at most 5 nA | 0.1785 | 0.05901 | 0.6037 | 0.05901 | 0.6037 | 88 % | met |
 | capacitance of OUT apart from the load, output switch off: wiring and the switch's drain (project) | at most 50 fF | 24.12 | 24.83 | 23.14 | 24.83 | 24.83 | 50 % | met |
-| Largest \|DNL\| in each of 30 mismatch samples at ss_cold_lowres (project) | at most 0.25 LSB |  |  |  | 0.1116 | 0.1116 | 55 % | met |
-| Largest \|INL\| in each of 30 mismatch samples at ss_cold_lowres (project) | at most 0.5 LSB |  |  |  | 0.1489 | 0.1489 | 70 % | met |
+| Largest \|DNL\| in each of 30 mismatch samples at ss_cold_lowres (project) | at most 0.25 LSB |  |  |  | 0.1037 | 0.1037 | 59 % | met |
+| Largest \|INL\| in each of 30 mismatch samples at ss_cold_lowres (project) | at most 0.5 LSB |  |  |  | 0.1557 | 0.1557 | 69 % | met |
+
+The table above is taken on signoff's extraction with capacitance only. The dc rows are also held on an extraction with wire resistance, by the run `signoff run signoff/dac6_rc.toml` within the same .ci/run, as given in the following table.
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowres | Worst | Margin | Status |
+|---|---|---:|---:|---:|---:|---:|---:|---|
+| Largest \|DNL\| over the 63 code steps | at most 0.25 LSB | 0.03158 | 0.06341 | 0.0157 | 0.09431 | 0.09431 | 62 % | met |
+| Code steps below 0.1 LSB or negative | at most 0  | 0 | 0 | 0 | 0 | 0 |  | met |
+| Largest \|INL\| against VN + code (VP - VN) / 64 | at most 0.5 LSB | 0.03278 | 0.07182 | 0.03114 | 0.09108 | 0.09108 | 82 % | met |
+| Static current from VP and VDD, worst code | at most 25 uA | 11.99 | 9.387 | 15.56 | 12.69 | 15.56 | 38 % | met |
+| Static current with the card's body temperature coefficient on the VP current | at most 25 uA | 12.05 | 7.944 | 19.57 | 10.92 | 19.57 | 22 % | met |
+| Largest difference of INL or DNL between the dc sweep on the RC extraction and the tool's prediction with the drawn wiring (project) | at most 0.1 LSB | 0.009046 | 0.01426 | 0.01045 | 0.01701 | 0.01701 | 83 % | met |
 
 ## 4. Linearity
 
@@ -63,13 +74,13 @@ INL and DNL of every code at each corner are plotted below.
 
 ## 5. Settling
 
-The slowest code, 43 at ss_cold, settles in 679 ns into 1 pF. Its hold is plotted below with the 0.5 LSB band about its final value.
+The slowest code, 43 at ss_cold, settles in 678 ns into 1 pF. Its hold is plotted below with the 0.5 LSB band about its final value.
 
 ![Slowest settling](datasheet/settling.png)
 
 ## 6. Output resistance
 
-The output resistance of every code, from the model table at tt, peaks at 73.0 kohm at code 36. The thesis on an analog vector-quantization system, Section 3.5, puts the largest output resistance of its own case, about 5 kohm, at code 100000, which is marked for comparison ("DAC6 equations", Section 5). This section comes from views/dac6.va, not from the run.
+The output resistance of every code, from the model table at tt, peaks at 72.8 kohm at code 36. The thesis on an analog vector-quantization system, Section 3.5, puts the largest output resistance of its own case, about 5 kohm, at code 100000, which is marked for comparison ("DAC6 equations", Section 5). This section comes from views/dac6.va, not from the run.
 
 ![Output resistance per code](datasheet/resistance.png)
 
@@ -81,7 +92,7 @@ The loading-window study (doc/loading_window.py, outside CI) gives DNL, current 
 
 ## 8. Layout
 
-The layout is drawn by doc/dac6_layout_plot.py from build/gds/dac6.gds, at commit 989bbe9.
+The layout is drawn by doc/dac6_layout_plot.py from build/gds/dac6.gds, at commit 4b7c611.
 
 ![dac6 layout](dac6_layout.png)
 

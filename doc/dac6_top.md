@@ -50,10 +50,11 @@ The xhigh_po body expression has a pole some volts across a unit, and the solver
 | Order | Method | Why |
 |---:|---|---|
 | 1 | op from dynamic gmin stepping, gmin divided by 3 at a step (ngspice's gminfactor, default 10) | Solves nearly every code at the cost of the earlier bench. With the default factor, 40 of 100 samples at ss_cold had a false code and two runs were voided by an overflow inside op (Section 4). |
-| 2 | tran from the op of the last code that op solved (code 1 for code 0), with the code ramped to the false one at one code per us, held for 20 us in Gear integration with trtol = 1, and its last point taken | Each time step starts from the one before it, so the ramp stays on the physical branch. Between whole codes each bit moves linearly from its value at one code to its value at the next, and at a whole code every bit is exactly 0 or VDD. A dc sweep of the code would start by plain Newton (Section 4). |
-| 3 | op from source stepping | The only retry of the earlier bench, kept last because in the review draw it found the same false solution or overflowed the body expression |
+| 2 | op from dynamic gmin stepping again, gmin divided by 2 at a step | One op more. In the CI run of commit 71f9609, code 0 at tt on the extraction with wire resistance landed on a false branch at a factor of 3 (OUT at 4.3 V, 5.2 mA from VDD) and solved at 2, 5 and 10 in 12 s each, where the ramp that followed took 14 min (Section 6.5). |
+| 3 | tran from the op of the last code that op solved (code 1 for code 0), with the code ramped to the false one at one code per us, held for 20 us in Gear integration with trtol = 1, and its last point taken | Each time step starts from the one before it, so the ramp stays on the physical branch. Between whole codes each bit moves linearly from its value at one code to its value at the next, and at a whole code every bit is exactly 0 or VDD. A dc sweep of the code would start by plain Newton (Section 4). |
+| 4 | op from source stepping | The only retry of the earlier bench, kept last because in the review draw it found the same false solution or overflowed the body expression |
 
-A code that all three leave false is written as it stands. The post script benches/dc.py reads the bench's table through the sweep reader of sickle_tap/linearity.py, which refuses a table holding such a code, names the code with its OUT voltage and supply currents, and prints no figure. The predict bench and `sickle-tap linearity` read the table through the same reader. From a table that passes, the post script prints inl_lsb, dnl_lsb, missing_codes, idd_ua and idd_tc_ua. The last divides the VP current, and not the VDD current, by the model card's body factor at the corner's temperature and sheet resistance. The reasons are review rows R7, R8 and R16 of doc/design_review.rst, and the figures of run R-DC are in its Section 3.
+A code that all four leave false is written as it stands. The post script benches/dc.py reads the bench's table through the sweep reader of sickle_tap/linearity.py, which refuses a table holding such a code, names the code with its OUT voltage and supply currents, and prints no figure. The predict bench and `sickle-tap linearity` read the table through the same reader. From a table that passes, the post script prints inl_lsb, dnl_lsb, missing_codes, idd_ua and idd_tc_ua. The last divides the VP current, and not the VDD current, by the model card's body factor at the corner's temperature and sheet resistance. The reasons are review rows R7, R8 and R16 of doc/design_review.rst, and the figures of run R-DC are in its Section 3.
 
 The ramp of commit 2d6da65 was compared with op at tt without mismatch, in a copy of the deck that marks every odd code false after op, so that each odd code was ramped from the even code below it. The 32 ramped codes lie within 6.7e-5 LSB of the op solutions of the unchanged deck. At samples 612250111 and 612250144 of the draw in Section 4, the ramped codes lie within 3.6e-8 LSB and 1.9e-4 LSB of the dc sweep of commit 8e45d55 at the same codes.
 
@@ -197,3 +198,7 @@ No missing code appears in any run. The prediction row of the capacitance-only e
 | compensated, drawn wiring, no wiring in the coarse units | +0.0084 | 0.0252 | 0.0266 |
 
 The switches alone give a rise of 0.009 LSB. Taking the wiring above C8 out of Rx makes the top of the string exact and so removes the fall that had hidden that rise, and the first coarse unit, which carries 15 ohm of wiring against 25 ohm to 31 ohm for the others, adds 0.004 LSB. Leaving Rx at its equation value would cut the rise to 0.005 LSB only by a gain error of the same size as the switches' rise, so the compensation of Rx is kept. The mean DNL of the steps inside the segments at tt went from -0.0022 LSB before and -0.0018 LSB with the straps alone to -0.0004 LSB, so the compensation removed the droop of the fine steps. The largest INL on the RC extraction rose at ss_cold and ss_cold_lowres by 0.014 LSB and 0.008 LSB, because the bottom side's wiring now stands in series with the bottom switch, an offset of 8 Rw / (Ra + F) like the switch's own. The capacitance-only extraction, which holds none of the wiring, now reads r7 over-compensated: its INL rose by 0.013 LSB to 0.016 LSB at tt and ff_hot. Every row holds at every corner on both extractions.
+
+### 6.5 Solve on the RC extraction
+
+Magic's resistance extraction numbers and joins the pieces of the supply meshes differently from run to run, so the RC netlist of one commit differs between runs, and with it the path of gmin stepping. In the CI run of commit 71f9609 on 2 cores, code 0 at tt landed on a false branch after gmin stepping at a factor of 3, and the ramp that solved it took 14 min, so the RC stage took 856 s and the whole run 65.5 min. That netlist's code 0 solves in one op at factors of 2, 5 and 10. The dc bench therefore solves a false code once more by op at a factor of 2 before the ramp (Section 3), and the same deck on the same netlist then took 94 s on one core, with code 0 solved by the second op and every code within 3e-8 V of the ramp's sweep. The figures of Section 6.4 are unchanged by it.
