@@ -234,7 +234,7 @@ The findings, their fixes and their coverage are listed in the following table.
      - The in-segment droop on the RC extraction comes from the joins of the fine string, not from FB, FT and the coarse tap wires.
      - The floor plan's networks of the block of commit 7bd9c59 with its straps give 58 ohm to 81 ohm of wiring in every step of the fine string (two heads of 10.6 ohm each on the 1.41 um units, four single vias of 4.5 ohm, and the met2 stubs), 8 x 58 / 178 kohm = 0.0026 LSB a step, while FB, FT and the coarse tap wires (200 ohm to 320 ohm a segment) lie outside the fine taps, apart from the part of FB above where fine switch 0 leaves it, and land on the coarse boundary.
      - medium
-     - The sizing and refine steps take the mean join wiring of a step out of r0 to r6 (61.9 ohm in the committed design) as well as the coarse tap wires, FB and FT out of r7 (290.7 ohm) and the wiring above C8 out of Rx (19.4 ohm), and the prediction splits each net's wiring where its fine or coarse tap leaves the string ("DAC6 top level", Section 6).
+     - The sizing and refine steps take the mean join wiring of a step out of r0 to r6 (61.9 ohm in the committed design) as well as the coarse tap wires, FB and FT out of r7 (295.1 ohm; 290.7 ohm at commit 4b7c611, whose networks counted each switch cell's rail-to-link via twice) and the wiring above C8 out of Rx (19.4 ohm), and the prediction splits each net's wiring where its fine or coarse tap leaves the string ("DAC6 top level", Section 6).
      - tests/test_wiring.py (each wire is its element in series; the compensation is taken once), and the RC sign-off: the mean DNL of the in-segment steps at tt moved from -0.0018 LSB with the straps alone to -0.0004 LSB compensated.
    * - R25
      - Magic's extraction reads the xhigh_po head at 1.6 times its contacts by cut count.

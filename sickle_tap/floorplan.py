@@ -60,3 +60,8 @@ def row_length(cells, widths):
 def channel_height(tracks):
     """Height in nm of a routing channel of the given number of met1 tracks."""
     return 2 * CLEAR + (tracks - 1) * PITCH
+
+
+def track_y(low, track):
+    """y in nm of a met1 track of a routed channel whose first track is CLEAR above `low`."""
+    return low + CLEAR + track * PITCH

@@ -247,7 +247,8 @@ class _Builder:
         self.net(net).resistor(a, b, self.kit.wire(layer, width_um, abs(length_um)))
 
     def via(self, net, a, b, kind="via1", width_um=None, height_um=None):
-        width_um = width_um or self.rules.VIA / 1000 if kind == "via1" else width_um
+        """A contact of the given size, by default one via1 as the top level draws it."""
+        width_um = width_um or _um(self.rules.VIA)
         self.net(net).resistor(a, b, self.kit.contact(kind, cuts(kind, width_um, height_um or width_um)))
 
     # ------------------------------------------------------------------
@@ -261,10 +262,10 @@ class _Builder:
         wire = rarray.WIRE_UM
 
         def track_y(net, side):
-            return geometry["tracks_y"][side] + net.tracks[side] * rarray.TRACK_PITCH_UM
+            return rarray.track_position(geometry["tracks_y"], net, side)
 
         def head_y(unit, side):
-            return unit_y + (rarray.HEAD_UM if side == "bottom" else unit.length + 2 * rarray.END_UM - rarray.HEAD_UM)
+            return rarray.head_position(unit_y, unit, side)
 
         for net in geometry["nets"].values():
             name = net.name
@@ -325,7 +326,7 @@ class _Builder:
         for net in plan["upper"]:
             if net.name not in self.array["nets"] or net.track is None:
                 continue
-            y = _um(row_top + rules.CLEAR + net.track * rules.PITCH)
+            y = _um(rules.track_y(row_top, net.track))
             xs = sorted({pin.x for pin in net.pins})
             for left, right in zip(xs, xs[1:]):
                 self.wire(net.name, ("channel", left), ("channel", right), "metal1", wire, _um(right - left))
@@ -386,14 +387,15 @@ class _Builder:
                 node = ("acolumn", instance.name, kind)
                 self.wire(a_net, last, node, "metal1", column, last_y - y)
                 last, last_y = node, y
+            # One via joins the B rail to the link column
+            self.via(b_net, ("rail", link), ("link", instance.name), width_um=cell_via)
             for kind, device in points["devices"].items():
-                a_y, b_bar_y = up(device["a_y"]), up(device["b_y"])
+                b_bar_y = up(device["b_y"])
                 self.via(a_net, ("acolumn", instance.name, kind), ("abar", instance.name, kind, points["a_x"]),
                          width_um=cell_via)
                 self._bar(a_net, instance.name, kind, "abar", points["a_x"], device["a"], bar, at, device,
                           ("switch", side, segment, "a"), cell_via)
-                # B: rail, link column, bar, contacts
-                self.via(b_net, ("rail", link), ("link", instance.name), width_um=cell_via)
+                # B: link column, bar, contacts
                 self.wire(b_net, ("link", instance.name), ("lcolumn", instance.name, kind), "metal1", column,
                           b_bar_y - _um(b_y))
                 self.via(b_net, ("lcolumn", instance.name, kind), ("bbar", instance.name, kind, points["link_x"]),

@@ -216,6 +216,16 @@ def _tracks(nets, side, centres):
 # Layout
 # ==================================================================
 
+def track_position(first, net, side):
+    """y of a net's met1 track in the bottom or top channel, from the channels' first tracks."""
+    return first[side] + net.tracks[side] * TRACK_PITCH_UM
+
+
+def head_position(unit_y, unit, side):
+    """y of the middle of a unit's bottom or top head, where its stub's via sits."""
+    return unit_y + (HEAD_UM if side == "bottom" else unit.length + 2 * END_UM - HEAD_UM)
+
+
 def geometry(design):
     """Devices, painted shapes, vias and port labels of the array, in um."""
     units = row(design)
@@ -248,10 +258,10 @@ def geometry(design):
     height = first["top"] + (counts["top"] - 1) * TRACK_PITCH_UM + WIRE_UM / 2 + CLEAR_UM + RING_UM
 
     def track_y(net, side):
-        return first[side] + net.tracks[side] * TRACK_PITCH_UM
+        return track_position(first, net, side)
 
     def head_y(unit, side):
-        return unit_y + (HEAD_UM if side == "bottom" else unit.length + 2 * END_UM - HEAD_UM)
+        return head_position(unit_y, unit, side)
 
     shapes, vias = [], []
 

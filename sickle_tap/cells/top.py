@@ -5,8 +5,8 @@ from dataclasses import dataclass
 
 from .. import SickleError
 from ..design import DEFAULT_PATH
-from ..floorplan import (CLEAR, DECODER_GAP, GRID_NM, GROUP_GAP, INPUT_REACH, PIN_VIA, PITCH, ROW_LEFT, SEARCH_STEP,
-                         SEARCH_STEPS, SEGMENTS, SPACE, STRAP, VIA, WIRE, channel_height, row, tap_cells)
+from ..floorplan import (DECODER_GAP, GRID_NM, GROUP_GAP, INPUT_REACH, PIN_VIA, PITCH, ROW_LEFT, SEARCH_STEP,
+                         SEARCH_STEPS, SEGMENTS, SPACE, STRAP, VIA, WIRE, channel_height, row, tap_cells, track_y)
 from ..templates import render
 from . import Cell, decoder, rarray, switch
 
@@ -140,7 +140,7 @@ def draw_channel(drawing, nets, low):
     for net in nets:
         if net.track is None:
             continue
-        y = low + CLEAR + net.track * PITCH
+        y = track_y(low, net.track)
         xs = [pin.x for pin in net.pins]
         drawing.rect("metal1", min(xs) - WIRE // 2, y - WIRE // 2, max(xs) + WIRE // 2, y + WIRE // 2)
         vias = []

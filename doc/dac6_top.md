@@ -164,7 +164,7 @@ The joins of the fine string (two heads of 10.6 ohm on the 1.41 um units, four s
 
 ### 6.3 Compensation
 
-The sizing and refine steps take the mean drawn wiring of a fine step out of r0 to r6 (61.9 ohm each), the mean of the coarse tap wires, FB, FT and the wiring of r7 out of r7 (290.7 ohm), and the wiring above C8 out of Rx (19.4 ohm), as the typical switch resistance is taken out of r7, and `sickle-tap compensate` did so for the committed design (the design file's [string] keeps the amounts as wire_r_ohm, wire_r7_ohm and wire_rx_ohm). The fine unit went from 15.04 um to 15.00 um, r7 from 2.04 um to 1.85 um and Rx from 5.51 um to 5.45 um. The wiring that r7 compensates is counted in the K bound of Section 2.8 of the plan, which moves from 7.53 to 7.65 against the design's K of 8.5, so no resize was needed. The refine step runs its trials on the schematic, which holds no wire resistance, with the string as the equations give it, and compensates only the design that it writes. The prediction carries the drawn wiring wherever the netlist that it is given holds wire resistors, and none on the capacitance-only extraction, where r7 over-compensates by the drawn wiring.
+The sizing and refine steps take the mean drawn wiring of a fine step out of r0 to r6 (61.9 ohm each), the mean of the coarse tap wires, FB, FT and the wiring of r7 out of r7 (290.7 ohm, 295.1 ohm since the fix below), and the wiring above C8 out of Rx (19.4 ohm), as the typical switch resistance is taken out of r7, and `sickle-tap compensate` did so for the committed design (the design file's [string] keeps the amounts as wire_r_ohm, wire_r7_ohm and wire_rx_ohm). The fine unit went from 15.04 um to 15.00 um, r7 from 2.04 um to 1.85 um and Rx from 5.51 um to 5.45 um. The networks of commit 4b7c611 counted the via that joins each switch cell's B rail to its link column twice, once for each device. With one via, FB and FT read 2.25 ohm more a cell, r7 gives up 295.1 ohm in place of 290.7 ohm, and r7 is drawn at 1.84 um (about 14 ohm, 0.0006 LSB, shorter). The runs and figures of this section are those of the block of commit 4b7c611 with r7 at 1.85 um, and the floor plan's FB of Section 6.2 now reads 77.9 ohm to 96.0 ohm, 9 % to 14 % over the extraction. The wiring that r7 compensates is counted in the K bound of Section 2.8 of the plan, which moves from 7.53 to 7.65 against the design's K of 8.5, so no resize was needed. The refine step runs its trials on the schematic, which holds no wire resistance, with the string as the equations give it, and compensates only the design that it writes. The prediction carries the drawn wiring wherever the netlist that it is given holds wire resistors, and none on the capacitance-only extraction, where r7 over-compensates by the drawn wiring.
 
 ### 6.4 Figures before and after
 
