@@ -9,7 +9,7 @@ WORKERS ?= 2
 TRIALS  ?= 40
 SEED    ?= 1
 
-.PHONY: all venv tools lock netlists layout views build characterise size refine compensate signoff test clean
+.PHONY: all venv tools lock netlists layout views build characterise model size refine compensate signoff test clean
 
 all: signoff
 
@@ -54,6 +54,10 @@ characterise: venv tools
 
 size: characterise
 	$(TOOL) size
+
+# views/dac6.va, compiled by the build
+model: characterise
+	$(TOOL) model
 
 refine: characterise
 	$(TOOL) refine --trials $(TRIALS) --seed $(SEED) --workers $(WORKERS)

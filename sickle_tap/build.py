@@ -147,6 +147,13 @@ def osdi(source="views/dac6.va", build="build"):
         raise SickleError(f"{source} does not exist; write it with `sickle-tap model`")
     if shutil.which("openvaf") is None:
         raise SickleError("openvaf is not on PATH; it is needed to compile the Verilog-A model")
+    text = source.read_text()
+    if "module dac6_va" in text:
+        from . import model
+        try:
+            model.check(text)
+        except SickleError as error:
+            raise SickleError(f"{source}: {error}; write it again with `sickle-tap model`") from None
     target = Path(build, "views", source.with_suffix(".osdi").name)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.unlink(missing_ok=True)

@@ -18,6 +18,8 @@ DROP_V = 0.01
 LEAK_TOLERANCE = 0.01
 OFF_PROCESS = "ff"
 OFF_TEMPS = (85, 125)
+HIZ_TEMPS = (85, 125)           # the output switch's grids for the model's high-impedance current
+HIZ_GMIN = 1e-15                # ngspice's gmin in those, under the junctions' own leakage
 
 # ==================================================================
 # Model loading
@@ -159,11 +161,13 @@ def off_current(corner, netlists, runner, temps=OFF_TEMPS):
 LEAK_POINTS = 37                # each side from 0 to vdd
 
 
-def leak_grid(corner, netlists, runner):
+def leak_grid(corner, netlists, runner, gmin=None):
     """{switch: {"v": [...], "into_a", "into_b": rows by A, columns by B}}, amperes, switch off.
 
     Both sides are swept from 0 to vdd, so that an off switch's current
-    can be taken at the voltages its two nodes hold in the string.
+    can be taken at the voltages its two nodes hold in the string. With
+    gmin, ngspice's gmin is set to it; by default it is ngspice's own,
+    as in the dc bench whose sweep the prediction follows.
     """
     step = corner.vdd / (LEAK_POINTS - 1)
     points = [round(step * index, 9) for index in range(LEAK_POINTS)]
@@ -171,7 +175,7 @@ def leak_grid(corner, netlists, runner):
     data = f"{name}.txt"
     deck = render("characterise_leak.sp.j2", title=f"off current of the switches over both sides at {corner.name}",
                   models=models(corner), temp=corner.temp, vdd=corner.vdd, netlists=list(netlists.values()),
-                  switches=list(netlists), step=f"{step:.9g}", data=data)
+                  switches=list(netlists), step=f"{step:.9g}", data=data, gmin=gmin)
     folder = runner.run(deck, name, [data]).folder
     names = ["v(side_a)", "v(side_b)"] + [f"i({side}_{switch})" for switch in netlists for side in ("va", "vb")]
     grid = [(a, b) for b in points for a in points]
@@ -205,11 +209,33 @@ def off_corner(spec):
     raise SickleError(f"{spec.path}: no corner at the {OFF_PROCESS} process to take the off-current supply from")
 
 
+def hiz_corners(spec):
+    """{process_temp: Corner} of the output switch's high-impedance grids, at HIZ_TEMPS for every process
+    of the specification, each at the highest supply of its corners, so that its grid spans them all."""
+    found = {}
+    for process in dict.fromkeys(corner.process for corner in spec.corners):
+        vdd = max(corner.vdd for corner in spec.corners if corner.process == process)
+        for temp in HIZ_TEMPS:
+            found[f"{process}_{temp}"] = Corner(f"hiz_{process}_{temp}", process, vdd, temp)
+    return found
+
+
+def hiz_name(corner, temp):
+    return f"{corner.process}_{temp}"
+
+
 def characterise(spec, netlists, folder, workers=2, report=print):
-    """Runs every deck through one runner, at most `workers` at once, each worker in its own run folder."""
+    """Runs every deck through one runner, at most `workers` at once, each worker in its own run folder.
+
+    Besides the on-resistance curves and the one-sided off currents it
+    records the two-sided off-current grid of every switch at each
+    corner (the model's transfer) and of the output switch alone at
+    HIZ_TEMPS at every process (the model's high-impedance current).
+    """
     runs = Runner(folder, workers)
     supply = off_corner(spec)
     leak = Corner(OFF_PROCESS, OFF_PROCESS, supply.vdd, OFF_TEMPS[0])
+    out = {"out": netlists["out"]}
 
     def job(describe, function, *arguments):
         try:
@@ -225,17 +251,28 @@ def characterise(spec, netlists, folder, workers=2, report=print):
                for corner in spec.corners}
         off = pool.submit(job, f"off current at {OFF_PROCESS}, {supply.vdd} V, {' and '.join(map(str, OFF_TEMPS))} C",
                           off_current, leak, netlists)
-        concurrent.futures.wait([*ron.values(), off])
-        for future in [*ron.values(), off]:
+        grids = {corner.name: pool.submit(job, f"off-current grid at {corner.name}", leak_grid, corner, netlists)
+                 for corner in spec.corners}
+        hiz = {name: pool.submit(job, f"output switch grid at {where.process}, {where.vdd} V, {where.temp} C",
+                                 lambda where, runner: leak_grid(where, out, runner, HIZ_GMIN), where)
+               for name, where in hiz_corners(spec).items()}
+        futures = [*ron.values(), off, *grids.values(), *hiz.values()]
+        concurrent.futures.wait(futures)
+        for future in futures:
             future.result()
 
-    result = {"corners": {}, "off": {}}
+    result = {"corners": {}, "off": {}, "grids": {}, "hiz": {}}
     for corner in spec.corners:
         result["corners"][corner.name] = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
                                           "res": corner.res, "cap": corner.cap, "switches": ron[corner.name].result()}
+        result["grids"][corner.name] = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+                                        "switches": grids[corner.name].result()}
     for temp, switches in off.result().items():
         result["off"][f"{OFF_PROCESS}_{temp}"] = {"process": OFF_PROCESS, "vdd": supply.vdd, "temp": temp,
                                                   "switches": switches}
+    for name, where in hiz_corners(spec).items():
+        result["hiz"][name] = {"process": where.process, "vdd": where.vdd, "temp": where.temp, "gmin": HIZ_GMIN,
+                               "switches": hiz[name].result()}
     return result
 
 
@@ -275,8 +312,47 @@ def _curves(switches, what, vdd, figures, positive):
                 raise SickleError(f"{what} {switch}: {figure} and v differ in length")
 
 
-def read(path, spec=None):
-    """The switch curves, refused when garbled or incomplete, or when a corner of `spec` is missing."""
+def _grid(entry, what, vdd):
+    _entry(entry, what, ("v", "into_a", "into_b"))
+    volts = _numbers(entry["v"], f"{what} v")
+    if volts[0] != 0 or abs(volts[-1] - vdd) > 1e-9 or any(b <= a for a, b in zip(volts, volts[1:])):
+        raise SickleError(f"{what}: v must rise from 0 to vdd ({vdd} V)")
+    for key in ("into_a", "into_b"):
+        rows = entry[key]
+        if not isinstance(rows, list) or len(rows) != len(volts):
+            raise SickleError(f"{what} {key} must hold a row for each of the {len(volts)} voltages")
+        for row in rows:
+            if len(_numbers(row, f"{what} {key}")) != len(volts):
+                raise SickleError(f"{what} {key} must hold a column for each of the {len(volts)} voltages")
+
+
+def _grids(curves, path, spec):
+    """The two-sided grids at every corner of `spec` and the output switch's at HIZ_TEMPS at every process."""
+    for key in ("grids", "hiz"):
+        if key not in curves:
+            raise SickleError(f"{path} holds no {key}; run sickle-tap characterise again")
+    for corner in spec.corners:
+        entry = _entry(curves["grids"], f"{path}: grids", (corner.name,))[corner.name]
+        _entry(entry, f"{path}: grids {corner.name}", ("vdd", "temp", "switches"))
+        if entry["temp"] != corner.temp or entry["vdd"] != corner.vdd:
+            raise SickleError(f"{path}: the grids of {corner.name} are not at its {corner.vdd} V and {corner.temp} C")
+        switches = _entry(entry["switches"], f"{path}: grids {corner.name}", SWITCHES)
+        for switch in SWITCHES:
+            _grid(switches[switch], f"{path}: grids {corner.name} {switch}", corner.vdd)
+    for name, where in hiz_corners(spec).items():
+        entry = _entry(curves["hiz"], f"{path}: hiz", (name,))[name]
+        _entry(entry, f"{path}: hiz {name}", ("vdd", "temp", "switches"))
+        if entry["temp"] != where.temp or entry["vdd"] != where.vdd:
+            raise SickleError(f"{path}: the grid hiz {name} is not at {where.vdd} V and {where.temp} C")
+        _grid(_entry(entry["switches"], f"{path}: hiz {name}", ("out",))["out"], f"{path}: hiz {name} out", where.vdd)
+
+
+def read(path, spec=None, grids=False):
+    """The switch curves, refused when garbled or incomplete, or when a corner of `spec` is missing.
+
+    With grids, the two-sided off-current grids that the model is
+    written from must be there too, for every corner of `spec`.
+    """
     path = Path(path)
     if not path.is_file():
         raise SickleError(f"switch curves {path} do not exist; run sickle-tap characterise")
@@ -301,6 +377,10 @@ def read(path, spec=None):
         missing = [corner.name for corner in spec.corners if corner.name not in corners]
         if missing:
             raise SickleError(f"{path}: no curves at corner {', '.join(missing)} of {spec.path}")
+    if grids:
+        if spec is None:
+            raise SickleError("the grids are checked against a specification's corners, and none was given")
+        _grids(curves, path, spec)
     return curves
 
 

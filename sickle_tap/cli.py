@@ -42,7 +42,7 @@ def _build(args):
 
 def _model(args):
     from . import model
-    model.main(args.spec, args.design, args.output)
+    model.main(args.spec, args.design, args.switches, args.output)
 
 
 def _datasheet(args):
@@ -133,9 +133,10 @@ def parser():
     step.add_argument("--cell", action="append", default=[], help="build only this cell (repeatable)")
     step.set_defaults(run=_build)
 
-    step = commands.add_parser("model", help="Verilog-A model from the predicted transfer at the typical corner")
+    step = commands.add_parser("model", help="Verilog-A model from the predicted transfer at every corner")
     step.add_argument("--spec", default=SPEC)
     step.add_argument("--design", default=DESIGN)
+    step.add_argument("--switches", default="build/characterise/switches.json")
     step.add_argument("--output", default="views/dac6.va")
     step.set_defaults(run=_model)
 

@@ -3,20 +3,18 @@
 # ------------------------------------------------------------------
 import csv
 import math
-import re
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import SickleError, divider, kit, linearity, settling, spec as spec_file
+from . import SickleError, divider, linearity, model, settling, spec as spec_file
 from .cells import top
 
 OUTPUT = "doc/dac6_datasheet.md"
 FIGURES = "doc/datasheet"
 MODEL = "views/dac6.va"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
-R_OUT = re.compile(r"^\s*(\d+): begin share = \S+; r_out = (\S+);", re.M)
 THESIS_CODE = 32               # code 100000, where the thesis puts the largest output resistance
 THESIS_OHM = 5000.0            # "about 5 kohm", "DAC6 equations", Section 5
 FUNCTIONS = {"VP": "Top of the coarse string", "VN": "Bottom of the coarse string",
@@ -170,17 +168,21 @@ def settling_plot(run, corner, target):
 
 
 def model_resistance(path=MODEL):
-    text = Path(path).read_text() if Path(path).is_file() else ""
-    found = {int(code): float(ohm) for code, ohm in R_OUT.findall(text)}
-    if sorted(found) != list(range(divider.CODES)):
-        raise SickleError(f"{path} holds no output resistance for every code; write it with `sickle-tap model`")
-    return np.array([found[code] for code in range(divider.CODES)])
+    """{corner: output resistance by code} of the model's tables, in the order of its parameter corner."""
+    if not Path(path).is_file():
+        raise SickleError(f"{path} does not exist; write it with `sickle-tap model`")
+    try:
+        tables = model.rows(Path(path).read_text())
+    except SickleError as error:
+        raise SickleError(f"{path}: {error}; write it again with `sickle-tap model`") from None
+    return {name: np.array([row[1] for row in rows]) for name, rows in tables.items()}
 
 
-def resistance_plot(ohms, target):
+def resistance_plot(tables, target):
     plt = _figure()
     figure, axis = plt.subplots(figsize=(7, 3.5))
-    axis.plot(range(divider.CODES), ohms / 1e3, marker=".", label="DAC6 at tt (model table)")
+    for name, ohms in tables.items():
+        axis.plot(range(divider.CODES), ohms / 1e3, marker=".", markersize=3, label=f"DAC6 at {name} (model table)")
     axis.plot([THESIS_CODE], [THESIS_OHM / 1e3], "rx", label="thesis: largest, about 5 kohm at code 100000")
     axis.set_xlabel("code")
     axis.set_ylabel("output resistance (kohm)")
@@ -250,11 +252,15 @@ def text(label, corners, lines, settle, peak, figures, pictures, layout=None, rc
             "hold is plotted below with the 0.5 LSB band about its final value.", "",
             f"![Slowest settling]({figures}/settling.png)", "",
             "## 6. Output resistance", "",
-            f"The output resistance of every code, from the model table at tt, peaks at {peak[1] / 1e3:.1f} kohm "
-            f"at code {peak[0]}. The thesis on an analog vector-quantization system, Section 3.5, puts the largest "
-            "output resistance of its own case, about 5 kohm, at code 100000, which is marked for comparison "
-            "(\"DAC6 equations\", Section 5). This section comes from views/dac6.va, not from the run.", "",
-            f"![Output resistance per code]({figures}/resistance.png)", "",
+            "The Verilog-A model holds a table for each corner, chosen by its parameter corner. The output "
+            "resistance of every code peaks as given in the following table. The thesis on an analog "
+            "vector-quantization system, Section 3.5, puts the largest output resistance of its own case, about "
+            "5 kohm, at code 100000, which is marked in the plot for comparison (\"DAC6 equations\", Section 5). "
+            "This section comes from views/dac6.va, not from the run; the model bench holds the table's resistance "
+            "at codes 0, the peak and 63 against the extracted block (row model_rout).", "",
+            "| Corner | Parameter corner | Peak output resistance (kohm) | Code of the peak |", "|---|---:|---:|---:|"]
+    out += [f"| {name} | {index} | {ohm / 1e3:.1f} | {code} |" for index, (name, (code, ohm)) in enumerate(peak.items())]
+    out += ["", f"![Output resistance per code]({figures}/resistance.png)", "",
             "## 7. Loading window", "",
             "The loading-window study (doc/loading_window.py, outside CI) gives DNL, current and settling against "
             f"K for the plain and the compensated string. The plot was drawn {pictures}.", "",
@@ -303,10 +309,10 @@ def main(run, label, pictures, limits="signoff/dac6.limits.toml", config="signof
         raise SickleError(f"{run}: the run holds no settling figure")
     corner = settle["where"].split()[0]
     code, ns = settling_plot(run, corner, folder / "settling.png")
-    ohms = model_resistance(model)
-    resistance_plot(ohms, folder / "resistance.png")
+    tables = model_resistance(model)
+    resistance_plot(tables, folder / "resistance.png")
     relative = Path(figures).relative_to(Path(output).parent)
-    document = text(label, corners, lines, (corner, code, ns), (int(np.argmax(ohms)), float(ohms.max())), relative,
-                    pictures, layout, rc_table)
+    peaks = {name: (int(np.argmax(ohms)), float(ohms.max())) for name, ohms in tables.items()}
+    document = text(label, corners, lines, (corner, code, ns), peaks, relative, pictures, layout, rc_table)
     Path(output).write_text(document)
     print(f"wrote {output}")

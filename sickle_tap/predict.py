@@ -71,6 +71,10 @@ class OffSwitch:
     def currents(self, v_a, v_b):
         return self._at(self.into_a, v_a, v_b), self._at(self.into_b, v_a, v_b)
 
+    def from_out(self, v_x, v_out):
+        """The current drawn from B, taken as OUT with A at X, where this is the output switch."""
+        return self.currents(v_x, v_out)[1]
+
 
 class Parallel:
     """Several off switches of one kind in parallel between the same two nodes."""
@@ -205,6 +209,21 @@ def switches(design, corner, ron, grid):
     return curves, leaks
 
 
+def output_switch(grid):
+    """The off output switch, between X (A) and OUT (B), from its grid: what OUT draws with HIZ_N low."""
+    try:
+        return OffSwitch(grid["out"])
+    except KeyError:
+        raise SickleError("the off-current grid of the output switch is missing") from None
+
+
+def corner_parts(design, resistor, corner, ron, grid):
+    """The switch curves, the off switches and the string (coarse, fine, Rx) of one corner, from which
+    both the prediction and the model's tables are taken."""
+    curves, leaks = switches(design, corner, ron, grid)
+    return curves, leaks, string(design, resistor, corner.res)
+
+
 def figures(design, resistor, corner, ron, grid, sweep, wires=None):
     """The comparison of one corner, from characterised on-resistance curves and off-current grids.
 
@@ -213,8 +232,7 @@ def figures(design, resistor, corner, ron, grid, sweep, wires=None):
     where the netlist of the sweep holds wire resistance, and None where
     it holds none. Also returns the size of the off-current term.
     """
-    curves, leaks = switches(design, corner, ron, grid)
-    coarse, fine, rx = string(design, resistor, corner.res)
+    curves, leaks, (coarse, fine, rx) = corner_parts(design, resistor, corner, ron, grid)
     predicted = transfer(corner.vdd, 0.0, coarse, fine, rx, curves, leaks, wires)
     found = compare(sweep, predicted)
     plain = transfer(corner.vdd, 0.0, coarse, fine, rx, curves, wires=wires)

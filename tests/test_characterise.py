@@ -129,6 +129,77 @@ def test_incomplete_curve_file_fails(spec, tmp_path):
             characterise.read(path, spec)
 
 
+def with_grids(curves, spec):
+    """The fake curves with two-sided grids at every corner and the output switch's at every process."""
+    def grid(vdd):
+        volts = [vdd * index / 3 for index in range(4)]
+        return {"v": volts, "into_a": [[1e-12] * 4 for _ in volts], "into_b": [[-1e-12] * 4 for _ in volts]}
+
+    curves["grids"] = {corner.name: {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+                                     "switches": {name: grid(corner.vdd) for name in characterise.SWITCHES}}
+                       for corner in spec.corners}
+    curves["hiz"] = {name: {"process": where.process, "vdd": where.vdd, "temp": where.temp,
+                            "gmin": characterise.HIZ_GMIN, "switches": {"out": grid(where.vdd)}}
+                     for name, where in characterise.hiz_corners(spec).items()}
+    return curves
+
+
+def test_grids_read_back_and_every_process_has_both_temperatures(spec, tmp_path):
+    path = tmp_path / "switches.json"
+    path.write_text(json.dumps(with_grids(fake_file(spec), spec)))
+    assert characterise.read(path, spec, grids=True)["hiz"]["ss_125"]["vdd"] == 1.62
+    assert sorted(characterise.hiz_corners(spec)) == ["ff_125", "ff_85", "ss_125", "ss_85", "tt_125", "tt_85"]
+
+
+def test_incomplete_or_garbled_grids_fail(spec, tmp_path):
+    path = tmp_path / "switches.json"
+    cases = [(fake_file(spec), "holds no grids")]
+    curves = with_grids(fake_file(spec), spec)
+    del curves["hiz"]["ff_125"]
+    cases.append((curves, "lacks ff_125"))
+    curves = with_grids(fake_file(spec), spec)
+    del curves["grids"]["ss_cold"]
+    cases.append((curves, "lacks ss_cold"))
+    curves = with_grids(fake_file(spec), spec)
+    curves["grids"]["tt"]["temp"] = 85
+    cases.append((curves, "not at its 1.8 V and 27"))
+    curves = with_grids(fake_file(spec), spec)
+    curves["hiz"]["tt_85"]["switches"]["out"]["into_b"][2].pop()
+    cases.append((curves, "a column for each"))
+    curves = with_grids(fake_file(spec), spec)
+    curves["hiz"]["tt_85"]["switches"]["out"]["into_a"].pop()
+    cases.append((curves, "a row for each"))
+    curves = with_grids(fake_file(spec), spec)
+    curves["grids"]["tt"]["switches"]["fine"]["into_a"][0][0] = "x"
+    cases.append((curves, "not a finite number"))
+    for curves, reason in cases:
+        path.write_text(json.dumps(curves))
+        with pytest.raises(SickleError, match=reason):
+            characterise.read(path, spec, grids=True)
+    with pytest.raises(SickleError, match="no grids|none was given"):
+        characterise.read(path, None, grids=True)
+
+
+@pytest.mark.parametrize("first, second", [(1.6, 1.7), (1.7, 1.6)])
+def test_high_impedance_grid_takes_the_highest_supply_of_a_process(first, second):
+    class Table:
+        corners = [Corner("a", "ss", first, -40), Corner("b", "ss", second, 27)]
+
+    found = characterise.hiz_corners(Table)
+    assert sorted(found) == ["ss_125", "ss_85"]
+    assert {where.vdd for where in found.values()} == {1.7}
+    assert [where.temp for where in found.values()] == list(characterise.HIZ_TEMPS)
+
+
+def test_grid_deck_sets_gmin_only_when_asked(tmp_path):
+    netlists = {"out": netlist("out")}
+    runs = Runner(tmp_path / "cell")
+    characterise.leak_grid(Corner("hiz_tt_85", "tt", 1.8, 85), netlists, runs, characterise.HIZ_GMIN)
+    assert ".option gmin=1e-15" in (tmp_path / "cell" / "leak_hiz_tt_85.sp").read_text()
+    characterise.leak_grid(Corner("tt", "tt", 1.8, 27), netlists, runs)
+    assert "gmin" not in (tmp_path / "cell" / "leak_tt.sp").read_text()
+
+
 # ==================================================================
 # Output tables
 # ==================================================================

@@ -112,7 +112,7 @@ def test_unnamed_run_or_model_without_table_refused(tmp_path):
         datasheet.main(run, "run", "", LIMITS, CONFIG, tmp_path / "sheet.md", tmp_path / "figures")
     bare = tmp_path / "bare.va"
     bare.write_text("module dac6_va;\nendmodule\n")
-    with pytest.raises(SickleError, match="no output resistance"):
+    with pytest.raises(SickleError, match="write it again"):
         datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, tmp_path / "sheet.md", tmp_path / "figures",
                        bare)
 

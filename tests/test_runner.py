@@ -4,6 +4,7 @@
 import concurrent.futures
 import json
 import math
+import re
 
 import pytest
 
@@ -84,9 +85,14 @@ def test_characterise_keeps_the_curves_of_its_own_runner(tmp_path):
     # figure must stay within ngspice's tolerance of the earlier curves.
     spec = spec_file.load(SPEC)
     netlists = characterise.switch_netlists(design_file.load(REFERENCE_DESIGN))
+    # The cells of that commit carried no diffusion areas and perimeters
+    netlists = {name: re.sub(r" (ad|pd|as|ps)=\S+", "", text) for name, text in netlists.items()}
     found = characterise.characterise(spec, netlists, tmp_path, workers=2, report=lambda line: None)
     reference = json.loads(REFERENCE.read_text())
-    assert found.keys() == reference.keys()
+    # The two-sided grids came later than the reference file; they are
+    # checked against device probes in tests/test_characterise.py.
+    assert set(found) == set(reference) | {"grids", "hiz"}
+    found = {key: found[key] for key in reference}
     compared = []
 
     def walk(new, old, where):

@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from conftest import DESIGN, ngspice, printed
+from conftest import DESIGN, ROOT, ngspice, printed
 from sickle_tap import SickleError
 from sickle_tap import design as design_file
 from sickle_tap.cells import switch
@@ -22,6 +22,13 @@ def design():
 @pytest.fixture(scope="module")
 def cells(design):
     return {cell.name: cell for cell in switch.unit_cells(design).values()}
+
+
+SIZE = ("w", "l", "nf")
+
+
+def sizes(values):
+    return {key: values[key] for key in SIZE}
 
 
 def transistors(text):
@@ -54,16 +61,60 @@ def test_device_sizes_follow_the_design(cells, design):
         devices = transistors(cells[f"dac6_sw_{size}"].schematic)
         assert devices["XMN"][:5] == ("A", "EN", "B", "PW", "sky130_fd_pr__nfet_01v8")
         assert devices["XMP"][:5] == ("A", "ENB", "B", "NW", "sky130_fd_pr__pfet_01v8")
-        assert devices["XMN"][5] == {"w": table["n_w_um"], "l": table["n_l_um"], "nf": table["n_fingers"]}
-        assert devices["XMP"][5] == {"w": table["p_w_um"], "l": table["p_l_um"], "nf": table["p_fingers"]}
+        assert sizes(devices["XMN"][5]) == {"w": table["n_w_um"], "l": table["n_l_um"], "nf": table["n_fingers"]}
+        assert sizes(devices["XMP"][5]) == {"w": table["p_w_um"], "l": table["p_l_um"], "nf": table["p_fingers"]}
         assert devices["XTNA"][:4] == ("PW", "EN", "A", "PW")
         assert devices["XTNS"][:4] == ("PW", "ENB", "VSS", "VSS")
         assert devices["XTPA"][:4] == ("NW", "ENB", "A", "NW")
         assert devices["XTPD"][:4] == ("NW", "EN", "VDD", "VDD")
         for tie in ("XTNA", "XTNS"):
-            assert devices[tie][5] == {"w": table["tie_n_w_um"], "l": table["tie_n_l_um"], "nf": 1}
+            assert sizes(devices[tie][5]) == {"w": table["tie_n_w_um"], "l": table["tie_n_l_um"], "nf": 1}
         for tie in ("XTPA", "XTPD"):
-            assert devices[tie][5] == {"w": table["tie_p_w_um"], "l": table["tie_p_l_um"], "nf": 1}
+            assert sizes(devices[tie][5]) == {"w": table["tie_p_w_um"], "l": table["tie_p_l_um"], "nf": 1}
+
+
+def extracted_sides(path, well, near):
+    """{kind: (area, perimeter)} of the terminals named near* of the devices in the wells well*."""
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X") or not words[4].startswith(well) or "fet" not in words[5]:
+            continue
+        values = dict(word.split("=") for word in words[6:])
+        kind = "n" if "nfet" in words[5] else "p"
+        for terminal, area, perimeter in ((words[1], "ad", "pd"), (words[3], "as", "ps")):
+            if terminal.lower().startswith(near):
+                total = found.setdefault(kind, [0.0, 0.0])
+                total[0] += float(values[area])
+                total[1] += float(values[perimeter])
+    return found
+
+
+def test_drawn_diffusions_match_the_extraction(design):
+    # The RC extraction of commit 4b7c611 holds every device on FB with
+    # its diffusion areas and perimeters as Magic reads the layout; the
+    # schematic's main devices must carry the same on B (FB) and on A.
+    fixture = ROOT / "tests" / "fixtures" / "dac6_rc_wires.spice"
+    cells = {cell.name: cell for cell in switch.cells(design)}
+    top = (ROOT / "cells" / "dac6.spice").read_text()
+    checked = 0
+    for segment in range(8):
+        instance = next(line.split() for line in top.splitlines() if line.startswith(f"XB{segment} "))
+        devices = transistors(cells[instance[-1]].schematic)
+        tap = instance[1].lower()
+        for kind, name, tie, well in (("n", "XMN", "XTNA", "pw"), ("p", "XMP", "XTPA", "nw")):
+            values = devices[name][5]
+            fb = extracted_sides(fixture, f"xb{segment}_{well}", "fb")[kind]
+            assert fb == pytest.approx((values["as"], values["ps"]), rel=1e-6), (segment, kind)
+            # The fixture holds a device only where it touches VP, VN or
+            # FB, so the tie to A is there on VN alone.
+            expected = [values["ad"], values["pd"]]
+            if segment == 0:
+                expected = [expected[0] + devices[tie][5]["as"], expected[1] + devices[tie][5]["ps"]]
+            own = extracted_sides(fixture, f"xb{segment}_{well}", tap)[kind]
+            assert own == pytest.approx(expected, rel=1e-6), (segment, kind)
+            checked += 1
+    assert checked == 16
 
 
 def test_on_and_off_resistance_at_mid_rail(tmp_path, cells, design):
@@ -158,9 +209,9 @@ def test_each_unit_count_in_use_is_one_cell_of_that_many_fingers(design):
                              "dac6_sw_top_x1", "dac6_sw_top_x3"]
     unit = design["switch"]["top"]
     devices = transistors(found["dac6_sw_top_x3"].schematic)
-    assert devices["XMN"][5] == {"w": 3 * unit["n_w_um"], "l": unit["n_l_um"], "nf": 3 * unit["n_fingers"]}
-    assert devices["XMP"][5] == {"w": 3 * unit["p_w_um"], "l": unit["p_l_um"], "nf": 3 * unit["p_fingers"]}
-    assert devices["XTNA"][5] == {"w": unit["tie_n_w_um"], "l": unit["tie_n_l_um"], "nf": 1}
+    assert sizes(devices["XMN"][5]) == {"w": 3 * unit["n_w_um"], "l": unit["n_l_um"], "nf": 3 * unit["n_fingers"]}
+    assert sizes(devices["XMP"][5]) == {"w": 3 * unit["p_w_um"], "l": unit["p_l_um"], "nf": 3 * unit["p_fingers"]}
+    assert sizes(devices["XTNA"][5]) == {"w": unit["tie_n_w_um"], "l": unit["tie_n_l_um"], "nf": 1}
     heights = {switch.layout(switch.devices(table, name), switch.outline(counted)[1]).height
                for name, table in switch.tables(counted).items()}
     assert len(heights) == 1

@@ -448,13 +448,27 @@ def layout(group, rows):
 # ==================================================================
 
 def _size(device):
-    return {"w": microns(device.width * device.fingers), "l": microns(device.length), "nf": device.fingers}
+    """w, l and nf of a device, and the area and perimeter of the diffusion on each side as Magic
+    extracts them: A owns the even contact columns and B the odd ones, and a diffusion between two
+    gates counts whole on the side it belongs to."""
+    finger = device.width * GRID_UM
+    end = (device.pitch // 2 - device.length // 2 + units(DIFF_PAST_UM)) * GRID_UM
+    inner = (device.pitch - device.length) * GRID_UM
+    strips = [end if index in (0, device.fingers) else inner for index in range(device.fingers + 1)]
+
+    def side(widths):
+        return (f"{finger * sum(widths):.6g}", f"{sum(2 * (width + finger) for width in widths):.6g}")
+
+    (ad, pd), (as_, ps) = side(strips[0::2]), side(strips[1::2])
+    return {"w": microns(device.width * device.fingers), "l": microns(device.length), "nf": device.fingers,
+            "ad": ad, "pd": pd, "as": as_, "ps": ps}
 
 
 def _cell(name, group, rows):
     schematic = render("dac6_sw.spice.j2", rule=RULE, cell=name, source=DEFAULT_PATH,
                        n=_size(group["XMN"]), p=_size(group["XMP"]),
-                       tie_n=_size(group["XTNA"]), tie_p=_size(group["XTPA"]))
+                       tie_n=_size(group["XTNA"]), tie_p=_size(group["XTPA"]),
+                       tie_n_rail=_size(group["XTNS"]), tie_p_rail=_size(group["XTPD"]))
     return Cell(name, PORTS, schematic, render("dac6_sw.tcl.j2", cell=name, drawing=layout(group, rows)))
 
 

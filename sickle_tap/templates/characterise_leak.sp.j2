@@ -6,6 +6,9 @@
 {{ line }}
 {% endfor %}
 .option seed=1
+{% if gmin %}
+.option gmin={{ gmin }}
+{% endif %}
 .temp {{ temp }}
 .param vdd={{ vdd }}
 
