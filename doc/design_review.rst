@@ -9,7 +9,7 @@ DAC6 design review table
 1. Sources
 ==========
 
-The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, R13 to R15 while the prediction was built, R16 from a mismatch draw of the dc bench run outside CI, R17 from the DRC and LVS of the resized block, R18 and R19 from its tran bench, R20 to R23 while the refine step was built and run, and R24 to R28 while the wire resistance was built and run in CI, each by the run or test that the row names. Findings T1 to T5 come from the review of the revised settling design, "DAC6 plan design review", Section 4, which worked from the sizing step's estimate. Findings W1 to W5 come from the review of the wire-resistance, model and budget revision, "DAC6 plan design review", Section 6. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
+The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, R13 to R15 while the prediction was built, R16 from a mismatch draw of the dc bench run outside CI, R17 from the DRC and LVS of the resized block, R18 and R19 from its tran bench, R20 to R23 while the refine step was built and run, R24 to R28 while the wire resistance was built and run in CI, and R29 to R31 while the model at every corner was built, each by the run or test that the row names. Findings T1 to T5 come from the review of the revised settling design, "DAC6 plan design review", Section 4, which worked from the sizing step's estimate. Findings W1 to W5 come from the review of the wire-resistance, model and budget revision, "DAC6 plan design review", Section 6. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
 
 2. Findings
 ===========
@@ -260,6 +260,24 @@ The findings, their fixes and their coverage are listed in the following table.
      - high
      - The dc bench solves a false code once more by op at a factor of 2 before the ramp. On the same netlist code 0 then solves in one more op, and the whole run takes 94 s on one core ("DAC6 top level", Section 6.5).
      - tests/test_dc_bench.py (a code false after the first op is solved by the second without a ramp; a code false after both is ramped from the code below), the CI run of doc/ci_budget.md.
+   * - R29
+     - The switch cells' schematics drew no diffusion, so their off currents lacked the junctions.
+     - The kit's transistor cards default ad, as, pd and ps to 0. With OUT at 0 V and X at 0 V at tt and 85 C, at ngspice's gmin of 1e-15 S, the output switch's schematic drew 0.66 pA from OUT where the extracted block draws 2.06 pA, and with both at 1.8 V, 0.10 pA against 1.77 pA.
+     - medium
+     - The switch generator writes each device's diffusion area and perimeter on either side as Magic extracts them (sickle_tap/cells/switch.py): the even contact columns are A and the odd ones B, and a diffusion between two gates counts whole on its side. The same points then read 1.96 pA and 1.77 pA. netgen's setup for the kit drops these properties, so LVS is unchanged. The prediction's off currents and the characterise step's curves now carry the junctions.
+     - tests/test_switch.py (each bottom switch's areas and perimeters on FB and on its tap equal those of the RC extraction fixture of commit 4b7c611).
+   * - R30
+     - Without HSPICE compatibility a schematic device of several fingers leaks about five times too little.
+     - The output switch cell of the schematic (nf = 4 and nf = 8) at tt and 85 C, A at 0 V and B at 1.8 V, drew 158 pA from B under ngbehavior hsa and 32.7 pA with it unset; the extracted block, one device a finger, draws 157 pA with it unset.
+     - low
+     - None in the design. The characterise step and the prediction run their decks under hsa, and the benches run on extracted netlists, where each finger is its own device. A schematic run through `signoff sim --schematic`, which unsets ngbehavior as signoff/dac6.toml asks, reads leakage low. Seen in one probe, recorded.
+     - None; no CI run simulates the schematic under signoff's start-up lines.
+   * - R31
+     - ngspice's gmin on each junction swamps the high-impedance current where the output switch holds no voltage.
+     - The extraction puts 12 devices on OUT (one a finger) against the schematic's 2, each with 1 pS across its junctions. At tt and 85 C with OUT and X both at 0 V the block reads 16.4 pA at the default gmin against 2.06 pA at 1e-15 S, and the schematic's grid 3.75 pA.
+     - medium
+     - The output switch's grids of the model and the model_hiz bench run at a gmin of 1e-15 S, under the junctions' own leakage, so that the model draws the switch's current and not the simulator's. The leakage row of the specification keeps ngspice's default, as its bench is written.
+     - The model_hiz rows at every corner's process (least ratio 0.88 at ff, code 0 with OUT at 0 V, in the runs of "DAC6 top level", Section 7).
    * - T1
      - The lowest K of the revised design's first table could not be built.
      - At K = 7.5 the compensation leaves r7 = Ra (K - 7) / 8 - (Rb + Rt), about 1.0 kohm less the switches, while the shortest 0.69 um xhigh_po unit is 1,575 ohm. With the first block's bottom and top switches the dnl row at ss_cold_lowres then reads 0.37 LSB.
@@ -306,8 +324,8 @@ The findings, their fixes and their coverage are listed in the following table.
      - No off-current grid exists for the model's high-impedance current at 85 C at three of four processes.
      - At 85 C the block draws 216 pA at tt, 69 pA at ss and 713 pA at ff, and no grid of another temperature or process comes within a factor of 2. The bench compares magnitudes apart, so a model of the wrong sign passes.
      - medium
-     - Not built yet. Two-sided grids at 85 C and 125 C at every process, a model that holds them, and a signed comparison point by point are the plan's fix.
-     - None yet. The model row runs at tt only, as the table names.
+     - The characterise step records the output switch's two-sided grid at 85 C and 125 C at every process, at ngspice's gmin of 1e-15 S (R31), and the two-sided grid of every switch at each corner. `sickle-tap model` writes a table for each corner of the specification, chosen by the parameter corner, with the output switch's current from OUT on a 10 by 10 grid over V(X) and V(OUT) at both temperatures, taken from the prediction's own off switch (sickle_tap/predict.py). The model bench runs at every corner, and a second bench, model_hiz, compares the currents into OUT of block and model with their signs, point by point, at 85 C. Review rows R29 and R31 were needed before the ratio held.
+     - The project rows model_hiz_low and model_hiz_high (signed ratio 0.5 to 2 at 85 C at every corner's process), model_corners (the transfer at ss_cold, ff_hot and ss_cold_lowres) and model_rout (the output resistance at codes 0, the table's peak and 63 against a current step into the extracted block, within 10 %); the fault off_current_model; tests/test_model.py (a model current of the wrong sign at one point fails; the ratios just inside and past 0.5 and 2; a model file missing a code or a corner fails at build; the compiled current at 105 C against the template's rule worked from the grids).
    * - W4
      - The trim bench runs the block below the supply range, where DNL misses its row.
      - At VP = VDD = 1.55 V the dc deck reads DNL 0.294 LSB at ss_cold_lowres and 0.214 LSB at ss_cold, on the step from code 39.

@@ -169,26 +169,35 @@ def leak_grid(corner, netlists, runner, gmin=None):
     gmin, ngspice's gmin is set to it; by default it is ngspice's own,
     as in the dc bench whose sweep the prediction follows.
     """
+    return leak_grids(corner, netlists, runner, (corner.temp,), gmin)[corner.temp]
+
+
+def leak_grids(corner, netlists, runner, temps, gmin=None):
+    """{temp: the grid of leak_grid} at each of several temperatures, from one run."""
     step = corner.vdd / (LEAK_POINTS - 1)
     points = [round(step * index, 9) for index in range(LEAK_POINTS)]
     name = f"leak_{corner.name}"
-    data = f"{name}.txt"
+    data = [f"{name}_{temp}.txt" for temp in temps]
     deck = render("characterise_leak.sp.j2", title=f"off current of the switches over both sides at {corner.name}",
-                  models=models(corner), temp=corner.temp, vdd=corner.vdd, netlists=list(netlists.values()),
+                  models=models(corner), temps=list(temps), vdd=corner.vdd, netlists=list(netlists.values()),
                   switches=list(netlists), step=f"{step:.9g}", data=data, gmin=gmin)
-    folder = runner.run(deck, name, [data]).folder
+    folder = runner.run(deck, name, data).folder
     names = ["v(side_a)", "v(side_b)"] + [f"i({side}_{switch})" for switch in netlists for side in ("va", "vb")]
     grid = [(a, b) for b in points for a in points]
-    columns = table(Path(folder, data), names, grid)
-    for index, (a, b) in enumerate(grid):
-        if abs(columns["v(side_a)"][index] - a) > 1e-6 or abs(columns["v(side_b)"][index] - b) > 1e-6:
-            raise SickleError(f"{name}: point {index} is at A = {columns['v(side_a)'][index]} V, "
-                              f"B = {columns['v(side_b)'][index]} V, not at {a} V and {b} V")
     found = {}
-    for switch in netlists:
-        into_a = [[columns[f"i(va_{switch})"][b * LEAK_POINTS + a] for b in range(LEAK_POINTS)] for a in range(LEAK_POINTS)]
-        into_b = [[columns[f"i(vb_{switch})"][b * LEAK_POINTS + a] for b in range(LEAK_POINTS)] for a in range(LEAK_POINTS)]
-        found[switch] = {"v": points, "into_a": into_a, "into_b": into_b}
+    for temp, output in zip(temps, data):
+        columns = table(Path(folder, output), names, grid)
+        for index, (a, b) in enumerate(grid):
+            if abs(columns["v(side_a)"][index] - a) > 1e-6 or abs(columns["v(side_b)"][index] - b) > 1e-6:
+                raise SickleError(f"{name}: point {index} at {temp} C is at A = {columns['v(side_a)'][index]} V, "
+                                  f"B = {columns['v(side_b)'][index]} V, not at {a} V and {b} V")
+        found[temp] = {}
+        for switch in netlists:
+            into_a = [[columns[f"i(va_{switch})"][b * LEAK_POINTS + a] for b in range(LEAK_POINTS)]
+                      for a in range(LEAK_POINTS)]
+            into_b = [[columns[f"i(vb_{switch})"][b * LEAK_POINTS + a] for b in range(LEAK_POINTS)]
+                      for a in range(LEAK_POINTS)]
+            found[temp][switch] = {"v": points, "into_a": into_a, "into_b": into_b}
     return found
 
 
@@ -216,7 +225,7 @@ def hiz_corners(spec):
     for process in dict.fromkeys(corner.process for corner in spec.corners):
         vdd = max(corner.vdd for corner in spec.corners if corner.process == process)
         for temp in HIZ_TEMPS:
-            found[f"{process}_{temp}"] = Corner(f"hiz_{process}_{temp}", process, vdd, temp)
+            found[f"{process}_{temp}"] = Corner(f"hiz_{process}", process, vdd, temp)
     return found
 
 
@@ -253,9 +262,12 @@ def characterise(spec, netlists, folder, workers=2, report=print):
                           off_current, leak, netlists)
         grids = {corner.name: pool.submit(job, f"off-current grid at {corner.name}", leak_grid, corner, netlists)
                  for corner in spec.corners}
-        hiz = {name: pool.submit(job, f"output switch grid at {where.process}, {where.vdd} V, {where.temp} C",
-                                 lambda where, runner: leak_grid(where, out, runner, HIZ_GMIN), where)
-               for name, where in hiz_corners(spec).items()}
+        # One run for each process holds both temperatures
+        processes = {where.name: where for where in hiz_corners(spec).values()}
+        hiz = {name: pool.submit(job, f"output switch grids at {where.process}, {where.vdd} V, "
+                                      f"{' and '.join(map(str, HIZ_TEMPS))} C",
+                                 lambda where, runner: leak_grids(where, out, runner, HIZ_TEMPS, HIZ_GMIN), where)
+               for name, where in processes.items()}
         futures = [*ron.values(), off, *grids.values(), *hiz.values()]
         concurrent.futures.wait(futures)
         for future in futures:
@@ -272,7 +284,7 @@ def characterise(spec, netlists, folder, workers=2, report=print):
                                                   "switches": switches}
     for name, where in hiz_corners(spec).items():
         result["hiz"][name] = {"process": where.process, "vdd": where.vdd, "temp": where.temp, "gmin": HIZ_GMIN,
-                               "switches": hiz[name].result()}
+                               "switches": hiz[where.name].result()[where.temp]}
     return result
 
 

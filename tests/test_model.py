@@ -206,9 +206,9 @@ def test_compiled_high_impedance_current_against_its_grids(tmp_path):
     spec = spec_file.load(ROOT / "signoff" / "dac6.limits.toml")
     netlists = {"out": characterise.switch_netlists(design_file.load(DESIGN))["out"]}
     runs = Runner(tmp_path / "grids")
-    entries = [{"vdd": 1.8, "temp": temp, "switches": characterise.leak_grid(
-        characterise.Corner(f"hiz_{temp}", "tt", 1.8, temp), netlists, runs, characterise.HIZ_GMIN)}
-        for temp in characterise.HIZ_TEMPS]
+    grids = characterise.leak_grids(characterise.Corner("hiz_tt", "tt", 1.8, 85), netlists, runs,
+                                    characterise.HIZ_TEMPS, characterise.HIZ_GMIN)
+    entries = [{"vdd": 1.8, "temp": temp, "switches": grids[temp]} for temp in characterise.HIZ_TEMPS]
     found, vdd = model.hiz_grid(entries)
     share = 0.3
     rows = [{"index": code, "share": share, "r_out": 1e4, "g_string": 1e-5} for code in range(64)]

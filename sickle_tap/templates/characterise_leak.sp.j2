@@ -9,7 +9,7 @@
 {% if gmin %}
 .option gmin={{ gmin }}
 {% endif %}
-.temp {{ temp }}
+.temp {{ temps[0] }}
 .param vdd={{ vdd }}
 
 {% for netlist in netlists %}
@@ -36,9 +36,13 @@ x_{{ switch }}   a_{{ switch }}  b_{{ switch }}  vss  vdd  vdd  vss  dac6_sw_{{ 
 .control
 set wr_singlescale
 set wr_vecnames
-dc vsa 0 {{ vdd }} {{ step }} vsb 0 {{ vdd }} {{ step }}
-wrdata {{ data }} v(side_a) v(side_b){% for switch in switches %} i(va_{{ switch }}) i(vb_{{ switch }}){% endfor %}
+{% for temp in temps %}
 
+option temp={{ temp }}
+dc vsa 0 {{ vdd }} {{ step }} vsb 0 {{ vdd }} {{ step }}
+wrdata {{ data[loop.index0] }} v(side_a) v(side_b){% for switch in switches %} i(va_{{ switch }}) i(vb_{{ switch }}){% endfor %}
+
+{% endfor %}
 .endc
 
 .end

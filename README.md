@@ -41,7 +41,7 @@ The steps of the flow are subcommands of `sickle-tap`, as given in the following
 
 | Step | Command | Writes |
 |---|---|---|
-| Characterise | `sickle-tap characterise` | switch curves per corner, build/characterise/switches.json |
+| Characterise | `sickle-tap characterise` | switch curves per corner, the two-sided off-current grids of every switch at each corner and of the output switch at 85 C and 125 C at every process, build/characterise/switches.json |
 | Size | `sickle-tap size` | designs/dac6/design.toml |
 | Refine | `sickle-tap refine --trials N --seed S --workers W` | designs/dac6/design.toml with a [refine] table, and designs/dac6/refine_trials.csv, one line a trial |
 | Compensate | `sickle-tap compensate` | designs/dac6/design.toml with the floor plan's drawn wiring taken out of r, r7 and Rx (the size and refine steps do this themselves before they write) |
@@ -49,7 +49,7 @@ The steps of the flow are subcommands of `sickle-tap`, as given in the following
 | Build | `sickle-tap build` | cells/*.spice, benches/switch.sp, benches/tran.sp, build/tcl, build/gds, build/views/dac6.sym, build/views/dac6.lef |
 | Views | `make views` | views/dac6.sym (xschem symbol) and views/dac6.lef (LEF abstract), copied from build/views |
 | Linearity | `sickle-tap linearity SWEEP --corner NAME` | nothing; prints INL and DNL per code of one dc bench run and names the codes outside a limit |
-| Model | `sickle-tap model` | views/dac6.va, the Verilog-A model from the predicted transfer at tt; `sickle-tap build` compiles it to build/views/dac6.osdi with OpenVAF |
+| Model | `make model` (`sickle-tap model` after the characterise step) | views/dac6.va, the Verilog-A model with a table of the predicted transfer for each corner, chosen by its parameter corner (0 tt, 1 ss_cold, 2 ff_hot, 3 ss_cold_lowres, as its header lists), and the output switch's off current with HIZ_N low; `sickle-tap build` checks that every table is whole and compiles it to build/views/dac6.osdi with OpenVAF |
 | Datasheet | `sickle-tap datasheet RUN --label TEXT --pictures TEXT` | doc/dac6_datasheet.md and its plots in doc/datasheet, from the folder of a signoff run (RUN, such as build/signoff/dac6), naming the run and the commit of the study and layout pictures; with `--rc RC_RUN --rc-label TEXT` it adds the dc rows of a run of signoff/dac6_rc.toml |
 | Thesis | `sickle-tap thesis` | nothing; prints the thesis's DAC6 case by its printed equations and by the derived expression, code by code |
 
@@ -66,5 +66,7 @@ The floor plan also gives the wire resistance of the string path (sickle_tap/wir
 The block's own top cell, dac6, holds the resistor array, the switch row in one deep n-well, the two decoders and the HIZ_N driver, all generated from the design file. The dc bench (benches/dc.sp, hand-written) solves each of the 64 codes from gmin stepping, solves a code that lands on a false solution again by a tran that ramps the code from the last code solved and then by source stepping, and its post script, benches/dc.py, prints the INL, DNL, missing-code and supply-current figures. A table that still holds a false solution is refused with the code named, and no figure is printed. benches/dc_draw.py counts the retries and refusals of a mismatch draw of `signoff sim` outside CI. A sweep written by that bench, such as build/signoff/dac6/spec/dc/tt/dc.txt, can be read code by code with `sickle-tap linearity`.
 
 The tran bench (benches/tran.sp) enters each code from the farther of codes 0 and 63 into 1 pF, and its post script, benches/tran.py, prints the settling figures through sickle_tap/settling.py. The leak bench (benches/leak.sp, hand-written) holds OUT at either rail with the output switch off. Three studies run outside CI after a signoff run or sim: benches/tran_step_check.py repeats the slowest code at a tenth of the time step, signoff/crossings.toml adds three corners for `signoff sim`, and doc/settling_attempts.py, with curves from doc/lvt_curves.py, evaluated the settling estimate of variants of the first block's string and switches (settling_attempts.py reads the design file of commit 722006c).
+
+The model bench (benches/model.py) runs at every corner: it compares the model's table of that corner with the dc sweep of the extracted block (the specification's model row at tt, the project row model_corners at the other three) and the output resistance of both at codes 0, the table's peak and 63 by a current step into OUT (model_rout, within 10 %). The bench model_hiz (`benches/model.py hiz`) holds OUT of block and model at either rail with HIZ_N low at codes 0 and 63, at 85 C, and the rows model_hiz_low and model_hiz_high hold the signed ratio of the model's current to the block's between 0.5 and 2 at each point.
 
 The predict bench (benches/predict.py, a command bench) runs the dc sweep of the extracted block at each corner beside the tool's prediction, with the switch cells characterised at that corner and the off current of every off switch taken into account, and prints error_lsb. In signoff/dac6_rc.toml the dc bench's post script is benches/dc_rc.py, which prints the dc figures and, as prediction_lsb, the same comparison on the sweep of the RC extraction. signoff/dac6_rc_settle.toml runs the tran bench on the RC extraction for a study outside CI. The derivation behind the prediction, the thesis comparison and the loading-window study (doc/loading_window.py) are in "DAC6 equations". benches/predict_op_check.py repeats one code of the bench's sweep as a plain operating point, outside CI.

@@ -121,14 +121,9 @@ views/dac6.lef is written by Magic's `lef write -hide` from the built top cell, 
 | D5 to D0, HIZ_N | input | signal |
 | OUT | output | analog |
 
-views/dac6.va is the Verilog-A model, written by `sickle-tap model` from the prediction of "DAC6 equations", Section 8, at tt. The command characterises the switch cells at tt and takes, for each code, OUT as a share of VP - VN, the output resistance (the string's at the selected tap plus the fine and output switches at the tap's voltage) and the string's conductance from VP. The model reads the code from the bits against half of VDD. With HIZ_N high, OUT is the share of VP - VN behind the output resistance, and with HIZ_N low, OUT draws 1 fS times its voltage, far below the block's own leakage. `sickle-tap build` compiles the model with OpenVAF into build/views/dac6.osdi.
+views/dac6.va is the Verilog-A model, written by `sickle-tap model` from the prediction of "DAC6 equations", Section 8, at every corner of the specification table, and compiled by `sickle-tap build` with OpenVAF into build/views/dac6.osdi. Its parameter corner chooses the table: 0 is tt, 1 ss_cold, 2 ff_hot and 3 ss_cold_lowres, as the file's header lists them. The command reads the characterise step's file and takes, for each corner and code, OUT as a share of VP - VN, the output resistance (the string's at the selected tap plus the fine and output switches at the tap's voltage) and the string's conductance from VP. The model reads the code from the bits against half of VDD, and with HIZ_N high OUT is the share of VP - VN behind the output resistance. With HIZ_N low, OUT draws the off current of the output switch at the corner's process (Section 7). The build refuses a model file whose tables lack a code, a corner or a point of a grid.
 
-The model bench (benches/model.py, a command bench at tt) runs the dc bench on the extracted block and the compiled model at the same 64 codes, and prints error_lsb, the largest per-code difference of OUT in LSB, against the 0.1 LSB of the specification's model row. It also holds OUT of both at either rail with HIZ_N low at codes 0 and 63 and prints the largest current into OUT of each as a note. `signoff sim signoff/dac6.toml model -j 1` on the tree of commit 4eeb7b2 gave the figures in the following table.
-
-| Figure | Block | Model |
-|---|---:|---:|
-| Largest per-code difference | 0.0078 LSB at code 28 | |
-| Current into OUT, HIZ_N low | 7.5 pA | 0.0018 pA |
+The model bench (benches/model.py, a command bench) runs at every corner. It runs the dc bench on the extracted block and the compiled model with the corner's table at the same 64 codes, and prints error_lsb, the largest per-code difference of OUT in LSB, which the specification's model row holds at tt and the project row model_corners at the other three corners, to the same 0.1 LSB. It then feeds a current of -10 nA and +10 nA into OUT of both, with HIZ_N high, at codes 0, 63 and the code where the table's output resistance peaks, and prints rout_error_pct, the largest difference of the two output resistances as a share of the block's, held within 10 % by the project row model_rout. The bench model_hiz is described in Section 7.
 
 ## 6. Wire resistance
 
@@ -202,3 +197,32 @@ The switches alone give a rise of 0.009 LSB. Taking the wiring above C8 out of R
 ### 6.5 Solve on the RC extraction
 
 Magic's resistance extraction numbers and joins the pieces of the supply meshes differently from run to run, so the RC netlist of one commit differs between runs, and with it the path of gmin stepping. In the CI run of commit 71f9609 on 2 cores, code 0 at tt landed on a false branch after gmin stepping at a factor of 3, and the ramp that solved it took 14 min, so the RC stage took 856 s and the whole run 65.5 min. That netlist's code 0 solves in one op at factors of 2, 5 and 10. The dc bench therefore solves a false code once more by op at a factor of 2 before the ramp (Section 3), and the same deck on the same netlist then took 94 s on one core, with code 0 solved by the second op and every code within 3e-8 V of the ramp's sweep. The figures of Section 6.4 are unchanged by it.
+
+## 7. Model in high impedance
+
+With HIZ_N low, the model draws from OUT the current that the off output switch draws, as a function of V(X) and V(OUT) against VSS, where X is taken at VN plus the code's share of VP - VN. The characterise step records the output switch's two-sided off-current grid (37 by 37 points from 0 V to the supply) at 85 C and 125 C at every process of the specification, each at the highest supply of that process's corners, with ngspice's gmin at 1e-15 S (review row R31). `sickle-tap model` evaluates each grid on 10 by 10 points through the off switch of sickle_tap/predict.py, the same definition of the off currents as the prediction's, and writes asinh(I / 1 pA) into the model. The model reads that grid bilinearly and holds it at its edges. At the simulator's temperature the current goes geometrically from its 85 C value to its 125 C value, and beyond them on the same line, where both have the same sign; where the signs differ it goes linearly between them and is held at the nearer one outside. A conductance of 1 fS from OUT to VN keeps a dc path. tests/test_model.py holds the compiled model's current at 105 C, between grid points, within 0.1 % of this rule worked from the grids in Python.
+
+The bench model_hiz (`benches/model.py hiz`) holds OUT of the extracted block and of the model at VN and at VP with HIZ_N low, at codes 0 and 63, with gmin at 1e-15 S in both, and prints the least and greatest signed ratio of the model's current into OUT to the block's. The rows model_hiz_low and model_hiz_high hold them within 0.5 to 2 at 85 C at every corner, so at each process. Two changes were needed before the model's current followed the block's where the output switch holds no voltage: the switch cells' schematics now carry their drawn diffusion areas and perimeters (review row R29), and the grids and the bench run at the lower gmin, because the extraction puts twelve devices, each with 1 pS across its junctions, on OUT where the schematic has two (R31).
+
+`signoff run signoff/dac6.toml` on the tree of commit dd313ef, on six cores outside CI, gave the currents into OUT at 85 C in the following table (model table of the corner's own name).
+
+| Corner | Code 0, OUT at VN | Code 63, OUT at VN | Code 0, OUT at VP | Code 63, OUT at VP | Least ratio | Greatest ratio |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | -2.062 pA, model -1.961 pA | -155.1 pA, model -155.1 pA | 157.4 pA, model 157.7 pA | 1.766 pA, model 1.656 pA | 0.938 | 1.002 |
+| ss_cold | -0.904 pA, model -0.865 pA | -41.02 pA, model -44.84 pA | 42.47 pA, model 46.43 pA | 1.699 pA, model 1.643 pA | 0.957 | 1.093 |
+| ff_hot | -6.873 pA, model -6.537 pA | -567.0 pA, model -523.1 pA | 572.0 pA, model 527.5 pA | 1.897 pA, model 1.679 pA | 0.885 | 0.951 |
+| ss_cold_lowres | -0.914 pA, model -0.865 pA | -41.01 pA, model -44.84 pA | 42.40 pA, model 46.40 pA | 1.699 pA, model 1.643 pA | 0.947 | 1.094 |
+
+The same run gave the transfer and output-resistance figures of the model bench in the following table. The transfer difference equals the predict bench's figure at each corner, because the model's table is the prediction.
+
+| Corner | Largest transfer difference | Output resistance, block and model, code 0 | At the table's peak | Code 63 | Largest difference |
+|---|---:|---:|---:|---:|---:|
+| tt | 0.0082 LSB (code 32) | 237.9 ohm, 238.2 ohm | code 36: 72.68 kohm, 72.98 kohm | 5.582 kohm, 5.363 kohm | 3.9 % |
+| ss_cold | 0.0132 LSB (code 32) | 235.2 ohm, 234.9 ohm | code 37: 99.38 kohm, 95.16 kohm | 6.626 kohm, 6.660 kohm | 4.2 % |
+| ff_hot | 0.0118 LSB (code 31) | 287.8 ohm, 288.6 ohm | code 36: 61.26 kohm, 61.48 kohm | 4.686 kohm, 4.889 kohm | 4.4 % |
+| ss_cold_lowres | 0.0156 LSB (code 32) | 235.2 ohm, 234.9 ohm | code 38: 80.92 kohm, 76.15 kohm | 4.974 kohm, 5.410 kohm | 8.8 % |
+
+The output resistance at code 63 at ss_cold_lowres comes nearest the 10 % of model_rout: the table reads 8.8 % high there, and the cause was not studied.
+
+The fault off_current_model plants a deliberate test bug that makes every off switch of sickle_tap/predict.py draw nothing, writes the model again from the characterise step and compiles it, and must fail model_hiz_low. The fault off_current, which drops the off currents from the prediction alone, stays uncaught: the off-current term is at most 0.0175 LSB (ff_hot, code 56) in the run above, against the 0.1 LSB of the prediction row, and 0.0001 LSB at the other corners. signoff/pending lists it.
+
