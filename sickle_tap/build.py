@@ -49,7 +49,14 @@ def run_magic(script, folder, log):
     return result.returncode
 
 
-def schematics(design, folder, only=()):
+def named(text, design_path):
+    """A generated file's text naming the design file it was written from, where that is not the default."""
+    if Path(design_path) == Path(design_file.DEFAULT_PATH):
+        return text
+    return text.replace(f"from {design_file.DEFAULT_PATH}", f"from {design_path}")
+
+
+def schematics(design, folder, only=(), design_path=design_file.DEFAULT_PATH):
     """Writes cells/NAME.spice for every cell, or those named, and returns them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -60,7 +67,7 @@ def schematics(design, folder, only=()):
             raise SickleError(f"no cell named {', '.join(sorted(unknown))}")
         found = [cell for cell in found if cell.name in only]
     for cell in found:
-        (folder / f"{cell.name}.spice").write_text(cell.schematic)
+        (folder / f"{cell.name}.spice").write_text(named(cell.schematic, design_path))
     return found
 
 
@@ -223,7 +230,7 @@ def tran_bench(design, source=design_file.DEFAULT_PATH, codes=None, tmax_ns=TMAX
                   probe_hz=PROBE_HZ)
 
 
-def benches(design, folder):
+def benches(design, folder, design_path=design_file.DEFAULT_PATH):
     """Writes the benches that follow the design: the switch bench's groups and plain devices, and the tran bench."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -234,19 +241,19 @@ def benches(design, folder):
         table = switch.merged(design["switch"][name], sum(counts))
         switches.append(dict(table, name=name, cells=[f"dac6_sw_{switch.kind(name, count)}" for count in counts]))
     path = folder / "switch.sp"
-    path.write_text(render("switch_bench.sp.j2", source=design_file.DEFAULT_PATH, switches=switches))
+    path.write_text(named(render("switch_bench.sp.j2", source=design_file.DEFAULT_PATH, switches=switches), design_path))
     tran = folder / "tran.sp"
-    tran.write_text(tran_bench(design))
+    tran.write_text(named(tran_bench(design), design_path))
     return [path, tran]
 
 
 def build(design_path, cells_folder="cells", build_folder="build", workers=2, only=(), benches_folder="benches"):
     """Netlists, benches, the symbol and layouts; with `only`, the named cells alone and no bench or view."""
     design = design_file.load(design_path)
-    found = schematics(design, cells_folder, only)
+    found = schematics(design, cells_folder, only, design_path)
     build = Path(build_folder)
     if not only:
-        for path in benches(design, benches_folder):
+        for path in benches(design, benches_folder, design_path):
             print(f"wrote {path}", flush=True)
         print(f"wrote {symbol.write(build / 'views')}", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:

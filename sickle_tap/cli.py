@@ -12,7 +12,9 @@ SPEC = "signoff/dac6.limits.toml"
 
 def _size(args):
     from . import size
-    size.main(args.spec, args.design, args.switches)
+    leak = None if args.leak_allowance_ua is None else args.leak_allowance_ua * 1e-6
+    size.main(args.spec, args.design, args.switches, args.stretch, args.output,
+              {"coarse_width": args.coarse_width, "k_lowest": args.k_from, "leak_allowance": leak})
 
 
 def _estimate(args):
@@ -37,7 +39,7 @@ def _thesis(args):
 
 def _build(args):
     from . import build
-    build.build(args.design, args.cells, args.build, args.workers, args.cell)
+    build.build(args.design, args.cells, args.build, args.workers, args.cell, args.benches)
 
 
 def _model(args):
@@ -103,6 +105,11 @@ def parser():
     step.add_argument("--spec", default=SPEC)
     step.add_argument("--design", default=DESIGN)
     step.add_argument("--switches", default="build/characterise/switches.json")
+    step.add_argument("--stretch", metavar="ROW", help="size against the table with this stretch row binding")
+    step.add_argument("--output", help="the variant design file that --stretch writes, such as designs/dac6_10ua/design.toml")
+    step.add_argument("--coarse-width", type=float, help="a variant's coarse string width in um, one of the kit's")
+    step.add_argument("--k-from", type=float, help="the lowest K that a variant's search tries")
+    step.add_argument("--leak-allowance-ua", type=float, help="what a variant keeps from the current rows for all but the string")
     step.set_defaults(run=_size)
 
     step = commands.add_parser("refine", help="optuna trials of batch ngspice around the design, the best written back")
@@ -131,6 +138,7 @@ def parser():
     step.add_argument("--build", default="build")
     step.add_argument("--workers", type=int, default=2)
     step.add_argument("--cell", action="append", default=[], help="build only this cell (repeatable)")
+    step.add_argument("--benches", default="benches", help="where the switch and tran benches that follow the design go")
     step.set_defaults(run=_build)
 
     step = commands.add_parser("model", help="Verilog-A model from the predicted transfer at every corner")

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import copy
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -460,9 +461,15 @@ def judge(spec, resistor, curves, candidate, limits, area, leak, drawn):
     """Settling, mismatch, area, leakage and output capacitance of a candidate against their allowances;
     the largest share is its score."""
     design = candidate["design"]
+    try:
+        width, height = box_estimate(design)
+    except SickleError as error:
+        # A candidate that the array or the floor plan can't draw is
+        # refused, and the search goes on.
+        candidate.update(score=math.inf, stop=f"not drawable: {error}")
+        return candidate
     estimates = settling_estimate(spec, resistor, curves, design, scales(design, drawn))
     settle, settle_at = settling_share(estimates, limits)
-    width, height = box_estimate(design)
     out = design["switch"]["out"]
     leak_out = out_leak(leak, out, drawn["out"])
     found = candidate["found"]
@@ -487,6 +494,46 @@ def recorded(estimates):
             for name, figures in estimates.items()}
 
 
+def row_shares(spec, candidate, leak=LEAK_ALLOWANCE_A):
+    """(row, share of its limit, where) of every row of the table that sizing estimates, in the table's
+    order, for a judged candidate with `leak` amperes kept for all but the string; a row it does not
+    estimate has a share of None."""
+    corners = candidate["found"]["corners"]
+    lines = []
+    for row in spec.rows:
+        share, where = None, "not estimated by sizing"
+        if row.max is None or row.max == 0:
+            pass
+        elif row.figure in ("dc.idd_ua", "dc.idd_tc_ua"):
+            label = "sim" if row.figure == "dc.idd_ua" else "card"
+            share, where = max(((figures["string_ua"] + leak * 1e6) / row.max, name)
+                               for name, figures in corners.items() if name.endswith(label))
+            where = f"{where[:-len(label) - 1]}, with {leak * 1e6:g} uA of leakage"
+        elif row.figure in ("dc.inl_lsb", "dc.dnl_lsb"):
+            key = ("inl" if row.figure == "dc.inl_lsb" else "dnl") + ("_5sigma_lsb" if row.samples else "_lsb")
+            share, where = max((figures[key] / row.max, name) for name, figures in corners.items())
+            where += f", nominal plus {SIGMA_AIM:g} sigma" if row.samples else ", nominal"
+        elif row.figure in ("tran.settle_ns", "tran.settle_tc_ns"):
+            key = row.figure.split(".")[1]
+            share, where = max((figures[key] / row.max, f"{name}, code {figures['code']}")
+                               for name, figures in candidate["estimates"].items())
+        elif row.figure == "leak.leak_na":
+            share, where = candidate["leak_out"] * 1e9 / row.max, "output switch alone at ff and 85 C"
+        elif row.figure.endswith(".area_um2"):
+            share, where = candidate["box_um2"] / row.max, "box estimate"
+        lines.append((row.name, share, where))
+    return lines
+
+
+def report_shares(spec, candidate, report, leak=LEAK_ALLOWANCE_A):
+    for name, share, where in row_shares(spec, candidate, leak):
+        marks = " (stretch)" if spec.row(name).stretch else ""
+        if share is None:
+            report(f"size: row {name}{marks}: {where}")
+        else:
+            report(f"size: row {name}{marks}: {share:.0%} of its limit ({where})")
+
+
 def describe(candidate):
     design = candidate["design"]
     switch = design["switch"]
@@ -495,7 +542,8 @@ def describe(candidate):
             f"{switch['fine']['n_w_um']:g} um, output n {switch['out']['n_w_um']:g} um")
 
 
-def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT):
+def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT, coarse_width=None,
+              k_lowest=None, leak_allowance=None, best=False):
     """The sized design as a dict, with the figures that chose it under [first_cut].
 
     The search runs in three passes, each bounded by a count. First,
@@ -507,9 +555,23 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
     best points are judged with every pair of fine and output widths.
     A candidate's score is its largest share over its allowance:
     settling, mismatch, area, output leakage and output capacitance.
-    The lowest score is chosen, and none if it is above 1.
+    The lowest score is chosen, and none if it is above 1, unless best
+    asks for the best candidate all the same (a variant's attempt).
+
+    coarse_width fixes the coarse string's width where the mismatch
+    rows would choose it, k_lowest is the lowest K tried, and
+    leak_allowance the current kept from the current rows for
+    everything but the string.
     """
-    ra_min, current_corner, current_limit = minimum_ra(spec, resistor)
+    k_lowest = K_LOWEST if k_lowest is None else k_lowest
+    leak_allowance = LEAK_ALLOWANCE_A if leak_allowance is None else leak_allowance
+    if not (math.isfinite(leak_allowance) and leak_allowance >= 0):
+        raise SickleError(f"a leakage allowance of {leak_allowance * 1e6:g} uA is not a current of 0 or more")
+    if coarse_width is not None and coarse_width not in design_file.WIDTHS_UM:
+        raise SickleError(f"a coarse width of {coarse_width} um is none of the kit's {design_file.WIDTHS_UM}")
+    if not (math.isfinite(k_lowest) and k_lowest > 7):
+        raise SickleError(f"K from {k_lowest} leaves no room for the fine string's compensation; K must exceed 7")
+    ra_min, current_corner, current_limit = minimum_ra(spec, resistor, leak_allowance)
     ra = ra_min * (1 + CURRENT_MARGIN)
     drawn = {name: dict(table) for name, table in switches.items()}
 
@@ -518,7 +580,12 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
         raise SickleError(f"the output switch leaks {leak * 1e9:.1f} nA at ff and 85 C, over the "
                           f"{OUT_LEAK_BUDGET_A * 1e9:.0f} nA that sizing allows; lengthen its pfet")
     limits, area = settling_rows(spec), area_limit(spec)
-    coarse = coarse_geometry(spec, resistor, curves, ra)
+    if coarse_width is None:
+        coarse = coarse_geometry(spec, resistor, curves, ra)
+    else:
+        coarse = {"width_um": coarse_width, "unit_length_um": resistor.length(ra, coarse_width)}
+    report(f"size: Ra {ra:.0f} ohm ({ra_min:.0f} ohm minimum at {current_corner}), coarse string "
+           f"{coarse['width_um']} um wide and {coarse['unit_length_um']:.1f} um long")
 
     # Unit counts of each budget, and the widest bottom group over
     # every sample between taps, which the Rb budget holds
@@ -542,7 +609,7 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
     points = []
     for fine_width in [width for width in FINE_WIDTHS_UM if width <= coarse["width_um"]]:
         for step in range(K_STEPS):
-            k = K_LOWEST + K_STEP * step
+            k = k_lowest + K_STEP * step
             kept = 0
             for bottom, top in pairs:
                 found = string_at(spec, resistor, curves, ra, k, coarse, fine_width, bottom, top, sigma=False)
@@ -555,7 +622,7 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
                     if kept == POINTS_PER_K:
                         break
     if not points:
-        raise SickleError(f"no fine width, K from {K_LOWEST:g} to {K_LOWEST + K_STEP * (K_STEPS - 1):g} and unit "
+        raise SickleError(f"no fine width, K from {k_lowest:g} to {k_lowest + K_STEP * (K_STEPS - 1):g} and unit "
                           f"counts keep every corner within {LIMIT_SHARE:.0%} of the mismatch rows; no design is chosen")
     report(f"size: {len(points)} points hold the mismatch rows; judging settling and area")
 
@@ -589,9 +656,15 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
                     report(f"size: {count} candidates judged, best score so far "
                            f"{min(c['score'] for c in judged):.2f}")
     chosen = min(judged, key=lambda candidate: candidate["score"])
+    if chosen["score"] == math.inf:
+        raise SickleError(f"none of the {count} candidates judged can be drawn; the first: {chosen['stop']}")
     report(f"size: {count} candidates judged; the best, {describe(chosen)}, scores {chosen['score']:.2f} "
            f"({chosen['stop']})")
-    if chosen["score"] > 1.0:
+    report_shares(spec, chosen, report, leak_allowance)
+    if chosen["score"] > 1.0 and best:
+        report(f"size: no design of the {count} judged keeps within its allowances; the best takes "
+               f"{chosen['score']:.0%} of the allowance of {chosen['stop']}, and is written as the attempt")
+    elif chosen["score"] > 1.0:
         raise SickleError(f"no design of the {count} judged keeps within its allowances; the best, {describe(chosen)}, "
                           f"takes {chosen['score']:.0%} of the allowance of {chosen['stop']}; no design is chosen")
 
@@ -615,7 +688,7 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
                    for fraction, count in zip(top_taps, found["top"]))
     sized["first_cut"] = {
         "current_corner": current_corner, "current_limit_ua": current_limit * 1e6,
-        "leak_allowance_ua": LEAK_ALLOWANCE_A * 1e6, "ra_min_ohm": ra_min, "k": float(found["k"]),
+        "leak_allowance_ua": leak_allowance * 1e6, "ra_min_ohm": ra_min, "k": float(found["k"]),
         "k_bound": k_bound(ra, shortest_unit(resistor, found["fine_width"]), found["rb_mean"], found["rt_mean"], wire_r7),
         "rb_mean_tt_ohm": found["rb_mean"], "rt_mean_tt_ohm": found["rt_mean"],
         "rb_worst_ohm": rb_worst, "rt_worst_ohm": rt_worst,
@@ -626,17 +699,36 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
         "settle_share_at": chosen["settle_at"], "box_estimate_um2": chosen["box_um2"],
         "area_share": chosen["box_um2"] / area, "score": chosen["score"], "score_at": chosen["stop"],
         "candidates": count, "load_pf": LOAD_PF, "out_net_ff": OUT_NET_FF, "wire_ff": WIRE_FF,
-        "corner": found["corners"], "settle": recorded(chosen["estimates"])}
+        "corner": found["corners"], "settle": recorded(chosen["estimates"]),
+        "rows": {name: {"share": share, "where": where} for name, share, where
+                 in row_shares(spec, chosen, leak_allowance) if share is not None}}
     return sized
 
 
-def main(spec_path, design_path, curves_path):
+def main(spec_path, design_path, curves_path, stretch=None, output=None, search=None):
+    """Sizes the design file in place; with stretch, against the table with that stretch row binding, into
+    the variant file `output`, which must not be the design file read. search holds the variant's own
+    search settings (first_cut's coarse_width, k_lowest and leak_allowance), and a variant whose best
+    candidate misses its allowances is written all the same, as the record of an attempt."""
     from . import characterise
     spec = spec_file.load(spec_path)
+    command = "sickle-tap size"
+    search = {key: value for key, value in (search or {}).items() if value is not None}
+    if stretch is not None:
+        if output is None or Path(output).resolve() == Path(design_path).resolve():
+            raise SickleError(f"a design sized against stretch row {stretch} is a variant; name its own file with "
+                              f"--output, not {design_path}")
+        spec = spec.bound(stretch)
+        flags = {"coarse_width": "--coarse-width", "k_lowest": "--k-from", "leak_allowance": "--leak-allowance-ua"}
+        words = [f"{flags[key]} {value * 1e6 if key == 'leak_allowance' else value:g}" for key, value in search.items()]
+        command = " ".join([f"sickle-tap size --stretch {stretch}", *words, f"--output {output}"])
+    elif output is not None or search:
+        raise SickleError("--output and the search settings are for a variant, and need --stretch")
     current = design_file.load(design_path)
     curves = characterise.read(curves_path, spec)
-    sized = first_cut(spec, kit.resistor(), curves, current["switch"])
-    design_file.write(design_path, sized, "sickle-tap size")
+    sized = first_cut(spec, kit.resistor(), curves, current["switch"], best=stretch is not None, **search)
+    design_path = output or design_path
+    design_file.write(design_path, sized, command)
     record = sized["first_cut"]
     print(f"Ra {sized['string']['ra_ohm']:.0f} ohm ({record['ra_min_ohm']:.0f} ohm minimum at {record['current_corner']}), "
           f"K {record['k']:g}, fine {sized['fine']['width_um']} um, settling {record['settle_share']:.0%} of its rows, "

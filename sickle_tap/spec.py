@@ -2,7 +2,7 @@
 # spec.py   reader of the specification table
 # ------------------------------------------------------------------
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import SickleError
@@ -56,6 +56,14 @@ class Spec:
 
     def binding(self):
         return [row for row in self.rows if not row.stretch]
+
+    def bound(self, name):
+        """This table with the named stretch row made binding, as a variant design is sized against it."""
+        row = self.row(name)
+        if not row.stretch:
+            raise SickleError(f"{self.path}: row {name!r} is binding already, not a stretch row")
+        return replace(self, rows=tuple(replace(entry, stretch=False) if entry.name == name else entry
+                                        for entry in self.rows))
 
 
 def _number(value, what):

@@ -42,7 +42,7 @@ The steps of the flow are subcommands of `sickle-tap`, as given in the following
 | Step | Command | Writes |
 |---|---|---|
 | Characterise | `sickle-tap characterise` | switch curves per corner, the two-sided off-current grids of every switch at each corner and of the output switch at 85 C and 125 C at every process, build/characterise/switches.json |
-| Size | `sickle-tap size` | designs/dac6/design.toml |
+| Size | `sickle-tap size` | designs/dac6/design.toml, with the share of every row's limit that sizing estimates printed; with `--stretch ROW --output FILE` a variant sized against the table with that stretch row binding, written to FILE even where it misses its allowances, as the record of an attempt (its own search settings: `--coarse-width`, `--k-from`, `--leak-allowance-ua`) |
 | Refine | `sickle-tap refine --trials N --seed S --workers W` | designs/dac6/design.toml with a [refine] table, and designs/dac6/refine_trials.csv, one line a trial |
 | Compensate | `sickle-tap compensate` | designs/dac6/design.toml with the floor plan's drawn wiring taken out of r, r7 and Rx (the size and refine steps do this themselves before they write) |
 | Estimate | `sickle-tap estimate` | nothing; prints the settling estimate of the design as it stands at each corner |
@@ -68,5 +68,7 @@ The block's own top cell, dac6, holds the resistor array, the switch row in one 
 The tran bench (benches/tran.sp) enters each code from the farther of codes 0 and 63 into 1 pF, and its post script, benches/tran.py, prints the settling figures through sickle_tap/settling.py. The leak bench (benches/leak.sp, hand-written) holds OUT at either rail with the output switch off. Three studies run outside CI after a signoff run or sim: benches/tran_step_check.py repeats the slowest code at a tenth of the time step, signoff/crossings.toml adds three corners for `signoff sim`, and doc/settling_attempts.py, with curves from doc/lvt_curves.py, evaluated the settling estimate of variants of the first block's string and switches (settling_attempts.py reads the design file of commit 722006c).
 
 The model bench (benches/model.py) runs at every corner: it compares the model's table of that corner with the dc sweep of the extracted block (the specification's model row at tt, the project row model_corners at the other three) and the output resistance of both at codes 0, the table's peak and 63 by a current step into OUT (model_rout, within 10 %). The bench model_hiz (`benches/model.py hiz`) holds OUT of block and model at either rail with HIZ_N low at codes 0 and 63, at 85 C, and the rows model_hiz_low and model_hiz_high hold the signed ratio of the model's current to the block's between 0.5 and 2 at each point.
+
+The 10 uA variant of "DAC6 at 10 uA" (doc/dac6_stretch.md) is built by `sickle-tap build --design designs/dac6_10ua/design.toml --cells designs/dac6_10ua/cells --build build/dac6_10ua --benches designs/dac6_10ua/benches` and run by `signoff sim signoff/dac6_10ua.toml BENCH`, outside CI.
 
 The predict bench (benches/predict.py, a command bench) runs the dc sweep of the extracted block at each corner beside the tool's prediction, with the switch cells characterised at that corner and the off current of every off switch taken into account, and prints error_lsb. In signoff/dac6_rc.toml the dc bench's post script is benches/dc_rc.py, which prints the dc figures and, as prediction_lsb, the same comparison on the sweep of the RC extraction. signoff/dac6_rc_settle.toml runs the tran bench on the RC extraction for a study outside CI. The derivation behind the prediction, the thesis comparison and the loading-window study (doc/loading_window.py) are in "DAC6 equations". benches/predict_op_check.py repeats one code of the bench's sweep as a plain operating point, outside CI.
