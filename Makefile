@@ -9,7 +9,7 @@ WORKERS ?= 2
 TRIALS  ?= 40
 SEED    ?= 1
 
-.PHONY: all venv tools lock netlists layout views build characterise model size refine compensate signoff test clean
+.PHONY: all venv tools lock netlists layout views build variant characterise model size refine compensate signoff test clean
 
 all: signoff
 
@@ -43,6 +43,11 @@ build: venv tools
 	$(TOOL) build --workers $(WORKERS)
 
 netlists layout: build
+
+# The 10 uA variant of doc/dac6_stretch.md, for `signoff sim signoff/dac6_10ua.toml`
+variant: venv tools
+	$(TOOL) build --workers $(WORKERS) --design designs/dac6_10ua/design.toml --cells designs/dac6_10ua/cells \
+	    --build build/dac6_10ua --benches designs/dac6_10ua/benches
 
 # The committed views, which signoff's rebuilt check holds equal to build/views
 views: build
