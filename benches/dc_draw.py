@@ -10,11 +10,13 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# Lines of benches/dc.sp in the run log, each with the method it names.
+# Lines of benches/dc.sp in the run log, each with the method it names;
+# fresh is a code that the sweep left false, solved from nothing.
 # The source-stepping pattern also reads the lines of the deck at
 # commit 0d0023d (no ramp) and 42de1ab (a dc sweep in place of it), and
 # the ramp pattern those of decks before the retry at gmin divided by 2.
-METHODS = (("gentler", re.compile(r"^dc\.sp: code (\d+) false after gmin stepping, solved again")),
+METHODS = (("fresh", re.compile(r"^dc\.sp: code (\d+) false in the sweep, solved again from nothing")),
+           ("gentler", re.compile(r"^dc\.sp: code (\d+) false after gmin stepping, solved again")),
            ("ramp", re.compile(r"^dc\.sp: code (\d+) false after gmin stepping( by 2)?, ramped again")),
            ("source", re.compile(r"^dc\.sp: code (\d+) (false after the (ramp|sweep)|solved again by source stepping)")),
            ("unsolved", re.compile(r"^dc\.sp: code (\d+) false after every method")))
@@ -70,17 +72,21 @@ def worst(samples, name):
 
 
 def main(outs):
-    print("| Corner | Samples | Retried by gmin stepping by 2 | By the ramp | By source stepping | Unsolved | Refused "
-          "| Largest INL (LSB, sample) | Largest DNL (LSB, sample) |")
-    print("|---|---:|---:|---:|---:|---:|---:|---:|---:|")
+    print("| Corner | Samples | A code solved again from nothing | Codes so solved | Retried by gmin stepping by 2 "
+          "| By the ramp | By source stepping | Unsolved | Refused | Largest INL (LSB, sample) | Largest DNL (LSB, sample) |")
+    print("|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|")
     listed = []
     for corner, samples in corners(outs).items():
         counts = {name: sum(1 for methods, _, _ in samples.values() if methods[name]) for name, _ in METHODS}
         refused = [(sample, reason) for sample, (_, _, reason) in samples.items() if reason]
-        print(f"| {corner} | {len(samples)} | {counts['gentler']} | {counts['ramp']} | {counts['source']} | {counts['unsolved']} "
-              f"| {len(refused)} | {worst(samples, 'inl_lsb')} | {worst(samples, 'dnl_lsb')} |")
+        fresh = sum(len(methods["fresh"]) for methods, _, _ in samples.values())
+        print(f"| {corner} | {len(samples)} | {counts['fresh']} | {fresh} | {counts['gentler']} | {counts['ramp']} "
+              f"| {counts['source']} | {counts['unsolved']} | {len(refused)} | {worst(samples, 'inl_lsb')} "
+              f"| {worst(samples, 'dnl_lsb')} |")
         listed += [f"{corner} sample {sample}: {reason}" for sample, reason in refused]
-        for name, _ in METHODS:
+        # A code solved from nothing is the deck's first retry and common,
+        # so only the later methods are listed by sample.
+        for name, _ in METHODS[1:]:
             for sample, (methods, _, _) in samples.items():
                 if methods[name]:
                     listed.append(f"{corner} sample {sample}: {name} at codes {sorted(methods[name])}")

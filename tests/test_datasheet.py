@@ -140,3 +140,29 @@ def test_the_rc_run_adds_its_dc_rows(tmp_path):
     with pytest.raises(SickleError, match="no dc row"):
         datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, output, figures, ROOT / "views" / "dac6.va",
                        rc=rc, rc_label="rc run")
+
+
+@pytest.mark.parametrize("first, second", [(0.10, 0.16), (0.16, 0.10)])
+def test_sample_rows_give_worst_mean_and_deviation(tmp_path, first, second):
+    lines = [f"inl_mc,tt sample {index + 1},{value},LSB,layout" for index, value in enumerate((first, 0.12, second))]
+    lines += ["inl_mc,tt,0.09,LSB,layout", "dnl,tt,0.05,LSB,layout", "settling,ss_cold,640.0,ns,layout"]
+    run = run_folder(tmp_path, lines)
+    spec, text = datasheet.rows(LIMITS, CONFIG)
+    table = datasheet.sample_statistics(datasheet.values(run), text)
+    assert [(line["name"], line["corner"], line["count"]) for line in table] == [("inl_mc", "tt", 3)]
+    line = table[0]
+    # By hand: mean 0.38 / 3, deviation of 0.10, 0.12 and 0.16 with n - 1
+    assert line["worst"] == pytest.approx(0.16) and line["where"] == f"tt sample {1 if first > second else 3}"
+    assert line["mean"] == pytest.approx(0.38 / 3)
+    assert line["std"] == pytest.approx(((0.10 - 0.38 / 3) ** 2 + (0.12 - 0.38 / 3) ** 2 + (0.16 - 0.38 / 3) ** 2) ** 0.5 / 2 ** 0.5)
+    output, figures = tmp_path / "doc" / "sheet.md", tmp_path / "doc" / "figures"
+    figures.parent.mkdir()
+    datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, output, figures, ROOT / "views" / "dac6.va")
+    assert f"| inl_mc | tt | 3 | 0.16 (sample {1 if first > second else 3}) | 0.1267 | 0.03055 | at most 0.5 LSB |" in output.read_text()
+
+
+def test_a_single_sample_has_no_deviation(tmp_path):
+    run = run_folder(tmp_path, ["dnl_mc,ss_cold sample 4,0.07,LSB,layout"])
+    _, text = datasheet.rows(LIMITS, CONFIG)
+    (line,) = datasheet.sample_statistics(datasheet.values(run), text)
+    assert line["count"] == 1 and line["std"] is None and line["mean"] == pytest.approx(0.07)

@@ -32,10 +32,15 @@ def test_methods_and_refusals_counted(tmp_path, capsys):
     sample(tmp_path, "ss_cold", 2, "dc.sp: code 0 false after gmin stepping, solved again with gmin divided by 2 at a step\n")
     sample(tmp_path, "ss_cold", 3, "dc.sp: code 5 false after gmin stepping, solved again with gmin divided by 2 at a step\n"
                                    "dc.sp: code 5 false after gmin stepping by 2, ramped again from code 4\n")
+    sample(tmp_path, "ff_hot", 1, "dc.sp: code 7 false in the sweep, solved again from nothing by gmin stepping\n"
+                                  "dc.sp: code 9 false in the sweep, solved again from nothing by gmin stepping\n")
+    sample(tmp_path, "ff_hot", 2, "dc.sp: code 3 false in the sweep, solved again from nothing by gmin stepping\n")
     dc_draw.main([tmp_path])
     text = capsys.readouterr().out
-    assert "| tt | 3 | 0 | 2 | 1 | 1 | 1 | 0.010 (1) | 0.002 (1) |" in text
-    assert "| ss_cold | 3 | 2 | 1 | 1 | 0 | 1 | 0.010 (2) | 0.002 (2) |" in text
+    assert "| tt | 3 | 0 | 0 | 0 | 2 | 1 | 1 | 1 | 0.010 (1) | 0.002 (1) |" in text
+    assert "| ss_cold | 3 | 0 | 0 | 2 | 1 | 1 | 0 | 1 | 0.010 (2) | 0.002 (2) |" in text
+    assert "| ff_hot | 2 | 2 | 3 | 0 | 0 | 0 | 0 | 0 | 0.010 (1) | 0.002 (1) |" in text
+    assert "ff_hot sample 1: fresh" not in text
     assert "tt sample 3: dc.py: dc.txt: the solution at code 40" in text
     assert "ss_cold sample 1: no post.log; the run was voided" in text
 

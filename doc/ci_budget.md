@@ -2,53 +2,50 @@
 
 ## 1. Measurement
 
-The stage times below were printed by .ci/run on a clean clone of main at commit 8cc2e52, the block with straps and compensated wiring, run as
+The stage times below were printed by .ci/run on a clean clone of main at commit 664c9a5, the block whose Verilog-A model holds a table for each corner (issue 19), run as
 
     git clone CHECKOUT ci && cd ci
     env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" PYTHON_EXE="$PYTHON_EXE" HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
 
-so that it ran on 2 cores with an empty HOME, while the other six cores were mostly idle. It ended with exit code 0 after 3,133 s (52.2 min) of wall time, with SIGNOFF OPEN for signoff/dac6.toml (only the fault entry off_current open, as signoff/pending lists) and SIGNOFF PASS for signoff/dac6_rc.toml. The signoff stage ran the rebuilt and lef checks, drc, lvs and pex of the fifteen cells, the switch bench, the dc, tran, leak and predict benches at four corners, 200 mismatch samples of the dc bench at tt and 30 at ss_cold_lowres, the model bench at tt, and the six fault entries. The signoff_rc stage ran the lef check, drc, lvs, the extraction with wire resistance and the dc bench at four corners with its prediction. The refine step and the characterise step are not part of CI. The tests run three refine trials twice at tt and the characterise step at four corners.
+so that it ran on 2 cores with an empty HOME, while other work held up to six of the other cores. It ended with exit code 0 after 3,220 s (53.7 min) of wall time, with SIGNOFF OPEN for signoff/dac6.toml (only the fault entry off_current open, as signoff/pending lists) and SIGNOFF PASS for signoff/dac6_rc.toml. The signoff stage ran the rebuilt and lef checks, drc, lvs and pex of the fifteen cells, the switch bench, the dc, tran, leak, predict and model benches at four corners, the model_hiz bench at 85 C at four corners, 200 mismatch samples of the dc bench at tt and 30 at ss_cold_lowres, and the seven fault entries. The signoff_rc stage ran the lef check, drc, lvs, the extraction with wire resistance and the dc bench at four corners with its prediction. The model stage ran the characterise step at four corners and wrote the model again. The refine step is not part of CI. The tests run three refine trials twice at tt and the characterise step at four corners.
 
-The same command at commit 71f9609, the same block with the dc bench of that time, took 3,928 s (65.5 min), over the 60 min limit. There the dc run at tt on the RC extraction found code 0 on a false branch after gmin stepping and spent 839 s in the ramp ("DAC6 top level", Section 6.5, review row R28). The dc bench of commit 8cc2e52 solves such a code by one more op first. In the run above that op solved code 0 at tt on the RC extraction and code 32 of the nominal run at ss_cold_lowres, and no run needed the ramp.
+The same command at commit 8cc2e52, before the model at every corner, took 3,133 s (52.2 min), and at commit 71f9609 3,928 s (65.5 min), over the 60 min limit, because the dc run at tt on the RC extraction found code 0 on a false branch and spent 839 s in the ramp ("DAC6 top level", Section 6.5, review row R28).
 
 ## 2. Stages against the plan
 
 The measured times and the budget of the sickle-tap architecture, Section 5.5, are given in the following table.
 
-| Stage of .ci/run | 8cc2e52 (2 cores) | 71f9609 (2 cores) | f8563bf, before the RC sign-off (2 cores) | Plan's stage | Budget (2 cores) |
+| Stage of .ci/run | 664c9a5 (2 cores) | 8cc2e52 (2 cores) | 71f9609 (2 cores) | Plan's stage | Budget (2 cores) |
 |---|---:|---:|---:|---|---:|
 | tools | 0 s | 0 s | 0 s | | |
-| venv | 21 s | 18 s | 27 s | (with the tests) | |
-| tests | 189 s | 213 s | 209 s | Virtual environment, packages and unit tests; the refine step's reproducibility test | 2 min; 2 min |
-| build | 7 s | 7 s | 6 s | Generation of every view, DRC, LVS and extraction | 1 min |
-| netlists (committed equal to rebuilt) | 0 s | 0 s | 0 s | | |
-| signoff: rebuilt, lef, drc, lvs, pex | about 24 s | about 24 s | about 23 s | (with the build) | |
-| signoff: spec, benches at four corners | about 378 s | about 359 s | about 409 s | tran, leak, predict, switch and model benches | 5 min |
-| signoff: spec, 200 samples at tt | about 1,788 s | about 1,828 s | about 1,785 s | 234 runs of the dc bench | 31 min |
-| signoff: spec, 30 samples at ss_cold_lowres | about 254 s | about 362 s | about 277 s | (with the dc runs) | |
-| signoff: spec, whole | 2,433 s | 2,560 s | 2,507 s | | |
-| signoff: faults (six entries) | 268 s | 273 s | 267 s | Faults | 5 min |
-| signoff_rc: lef, drc, lvs, pex with wire resistance | about 32 s | about 36 s | | RC sign-off of the dc rows | 7 min |
-| signoff_rc: dc bench at four corners, with the prediction | about 182 s | about 820 s | | (with the RC sign-off) | |
-| total | 3,133 s | 3,928 s | 3,017 s | | 60 min |
+| venv | 24 s | 21 s | 18 s | (with the tests) | |
+| tests | 263 s | 189 s | 213 s | Virtual environment, packages and unit tests; the refine step's reproducibility test | 2 min; 2 min |
+| build | 10 s | 7 s | 7 s | Generation of every view, DRC, LVS and extraction | 1 min |
+| model (characterise step and `sickle-tap model`) | 21 s | | | (with the build) | |
+| netlists and model (committed equal to rebuilt) | 0 s | 0 s | 0 s | | |
+| signoff: whole | 2,697 s | 2,702 s | spec 2,560 s with faults 273 s | | |
+| signoff: faults (seven entries; six before) | 328 s | 268 s | 273 s | Faults | 5 min |
+| signoff_rc | 205 s | 214 s | 856 s | RC sign-off of the dc rows | 7 min |
+| total | 3,220 s | 3,133 s | 3,928 s | | 60 min |
 
-The spec stage's parts are the core time of their runs (Section 3) over two cores, and they add up to the stage within 20 s. The RC sign-off costs 214 s, under its 7 min, because KLU solves a dc run of the RC netlist in 90 s to 103 s on one core, where the plan had 3 min. The run leaves 7.8 min under the 60 min limit. The plan's model bench at every corner (issue 19) and more mismatch samples (issue 21) must be paid for by a cheaper dc deck (review row W1), whose 234 runs still take 35 min of the 52.
+The run leaves 6.3 min under the 60 min limit. Against commit 8cc2e52 the model at every corner cost 74 s in the tests (the characterise step's two-sided grids in tests/test_runner.py and tests/test_characterise.py, the compiled model at every corner and at 105 C in tests/test_model.py), 21 s in the model stage and 60 s in the faults (off_current_model, whose build runs the characterise step), and the bench time of the signoff stage shifted within its spread (Section 3). The dc deck's 234 runs still take 34 min of the 54 (review row W1).
 
 ## 3. Benches
 
-The run folders of the run at commit 8cc2e52 give the time of each bench run, on one core, from its deck to its last output file, as listed in the following table.
+The run folders of the run at commit 664c9a5 give the time of each bench run, on one core, from its deck to its last output file, as listed in the following table.
 
 | Bench | Runs | Time of one run | Core time |
 |---|---:|---:|---:|
-| dc, four corners, 200 samples at tt and 30 at ss_cold_lowres | 234 | 12 s to 25 s | 4,162 s |
-| tran (128 holds of 2.5 us, 20 ns steps by Gear, then the ac run for c_out) | 4 | 118 s to 132 s | 500 s |
-| leak (six operating points at 85 C) | 4 | 10 s to 11 s | 43 s |
-| predict (dc sweep, switch on-resistance and off-current grids) | 4 | 21 s to 28 s | 91 s |
-| switch | 4 | 3 s to 4 s | 13 s |
-| model (dc sweep and two high-impedance points at tt) | 1 | 29 s | 29 s |
-| dc on the RC extraction, with the switch curves and the prediction of its post script | 4 | 90 s to 103 s | 386 s |
+| dc, four corners, 200 samples at tt and 30 at ss_cold_lowres | 234 | 12 s to 24 s | 4,062 s |
+| tran (128 holds of 2.5 us, 20 ns steps by Gear, then the ac run for c_out) | 4 | 99 s to 112 s | 423 s |
+| leak (six operating points at 85 C) | 4 | 6 s to 10 s | 31 s |
+| predict (dc sweep, switch on-resistance and off-current grids) | 4 | 15 s to 21 s | 69 s |
+| switch | 4 | 3 s to 4 s | 15 s |
+| model (dc sweep of the block and the model, and the output resistance by a current step at three codes) | 4 | 19 s to 25 s | 91 s |
+| model_hiz (four operating points of block and model at 85 C) | 4 | 4 s to 6 s | 22 s |
+| dc on the RC extraction, with the switch curves and the prediction of its post script | 4 | 87 s to 95 s | 365 s |
 
-Of the dc bench's core time, the 200 samples at tt took 3,575 s (17.9 s a run) and the 30 samples at ss_cold_lowres 507 s (16.9 s a run). At commit 71f9609 the RC dc runs took 96 s to 101 s at three corners and 839 s at tt, 1,127 s in all.
+Of the dc bench's core time, the 200 samples at tt took 3,476 s (17.4 s a run) and the 30 samples at ss_cold_lowres 515 s (17.2 s a run).
 
 ## 4. DC bench before and after the solve repair
 
@@ -68,7 +65,7 @@ The bench of commit 8cc2e52 solves a false code once more by op at a factor of 2
 
 ## 5. Views and model bench
 
-The model bench took 28 s on one core at tt (`signoff sim signoff/dac6.toml model -j 1` on the tree of commit 4eeb7b2), of which the dc bench on the extracted block is most. Magic writes the LEF abstract and OpenVAF compiles the model in about 1 s of the build stage, and signoff's lef and rebuilt checks each took under 1 s. tests/test_views.py and tests/test_model.py add under 2 s to the tests stage.
+The model bench took 19 s to 25 s a corner and the model_hiz bench 4 s to 6 s in the run of Section 1; the dc sweep of the extracted block is most of the former. Magic writes the LEF abstract and OpenVAF compiles the model in about 1 s of the build stage, and signoff's lef and rebuilt checks each took under 1 s. tests/test_views.py and tests/test_model.py add under 2 s to the tests stage.
 
 ## 6. Refine test
 
