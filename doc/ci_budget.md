@@ -47,7 +47,38 @@ The run folders of the run at commit 664c9a5 give the time of each bench run, on
 
 Of the dc bench's core time, the 200 samples at tt took 3,476 s (17.4 s a run) and the 30 samples at ss_cold_lowres 515 s (17.2 s a run).
 
-## 4. DC bench before and after the solve repair
+## 4. DC bench
+
+### 4.1 One sweep against one op a code
+
+The dc bench of commit 91d9725 solves the codes in one dc sweep, each from the code before it, and a code that the sweep leaves false by the retries of the bench before it ("DAC6 top level", Section 3, review row W1). It was timed beside the deck of commit 3cbd9b5, which solves every code by op from gmin stepping, by
+
+    .venv/bin/python doc/dc_deck_benchmark.py --old OLD.sp --new NEW.sp --core 7 --repeat 5 RUN_TT
+    .venv/bin/python doc/dc_deck_benchmark.py --old OLD.sp --new NEW.sp --core 7 RUN_SS_1 ... RUN_SS_5 RUN_FF_1 ... RUN_FF_5
+
+where OLD.sp and NEW.sp are the two decks and each RUN is a run folder of the dc bench: the nominal tt run of `signoff run signoff/dac6.toml` at commit dd313ef, and the samples 1 to 5 at ss_cold and at ff_hot of `signoff sim signoff/dac6.toml dc --corner ss_cold --samples 5` and the same at ff_hot, at commit 3cbd9b5. Both decks ran in turn on core 7 of eight, behind the header and netlist of the run folder, each whole with its retries, while the rest of the machine was mostly idle. The load column is a deck that loads the models and solves code 0 once, timed apart. The last column is the largest difference of OUT between the two decks' tables at any code, in LSB. The wall times are given in the following table.
+
+| Run | Load and code 0 (s) | Old deck (s) | New deck (s) | Retries, old | Retries, new | Largest difference of OUT (LSB) |
+|---|---:|---:|---:|---|---|---:|
+| dc/tt (1) | 3.64 | 17.19 | 9.60 | none | false in the sweep 8 | 1.5e-08 |
+| dc/tt (2) | 3.28 | 16.07 | 9.36 | none | false in the sweep 8 | 1.5e-08 |
+| dc/tt (3) | 3.85 | 17.49 | 10.48 | none | false in the sweep 8 | 1.5e-08 |
+| dc/tt (4) | 3.71 | 17.75 | 11.38 | none | false in the sweep 8 | 1.5e-08 |
+| dc/tt (5) | 3.55 | 17.66 | 9.80 | none | false in the sweep 8 | 1.5e-08 |
+| dc/ss_cold_sample_1 | 4.04 | 16.44 | 6.37 | none | none | 7.5e-09 |
+| dc/ss_cold_sample_2 | 2.71 | 13.28 | 10.51 | none | false in the sweep 9 | 8.5e-08 |
+| dc/ss_cold_sample_3 | 2.91 | 15.05 | 12.32 | none | false in the sweep 12 | 8.2e-09 |
+| dc/ss_cold_sample_4 | 4.37 | 18.71 | 15.12 | none | false in the sweep 14 | 1.1e-08 |
+| dc/ss_cold_sample_5 | 2.66 | 15.49 | 19.27 | none | false in the sweep 37 | 5e-08 |
+| dc/ff_hot_sample_1 | 4.28 | 12.64 | 10.84 | none | false in the sweep 24 | 5.3e-08 |
+| dc/ff_hot_sample_2 | 3.71 | 14.91 | 17.05 | none | false in the sweep 48 | 7.1e-10 |
+| dc/ff_hot_sample_3 | 3.65 | 16.69 | 15.79 | none | false in the sweep 48 | 1.8e-09 |
+| dc/ff_hot_sample_4 | 3.48 | 12.52 | 18.07 | none | false in the sweep 50 | 2.1e-09 |
+| dc/ff_hot_sample_5 | 4.23 | 12.99 | 15.75 | none | false in the sweep 48 | 1.4e-09 |
+
+Both decks wrote the same table within 1e-7 LSB at every code of every run, and neither refused a run. The old deck needed no retry. The new deck took 50.6 s against 86.2 s over the five runs at tt (41 % less), 63.6 s against 79.0 s over the samples at ss_cold (19 % less), and 77.5 s against 69.8 s over those at ff_hot (11 % more), so 141.1 s against 148.7 s over the ten samples at ss_cold and ff_hot together (5 % less). It replaced the old deck on that sum. At ff_hot the sweep left 24 to 50 codes false, each of which op then solved from nothing, and at tt 8. In an earlier run of the same benchmark, the sweep at ngspice's default reltol of 1e-3 differed from the old deck by up to 6.2e-6 LSB (ss_cold sample 3). At a reltol of 1e-6 with ngspice's 50 iterations a code the sweep left 57 codes false at ss_cold sample 2, against 8 at 1e-3, and with 200 iterations it left 9 and agreed within 1e-7 LSB; that is the deck of commit 91d9725.
+
+### 4.2 The solve repair
 
 The dc bench of commit 0d0023d retried a false code by source stepping alone. The bench of commit 6f52457 steps gmin down by a factor of 3 instead of 10 in op, retries a false code by a tran that ramps the code from the last code that op solved, and then by source stepping ("DAC6 top level", Section 3). Both decks were run by ngspice on one core (taskset to core 7 of eight) on the same extracted block, at tt, 1.8 V and 27 C without mismatch, each behind the header of the run folder of `signoff sim signoff/dac6.toml dc --corner tt --samples 0` at commit 8e45d55. The two decks were run in turn, five times each, while a mismatch draw held five other cores and a CI run two. The wall times are given in the following table.
 
