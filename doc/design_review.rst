@@ -262,13 +262,13 @@ The findings, their fixes and their coverage are listed in the following table.
      - tests/test_dc_bench.py (a code false after the first op is solved by the second without a ramp; a code false after both is ramped from the code below), the CI run of doc/ci_budget.md.
    * - R29
      - The switch cells' schematics drew no diffusion, so their off currents lacked the junctions.
-     - The kit's transistor cards default ad, as, pd and ps to 0. With OUT at 0 V and X at 0 V at tt and 85 C, at ngspice's gmin of 1e-15 S, the output switch's schematic drew 0.66 pA from OUT where the extracted block draws 2.06 pA, and with both at 1.8 V, 0.10 pA against 1.77 pA.
+     - The kit's transistor cards default ad, as, pd and ps to 0. With OUT at 0 V and X at 0 V at tt and 85 C, at ngspice's gmin of 1e-15 S and under ngbehavior hsa as the characterise step runs, the output switch's schematic drew 1.32 pA from OUT where the extracted block draws 2.06 pA, and with X at 1.77 V and OUT at 1.8 V, 0.16 pA against 1.77 pA.
      - medium
      - The switch generator writes each device's diffusion area and perimeter on either side as Magic extracts them (sickle_tap/cells/switch.py): the even contact columns are A and the odd ones B, and a diffusion between two gates counts whole on its side. The same points then read 1.96 pA and 1.77 pA. netgen's setup for the kit drops these properties, so LVS is unchanged. The prediction's off currents and the characterise step's curves now carry the junctions.
      - tests/test_switch.py (each bottom switch's areas and perimeters on FB and on its tap equal those of the RC extraction fixture of commit 4b7c611).
    * - R30
      - Without HSPICE compatibility a schematic device of several fingers leaks about five times too little.
-     - The output switch cell of the schematic (nf = 4 and nf = 8) at tt and 85 C, A at 0 V and B at 1.8 V, drew 158 pA from B under ngbehavior hsa and 32.7 pA with it unset; the extracted block, one device a finger, draws 157 pA with it unset.
+     - The output switch cell of the schematic (nf = 4 and nf = 8) at tt and 85 C, A at 0 V and B at 1.8 V, drew 158 pA from B under ngbehavior hsa and 32.7 pA with it unset, at ngspice's default gmin; the extracted block, one device a finger, draws 165 pA with it unset at the same point (157 pA at a gmin of 1e-15 S).
      - low
      - None in the design. The characterise step and the prediction run their decks under hsa, and the benches run on extracted netlists, where each finger is its own device. A schematic run through `signoff sim --schematic`, which unsets ngbehavior as signoff/dac6.toml asks, reads leakage low. Seen in one probe, recorded.
      - None; no CI run simulates the schematic under signoff's start-up lines.
@@ -312,7 +312,7 @@ The findings, their fixes and their coverage are listed in the following table.
      - A plain continuation of the dc deck lands on false branches, so the CI budget did not close.
      - `dc vcode 0 63 1` in place of the op loop gave false codes at tt (8, 9, 40, 56), ss_cold (21 to 63) and ff_hot (16, 17, 32 to 63); with a 1.7 s retry for each, a ss_cold run costs about 82 s against 16 s.
      - high
-     - The dc bench solves the codes in one sweep, each by plain Newton from the code before it, at a reltol of 1e-6 with up to 200 iterations a code, and a code that the sweep leaves false by op from gmin stepping from nothing (about 0.2 s, not the ramp's 1.7 s), then by the earlier retries. A sweep cannot be seeded again partway, and its first point solved from nothing in a new sweep landed false at ff_hot from code 48 on where op solved, so a new sweep from the last true code was not taken. Node sets from the equations' node voltages were not tried. In the benchmark of doc/ci_budget.md, Section 4, the deck took 41 % less time at tt, 19 % less at ss_cold and 11 % more at ff_hot than one op a code, and the two decks agreed within 1e-7 LSB. The 60 mismatch samples at ss_cold and ff_hot are not added to CI, because the measured cost would bring CI on 2 cores over the plan's 45 min; plan:mc_corners in signoff/pending gives the figures.
+     - The dc bench solves the codes in one sweep, each by plain Newton from the code before it, at a reltol of 1e-6 with up to 200 iterations a code, and a code that the sweep leaves false by op from gmin stepping from nothing (about 0.2 s, not the ramp's 1.7 s), then by the earlier retries. A sweep cannot be seeded again partway. A new sweep that starts at a false code solves that code from nothing, and at ff_hot such first points landed false from code 48 on where op solved, so the deck starts no new sweep. Node sets from the equations' node voltages were not tried. In the benchmark of doc/ci_budget.md, Section 4, the deck took 41 % less time at tt, 19 % less at ss_cold and 11 % more at ff_hot than one op a code, and the two decks agreed within 1e-7 LSB. The 60 mismatch samples at ss_cold and ff_hot are not added to CI, because the measured cost would bring CI on 2 cores over the plan's 45 min; plan:mc_corners in signoff/pending gives the figures.
      - tests/test_dc_bench.py (a code false in the sweep is solved from nothing and judged; one false through every method is refused; the retries in order); the benchmark of doc/ci_budget.md, Section 4; the draw of "DAC6 top level", Section 4.
    * - W2
      - The wire-resistance reading blamed the straps for what the fine branch's wiring does.

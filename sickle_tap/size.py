@@ -543,7 +543,7 @@ def describe(candidate):
 
 
 def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT, coarse_width=None,
-              k_lowest=None, leak_allowance=None, best=False):
+              k_lowest=None, leak_allowance=None, attempt=False):
     """The sized design as a dict, with the figures that chose it under [first_cut].
 
     The search runs in three passes, each bounded by a count. First,
@@ -555,8 +555,9 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
     best points are judged with every pair of fine and output widths.
     A candidate's score is its largest share over its allowance:
     settling, mismatch, area, output leakage and output capacitance.
-    The lowest score is chosen, and none if it is above 1, unless best
-    asks for the best candidate all the same (a variant's attempt).
+    The lowest score is chosen, and none if it is above 1, unless
+    attempt asks for the best candidate all the same (a variant's
+    attempt).
 
     coarse_width fixes the coarse string's width where the mismatch
     rows would choose it, k_lowest is the lowest K tried, and
@@ -661,7 +662,7 @@ def first_cut(spec, resistor, curves, switches, report=print, limit=SEARCH_LIMIT
     report(f"size: {count} candidates judged; the best, {describe(chosen)}, scores {chosen['score']:.2f} "
            f"({chosen['stop']})")
     report_shares(spec, chosen, report, leak_allowance)
-    if chosen["score"] > 1.0 and best:
+    if chosen["score"] > 1.0 and attempt:
         report(f"size: no design of the {count} judged keeps within its allowances; the best takes "
                f"{chosen['score']:.0%} of the allowance of {chosen['stop']}, and is written as the attempt")
     elif chosen["score"] > 1.0:
@@ -726,7 +727,7 @@ def main(spec_path, design_path, curves_path, stretch=None, output=None, search=
         raise SickleError("--output and the search settings are for a variant, and need --stretch")
     current = design_file.load(design_path)
     curves = characterise.read(curves_path, spec)
-    sized = first_cut(spec, kit.resistor(), curves, current["switch"], best=stretch is not None, **search)
+    sized = first_cut(spec, kit.resistor(), curves, current["switch"], attempt=stretch is not None, **search)
     design_path = output or design_path
     design_file.write(design_path, sized, command)
     record = sized["first_cut"]

@@ -313,3 +313,16 @@ def test_row_shares_by_hand(spec, resistor, switches):
     assert record["rows"]["idd_tc"]["share"] == pytest.approx((corner["string_ua"] + 1.0) / 25.0)
     assert record["rows"]["area"]["share"] == pytest.approx(record["box_estimate_um2"] / 25000)
     assert "missing_codes" not in record["rows"] and "prediction" not in record["rows"]
+
+
+def test_a_variant_that_misses_its_allowances_is_written_as_the_attempt(tmp_path, spec, monkeypatch):
+    # With settling rows of 10 ns no candidate keeps within its
+    # allowances; the committed design is refused, the variant written
+    design, curves = variant_files(tmp_path, spec)
+    monkeypatch.setattr(size, "settling_rows", lambda spec: (10.0, 10.0))
+    with pytest.raises(SickleError, match="no design is chosen"):
+        size.main(spec.path, design, curves)
+    output = tmp_path / "variant.toml"
+    size.main(spec.path, design, curves, "idd_10ua", output, {"k_lowest": 10.0})
+    assert design_file.load(output)["first_cut"]["score"] > 1.0
+    assert design.read_bytes() == DESIGN.read_bytes()

@@ -144,7 +144,8 @@ def test_the_search_stops_at_its_count(typical, resistor, small_search, monkeypa
     monkeypatch.setattr(size, "settling_rows", lambda spec: (1e9, 1e9))
     lines = []
     record = size.first_cut(typical, resistor, big_switches(typical), switches, report=lines.append, limit=3)["first_cut"]
-    assert record["candidates"] == 3 and "3 candidates judged" in lines[-1]
+    judged = [line for line in lines if "candidates judged;" in line]
+    assert record["candidates"] == 3 and len(judged) == 1 and "3 candidates judged" in judged[0]
 
 
 def test_missing_settling_row_is_refused(spec):
