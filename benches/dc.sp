@@ -67,6 +67,7 @@ let from = 0
 let move = 0
 let ramp = 0
 let hold = 0
+let points = 0
 * Newton stops once a step is within reltol of the node's voltage, and
 * at ngspice's default of 1e-3 the sweep differed from gmin stepping by
 * up to 6e-6 LSB, so it runs at 1e-6, with 200 iterations a code in
@@ -75,24 +76,35 @@ option reltol=1e-6 itl2=200
 dc vcode 0 63 1
 option reltol=1e-3 itl2=50
 set swept = $curplot
+* A sweep that ngspice aborts at a code holds only the codes before it,
+* and each code after them is solved on its own.
+let points = length(v(out))
 while index lt 64
-  setplot $swept
-  let row_vp = v(vp)[index]
-  let row_code = v(code)[index]
-  let row_out = v(out)[index]
-  let row_vn = v(vn)[index]
-  let row_ivp = i(vvp)[index]
-  let row_ivdd = i(vvdd)[index]
-  setplot new
-  let vp = {$swept}.row_vp
-  let code = {$swept}.row_code
-  let out = {$swept}.row_out
-  let vn = {$swept}.row_vn
-  let vvp#branch = {$swept}.row_ivp
-  let vvdd#branch = {$swept}.row_ivdd
-  judge
+  if index lt points
+    setplot $swept
+    let row_vp = v(vp)[index]
+    let row_code = v(code)[index]
+    let row_out = v(out)[index]
+    let row_vn = v(vn)[index]
+    let row_ivp = i(vvp)[index]
+    let row_ivdd = i(vvdd)[index]
+    setplot new
+    let vp = {$swept}.row_vp
+    let code = {$swept}.row_code
+    let out = {$swept}.row_out
+    let vn = {$swept}.row_vn
+    let vvp#branch = {$swept}.row_ivp
+    let vvdd#branch = {$swept}.row_ivdd
+    judge
+    if false
+      echo "dc.sp: code $&index false in the sweep, solved again from nothing by gmin stepping"
+    end
+  else
+    setplot new
+    let false = 1
+    echo "dc.sp: code $&index not reached by the sweep, solved from nothing by gmin stepping"
+  end
   if false
-    echo "dc.sp: code $&index false in the sweep, solved again from nothing by gmin stepping"
     alter vcode dc = $&index
     op
     judge

@@ -25,7 +25,7 @@ def run(folder, text):
 
 # The sweep's judgement and the first op's, where a case plants a false
 # code before the retries that follow them
-SWEEP_JUDGED = "  judge\n  if false\n    echo \"dc.sp: code $&index false in the sweep"
+SWEEP_JUDGED = "    judge\n    if false\n      echo \"dc.sp: code $&index false in the sweep"
 OP_JUDGED = "    op\n    judge\n    if false\n      echo \"dc.sp: code $&index false after gmin stepping,"
 GENTLER_JUDGED = "      option gminfactor=3\n      judge\n"
 
@@ -110,3 +110,18 @@ def test_a_code_false_after_every_method_is_refused(tmp_path):
     assert "dc.sp: code 37 false after every method" in output
     with pytest.raises(SickleError, match="code 37 is no state of the block"):
         linearity.read_sweep(folder / "dc.txt")
+
+
+def test_codes_past_an_aborted_sweep_are_solved_on_their_own(tmp_path):
+    # ngspice may abort the sweep at a code (tt sample 127 of a CI run
+    # stopped at code 53); this copy keeps only its first 40 codes, and
+    # codes 40 to 63 must be solved by op, each its own solution.
+    text = DECK.read_text()
+    length = "let points = length(v(out))\n"
+    assert text.count(length) == 1
+    output, sweep = run(tmp_path / "aborted", text.replace(length, "let points = 40\n"))
+    for code in (40, 52, 63):
+        assert f"dc.sp: code {code} not reached by the sweep, solved from nothing by gmin stepping" in output
+    assert "dc.sp: code 39" not in output and "false after gmin stepping" not in output
+    assert np.array_equal(sweep.codes, np.arange(64))
+    assert np.allclose(sweep.out, 1.8 * np.arange(64) / 64, atol=1e-9)
