@@ -51,7 +51,7 @@ Of the dc bench's core time, the 200 samples at tt took 3,476 s (17.4 s a run) a
 
 ### 4.1 One sweep against one op a code
 
-The dc bench of commit 91d9725 solves the codes in one dc sweep, each from the code before it, and a code that the sweep leaves false by the retries of the bench before it ("DAC6 top level", Section 3, review row W1). It was timed beside the deck of commit 3cbd9b5, which solves every code by op from gmin stepping, by
+The sweep deck of commit 91d9725 solves the codes in one dc sweep, each from the code before it, and a code that the sweep leaves false by the retries of the bench before it (review row W1). It was timed beside the deck of commit 3cbd9b5, which solves every code by op from gmin stepping, by
 
     .venv/bin/python doc/dc_deck_benchmark.py --old OLD.sp --new NEW.sp --core 7 --repeat 5 RUN_TT
     .venv/bin/python doc/dc_deck_benchmark.py --old OLD.sp --new NEW.sp --core 7 RUN_SS_1 ... RUN_SS_5 RUN_FF_1 ... RUN_FF_5
@@ -76,7 +76,9 @@ where OLD.sp and NEW.sp are the two decks and each RUN is a run folder of the dc
 | dc/ff_hot_sample_4 | 3.48 | 12.52 | 18.07 | none | false in the sweep 50 | 2.1e-09 |
 | dc/ff_hot_sample_5 | 4.23 | 12.99 | 15.75 | none | false in the sweep 48 | 1.4e-09 |
 
-Both decks wrote the same table within 1e-7 LSB at every code of every run, and neither refused a run. The old deck needed no retry. The new deck took 50.6 s against 86.2 s over the five runs at tt (41 % less), 63.6 s against 79.0 s over the samples at ss_cold (19 % less), and 77.5 s against 69.8 s over those at ff_hot (11 % more), so 141.1 s against 148.7 s over the ten samples at ss_cold and ff_hot together (5 % less). It replaced the old deck on that sum. At ff_hot the sweep left 24 to 50 codes false, each of which op then solved from nothing, and at tt 8. In an earlier run of the same benchmark, the sweep at ngspice's default reltol of 1e-3 differed from the old deck by up to 6.2e-6 LSB (ss_cold sample 3). At a reltol of 1e-6 with ngspice's 50 iterations a code the sweep left 57 codes false at ss_cold sample 2, against 8 at 1e-3, and with 200 iterations it left 9 and agreed within 1e-7 LSB; that is the deck of commit 91d9725.
+Both decks wrote the same table within 1e-7 LSB at every code of every run, and neither refused a run. The old deck needed no retry. The new deck took 50.6 s against 86.2 s over the five runs at tt (41 % less), 63.6 s against 79.0 s over the samples at ss_cold (19 % less), and 77.5 s against 69.8 s over those at ff_hot (11 % more), so 141.1 s against 148.7 s over the ten samples at ss_cold and ff_hot together (5 % less). It replaced the old deck on that sum, and was taken out again after two CI runs, as below. At ff_hot the sweep left 24 to 50 codes false, each of which op then solved from nothing, and at tt 8. In an earlier run of the same benchmark, the sweep at ngspice's default reltol of 1e-3 differed from the old deck by up to 6.2e-6 LSB (ss_cold sample 3). At a reltol of 1e-6 with ngspice's 50 iterations a code the sweep left 57 codes false at ss_cold sample 2, against 8 at 1e-3, and with 200 iterations it left 9 and agreed within 1e-7 LSB; that is the deck of commit 91d9725.
+
+With the sweep deck and the project rows dnl_mc_corners and inl_mc_corners (30 samples each at ss_cold and ff_hot), .ci/run on a clean clone of commit dde1003 on 2 cores took 2,623 s (43.7 min: tests 245 s, signoff 2,021 s, signoff_rc 301 s) and passed, under the plan's 45 min. In it ngspice aborted the sweep of tt sample 127 at code 53, where its own fallback inside the sweep ended in "Error: Transient op failed", and signoff voided that run. The deck had filled codes 53 to 63 with code 52's row, which the sweep reader would have refused; commit 7a1b7c4 solves the codes past an aborted sweep on their own. Its CI run on 2 cores voided tt sample 127 again and then failed: the sweep of the RC extraction at tt overflowed the body expression ("4.97708e+172, 2 out of range for ^") and voided the run, so the dc rows of signoff/dac6_rc.toml had no value at tt. Its RC stage took 429 s against 205 s with one op a code, because the sweep leaves most codes of the RC extraction false. The bench went back to one op a code, which voided no run in any CI run, and the samples at ss_cold and ff_hot stay out of CI: at the old deck's 15.8 s and 13.9 s a run (the table above), 60 samples add about 7.4 min to CI on 2 cores, over the 45 min of the plan.
 
 ### 4.2 The solve repair
 

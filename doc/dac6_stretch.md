@@ -2,7 +2,7 @@
 
 ## 1. Row and outcome
 
-The stretch row idd_10ua of the specification table asks for at most 10 uA from VP and VDD with the card's body coefficient, worst code, at every corner. The committed block draws 19.6 uA at ff_hot (12.1 uA at tt), because its Ra of 18.75 kohm is set by the binding row idd of 25 uA. This document records three sizing attempts with idd_10ua made binding, the best of them built as a variant and run on its extracted layout, and the outcome: the variant meets idd_10ua (9.38 uA at ff_hot) and every dc, mismatch, leakage and area row it was run against, but settles in 1,183 ns at ss_cold (1,398 ns with the card's factor) against the 1,000 ns of the binding rows settling and settling_tc. No attempt meets both, and Section 3 shows why none can with this string: the output resistance goes with Ra, and Ra is set by the current. idd_10ua therefore stays unmet in signoff/pending with these figures.
+The stretch row idd_10ua of the specification table asks for at most 10 uA from VP and VDD with the card's body coefficient, worst code, at every corner. The committed block draws 19.6 uA at ff_hot (12.1 uA at tt), because its Ra of 18.75 kohm is set by the binding current rows idd and idd_tc of 25 uA. This document records three sizing attempts with idd_10ua made binding, the best of them built as a variant and run on its extracted layout, and the outcome: the variant meets idd_10ua (9.38 uA at ff_hot) and every dc, mismatch, leakage and area row it was run against, but settles in 1,183 ns at ss_cold (1,398 ns with the card's factor) against the 1,000 ns of the binding rows settling and settling_tc. No attempt meets both, and Section 3 shows why none can with this string: the output resistance goes with Ra, and Ra is set by the current. idd_10ua therefore stays unmet in signoff/pending with these figures.
 
 ## 2. Attempts
 
