@@ -78,7 +78,7 @@ where OLD.sp and NEW.sp are the two decks and each RUN is a run folder of the dc
 
 Both decks wrote the same table within 1e-7 LSB at every code of every run, and neither refused a run. The old deck needed no retry. The new deck took 50.6 s against 86.2 s over the five runs at tt (41 % less), 63.6 s against 79.0 s over the samples at ss_cold (19 % less), and 77.5 s against 69.8 s over those at ff_hot (11 % more), so 141.1 s against 148.7 s over the ten samples at ss_cold and ff_hot together (5 % less). It replaced the old deck on that sum, and was taken out again after two CI runs, as below. At ff_hot the sweep left 24 to 50 codes false, each of which op then solved from nothing, and at tt 8. In an earlier run of the same benchmark, the sweep at ngspice's default reltol of 1e-3 differed from the old deck by up to 6.2e-6 LSB (ss_cold sample 3). At a reltol of 1e-6 with ngspice's 50 iterations a code the sweep left 57 codes false at ss_cold sample 2, against 8 at 1e-3, and with 200 iterations it left 9 and agreed within 1e-7 LSB; that is the deck of commit 91d9725.
 
-With the sweep deck and the project rows dnl_mc_corners and inl_mc_corners (30 samples each at ss_cold and ff_hot), .ci/run on a clean clone of commit dde1003 on 2 cores took 2,623 s (43.7 min: tests 245 s, signoff 2,021 s, signoff_rc 301 s) and passed, under the plan's 45 min. In it ngspice aborted the sweep of tt sample 127 at code 53, where its own fallback inside the sweep ended in "Error: Transient op failed", and signoff voided that run. The deck had filled codes 53 to 63 with code 52's row, which the sweep reader would have refused; commit 7a1b7c4 solves the codes past an aborted sweep on their own. Its CI run on 2 cores voided tt sample 127 again and then failed: the sweep of the RC extraction at tt overflowed the body expression ("4.97708e+172, 2 out of range for ^") and voided the run, so the dc rows of signoff/dac6_rc.toml had no value at tt. Its RC stage took 429 s against 205 s with one op a code, because the sweep leaves most codes of the RC extraction false. The bench went back to one op a code, which voided no run in any CI run, and the samples at ss_cold and ff_hot stay out of CI: at the old deck's 15.8 s and 13.9 s a run (the table above), 60 samples add about 7.4 min to CI on 2 cores, over the 45 min of the plan.
+With the sweep deck and the project rows dnl_mc_corners and inl_mc_corners (30 samples each at ss_cold and ff_hot), .ci/run on a clean clone of commit dde1003 on 2 cores took 2,623 s (43.7 min: tests 245 s, signoff 2,021 s, signoff_rc 301 s) and passed, under the plan's 45 min. In it ngspice aborted the sweep of tt sample 127 at code 53, where its own fallback inside the sweep ended in "Error: Transient op failed", and signoff voided that run. The deck had filled codes 53 to 63 with code 52's row, which the sweep reader would have refused; commit ffc3668 solves the codes past an aborted sweep on their own. Its CI run on 2 cores voided tt sample 127 again and then failed: the sweep of the RC extraction at tt overflowed the body expression ("4.97708e+172, 2 out of range for ^") and voided the run, so the dc rows of signoff/dac6_rc.toml had no value at tt. Its RC stage took 429 s against 205 s with one op a code, because the sweep leaves most codes of the RC extraction false. The bench went back to one op a code, which voided no run in any CI run, and the samples at ss_cold and ff_hot stay out of CI: at the old deck's 15.8 s and 13.9 s a run (the table above), 60 samples add about 7.4 min to CI on 2 cores, over the 45 min of the plan.
 
 ### 4.2 The solve repair
 
