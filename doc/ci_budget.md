@@ -11,6 +11,8 @@ so that it ran on 2 cores with an empty HOME, while other work held up to six of
 
 The same command at commit 8cc2e52, before the model at every corner, took 3,133 s (52.2 min), and at commit 71f9609 3,928 s (65.5 min), over the 60 min limit, because the dc run at tt on the RC extraction found code 0 on a false branch and spent 839 s in the ramp ("DAC6 top level", Section 6.5, review row R28).
 
+The final commit of issue 21, a641e2d, runs the same dc deck as commit 664c9a5 and adds the variant stage of "DAC6 at 10 uA" (7 s and 8 s on 2 cores in the runs of commits dde1003 and ffc3668). .ci/run on a clean clone of it passed on 8 cores in 1,614 s (tests 266 s, signoff 1,178 s, signoff_rc 114 s) while a mismatch draw held four of the cores for most of the run; it was not run again on 2 cores for lack of time, so the 2-core figure of commit 664c9a5 stands for it, with the variant stage's 8 s on top.
+
 ## 2. Stages against the plan
 
 The measured times and the budget of the sickle-tap architecture, Section 5.5, are given in the following table.

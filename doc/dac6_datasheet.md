@@ -2,7 +2,7 @@
 
 # DAC6 datasheet
 
-Every figure and table below comes from the run `signoff run signoff/dac6.toml` within .ci/run on a clean clone of commit 71f9609, on 2 cores, unless a section names another.
+Every figure and table below comes from the run `signoff run signoff/dac6.toml` within .ci/run on a clean clone of commit a641e2d, on 8 cores, unless a section names another.
 
 ## 1. Description
 
@@ -33,38 +33,52 @@ Each row is given at every corner of the specification table on the extracted bl
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowres | Worst | Margin | Status |
 |---|---|---:|---:|---:|---:|---:|---:|---|
-| Largest \|DNL\| over the 63 code steps | at most 0.25 LSB | 0.02198 | 0.0553 | 0.02574 | 0.08354 | 0.08354 | 67 % | met |
-| Largest \|DNL\| in each of 30 mismatch samples | at most 0.25 LSB | 0.03708 |  |  |  | 0.03708 | 85 % | met |
+| Largest \|DNL\| over the 63 code steps | at most 0.25 LSB | 0.02256 | 0.05473 | 0.02633 | 0.08298 | 0.08298 | 67 % | met |
+| Largest \|DNL\| in each of 30 mismatch samples | at most 0.25 LSB | 0.03765 |  |  |  | 0.03765 | 85 % | met |
 | Code steps below 0.1 LSB or negative | at most 0  | 0 | 0 | 0 | 0 | 0 |  | met |
-| Largest \|INL\| against VN + code (VP - VN) / 64 | at most 0.5 LSB | 0.04107 | 0.07341 | 0.04356 | 0.09338 | 0.09338 | 81 % | met |
-| Largest \|INL\| in each of 30 mismatch samples | at most 0.5 LSB | 0.1087 |  |  |  | 0.1087 | 78 % | met |
+| Largest \|INL\| against VN + code (VP - VN) / 64 | at most 0.5 LSB | 0.0417 | 0.07345 | 0.04419 | 0.09342 | 0.09342 | 81 % | met |
+| Largest \|INL\| in each of 30 mismatch samples | at most 0.5 LSB | 0.1091 |  |  |  | 0.1091 | 78 % | met |
 | Static current from VP and VDD, worst code | at most 25 uA | 12.01 | 9.4 | 15.59 | 12.71 | 15.59 | 38 % | met |
 | Static current with the card's body temperature coefficient on the VP current | at most 25 uA | 12.07 | 7.954 | 19.61 | 10.94 | 19.61 | 22 % | met |
-| Settling to 0.5 LSB into 1 pF, worst code | at most 1000 ns | 572.5 | 677.6 | 492.9 | 517.7 | 677.6 | 32 % | met |
+| Settling to 0.5 LSB into 1 pF, worst code | at most 1000 ns | 572.5 | 677.6 | 492.9 | 517.6 | 677.6 | 32 % | met |
 | Settling time scaled by the card's resistance factor where it exceeds 1 | at most 1000 ns | 572.5 | 800.7 | 492.9 | 601.6 | 800.7 | 20 % | met |
 | Output current with HIZ_N low, OUT at either rail, 85 C | at most 10 nA | 0.1695 | 0.05396 | 0.5828 | 0.05396 | 0.5828 | 94 % | met |
 | Bounding box of the layout | at most 25000 um2 |  |  |  |  | 19,715 | 21 % | met |
-| Largest difference per code between predicted and extracted INL or DNL | at most 0.1 LSB | 0.008219 | 0.01324 | 0.009556 | 0.01564 | 0.01564 | 84 % | met |
-| Largest difference per code between the Verilog-A model and the extracted netlist | at most 0.1 LSB | 0.008219 |  |  |  | 0.008219 | 92 % | met |
-| Largest \|INL\| in each of 200 mismatch samples (stretch) | at most 0.25 LSB | 0.1387 |  |  |  | 0.1387 | 45 % | met |
+| Largest difference per code between predicted and extracted INL or DNL | at most 0.1 LSB | 0.00822 | 0.01324 | 0.01184 | 0.01564 | 0.01564 | 84 % | met |
+| Largest difference per code between the Verilog-A model and the extracted netlist | at most 0.1 LSB | 0.00822 |  |  |  | 0.00822 | 92 % | met |
+| Largest \|INL\| in each of 200 mismatch samples (stretch) | at most 0.25 LSB | 0.1392 |  |  |  | 0.1392 | 44 % | met |
 | Static current with the card's body temperature coefficient, worst code (stretch) | at most 10 uA | 12.07 | 7.954 | 19.61 | 10.94 | 19.61 | -96 % | missed |
 | bottom switch on-resistance over the tap sweep, the Rb budget (project) | at most 3000 ohm | 92.15 | 748.3 | 50.93 | 748.3 | 748.3 | 75 % | met |
 | output switch off current at 85 C, B at VSS; sizing's budget under the leakage row (project) | at most 5 nA | 0.1728 | 0.05486 | 0.6003 | 0.05486 | 0.6003 | 88 % | met |
 | output switch off current at 85 C, B at VDD (project) | at most 5 nA | 0.1785 | 0.05901 | 0.6037 | 0.05901 | 0.6037 | 88 % | met |
 | capacitance of OUT apart from the load, output switch off: wiring and the switch's drain (project) | at most 50 fF | 24.12 | 24.83 | 23.14 | 24.83 | 24.83 | 50 % | met |
-| Largest \|DNL\| in each of 30 mismatch samples at ss_cold_lowres (project) | at most 0.25 LSB |  |  |  | 0.1037 | 0.1037 | 59 % | met |
+| Largest \|DNL\| in each of 30 mismatch samples at ss_cold_lowres (project) | at most 0.25 LSB |  |  |  | 0.1032 | 0.1032 | 59 % | met |
 | Largest \|INL\| in each of 30 mismatch samples at ss_cold_lowres (project) | at most 0.5 LSB |  |  |  | 0.1557 | 0.1557 | 69 % | met |
+| Largest difference per code between the model's table at the corner and the extracted netlist (project) | at most 0.1 LSB |  | 0.01324 | 0.01184 | 0.01564 | 0.01564 | 84 % | met |
+| Output resistance of the model against a current step into the extracted block, codes 0, the table's peak and 63 (project) | at most 10 % | 3.936 | 4.248 | 4.35 | 8.759 | 8.759 | 12 % | met |
+| Least ratio of the model's current into OUT to the block's, HIZ_N low, OUT at VN and VP, codes 0 and 63 (project) | at least 0.5  | 0.9376 | 0.9572 | 0.8849 | 0.9471 | 0.8849 | 77 % | met |
+| Greatest ratio of the model's current into OUT to the block's, at the same points (project) | at most 2  | 1.002 | 1.093 | 0.9511 | 1.094 | 1.094 | 45 % | met |
+
+The rows with mismatch samples give, at each corner where they run, the worst sample, the mean and the standard deviation of the samples, as listed in the following table.
+
+| Row | Corner | Samples | Worst | Mean | Standard deviation | Limit |
+|---|---|---:|---:|---:|---:|---|
+| dnl_mc | tt | 30 | 0.03765 (sample 5) | 0.02617 | 0.00405 | at most 0.25 LSB |
+| inl_mc | tt | 30 | 0.1091 (sample 28) | 0.06162 | 0.02056 | at most 0.5 LSB |
+| inl_mc200 | tt | 200 | 0.1392 (sample 176) | 0.06515 | 0.02055 | at most 0.25 LSB |
+| dnl_mc_lowres | ss_cold_lowres | 30 | 0.1032 (sample 23) | 0.08477 | 0.007478 | at most 0.25 LSB |
+| inl_mc_lowres | ss_cold_lowres | 30 | 0.1557 (sample 28) | 0.09846 | 0.02429 | at most 0.5 LSB |
 
 The table above is taken on signoff's extraction with capacitance only. The dc rows are also held on an extraction with wire resistance, by the run `signoff run signoff/dac6_rc.toml` within the same .ci/run, as given in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowres | Worst | Margin | Status |
 |---|---|---:|---:|---:|---:|---:|---:|---|
-| Largest \|DNL\| over the 63 code steps | at most 0.25 LSB | 0.03158 | 0.06341 | 0.0157 | 0.09431 | 0.09431 | 62 % | met |
+| Largest \|DNL\| over the 63 code steps | at most 0.25 LSB | 0.03101 | 0.06284 | 0.01559 | 0.09375 | 0.09375 | 63 % | met |
 | Code steps below 0.1 LSB or negative | at most 0  | 0 | 0 | 0 | 0 | 0 |  | met |
-| Largest \|INL\| against VN + code (VP - VN) / 64 | at most 0.5 LSB | 0.03278 | 0.07182 | 0.03114 | 0.09108 | 0.09108 | 82 % | met |
+| Largest \|INL\| against VN + code (VP - VN) / 64 | at most 0.5 LSB | 0.0329 | 0.07187 | 0.03176 | 0.09112 | 0.09112 | 82 % | met |
 | Static current from VP and VDD, worst code | at most 25 uA | 11.99 | 9.387 | 15.56 | 12.69 | 15.56 | 38 % | met |
 | Static current with the card's body temperature coefficient on the VP current | at most 25 uA | 12.05 | 7.944 | 19.57 | 10.92 | 19.57 | 22 % | met |
-| Largest difference of INL or DNL between the dc sweep on the RC extraction and the tool's prediction with the drawn wiring (project) | at most 0.1 LSB | 0.009046 | 0.01426 | 0.01045 | 0.01701 | 0.01701 | 83 % | met |
+| Largest difference of INL or DNL between the dc sweep on the RC extraction and the tool's prediction with the drawn wiring (project) | at most 0.1 LSB | 0.008954 | 0.01418 | 0.01269 | 0.01691 | 0.01691 | 83 % | met |
 
 ## 4. Linearity
 
@@ -80,7 +94,14 @@ The slowest code, 43 at ss_cold, settles in 678 ns into 1 pF. Its hold is plotte
 
 ## 6. Output resistance
 
-The output resistance of every code, from the model table at tt, peaks at 72.8 kohm at code 36. The thesis on an analog vector-quantization system, Section 3.5, puts the largest output resistance of its own case, about 5 kohm, at code 100000, which is marked for comparison ("DAC6 equations", Section 5). This section comes from views/dac6.va, not from the run.
+The Verilog-A model holds a table for each corner, chosen by its parameter corner. The output resistance of every code peaks as given in the following table. The thesis on an analog vector-quantization system, Section 3.5, puts the largest output resistance of its own case, about 5 kohm, at code 100000, which is marked in the plot for comparison ("DAC6 equations", Section 5). This section comes from views/dac6.va, not from the run; the model bench holds the table's resistance at codes 0, the peak and 63 against the extracted block (row model_rout).
+
+| Corner | Parameter corner | Peak output resistance (kohm) | Code of the peak |
+|---|---:|---:|---:|
+| tt | 0 | 72.8 | 36 |
+| ss_cold | 1 | 95.2 | 37 |
+| ff_hot | 2 | 61.4 | 36 |
+| ss_cold_lowres | 3 | 76.1 | 38 |
 
 ![Output resistance per code](datasheet/resistance.png)
 
