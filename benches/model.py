@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sickle_tap import SickleError, divider, linearity, model, post  # noqa: E402
+from sickle_tap.characterise import HIZ_GMIN  # noqa: E402
 from sickle_tap.runner import BENCH_FAILED, Runner  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -25,7 +26,6 @@ OSDI = ROOT / "build" / "views" / "dac6.osdi"
 SOURCE = ROOT / model.VIEW
 NGSPICE_TIMEOUT_S = 600
 STEP_A = 10e-9                 # the current step into OUT that reads the output resistance
-HIZ_GMIN = 1e-15               # as characterise.HIZ_GMIN, under the junctions' own leakage
 HIZ = re.compile(r"^model\.py: hiz rail (\S+) code (\d+) block (\S+) model (\S+)$", re.M)
 ROUT = re.compile(r"^model\.py: rout code (\d+) block (\S+) model (\S+)$", re.M)
 

@@ -52,7 +52,7 @@ def compare(folder, here, sweep, netlist):
     except OSError as error:
         raise SickleError(f"the netlist {netlist} can't be read: {error.strerror}") from None
     wires, count = wiring.for_netlist(design, text)
-    netlists = characterise.switch_netlists(design)
+    netlists = characterise.switch_netlists(design, design_file.DEFAULT_PATH)
     runs = Runner(folder / "switches")
     ron = characterise.on_resistance(here, netlists, runs)
     grid = characterise.leak_grid(here, netlists, runs)

@@ -43,9 +43,10 @@ def header(folder):
 def main(source="build/signoff/dac6/spec/tran/ss_cold"):
     source = Path(source)
     settle_ns, code = ci_figure(source)
-    design = design_file.load(ROOT / "designs/dac6/design.toml")
+    design_path = "designs/dac6/design.toml"
+    design = design_file.load(ROOT / design_path)
     tmax = build.TMAX_NS / DIVISOR
-    deck = build.tran_bench(design, codes=[settling.far(code), code], tmax_ns=tmax)
+    deck = build.tran_bench(design, design_path, codes=[settling.far(code), code], tmax_ns=tmax)
     # The header sets the corner's supply; the deck's own .param vdd,
     # which would come after it and win, is left out, as signoff does.
     title, rest = deck.split("\n", 1)

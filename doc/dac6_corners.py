@@ -22,9 +22,10 @@ from sickle_tap.runner import Runner  # noqa: E402
 
 def main(codes=False):
     spec = spec_file.load(ROOT / "signoff/dac6.limits.toml")
-    design = design_file.load(ROOT / "designs/dac6/design.toml")
+    design_path = "designs/dac6/design.toml"
+    design = design_file.load(ROOT / design_path)
     curves = characterise.read(ROOT / "build/characterise/switches.json", spec)
-    netlists = characterise.switch_netlists(design)
+    netlists = characterise.switch_netlists(design, design_path)
     resistor = kit.resistor()
     detail = []
     print("| Corner | Largest INL (LSB, code) | Largest DNL (LSB, step from code) | Off-current term (LSB, code) "

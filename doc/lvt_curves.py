@@ -21,7 +21,7 @@ MAIN_NFET = re.compile(r"^(XMN .*?)sky130_fd_pr__nfet_01v8 (w=\S+) l=\S+", re.M)
 
 def main():
     spec = spec_file.load(ROOT / "signoff/dac6.limits.toml")
-    netlists = characterise.switch_netlists(design_file.load(ROOT / "designs/dac6/design.toml"))
+    netlists = characterise.switch_netlists(design_file.load(ROOT / "designs/dac6/design.toml"), "designs/dac6/design.toml")
     for name in ("fine", "out"):
         netlists[name], count = MAIN_NFET.subn(r"\1sky130_fd_pr__nfet_01v8_lvt \2 l=0.35", netlists[name])
         if count != 1:

@@ -49,25 +49,18 @@ def run_magic(script, folder, log):
     return result.returncode
 
 
-def named(text, design_path):
-    """A generated file's text naming the design file it was written from, where that is not the default."""
-    if Path(design_path) == Path(design_file.DEFAULT_PATH):
-        return text
-    return text.replace(f"from {design_file.DEFAULT_PATH}", f"from {design_path}")
-
-
-def schematics(design, folder, only=(), design_path=design_file.DEFAULT_PATH):
-    """Writes cells/NAME.spice for every cell, or those named, and returns them."""
+def schematics(design, folder, design_path, only=()):
+    """Writes cells/NAME.spice for every cell, or those named, each naming the design file, and returns them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    found = registry.cells(design, only)
+    found = registry.cells(design, str(design_path), only)
     if only:
         unknown = set(only) - {cell.name for cell in found}
         if unknown:
             raise SickleError(f"no cell named {', '.join(sorted(unknown))}")
         found = [cell for cell in found if cell.name in only]
     for cell in found:
-        (folder / f"{cell.name}.spice").write_text(named(cell.schematic, design_path))
+        (folder / f"{cell.name}.spice").write_text(cell.schematic)
     return found
 
 
@@ -220,7 +213,7 @@ def steps(values, hold, edge):
     return ["  ".join(text[start:start + POINTS_PER_LINE]) for start in range(0, len(text), POINTS_PER_LINE)]
 
 
-def tran_bench(design, source=design_file.DEFAULT_PATH, codes=None, tmax_ns=TMAX_NS, hold=None):
+def tran_bench(design, source, codes=None, tmax_ns=TMAX_NS, hold=None):
     """The tran deck; codes, tmax_ns and hold replace the bench's sequence, time step and hold."""
     codes = settling.sequence() if codes is None else list(codes)
     hold = hold_ns(design) if hold is None else hold
@@ -230,7 +223,7 @@ def tran_bench(design, source=design_file.DEFAULT_PATH, codes=None, tmax_ns=TMAX
                   probe_hz=PROBE_HZ)
 
 
-def benches(design, folder, design_path=design_file.DEFAULT_PATH):
+def benches(design, folder, design_path):
     """Writes the benches that follow the design: the switch bench's groups and plain devices, and the tran bench."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -241,16 +234,16 @@ def benches(design, folder, design_path=design_file.DEFAULT_PATH):
         table = switch.merged(design["switch"][name], sum(counts))
         switches.append(dict(table, name=name, cells=[f"dac6_sw_{switch.kind(name, count)}" for count in counts]))
     path = folder / "switch.sp"
-    path.write_text(named(render("switch_bench.sp.j2", source=design_file.DEFAULT_PATH, switches=switches), design_path))
+    path.write_text(render("switch_bench.sp.j2", source=str(design_path), switches=switches))
     tran = folder / "tran.sp"
-    tran.write_text(named(tran_bench(design), design_path))
+    tran.write_text(tran_bench(design, str(design_path)))
     return [path, tran]
 
 
 def build(design_path, cells_folder="cells", build_folder="build", workers=2, only=(), benches_folder="benches"):
     """Netlists, benches, the symbol and layouts; with `only`, the named cells alone and no bench or view."""
     design = design_file.load(design_path)
-    found = schematics(design, cells_folder, only, design_path)
+    found = schematics(design, cells_folder, design_path, only)
     build = Path(build_folder)
     if not only:
         for path in benches(design, benches_folder, design_path):

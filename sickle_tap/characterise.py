@@ -205,10 +205,10 @@ def leak_grids(corner, netlists, runner, temps, gmin=None):
 # Whole step
 # ==================================================================
 
-def switch_netlists(design):
+def switch_netlists(design, source):
     """{switch: subcircuit text} of the unit cell of each switch, as the generator writes them."""
     from .cells import switch
-    return {name: cell.schematic for name, cell in switch.unit_cells(design).items()}
+    return {name: cell.schematic for name, cell in switch.unit_cells(design, source).items()}
 
 
 def off_corner(spec):
@@ -398,7 +398,7 @@ def read(path, spec=None, grids=False):
 
 def main(spec_path, design_path, output, workers=2):
     spec = spec_file.load(spec_path)
-    netlists = switch_netlists(design_file.load(design_path))
+    netlists = switch_netlists(design_file.load(design_path), str(design_path))
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.unlink(missing_ok=True)

@@ -343,7 +343,7 @@ class Refine:
 
     def decks(self, number, design, estimates):
         """(corner, bench, deck) of every run of a trial."""
-        netlist = "\n".join(cell.schematic for cell in registry(design))
+        netlist = "\n".join(cell.schematic for cell in registry(design, f"refine trial {number}"))
         wired = wiring(netlist)
         dc_body = DC_DECK.read_text().split("\n")
         hold = build.hold_for(max(figures["settle_ns"] for figures in estimates.values()))

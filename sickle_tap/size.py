@@ -372,26 +372,36 @@ def settling_estimate(spec, resistor, curves, design, scales, slowest=1):
     return found
 
 
+def largest(shares):
+    """The first of the largest shares in (share, ...) tuples, or (0.0, None) where there are none."""
+    return max(shares, key=lambda entry: entry[0], default=(0.0, None))
+
+
+def linearity_shares(row, corners):
+    """(share of a dc linearity row's limit, corner, LSB) at each corner: the nominal error, plus SIGMA_AIM
+    sigma where the row holds mismatch samples."""
+    key = ("inl" if row.figure == "dc.inl_lsb" else "dnl") + ("_5sigma_lsb" if row.samples else "_lsb")
+    return [(figures[key] / row.max, name, figures[key]) for name, figures in corners.items()]
+
+
+def settling_shares(key, limit, estimates):
+    """(share of a settling limit, corner, figures) of each corner's estimate of `key` (settle_ns or
+    settle_tc_ns)."""
+    return [(figures[key] / limit, name, figures) for name, figures in estimates.items()]
+
+
 def settling_share(estimates, limits):
     """Largest share of the settling rows that a corner's estimate takes, and where."""
-    worst = (0.0, None)
-    for name, figures in estimates.items():
-        for key, limit in zip(("settle_ns", "settle_tc_ns"), limits):
-            share = figures[key] / limit
-            if share > worst[0]:
-                worst = (share, f"{key} at {name}, code {figures['code']}, {figures[key]:.0f} ns")
-    return worst
+    return largest((share, f"{key} at {name}, code {figures['code']}, {figures[key]:.0f} ns")
+                   for key, limit in zip(("settle_ns", "settle_tc_ns"), limits)
+                   for share, name, figures in settling_shares(key, limit, estimates))
 
 
 def share_used(spec, corners):
     """Largest share of the mismatch rows' limits that a corner's nominal error and 5 sigma take, and where."""
-    worst = (0.0, None)
-    for name, figures in corners.items():
-        for key, row in (("inl_5sigma_lsb", "inl_mc"), ("dnl_5sigma_lsb", "dnl_mc")):
-            share = figures[key] / spec.row(row).max
-            if share > worst[0]:
-                worst = (share, f"{row} at {name}, {figures[key]:.3f} LSB")
-    return worst
+    return largest((share, f"{row} at {name}, {lsb:.3f} LSB")
+                   for row in ("inl_mc", "dnl_mc")
+                   for share, name, lsb in linearity_shares(spec.row(row), corners))
 
 
 def nominal_share(spec, corners):
@@ -510,13 +520,11 @@ def row_shares(spec, candidate, leak=LEAK_ALLOWANCE_A):
                                for name, figures in corners.items() if name.endswith(label))
             where = f"{where[:-len(label) - 1]}, with {leak * 1e6:g} uA of leakage"
         elif row.figure in ("dc.inl_lsb", "dc.dnl_lsb"):
-            key = ("inl" if row.figure == "dc.inl_lsb" else "dnl") + ("_5sigma_lsb" if row.samples else "_lsb")
-            share, where = max((figures[key] / row.max, name) for name, figures in corners.items())
+            share, where, _ = largest(linearity_shares(row, corners))
             where += f", nominal plus {SIGMA_AIM:g} sigma" if row.samples else ", nominal"
         elif row.figure in ("tran.settle_ns", "tran.settle_tc_ns"):
-            key = row.figure.split(".")[1]
-            share, where = max((figures[key] / row.max, f"{name}, code {figures['code']}")
-                               for name, figures in candidate["estimates"].items())
+            share, name, figures = largest(settling_shares(row.figure.split(".")[1], row.max, candidate["estimates"]))
+            where = f"{name}, code {figures['code']}"
         elif row.figure == "leak.leak_na":
             share, where = candidate["leak_out"] * 1e9 / row.max, "output switch alone at ff and 85 C"
         elif row.figure.endswith(".area_um2"):

@@ -14,7 +14,8 @@ from sickle_tap import characterise, design as design_file, spec as spec_file
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SPEC = ROOT / "signoff" / "dac6.limits.toml"
-DESIGN = ROOT / design_file.DEFAULT_PATH
+SOURCE = design_file.DEFAULT_PATH
+DESIGN = ROOT / SOURCE
 
 
 @pytest.fixture

@@ -6,7 +6,7 @@ import tomllib
 
 import pytest
 
-from conftest import DESIGN, ROOT, ngspice, printed
+from conftest import DESIGN, ROOT, ngspice, printed, SOURCE
 from sickle_tap import build, design as design_file, kit
 from sickle_tap.cells import cells as registry
 
@@ -38,7 +38,7 @@ def test_switch_bench_holds_the_widest_group(tmp_path):
     design = design_file.load(DESIGN)
     design["switch"]["bot"]["per_tap"] = [1, 1, 2, 3, 5, 2, 1, 1]
     design["switch"]["top"]["per_tap"] = [1, 1, 1, 3, 4, 4, 2, 1]
-    path, _ = build.benches(design_file.check(design), tmp_path)
+    path, _ = build.benches(design_file.check(design), tmp_path, SOURCE)
     cells = [words[-1] for words in (line.split() for line in path.read_text().splitlines())
              if words and words[0].startswith("x") and words[-1].startswith("dac6_sw_")]
     for cell in ("dac6_sw_bot_x5", "dac6_sw_top_x4", "dac6_sw_fine", "dac6_sw_out"):
@@ -54,9 +54,9 @@ def test_switch_bench_runs_on_the_schematics(tmp_path):
     # The bench is generated, so it is run once here at tt on the
     # schematic netlists; signoff runs it on the extracted ones.
     design = design_file.load(DESIGN)
-    path, _ = build.benches(design, tmp_path)
-    names = [cell.name for cell in registry(design) if cell.name.startswith("dac6_sw_")]
-    cells = build.schematics(design, tmp_path / "cells", names)
+    path, _ = build.benches(design, tmp_path, SOURCE)
+    names = [cell.name for cell in registry(design, SOURCE) if cell.name.startswith("dac6_sw_")]
+    cells = build.schematics(design, tmp_path / "cells", SOURCE, names)
     library = kit.pdk_path("libs.tech/combined/sky130.lib.spice", "the kit's model library")
     deck = path.read_text().split("\n", 1)
     includes = [f".lib {library} tt"] + [f".include {tmp_path / 'cells' / cell.name}.spice" for cell in cells]
@@ -73,5 +73,5 @@ def test_signoff_lists_every_cell_the_build_writes():
     # signoff leaves a cell that its library does not list unchecked, so
     # the list must follow the design's unit counts
     config = tomllib.loads((ROOT / "signoff" / "dac6.toml").read_text())
-    built = {cell.name for cell in registry(design_file.load(DESIGN))}
+    built = {cell.name for cell in registry(design_file.load(DESIGN), SOURCE)}
     assert set(config["library"]["cells"]) == built

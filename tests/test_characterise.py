@@ -17,7 +17,7 @@ OUT_BUDGET_A = 5e-9
 
 
 def netlist(name):
-    return characterise.switch_netlists(design_file.load(DESIGN))[name]
+    return characterise.switch_netlists(design_file.load(DESIGN), DESIGN)[name]
 
 
 def main_devices(text):

@@ -11,7 +11,7 @@ import pytest
 from sickle_tap import SickleError, design as design_file
 from sickle_tap.cells import decoder
 
-from conftest import DESIGN, ngspice
+from conftest import DESIGN, ngspice, SOURCE
 
 PORTS = ("A0 A1 A2 Y0 Y1 Y2 Y3 Y4 Y5 Y6 Y7 YB0 YB1 YB2 YB3 YB4 YB5 YB6 YB7 VDD VSS").split()
 STEP_NS = 10
@@ -25,7 +25,7 @@ def design():
 
 @pytest.fixture(scope="module")
 def cell(design):
-    found, _ = decoder.cells(design)
+    found, _ = decoder.cells(design, SOURCE)
     return found
 
 
@@ -72,13 +72,13 @@ def test_layout_follows_design(design, cell):
     wider["logic"]["p_w_um"] = 2.0
     plan, narrow_plan = decoder.Plan(wider["logic"]), decoder.Plan(design["logic"])
     assert plan.top - narrow_plan.top == 1000
-    assert "w 2.0 l 0.35" in decoder.cells(wider)[0].layout
+    assert "w 2.0 l 0.35" in decoder.cells(wider, SOURCE)[0].layout
     assert "gencell sky130::$generator" in cell.layout
     assert cell.layout.count("port make") == len(PORTS)
 
     wider["logic"]["p_w_um"] = 1.003
     with pytest.raises(SickleError, match="grid"):
-        decoder.cells(wider)
+        decoder.cells(wider, SOURCE)
 
 
 def test_decodes_every_code(tmp_path, cell):

@@ -204,7 +204,7 @@ def test_compiled_high_impedance_current_against_its_grids(tmp_path):
     # template's rule worked here from the prediction's own off switch
     # on the same grids: geometric between 85 C and 125 C.
     spec = spec_file.load(ROOT / "signoff" / "dac6.limits.toml")
-    netlists = {"out": characterise.switch_netlists(design_file.load(DESIGN))["out"]}
+    netlists = {"out": characterise.switch_netlists(design_file.load(DESIGN), DESIGN)["out"]}
     runs = Runner(tmp_path / "grids")
     grids = characterise.leak_grids(characterise.Corner("hiz_tt", "tt", 1.8, 85), netlists, runs,
                                     characterise.HIZ_TEMPS, characterise.HIZ_GMIN)

@@ -84,7 +84,7 @@ def test_characterise_keeps_the_curves_of_its_own_runner(tmp_path):
     # The step moved from its own subprocess runner to this one; every
     # figure must stay within ngspice's tolerance of the earlier curves.
     spec = spec_file.load(SPEC)
-    netlists = characterise.switch_netlists(design_file.load(REFERENCE_DESIGN))
+    netlists = characterise.switch_netlists(design_file.load(REFERENCE_DESIGN), REFERENCE_DESIGN)
     # The cells of that commit carried no diffusion areas and perimeters
     netlists = {name: re.sub(r" (ad|pd|as|ps)=\S+", "", text) for name, text in netlists.items()}
     found = characterise.characterise(spec, netlists, tmp_path, workers=2, report=lambda line: None)

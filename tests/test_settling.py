@@ -11,7 +11,7 @@ import pytest
 
 from sickle_tap import SickleError, build, settling
 
-from conftest import ROOT
+from conftest import ROOT, SOURCE
 
 VP = 1.8
 LSB = VP / 64
@@ -199,7 +199,7 @@ def test_tran_bench_bits_spell_the_sequence():
         spelled = sum(int(round(pwl_value(build.steps([(c >> bit) & 1 for c in codes], hold, 1), middle))) << bit
                       for bit in range(6))
         assert spelled == code
-    text = build.tran_bench({})
+    text = build.tran_bench({}, SOURCE)
     assert f"tran 0.1n {len(codes) * hold}n 0 {build.TMAX_NS}n" in text
     assert "cload  out    0  1.0p" in text
 

@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from conftest import DESIGN, ROOT, ngspice, printed
+from conftest import DESIGN, ROOT, ngspice, printed, SOURCE
 from sickle_tap import SickleError
 from sickle_tap import design as design_file
 from sickle_tap.cells import switch
@@ -21,7 +21,7 @@ def design():
 
 @pytest.fixture(scope="module")
 def cells(design):
-    return {cell.name: cell for cell in switch.unit_cells(design).values()}
+    return {cell.name: cell for cell in switch.unit_cells(design, SOURCE).values()}
 
 
 SIZE = ("w", "l", "nf")
@@ -95,7 +95,7 @@ def test_drawn_diffusions_match_the_extraction(design):
     # its diffusion areas and perimeters as Magic reads the layout; the
     # schematic's main devices must carry the same on B (FB) and on A.
     fixture = ROOT / "tests" / "fixtures" / "dac6_rc_wires.spice"
-    cells = {cell.name: cell for cell in switch.cells(design)}
+    cells = {cell.name: cell for cell in switch.cells(design, SOURCE)}
     top = (ROOT / "cells" / "dac6.spice").read_text()
     checked = 0
     for segment in range(8):
@@ -196,7 +196,7 @@ def test_more_fingers_widen_the_cell(design):
     top.update(p_w_um=top["p_w_um"] + 4 * finger, p_fingers=top["p_fingers"] + 4)
     pitch = switch.Mos("XMP", "pfet", switch.units(finger), switch.units(top["p_l_um"]), top["p_fingers"]).pitch
     assert width(wider) == width(base) + 4 * pitch
-    body = switch.unit_cells({**design, "switch": wider})["top"].layout
+    body = switch.unit_cells({**design, "switch": wider}, SOURCE)["top"].layout
     assert f"XMP w {finger:g} l 0.35 nf {top['p_fingers']}" in body
 
 
@@ -204,7 +204,7 @@ def test_each_unit_count_in_use_is_one_cell_of_that_many_fingers(design):
     counted = copy.deepcopy(design)
     counted["switch"]["bot"]["per_tap"] = [1, 1, 2, 2, 5, 2, 1, 1]
     counted["switch"]["top"]["per_tap"] = [3, 1, 1, 1, 1, 1, 1, 1]
-    found = {cell.name: cell for cell in switch.cells(counted)}
+    found = {cell.name: cell for cell in switch.cells(counted, SOURCE)}
     assert sorted(found) == ["dac6_sw_bot_x1", "dac6_sw_bot_x2", "dac6_sw_bot_x5", "dac6_sw_fine", "dac6_sw_out",
                              "dac6_sw_top_x1", "dac6_sw_top_x3"]
     unit = design["switch"]["top"]
@@ -221,7 +221,7 @@ def test_fingers_off_the_grid_are_refused(design):
     broken = copy.deepcopy(design)
     broken["switch"]["bot"].update(n_w_um=16.0, n_fingers=3)
     with pytest.raises(SickleError, match="not on the 0.01 um grid"):
-        switch.cells(broken)
+        switch.cells(broken, SOURCE)
 
 
 def test_a_wide_tap_is_split_into_cells_within_the_latch_up_reach(design):

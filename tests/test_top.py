@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from conftest import DESIGN, ROOT
+from conftest import DESIGN, ROOT, SOURCE
 from sickle_tap import SickleError, build, design as design_file, floorplan, size
 from sickle_tap.cells import TOP, cells as registry, switch, top
 from sickle_tap.cells.top import Net, Pin
@@ -45,7 +45,7 @@ UNEQUAL = ([1, 1, 2, 3, 3, 2, 1, 1], [1, 1, 1, 3, 4, 4, 2, 1])
 
 
 def test_ports_and_instances(design):
-    netlist = top.schematic(design)
+    netlist = top.schematic(design, SOURCE)
     assert f".subckt dac6 {' '.join(PORTS)}" in netlist
     found = instances(netlist)
     cells = [words[-1] for words in found.values()]
@@ -59,7 +59,7 @@ def test_ports_and_instances(design):
 
 
 def test_each_segment_closes_its_own_taps(design):
-    found = instances(top.schematic(design))
+    found = instances(top.schematic(design, SOURCE))
     for m in range(8):
         low = "VN" if m == 0 else f"C{m}"
         bottom, upper = switch.parts(design, "bot")[m], switch.parts(design, "top")[m]
@@ -77,7 +77,7 @@ def test_each_segment_closes_its_own_taps(design):
 def test_unequal_counts_give_each_tap_its_own_cell_in_order(design):
     bottom, upper = UNEQUAL
     changed = counted(design, bottom, upper)
-    netlist = top.schematic(changed)
+    netlist = top.schematic(changed, SOURCE)
     assert " m=" not in netlist
     names = [words[0] for words in (line.split() for line in netlist.splitlines()) if words and words[0][:2] in ("XB", "XT")]
     assert names == [name for m in range(8) for name in (f"XB{m}", f"XT{m}")]
@@ -96,7 +96,7 @@ def test_unequal_counts_give_each_tap_its_own_cell_in_order(design):
 def test_a_split_tap_repeats_its_instance(design):
     most = switch.cell_units(design, "top")
     changed = counted(design, [1] * 8, [1, 1, 1, 1, 2 * most + 1, 1, 1, 1])
-    found = instances(top.schematic(changed))
+    found = instances(top.schematic(changed, SOURCE))
     split = [name for name in found if name.startswith("XT4")]
     assert split == ["XT4_0", "XT4_1", "XT4_2"]
     assert sum(int(found[name][-1].rsplit("_x", 1)[1]) for name in split) == 2 * most + 1
@@ -106,8 +106,8 @@ def test_a_split_tap_repeats_its_instance(design):
 
 
 def test_registry_names_the_top_cell_exactly(design):
-    assert [cell.name for cell in registry(design, ["dac6"])] == [TOP]
-    assert TOP not in [cell.name for cell in registry(design, ["dac6_sw"])]
+    assert [cell.name for cell in registry(design, SOURCE, ["dac6"])] == [TOP]
+    assert TOP not in [cell.name for cell in registry(design, SOURCE, ["dac6_sw"])]
 
 # ==================================================================
 # Channel router
@@ -233,7 +233,7 @@ def test_every_generated_device_takes_a_name_of_its_own(design):
     # the fine switch's nfet (5.5 um, 3 fingers) and that of dac6_sw_top_x7
     # (6.5 um, 7 fingers) both hash to DELDWF, and in the one session of
     # the top level the second was drawn into the first
-    cell, = registry(design, ["dac6"])
+    cell, = registry(design, SOURCE, ["dac6"])
     lines = cell.layout.splitlines()
     names = []
     for index, line in enumerate(lines):

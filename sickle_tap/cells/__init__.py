@@ -20,11 +20,12 @@ def _named(prefix, name):
     return name == prefix if prefix == TOP else name.startswith(prefix)
 
 
-def cells(design, only=()):
-    """The DAC6 cells with their schematic netlists and Magic Tcl bodies, all or those named."""
+def cells(design, source, only=()):
+    """The DAC6 cells with their schematic netlists, which name `source` as their origin, and Magic Tcl bodies,
+    all or those named."""
     found = []
     for module, prefixes in MODULES.items():
         if only and not any(_named(prefix, name) for prefix in prefixes for name in only):
             continue
-        found.extend(importlib.import_module(f"{__name__}.{module}").cells(design))
+        found.extend(importlib.import_module(f"{__name__}.{module}").cells(design, source))
     return found

@@ -361,10 +361,10 @@ def geometry(design):
 # Cell
 # ==================================================================
 
-def schematic(design):
+def schematic(design, source):
     order = {"coarse": 0, "fine": 1, "dummy": 2}
     units = sorted(row(design), key=lambda unit: (order[unit.string], unit.column))
-    return render(f"{NAME}.spice.j2", cell=NAME, source=design_file.DEFAULT_PATH, ports=PORTS, units=units)
+    return render(f"{NAME}.spice.j2", cell=NAME, source=source, ports=PORTS, units=units)
 
 
 def layout(design):
@@ -373,6 +373,6 @@ def layout(design):
                   vias=drawn["vias"], labels=drawn["labels"])
 
 
-def cells(design):
+def cells(design, source):
     design_file.check(design)
-    return [Cell(NAME, PORTS, schematic(design), layout(design))]
+    return [Cell(NAME, PORTS, schematic(design, source), layout(design))]

@@ -4,7 +4,7 @@
 from dataclasses import dataclass, field
 
 from .. import SickleError
-from ..design import DEFAULT_PATH, PER_TAP, SWITCHES, units as design_units
+from ..design import PER_TAP, SWITCHES, units as design_units
 from ..templates import render
 from . import Cell
 
@@ -464,22 +464,22 @@ def _size(device):
             "ad": ad, "pd": pd, "as": as_, "ps": ps}
 
 
-def _cell(name, group, rows):
-    schematic = render("dac6_sw.spice.j2", rule=RULE, cell=name, source=DEFAULT_PATH,
+def _cell(name, group, rows, source):
+    schematic = render("dac6_sw.spice.j2", rule=RULE, cell=name, source=source,
                        n=_size(group["XMN"]), p=_size(group["XMP"]),
                        tie_n=_size(group["XTNA"]), tie_p=_size(group["XTPA"]),
                        tie_n_rail=_size(group["XTNS"]), tie_p_rail=_size(group["XTPD"]))
     return Cell(name, PORTS, schematic, render("dac6_sw.tcl.j2", cell=name, drawing=layout(group, rows)))
 
 
-def cells(design):
+def cells(design, source):
     groups = {name: devices(table, name) for name, table in tables(design).items()}
     rows = heights(list(groups.values()))
-    return [_cell(f"dac6_sw_{name}", group, rows) for name, group in groups.items()]
+    return [_cell(f"dac6_sw_{name}", group, rows, source) for name, group in groups.items()]
 
 
-def unit_cells(design):
+def unit_cells(design, source):
     """The unit cell of each switch, on which the characterise step takes its curves."""
     groups = {name: devices(merged(design["switch"][name], 1), name) for name in SWITCHES}
     rows = heights(list(groups.values()))
-    return {name: _cell(f"dac6_sw_{name}", group, rows) for name, group in groups.items()}
+    return {name: _cell(f"dac6_sw_{name}", group, rows, source) for name, group in groups.items()}

@@ -4,7 +4,6 @@
 from dataclasses import dataclass
 
 from .. import SickleError
-from ..design import DEFAULT_PATH
 from ..floorplan import (DECODER_GAP, GRID_NM, GROUP_GAP, INPUT_REACH, PIN_VIA, PITCH, ROW_LEFT, SEARCH_STEP,
                          SEARCH_STEPS, SEGMENTS, SPACE, STRAP, VIA, WIRE, channel_height, row, tap_cells, track_y)
 from ..templates import render
@@ -49,8 +48,8 @@ def switches(design):
     return found
 
 
-def schematic(design):
-    return render(f"{NAME}.spice.j2", rule=RULE, cell=NAME, source=DEFAULT_PATH, ports=PORTS, array_nets=rarray.PORTS,
+def schematic(design, source):
+    return render(f"{NAME}.spice.j2", rule=RULE, cell=NAME, source=source, ports=PORTS, array_nets=rarray.PORTS,
                   coarse_y=[f"CY{m}" for m in range(SEGMENTS)], coarse_yb=[f"CYB{m}" for m in range(SEGMENTS)],
                   fine_y=[f"FY{k}" for k in range(SEGMENTS)], fine_yb=[f"FYB{k}" for k in range(SEGMENTS)],
                   switches=switches(design))
@@ -418,10 +417,10 @@ def layout(design, bodies):
                   labels=[(name, layer, *map(_units, box), index) for name, layer, *box, index in drawn.labels])
 
 
-def cells(design):
+def cells(design, source):
     bodies = []
-    for cell in rarray.cells(design) + switch.cells(design):
+    for cell in rarray.cells(design, source) + switch.cells(design, source):
         bodies.append((cell.name, f"load {cell.name}\n{cell.layout}"))
-    for cell in decoder.cells(design):
+    for cell in decoder.cells(design, source):
         bodies.append((cell.name, cell.layout))
-    return [Cell(NAME, PORTS, schematic(design), layout(design, bodies))]
+    return [Cell(NAME, PORTS, schematic(design, source), layout(design, bodies))]
