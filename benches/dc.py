@@ -9,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import SickleError, linearity, post  # noqa: E402
+from sickle_tap import SickleError, post  # noqa: E402
+from sickle_tap.dac6 import linearity  # noqa: E402
 
 SWEEP = "dc.txt"
 JUDGED = ("inl_lsb", "dnl_lsb", "missing_codes", "idd_ua", "idd_tc_ua")

@@ -11,7 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import SickleError, kit, linearity, spec as spec_file  # noqa: E402
+from sickle_tap import SickleError, kit, spec as spec_file  # noqa: E402
+from sickle_tap.dac6 import linearity  # noqa: E402
 from sickle_tap.runner import BENCH_FAILED, BENCH_INIT, Runner  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_lowres")

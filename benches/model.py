@@ -15,8 +15,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import SickleError, divider, linearity, model, post  # noqa: E402
-from sickle_tap.characterise import HIZ_GMIN  # noqa: E402
+from sickle_tap import SickleError, post  # noqa: E402
+from sickle_tap.dac6 import divider, linearity, model  # noqa: E402
+from sickle_tap.dac6.characterise import HIZ_GMIN  # noqa: E402
 from sickle_tap.runner import BENCH_FAILED, Runner  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))

@@ -10,7 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import SickleError, characterise, design as design_file, kit, linearity, post, predict, wiring  # noqa: E402
+from sickle_tap import SickleError, kit, post  # noqa: E402
+from sickle_tap.dac6 import characterise, design as design_file, linearity, predict, wiring  # noqa: E402
 from sickle_tap.runner import BENCH_FAILED, Runner  # noqa: E402
 from sickle_tap.spec import Corner  # noqa: E402
 

@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import SickleError, linearity  # noqa: E402
+from sickle_tap import SickleError  # noqa: E402
+from sickle_tap.dac6 import linearity  # noqa: E402
 from sickle_tap.runner import BENCH_FAILED, BENCH_INIT, Runner  # noqa: E402
 
 AGREE_V = 1e-6

@@ -9,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import SickleError, post, settling  # noqa: E402
+from sickle_tap import SickleError, post  # noqa: E402
+from sickle_tap.dac6 import settling  # noqa: E402
 
 WAVE = "tran.txt"
 

@@ -13,7 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import SickleError, build, design as design_file, settling  # noqa: E402
+from sickle_tap import SickleError  # noqa: E402
+from sickle_tap.dac6 import build, design as design_file, settling  # noqa: E402
 from sickle_tap.runner import BENCH_FAILED, BENCH_INIT, Runner  # noqa: E402
 
 DIVISOR = 10

@@ -16,7 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import characterise, design as design_file, divider, kit, linearity, predict, spec as spec_file  # noqa: E402,E501
+from sickle_tap import kit, spec as spec_file  # noqa: E402,E501
+from sickle_tap.dac6 import characterise, design as design_file, divider, linearity, predict  # noqa: E402,E501
 from sickle_tap.runner import Runner  # noqa: E402
 
 

@@ -14,7 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import SickleError, datasheet, design as design_file, refine, spec as spec_file  # noqa: E402
+from sickle_tap import SickleError, spec as spec_file  # noqa: E402
+from sickle_tap.dac6 import datasheet, design as design_file, refine  # noqa: E402
 
 SPEC = ROOT / "signoff" / "dac6.limits.toml"
 CONFIG = ROOT / "signoff" / "dac6.toml"

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import design as design_file  # noqa: E402
+from sickle_tap.dac6 import design as design_file  # noqa: E402
 
 ATTEMPTS = [("1", "designs/dac6_10ua/attempt1.toml"), ("2", "designs/dac6_10ua/attempt2.toml"),
             ("3", "designs/dac6_10ua/design.toml")]

@@ -16,7 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import characterise, design as design_file, divider, kit, linearity, predict, size, wiring  # noqa: E402
+from sickle_tap import kit  # noqa: E402
+from sickle_tap.dac6 import characterise, design as design_file, divider, linearity, predict, size, wiring  # noqa: E402
 from sickle_tap import spec as spec_file  # noqa: E402
 
 CURVES = ROOT / "build" / "characterise" / "switches.json"

@@ -22,7 +22,8 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from sickle_tap import SickleError, linearity  # noqa: E402
+from sickle_tap import SickleError  # noqa: E402
+from sickle_tap.dac6 import linearity  # noqa: E402
 from sickle_tap.runner import BENCH_INIT  # noqa: E402
 
 INIT = ("unset ngbehavior", *BENCH_INIT)   # as signoff/dac6.toml asks

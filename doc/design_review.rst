@@ -9,7 +9,7 @@ DAC6 design review table
 1. Sources
 ==========
 
-The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, R13 to R15 while the prediction was built, R16 from a mismatch draw of the dc bench run outside CI, R17 from the DRC and LVS of the resized block, R18 and R19 from its tran bench, R20 to R23 while the refine step was built and run, R24 to R28 while the wire resistance was built and run in CI, and R29 to R31 while the model at every corner was built, each by the run or test that the row names. Findings T1 to T5 come from the review of the revised settling design, "DAC6 plan design review", Section 4, which worked from the sizing step's estimate. Findings W1 to W5 come from the review of the wire-resistance, model and budget revision, "DAC6 plan design review", Section 6. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
+The first nine findings come from the document "DAC6 plan design review", Section 1, which was written before any design work from short ngspice probes on the kit models. Findings S1 and S2 come from the second review of the plan, filed as an issue, in which nothing was simulated. Findings R1 to R6 were found while the central cells were designed, R7 to R9 while the dac6 top level was assembled, R10 to R12 while the settling and leakage rows were measured, R13 to R15 while the prediction was built, R16 from a mismatch draw of the dc bench run outside CI, R17 from the DRC and LVS of the resized block, R18 and R19 from its tran bench, R20 to R23 while the refine step was built and run, R24 to R28 while the wire resistance was built and run in CI, and R29 to R31 while the model at every corner was built, each by the run or test that the row names. Findings T1 to T5 come from the review of the revised settling design, "DAC6 plan design review", Section 4, which worked from the sizing step's estimate. Findings W1 to W5 come from the review of the wire-resistance, model and budget revision, "DAC6 plan design review", Section 6, and B1 to B4 from the review of the BOD comparator plan, Section 7 of the same document. Each row gives the failing case as it was reported, the fix taken in the design or the tool, and the test or run that covers it now. Where that test or run does not exist yet, the row says so and the item stands in signoff/pending.
 
 2. Findings
 ===========
@@ -60,7 +60,7 @@ The findings, their fixes and their coverage are listed in the following table.
      - The optimiser trades a binding row for a stretch row.
      - Maximising the smallest margin over all rows raises Ra until settling fails at ss_cold.
      - medium
-     - The refine step (sickle_tap/refine.py) scores a trial by its smallest margin over the binding rows of the table, each as a share of its limit, to 0.001 of a limit. The stretch rows break ties only between trials that meet every binding row. A trial whose run fails, times out, or leaves a figure missing or unreadable scores minus infinity with its reason, and the search goes on.
+     - The refine step (sickle_tap/dac6/refine.py) scores a trial by its smallest margin over the binding rows of the table, each as a share of its limit, to 0.001 of a limit. The stretch rows break ties only between trials that meet every binding row. A trial whose run fails, times out, or leaves a figure missing or unreadable scores minus infinity with its reason, and the search goes on.
      - tests/test_refine.py: a binding margin against a stretch margin in both orders, unequal smallest margins in both orders, a tie broken by a stretch row only where every binding row is met, a trial with a missing figure that loses to a trial that misses its rows, a garbled line of a dc sweep that fails its trial, and a failed run that scores minus infinity while the search runs on. The full refine of "DAC6 refine", Section 2.
    * - 7
      - The worst switch-to-string crossing was not a corner.
@@ -91,7 +91,7 @@ The findings, their fixes and their coverage are listed in the following table.
      - 19.5 uA from VP and 0.9 uA from VDD at ff_hot print 24.4 uA by the card, where the block draws 25.3 uA.
      - medium
      - The dc bench will print idd_ua = I(VP) + I(VDD) and idd_tc_ua = I(VP) / card factor + I(VDD) for each code, and take the largest. Sizing already keeps the leakage allowance outside the card factor.
-     - benches/dc.py through sickle_tap/linearity.py, with tests/test_linearity.py (19.5 uA from VP and 0.9 uA from VDD give 20.4 uA and 19.5 / 0.795 + 0.9 = 25.275 uA; worst code picked in both orders). The idd and idd_tc rows are measured on the extracted block (run R-DC).
+     - benches/dc.py through sickle_tap/dac6/linearity.py, with tests/test_linearity.py (19.5 uA from VP and 0.9 uA from VDD give 20.4 uA and 19.5 / 0.795 + 0.9 = 25.275 uA; worst code picked in both orders). The idd and idd_tc rows are measured on the extracted block (run R-DC).
    * - R1
      - The off-state body ties forward-bias into the wells they tie.
      - XTNS (VSS) and XTPD (VDD) drawn inside the switched p-well and n-well: with the switch on and A above 0.6 V, 23.6 uA at tt and 89.2 uA at ff_hot enter A without reaching B (switch bench, commit bbe33b8).
@@ -186,7 +186,7 @@ The findings, their fixes and their coverage are listed in the following table.
      - The dc bench printed figures from false solutions.
      - A draw of 300 mismatch samples with seed 20261225 on the extracted block of commit 0d0023d ("DAC6 plan design review", Section 5, and the issue that asked for this repair): at tt, samples 612250111 and 612250268 each solved one code at about -1.9 V on OUT with 157 mA flowing into VP, source stepping gave the same false solution, and the post script printed INL of 105.1 LSB and 81.1 LSB. At ss_cold 48 of 300 samples did the same at codes 37 to 48, and 18 more were voided by overflow errors in the xhigh_po body expression after source stepping failed.
      - high
-     - op steps gmin down by 3 at a time instead of 10, which left a false code in 6 of 200 samples at the cold corners against 78 and no overflow inside op. A false code is solved again by a tran from the op of the last code that op solved, which ramps the code to the false one through bit levels that move linearly between whole codes and holds it until it has settled, and then by source stepping ("DAC6 top level", Section 3). The sweep reader of sickle_tap/linearity.py refuses a table in which any code lies more than 50 mV outside VN to VP, draws more than 1 mA from VP or VDD, or sends current back into VP. It names each such code with its figures, and neither the dc nor the predict bench prints a figure from it.
+     - op steps gmin down by 3 at a time instead of 10, which left a false code in 6 of 200 samples at the cold corners against 78 and no overflow inside op. A false code is solved again by a tran from the op of the last code that op solved, which ramps the code to the false one through bit levels that move linearly between whole codes and holds it until it has settled, and then by source stepping ("DAC6 top level", Section 3). The sweep reader of sickle_tap/dac6/linearity.py refuses a table in which any code lies more than 50 mV outside VN to VP, draws more than 1 mA from VP or VDD, or sends current back into VP. It names each such code with its figures, and neither the dc nor the predict bench prints a figure from it.
      - tests/test_linearity.py (the committed false sweep of sample 612250111, tests/cases/dc_false_tt_612250111.txt, is refused by the reader, the dc post script and `sickle-tap linearity`; one case just inside and one just past each bound, on both rails and both supplies), tests/test_predict.py (the predict bench refuses the same sweep), tests/test_dc_bench.py (each retry of the deck on an ideal stand-in block writes its own solution), and the repeated draw of "DAC6 top level", Section 4. In that draw (commit 6f52457, 300 samples at tt and 100 at each other corner) six samples at the cold corners needed the ramp, none needed source stepping, and none was refused.
    * - R17
      - Two generated devices of different sizes shared one cell in the top level's layout.
@@ -240,7 +240,7 @@ The findings, their fixes and their coverage are listed in the following table.
      - Magic's extraction reads the xhigh_po head at 1.6 times its contacts by cut count.
      - The head of a 5.73 um unit, from the met1 over it to the body's terminal, read 2.62 ohm in a resistance extraction of the array by Magic, and that of a 1.41 um unit 10.58 ohm, where the licon slots and mcons of the kit's technology file give about 1.6 ohm at 5.73 um.
      - low
-     - The floor plan holds the head at the measured 15.0 ohm um over its width (sickle_tap/wiring.py), and computes every other piece from the technology file's sheet and contact resistances. The VP strap then reads 3.76 ohm against Magic's 3.76 ohm.
+     - The floor plan holds the head at the measured 15.0 ohm um over its width (sickle_tap/dac6/wiring.py), and computes every other piece from the technology file's sheet and contact resistances. The VP strap then reads 3.76 ohm against Magic's 3.76 ohm.
      - tests/test_wiring.py (VP, VN and FB of every segment against the RC extraction within 20 %; the VP strap by hand).
    * - R26
      - A dense solve of the wiring networks took 0.23 s a call on a loaded machine.
@@ -264,7 +264,7 @@ The findings, their fixes and their coverage are listed in the following table.
      - The switch cells' schematics drew no diffusion, so their off currents lacked the junctions.
      - The kit's transistor cards default ad, as, pd and ps to 0. With OUT at 0 V and X at 0 V at tt and 85 C, at ngspice's gmin of 1e-15 S and under ngbehavior hsa as the characterise step runs, the output switch's schematic drew 1.32 pA from OUT where the extracted block draws 2.06 pA, and with X at 1.77 V and OUT at 1.8 V, 0.16 pA against 1.77 pA.
      - medium
-     - The switch generator writes each device's diffusion area and perimeter on either side as Magic extracts them (sickle_tap/cells/switch.py): the even contact columns are A and the odd ones B, and a diffusion between two gates counts whole on its side. The same points then read 1.96 pA and 1.77 pA. netgen's setup for the kit drops these properties, so LVS is unchanged. The prediction's off currents and the characterise step's curves now carry the junctions.
+     - The switch generator writes each device's diffusion area and perimeter on either side as Magic extracts them (sickle_tap/dac6/cells/switch.py): the even contact columns are A and the odd ones B, and a diffusion between two gates counts whole on its side. The same points then read 1.96 pA and 1.77 pA. netgen's setup for the kit drops these properties, so LVS is unchanged. The prediction's off currents and the characterise step's curves now carry the junctions.
      - tests/test_switch.py (each bottom switch's areas and perimeters on FB and on its tap equal those of the RC extraction fixture of commit 4b7c611).
    * - R30
      - Without HSPICE compatibility a schematic device of several fingers leaks about five times too little.
@@ -288,7 +288,7 @@ The findings, their fixes and their coverage are listed in the following table.
      - The estimate left out the junctions of widened bottom and top switches.
      - The eight top switches of the first block held 874 fF on FT and the bottom ones 269 fF on FB. With uniform widening no design of K = 8 to 15 reached the 80 % share.
      - high
-     - Each bottom and top switch is a whole number of unit cells sized for its own tap at the worst corner, and the estimate carries every segment's junction at its tap and on FB and FT (sickle_tap/size.py, junctions). The committed design has 19 bottom and 27 top units against 32 and 64 unit widths before.
+     - Each bottom and top switch is a whole number of unit cells sized for its own tap at the worst corner, and the estimate carries every segment's junction at its tap and on FB and FT (sickle_tap/dac6/size.py, junctions). The committed design has 19 bottom and 27 top units against 32 and 64 unit widths before.
      - The settling and settling_tc rows at every corner on the extracted block (run R-TRAN), tests/test_size_settling.py (only the narrow fine string settles under a limit between the two estimates), and the estimate beside the bench in "DAC6 settling and output leakage", Section 3.
    * - T3
      - The freed array area could not pay for wider switches.
@@ -318,13 +318,13 @@ The findings, their fixes and their coverage are listed in the following table.
      - The wire-resistance reading blamed the straps for what the fine branch's wiring does.
      - The codes at coarse taps move linearly (53 ohm at VP, 17.5 ohm at VN), while each segment droops a further 0.0028 LSB a step from 251 ohm to 326 ohm of uncompensated wiring in FB, FT and the coarse tap wires.
      - high
-     - VP and VN reach the ends of the coarse string through met2 straps of 3.76 ohm and 3.97 ohm in the RC extraction (53 ohm and 17.5 ohm before). The floor plan draws every net of the string path as a network of known pieces (sickle_tap/wiring.py), and its wiring is taken out of r7, r0 to r6 and Rx (R24) and counted in the K bound, which moves from 7.53 to 7.65 against the design's K of 8.5, so no resize was needed. The prediction carries the drawn wiring where the netlist holds wire resistors. signoff/dac6_rc.toml holds the dc rows of the locked dac6_rc.limits.toml and a prediction row on the RC extraction at the four corners.
+     - VP and VN reach the ends of the coarse string through met2 straps of 3.76 ohm and 3.97 ohm in the RC extraction (53 ohm and 17.5 ohm before). The floor plan draws every net of the string path as a network of known pieces (sickle_tap/dac6/wiring.py), and its wiring is taken out of r7, r0 to r6 and Rx (R24) and counted in the K bound, which moves from 7.53 to 7.65 against the design's K of 8.5, so no resize was needed. The prediction carries the drawn wiring where the netlist holds wire resistors. signoff/dac6_rc.toml holds the dc rows of the locked dac6_rc.limits.toml and a prediction row on the RC extraction at the four corners.
      - tests/test_wiring.py (the floor plan's VP, VN and FB of every segment within 20 % of the RC extraction); `signoff run signoff/dac6_rc.toml` in CI, where the prediction agrees with the sweep within 0.009 LSB to 0.017 LSB ("DAC6 top level", Section 6).
    * - W3
      - No off-current grid exists for the model's high-impedance current at 85 C at three of four processes.
      - At 85 C the block draws 216 pA at tt, 69 pA at ss and 713 pA at ff, and no grid of another temperature or process comes within a factor of 2. The bench compares magnitudes apart, so a model of the wrong sign passes.
      - medium
-     - The characterise step records the output switch's two-sided grid at 85 C and 125 C at every process, at ngspice's gmin of 1e-15 S (R31), and the two-sided grid of every switch at each corner. `sickle-tap model` writes a table for each corner of the specification, chosen by the parameter corner, with the output switch's current from OUT on a 10 by 10 grid over V(X) and V(OUT) at both temperatures, taken from the prediction's own off switch (sickle_tap/predict.py). The model bench runs at every corner, and a second bench, model_hiz, compares the currents into OUT of block and model with their signs, point by point, at 85 C. Review rows R29 and R31 were needed before the ratio held.
+     - The characterise step records the output switch's two-sided grid at 85 C and 125 C at every process, at ngspice's gmin of 1e-15 S (R31), and the two-sided grid of every switch at each corner. `sickle-tap model` writes a table for each corner of the specification, chosen by the parameter corner, with the output switch's current from OUT on a 10 by 10 grid over V(X) and V(OUT) at both temperatures, taken from the prediction's own off switch (sickle_tap/dac6/predict.py). The model bench runs at every corner, and a second bench, model_hiz, compares the currents into OUT of block and model with their signs, point by point, at 85 C. Review rows R29 and R31 were needed before the ratio held.
      - The project rows model_hiz_low and model_hiz_high (signed ratio 0.5 to 2 at 85 C at every corner's process), model_corners (the transfer at ss_cold, ff_hot and ss_cold_lowres) and model_rout (the output resistance at codes 0, the table's peak and 63 against a current step into the extracted block, within 10 %); the fault off_current_model; tests/test_model.py (a model current of the wrong sign at one point fails; the ratios just inside and past 0.5 and 2; a model file missing a code or a corner fails at build; the compiled current at 105 C against the template's rule worked from the grids).
    * - W4
      - The trim bench runs the block below the supply range, where DNL misses its row.
@@ -338,6 +338,30 @@ The findings, their fixes and their coverage are listed in the following table.
      - medium
      - The test runs a dc-only objective at tt with one worker, 3 trials twice, on the schematic; the rule that a full trial runs every corner with both decks is a unit test of the corner list.
      - tests/test_refine.py (three trials give the same best trial twice; a trial runs the dc and tran decks at every corner of the table). Its measured time is in doc/ci_budget.md.
+   * - B1
+     - The BOD stage did not fit the CI budget, and the saving it relied on was already spent.
+     - The CI run of commit 664c9a5 took 53.7 min on 2 cores and left 6.3 min, against a first BOD estimate of 10 min with slow tran ramps on the extracted DAC6. The only cheaper dc deck measured saved 5 % at ss_cold and ff_hot and was withdrawn (W1).
+     - high
+     - Thresholds by dc sweeps, tran only for the step and the release ramp. The BOD stage enters CI only with its measured time on 2 cores, and a cheaper dc deck is landed first.
+     - Not covered yet: the BOD is not built, and signoff/pending holds bod:comparator. The dc deck's benchmark is "CI time budget", Section 4.
+   * - B2
+     - The comparator's bias resistor was judged without its temperature coefficient.
+     - In signoff's runs a 0.35 um x 600 um xhigh_po unit reads 737.4 kohm at -40 C, 27 C and 125 C alike. A probe comparator drew 1.57 uA as simulated and 1.95 uA by the card at ff_hot.
+     - high
+     - The sizing step sizes the resistor with the card's factor, and the rows cmp_idd_tc and response_tc of the BOD table hold the figures with it.
+     - Not covered yet: the rows of signoff/bod.limits.toml are not run, and signoff/pending holds bod:comparator.
+   * - B3
+     - The hysteresis rows were held only at the nominal reference, and at its ends the rising trip could pass 1.62 V.
+     - At VREF = 1.14 V (code 47) half a trim step, 8 mV of offset and 30 mV of input hysteresis put the rising trip at 1.622 V. At 1.26 V (code 52) 12 mV at the input is 14.8 mV at the supply.
+     - medium
+     - Input band of 13 mV to 27 mV at both ends of the reference range, and the trip bench at 1.14 V, 1.2 V and 1.26 V with supply band 15 mV to 38 mV (BOD table).
+     - Not covered yet: the rows cmp_hys_low, cmp_hys_high, trip_hys_low and trip_hys_high are not run, and signoff/pending holds bod:comparator.
+   * - B4
+     - The release window measured the ramp's delay, so a comparator that met the response row failed release.
+     - On a ramp of 8.1 mV/us at ss_cold a comparator with an 872 ns step response left OK high until VDD was 21 mV under V_fall, and ok_ratio read 1.0.
+     - medium
+     - The falling window opens at V_fall - 20 mV - S x 2000 ns, with V_fall from a dc sweep in the same run, and the sizing step estimates the delay on a ramp.
+     - Not covered yet: the release bench and its test of the window with a comparator at the response limit do not exist, and signoff/pending holds bod:comparator.
 
 3. Run R-DC
 ===========

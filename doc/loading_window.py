@@ -14,7 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import SickleError, characterise, design as design_file, divider, kit, settling, size, spec as spec_file  # noqa: E402,E501
+from sickle_tap import SickleError, kit, spec as spec_file  # noqa: E402,E501
+from sickle_tap.dac6 import characterise, design as design_file, divider, settling, size  # noqa: E402,E501
 
 KS = (7, 11, 15, 23, 31, 40, 60)
 CORNERS = ("tt", "ss_cold_lowres")

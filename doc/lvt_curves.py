@@ -14,7 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import characterise, design as design_file, spec as spec_file  # noqa: E402
+from sickle_tap import spec as spec_file  # noqa: E402
+from sickle_tap.dac6 import characterise, design as design_file  # noqa: E402
 
 MAIN_NFET = re.compile(r"^(XMN .*?)sky130_fd_pr__nfet_01v8 (w=\S+) l=\S+", re.M)
 

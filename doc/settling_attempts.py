@@ -18,7 +18,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sickle_tap import characterise, design as design_file, divider, kit, size, spec as spec_file  # noqa: E402
+from sickle_tap import kit, spec as spec_file  # noqa: E402
+from sickle_tap.dac6 import characterise, design as design_file, divider, size  # noqa: E402
 
 
 def variants(design, resistor):

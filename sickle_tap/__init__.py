@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-TEMPLATES = Path(__file__).resolve().parent / "templates"
+PACKAGE = Path(__file__).resolve().parent
+ROOT = PACKAGE.parent
 
 
 class SickleError(Exception):

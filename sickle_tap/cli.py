@@ -5,60 +5,61 @@ import argparse
 import sys
 
 from . import SickleError
-from .design import DEFAULT_PATH as DESIGN
+from .dac6.design import DEFAULT_PATH as DESIGN
 
 SPEC = "signoff/dac6.limits.toml"
 
 
 def _size(args):
-    from . import size
+    from .dac6 import size
     leak = None if args.leak_allowance_ua is None else args.leak_allowance_ua * 1e-6
     size.main(args.spec, args.design, args.switches, args.stretch, args.output,
               {"coarse_width": args.coarse_width, "k_lowest": args.k_from, "leak_allowance": leak})
 
 
 def _estimate(args):
-    from . import size
+    from .dac6 import size
     size.estimate_main(args.spec, args.design, args.switches)
 
 
 def _refine(args):
-    from . import refine
+    from .dac6 import refine
     refine.main(args.spec, args.design, args.switches, args.trials, args.seed, args.workers, args.folder)
 
 
 def _compensate(args):
-    from . import size
+    from .dac6 import size
     size.compensate_main(args.design)
 
 
 def _thesis(args):
-    from . import thesis
+    from .dac6 import thesis
     print(thesis.report())
 
 
 def _build(args):
-    from . import build
+    from .dac6 import build
     build.build(args.design, args.cells, args.build, args.workers, args.cell, args.benches)
 
 
 def _model(args):
-    from . import model
+    from .dac6 import model
     model.main(args.spec, args.design, args.switches, args.output)
 
 
 def _datasheet(args):
-    from . import datasheet
+    from .dac6 import datasheet
     datasheet.main(args.folder, args.label, args.pictures, layout=args.layout, rc=args.rc, rc_label=args.rc_label)
 
 
 def _characterise(args):
-    from . import characterise
+    from .dac6 import characterise
     characterise.main(args.spec, args.design, args.output, args.workers)
 
 
 def _linearity(args):
-    from . import kit, linearity, spec as spec_file
+    from . import kit, spec as spec_file
+    from .dac6 import linearity
     spec = spec_file.load(args.spec)
     corner = spec.corner(args.corner)
     limits = {}

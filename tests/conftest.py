@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sickle_tap import characterise, design as design_file, spec as spec_file
+from sickle_tap import spec as spec_file
+from sickle_tap.dac6 import characterise, design as design_file
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

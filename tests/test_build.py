@@ -7,8 +7,9 @@ import tomllib
 import pytest
 
 from conftest import DESIGN, ROOT, ngspice, printed, SOURCE
-from sickle_tap import build, design as design_file, kit
-from sickle_tap.cells import cells as registry
+from sickle_tap import kit
+from sickle_tap.dac6 import build, design as design_file
+from sickle_tap.dac6.cells import cells as registry
 
 
 def shapes(folder, cell):

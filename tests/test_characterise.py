@@ -7,8 +7,9 @@ import re
 import pytest
 
 from conftest import CASES, DESIGN, ngspice, printed
-from sickle_tap import SickleError, characterise
-from sickle_tap import design as design_file
+from sickle_tap import SickleError
+from sickle_tap.dac6 import characterise
+from sickle_tap.dac6 import design as design_file
 from sickle_tap.runner import Runner
 from sickle_tap.spec import Corner
 

@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------
 import pytest
 
-from sickle_tap import SickleError, datasheet
+from sickle_tap import SickleError
+from sickle_tap.dac6 import datasheet
 
 from conftest import ROOT
 import test_linearity

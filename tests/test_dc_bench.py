@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from sickle_tap import linearity
+from sickle_tap.dac6 import linearity
 
 from conftest import CASES, ROOT, ngspice
 

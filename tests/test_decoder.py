@@ -8,8 +8,9 @@ import re
 import numpy as np
 import pytest
 
-from sickle_tap import SickleError, design as design_file
-from sickle_tap.cells import decoder
+from sickle_tap import SickleError
+from sickle_tap.dac6 import design as design_file
+from sickle_tap.dac6.cells import decoder
 
 from conftest import DESIGN, ngspice, SOURCE
 

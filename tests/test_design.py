@@ -6,7 +6,8 @@ import tomllib
 
 import pytest
 
-from sickle_tap import SickleError, design as design_file
+from sickle_tap import SickleError
+from sickle_tap.dac6 import design as design_file
 
 from conftest import CASES, DESIGN
 

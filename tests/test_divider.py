@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from sickle_tap import SickleError, divider
+from sickle_tap import SickleError
+from sickle_tap.dac6 import divider
 
 from conftest import ngspice, printed
 

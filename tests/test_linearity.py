@@ -8,7 +8,8 @@ import sys
 import numpy as np
 import pytest
 
-from sickle_tap import SickleError, cli, kit, linearity
+from sickle_tap import SickleError, cli, kit
+from sickle_tap.dac6 import linearity
 
 from conftest import ROOT, SPEC
 

@@ -8,8 +8,9 @@ import tomllib
 import numpy as np
 import pytest
 
-from sickle_tap import SickleError, build, characterise, design as design_file, kit, model, predict, size, \
-    spec as spec_file
+from sickle_tap import SickleError, kit
+from sickle_tap import spec as spec_file
+from sickle_tap.dac6 import build, characterise, design as design_file, model, predict, size
 from sickle_tap.runner import Runner
 
 from conftest import DESIGN, ROOT

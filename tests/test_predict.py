@@ -8,7 +8,8 @@ import sys
 import numpy as np
 import pytest
 
-from sickle_tap import SickleError, linearity, predict
+from sickle_tap import SickleError
+from sickle_tap.dac6 import linearity, predict
 
 from conftest import ROOT
 from test_linearity import FALSE_SWEEP, LSB, bench_output, columns, write
@@ -200,7 +201,8 @@ def test_dc_deck_for_the_bench_drops_title_and_supply():
 
 
 def test_figures_of_a_matching_sweep(tmp_path, spec):
-    from sickle_tap import design as design_file, kit
+    from sickle_tap import kit
+    from sickle_tap.dac6 import design as design_file
     from conftest import DESIGN
     design = design_file.load(DESIGN)
     counts = [1, 2, 3, 4, 4, 3, 2, 1]

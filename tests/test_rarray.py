@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from sickle_tap import SickleError, design as design_file
-from sickle_tap.cells import rarray
+from sickle_tap import SickleError
+from sickle_tap.dac6 import design as design_file
+from sickle_tap.dac6.cells import rarray
 
 from conftest import DESIGN, ngspice, printed, SOURCE
 

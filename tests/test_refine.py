@@ -8,7 +8,8 @@ import shutil
 import pytest
 
 from conftest import CASES, SPEC
-from sickle_tap import SickleError, characterise, design as design_file, divider, refine, size, spec as spec_file
+from sickle_tap import SickleError, spec as spec_file
+from sickle_tap.dac6 import characterise, design as design_file, divider, refine, size
 from sickle_tap.runner import Run, RunFailed
 from sickle_tap.spec import Row
 

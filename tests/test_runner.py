@@ -9,7 +9,8 @@ import re
 import pytest
 
 from conftest import CASES, SPEC
-from sickle_tap import SickleError, characterise, design as design_file, spec as spec_file
+from sickle_tap import SickleError, spec as spec_file
+from sickle_tap.dac6 import characterise, design as design_file
 from sickle_tap.runner import RunFailed, Runner
 
 QUIET = "* quiet\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nwrdata out.txt v(a)\n.endc\n.end\n"

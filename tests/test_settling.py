@@ -9,7 +9,8 @@ import sys
 import numpy as np
 import pytest
 
-from sickle_tap import SickleError, build, settling
+from sickle_tap import SickleError
+from sickle_tap.dac6 import build, settling
 
 from conftest import ROOT, SOURCE
 

@@ -8,7 +8,8 @@ import math
 
 import pytest
 
-from sickle_tap import SickleError, characterise, design as design_file, kit, predict, size, wiring
+from sickle_tap import SickleError, kit
+from sickle_tap.dac6 import characterise, design as design_file, predict, size, wiring
 
 from conftest import DESIGN, fake_curves
 

@@ -9,7 +9,8 @@ import tomllib
 
 import pytest
 
-from sickle_tap import SickleError, design as design_file, divider, kit, settling, size
+from sickle_tap import SickleError, kit
+from sickle_tap.dac6 import design as design_file, divider, settling, size
 
 from conftest import DESIGN, ROOT, fake_curves
 

@@ -8,8 +8,8 @@ import pytest
 
 from conftest import DESIGN, ROOT, ngspice, printed, SOURCE
 from sickle_tap import SickleError
-from sickle_tap import design as design_file
-from sickle_tap.cells import switch
+from sickle_tap.dac6 import design as design_file
+from sickle_tap.dac6.cells import switch
 
 PORTS = ("A", "B", "EN", "ENB", "VDD", "VSS")
 

@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------
 import pytest
 
-from sickle_tap import cli, thesis
+from sickle_tap import cli
+from sickle_tap.dac6 import thesis
 
 
 def test_printed_form_by_hand():

@@ -9,9 +9,10 @@ import sys
 import pytest
 
 from conftest import DESIGN, ROOT, SOURCE
-from sickle_tap import SickleError, build, design as design_file, floorplan, size
-from sickle_tap.cells import TOP, cells as registry, switch, top
-from sickle_tap.cells.top import Net, Pin
+from sickle_tap import SickleError
+from sickle_tap.dac6 import build, design as design_file, floorplan, size
+from sickle_tap.dac6.cells import TOP, cells as registry, switch, top
+from sickle_tap.dac6.cells.top import Net, Pin
 
 PORTS = ["VP", "VN", "VDD", "VSS", "D5", "D4", "D3", "D2", "D1", "D0", "HIZ_N", "OUT"]
 
@@ -222,7 +223,7 @@ def test_row_length_is_the_drawn_row(design):
 
 
 def test_writers_and_sizing_leave_the_command_out():
-    code = "import sys, sickle_tap.cells.top, sickle_tap.size, sickle_tap.build; print('sickle_tap.cli' in sys.modules)"
+    code = "import sys, sickle_tap.dac6.cells.top, sickle_tap.dac6.size, sickle_tap.dac6.build; print('sickle_tap.cli' in sys.modules)"
     result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "False"

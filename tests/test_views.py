@@ -6,8 +6,9 @@ import subprocess
 
 import pytest
 
-from sickle_tap import SickleError, build, kit, symbol
-from sickle_tap.cells import top
+from sickle_tap import SickleError, kit
+from sickle_tap.dac6 import build, symbol
+from sickle_tap.dac6.cells import top
 
 from conftest import ROOT
 

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sickle_tap import SickleError, design as design_file, divider, size, wiring
+from sickle_tap import SickleError
+from sickle_tap.dac6 import design as design_file, divider, size, wiring
 from sickle_tap.kit import pdk_path
 
 from conftest import DESIGN

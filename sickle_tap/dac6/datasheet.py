@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import SickleError, divider, linearity, model, settling, spec as spec_file
+from .. import SickleError, spec as spec_file
+from . import divider, linearity, model, settling
 from .cells import top
 
 OUTPUT = "doc/dac6_datasheet.md"

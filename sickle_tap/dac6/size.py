@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import SickleError, design as design_file, divider, floorplan, kit, settling, spec as spec_file
+from .. import SickleError, kit, spec as spec_file
+from . import design as design_file, divider, floorplan, settling
 
 # ==================================================================
 # Sizing rules

@@ -5,7 +5,8 @@ import math
 
 import numpy as np
 
-from . import SickleError, design as design_file, divider, linearity
+from .. import SickleError
+from . import design as design_file, divider, linearity
 
 LIMIT_LSB = 0.1
 OFF_PASSES = 3

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import SickleError
+from .. import SickleError
 
 CODES = 64
 MISSING_LSB = 0.1              # a step below this is a missing code

@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from .. import SickleError
+from ... import SickleError
 from .. import design as design_file
-from ..templates import render
+from ...templates import render
 from . import Cell
 
 NAME = "dac6_rarray"
@@ -364,12 +364,12 @@ def geometry(design):
 def schematic(design, source):
     order = {"coarse": 0, "fine": 1, "dummy": 2}
     units = sorted(row(design), key=lambda unit: (order[unit.string], unit.column))
-    return render(f"{NAME}.spice.j2", cell=NAME, source=source, ports=PORTS, units=units)
+    return render(f"dac6/{NAME}.spice.j2", cell=NAME, source=source, ports=PORTS, units=units)
 
 
 def layout(design):
     drawn = geometry(design)
-    return render(f"{NAME}.tcl.j2", cell=NAME, grid=GRID_UM, devices=drawn["devices"], shapes=drawn["shapes"],
+    return render(f"dac6/{NAME}.tcl.j2", cell=NAME, grid=GRID_UM, devices=drawn["devices"], shapes=drawn["shapes"],
                   vias=drawn["vias"], labels=drawn["labels"])
 
 

@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from .. import SickleError
-from ..templates import render
+from ... import SickleError
+from ...templates import render
 from . import Cell
 
 NAME = "dac6_dec8"
@@ -373,18 +373,18 @@ def schematic(design, source):
     logic = design["logic"]
     codes = [{"code": code, "inputs": [f"A{bit}" if code >> bit & 1 else f"A{bit}B" for bit in range(BITS)]}
              for code in range(CODES)]
-    return render(f"{NAME}.spice.j2", cell=NAME, source=source, ports=PORTS, bits=BITS, codes=codes,
+    return render(f"dac6/{NAME}.spice.j2", cell=NAME, source=source, ports=PORTS, bits=BITS, codes=codes,
                   n_w=logic["n_w_um"], n_l=logic["n_l_um"], p_w=logic["p_w_um"], p_l=logic["p_l_um"])
 
 
 def cells(design, source):
     plan, subcells, top, pins = layout(design)
     ports = {name: index + 1 for index, name in enumerate(PORTS)}
-    tcl = render(f"{NAME}.tcl.j2", subcells=[_units(cell) for cell in subcells], top=_units(top), ports=ports)
+    tcl = render(f"dac6/{NAME}.tcl.j2", subcells=[_units(cell) for cell in subcells], top=_units(top), ports=ports)
     _, drv, _, _ = driver(design)
     logic = design["logic"]
-    drv_tcl = render(f"{NAME}.tcl.j2", subcells=[], top=_units(drv),
+    drv_tcl = render(f"dac6/{NAME}.tcl.j2", subcells=[], top=_units(drv),
                      ports={name: index + 1 for index, name in enumerate(DRIVER_PORTS)})
-    drv_spice = render(f"{DRIVER}.spice.j2", cell=DRIVER, source=source, ports=DRIVER_PORTS,
+    drv_spice = render(f"dac6/{DRIVER}.spice.j2", cell=DRIVER, source=source, ports=DRIVER_PORTS,
                        n_w=logic["n_w_um"], n_l=logic["n_l_um"], p_w=logic["p_w_um"], p_l=logic["p_l_um"])
     return [Cell(NAME, PORTS, schematic(design, source), tcl), Cell(DRIVER, DRIVER_PORTS, drv_spice, drv_tcl)]

@@ -7,10 +7,11 @@ import math
 import re
 from pathlib import Path
 
-from . import SickleError, design as design_file, kit, spec as spec_file
-from .runner import Runner
-from .spec import Corner
-from .templates import render
+from .. import SickleError, kit, spec as spec_file
+from . import design as design_file
+from ..runner import Runner
+from ..spec import Corner
+from ..templates import render
 
 SWITCHES = design_file.SWITCHES
 STEP_V = 0.01                   # the sizing grid; the signoff bench keeps 0.1 V
@@ -117,7 +118,7 @@ def on_resistance(corner, netlists, runner):
     points = taps(corner.vdd)
     name = f"ron_{corner.name}"
     data = f"{name}.txt"
-    deck = render("characterise_ron.sp.j2", title=f"on-resistance of the switches at {corner.name}",
+    deck = render("dac6/characterise_ron.sp.j2", title=f"on-resistance of the switches at {corner.name}",
                   models=models(corner), temp=corner.temp, vdd=corner.vdd, netlists=list(netlists.values()),
                   switches=list(netlists), step=STEP_V, drop=DROP_V, points=len(points), data=data)
     folder = runner.run(deck, name, [data]).folder
@@ -145,7 +146,7 @@ def off_current(corner, netlists, runner, temps=OFF_TEMPS):
     points = taps(corner.vdd)
     name = f"off_{corner.name}"
     data = [f"{name}_{temp}.txt" for temp in temps]
-    deck = render("characterise_off.sp.j2", title=f"off current of the switches at {corner.name}",
+    deck = render("dac6/characterise_off.sp.j2", title=f"off current of the switches at {corner.name}",
                   models=models(corner), temps=list(temps), vdd=corner.vdd, netlists=list(netlists.values()),
                   switches=list(netlists), step=STEP_V, points=len(points), data=data)
     folder = runner.run(deck, name, data).folder
@@ -178,7 +179,7 @@ def leak_grids(corner, netlists, runner, temps, gmin=None):
     points = [round(step * index, 9) for index in range(LEAK_POINTS)]
     name = f"leak_{corner.name}"
     data = [f"{name}_{temp}.txt" for temp in temps]
-    deck = render("characterise_leak.sp.j2", title=f"off current of the switches over both sides at {corner.name}",
+    deck = render("dac6/characterise_leak.sp.j2", title=f"off current of the switches over both sides at {corner.name}",
                   models=models(corner), temps=list(temps), vdd=corner.vdd, netlists=list(netlists.values()),
                   switches=list(netlists), step=f"{step:.9g}", data=data, gmin=gmin)
     folder = runner.run(deck, name, data).folder

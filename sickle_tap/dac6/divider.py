@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------
 import numpy as np
 
-from . import SickleError, linearity
+from .. import SickleError
+from . import linearity
 
 CODES = 64
 SEGMENTS = 8

@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from .. import SickleError
+from ... import SickleError
 from ..design import PER_TAP, SWITCHES, units as design_units
-from ..templates import render
+from ...templates import render
 from . import Cell
 
 PORTS = ("A", "B", "EN", "ENB", "VDD", "VSS")
@@ -465,11 +465,11 @@ def _size(device):
 
 
 def _cell(name, group, rows, source):
-    schematic = render("dac6_sw.spice.j2", rule=RULE, cell=name, source=source,
+    schematic = render("dac6/dac6_sw.spice.j2", rule=RULE, cell=name, source=source,
                        n=_size(group["XMN"]), p=_size(group["XMP"]),
                        tie_n=_size(group["XTNA"]), tie_p=_size(group["XTPA"]),
                        tie_n_rail=_size(group["XTNS"]), tie_p_rail=_size(group["XTPD"]))
-    return Cell(name, PORTS, schematic, render("dac6_sw.tcl.j2", cell=name, drawing=layout(group, rows)))
+    return Cell(name, PORTS, schematic, render("dac6/dac6_sw.tcl.j2", cell=name, drawing=layout(group, rows)))
 
 
 def cells(design, source):

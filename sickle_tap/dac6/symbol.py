@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------
 from pathlib import Path
 
-from . import SickleError
+from .. import SickleError
 from .cells import top
-from .templates import render
+from ..templates import render
 
 PITCH = 20
 STUB = 20
@@ -51,7 +51,7 @@ def pins(ports=top.PORTS, directions=top.DIRECTIONS):
 
 def text():
     found, half_height = pins()
-    return render("dac6.sym.j2", cell=top.NAME, pins=found, half_width=HALF_WIDTH, half_height=half_height,
+    return render("dac6/dac6.sym.j2", cell=top.NAME, pins=found, half_width=HALF_WIDTH, half_height=half_height,
                   box=PIN_BOX)
 
 

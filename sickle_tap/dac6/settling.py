@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import SickleError, linearity
+from .. import SickleError
+from . import linearity
 
 CODES = 64
 BAND_LSB = 0.5                 # the settling band, each side of the final value

@@ -3,10 +3,10 @@
 # ------------------------------------------------------------------
 from dataclasses import dataclass
 
-from .. import SickleError
+from ... import SickleError
 from ..floorplan import (DECODER_GAP, GRID_NM, GROUP_GAP, INPUT_REACH, PIN_VIA, PITCH, ROW_LEFT, SEARCH_STEP,
                          SEARCH_STEPS, SEGMENTS, SPACE, STRAP, VIA, WIRE, channel_height, row, tap_cells, track_y)
-from ..templates import render
+from ...templates import render
 from . import Cell, decoder, rarray, switch
 
 NAME = "dac6"
@@ -49,7 +49,7 @@ def switches(design):
 
 
 def schematic(design, source):
-    return render(f"{NAME}.spice.j2", rule=RULE, cell=NAME, source=source, ports=PORTS, array_nets=rarray.PORTS,
+    return render(f"dac6/{NAME}.spice.j2", rule=RULE, cell=NAME, source=source, ports=PORTS, array_nets=rarray.PORTS,
                   coarse_y=[f"CY{m}" for m in range(SEGMENTS)], coarse_yb=[f"CYB{m}" for m in range(SEGMENTS)],
                   fine_y=[f"FY{k}" for k in range(SEGMENTS)], fine_yb=[f"FYB{k}" for k in range(SEGMENTS)],
                   switches=switches(design))
@@ -411,7 +411,7 @@ def _units(value):
 def layout(design, bodies):
     """Magic Tcl of the whole block: every cell's body in turn, then the top cell."""
     _, drawn = drawing(design)
-    return render(f"{NAME}.tcl.j2", bodies=bodies,
+    return render(f"dac6/{NAME}.tcl.j2", bodies=bodies,
                   instances=[(cell, name, _units(x), _units(y)) for cell, name, x, y in drawn.instances],
                   rects=[(layer, *map(_units, box)) for layer, *box in drawn.rects],
                   labels=[(name, layer, *map(_units, box), index) for name, layer, *box, index in drawn.labels])

@@ -12,10 +12,10 @@ from pathlib import Path
 import optuna
 from tqdm import tqdm
 
-from . import ROOT, SickleError, build, characterise, design as design_file, kit, linearity, settling, size
-from . import spec as spec_file
+from .. import ROOT, SickleError, kit, spec as spec_file
+from . import build, characterise, design as design_file, linearity, settling, size
 from .cells import cells as registry
-from .runner import BENCH_FAILED, SPICEINIT, Runner
+from ..runner import BENCH_FAILED, SPICEINIT, Runner
 
 # ==================================================================
 # Search ranges around the design as it stands

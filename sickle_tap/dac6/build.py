@@ -7,8 +7,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import SickleError, cells as registry, design as design_file, kit, settling, size, symbol
-from .templates import render
+from .. import SickleError, kit
+from . import cells as registry, design as design_file, settling, size, symbol
+from ..templates import render
 
 MAGIC_TIMEOUT_S = 600
 
@@ -218,7 +219,7 @@ def tran_bench(design, source, codes=None, tmax_ns=TMAX_NS, hold=None):
     codes = settling.sequence() if codes is None else list(codes)
     hold = hold_ns(design) if hold is None else hold
     bits = [{"index": bit, "lines": steps([(code >> bit) & 1 for code in codes], hold, EDGE_NS)} for bit in range(6)]
-    return render("tran.sp.j2", source=source, bits=bits, code_lines=steps(codes, hold, EDGE_NS), holds=len(codes),
+    return render("dac6/tran.sp.j2", source=source, bits=bits, code_lines=steps(codes, hold, EDGE_NS), holds=len(codes),
                   hold_ns=hold, edge_ns=EDGE_NS, stop_ns=len(codes) * hold, tmax_ns=tmax_ns, load_pf=size.LOAD_PF,
                   probe_hz=PROBE_HZ)
 
@@ -234,7 +235,7 @@ def benches(design, folder, design_path):
         table = switch.merged(design["switch"][name], sum(counts))
         switches.append(dict(table, name=name, cells=[f"dac6_sw_{switch.kind(name, count)}" for count in counts]))
     path = folder / "switch.sp"
-    path.write_text(render("switch_bench.sp.j2", source=str(design_path), switches=switches))
+    path.write_text(render("dac6/switch_bench.sp.j2", source=str(design_path), switches=switches))
     tran = folder / "tran.sp"
     tran.write_text(tran_bench(design, str(design_path)))
     return [path, tran]

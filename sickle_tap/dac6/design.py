@@ -6,7 +6,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from . import SickleError
+from .. import SickleError
 
 DEFAULT_PATH = "designs/dac6/design.toml"
 SWITCHES = ("bot", "top", "fine", "out")

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import SickleError, characterise, design as design_file, divider, kit, predict, spec as spec_file
-from .templates import render
+from .. import SickleError, kit, spec as spec_file
+from . import characterise, design as design_file, divider, predict
+from ..templates import render
 
 VIEW = "views/dac6.va"
 LIMIT_LSB = 0.1
@@ -79,7 +80,7 @@ def tables(spec, design, resistor, curves):
 
 
 def text(corners, rows, grid, source=design_file.DEFAULT_PATH):
-    return render("dac6.va.j2", corners=corners, rows=rows, grid=grid, source=source, g_off=G_OFF_S,
+    return render("dac6/dac6.va.j2", corners=corners, rows=rows, grid=grid, source=source, g_off=G_OFF_S,
                   points=HIZ_POINTS, temps=characterise.HIZ_TEMPS, scale=f"{predict.LEAK_SCALE_A:g}")
 
 

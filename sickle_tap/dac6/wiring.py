@@ -13,8 +13,8 @@ import numpy as np
 from scipy import sparse
 from scipy.sparse import linalg as sparse_linalg
 
-from . import SickleError
-from .kit import pdk_path
+from .. import SickleError
+from ..kit import pdk_path
 
 TECH = "libs.tech/magic/sky130A.tech"
 

@@ -19,7 +19,7 @@ With constant switch resistances and no current drawn at the output, the string 
 
     V(m, k) = VN + (VP - VN) (L + P A(k) / B) / (L + P + H)
 
-The fine branch loads Rm down to P, and the whole string shortens with it. With equal coarse resistors Ra, no switch resistance and no Rx, the fine steps are then about 1 - 7/(8K) LSB and the step at a coarse boundary about 1 + 7/K LSB, where K = B / Ra. sickle_tap/divider.py evaluates this form as closed_tap, beside the nodal solution of the same network (solve).
+The fine branch loads Rm down to P, and the whole string shortens with it. With equal coarse resistors Ra, no switch resistance and no Rx, the fine steps are then about 1 - 7/(8K) LSB and the step at a coarse boundary about 1 + 7/K LSB, where K = B / Ra. sickle_tap/dac6/divider.py evaluates this form as closed_tap, beside the nodal solution of the same network (solve).
 
 ## 3. Output resistance
 

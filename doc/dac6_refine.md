@@ -2,7 +2,7 @@
 
 ## 1. Method
 
-The refine step, `sickle-tap refine --trials N --seed S --workers W`, takes the design file as it stands and runs exactly N trials of optuna's TPE sampler with seed S. The first trial is the design itself. Each trial is a design file built by the sizing step's own rules from the parameters listed in the following table, whose ranges are stated at the head of sickle_tap/refine.py.
+The refine step, `sickle-tap refine --trials N --seed S --workers W`, takes the design file as it stands and runs exactly N trials of optuna's TPE sampler with seed S. The first trial is the design itself. Each trial is a design file built by the sizing step's own rules from the parameters listed in the following table, whose ranges are stated at the head of sickle_tap/dac6/refine.py.
 
 | Parameter | Range around the starting design |
 |---|---|
@@ -14,7 +14,7 @@ The refine step, `sickle-tap refine --trials N --seed S --workers W`, takes the 
 
 r, r7 and Rx follow from Ra, K and the typical corner's mean switch resistances, as in the sizing step, and a K under the bound of one drawable r7 fails the trial. A trial also fails where it breaks a sizing rule that a project row of the sign-off holds: the output switch's leakage at ff and 85 C over 5 nA, the estimated capacitance of OUT over 40 fF, or the widest bottom switch over 3 kohm anywhere on the tap sweep.
 
-Each trial's schematic netlists are written by the build step's Jinja2 templates, with the decoders, the driver and every switch, and two decks are run at every corner of the specification table. The dc deck is benches/dc.sp, the dc bench of the sign-off, with its solve methods and its judgement of every code, and its sweep gives INL, DNL, missing codes, idd and idd_tc through sickle_tap/linearity.py. The tran deck is the tran bench's deck written for the four slowest codes of the sizing step's settling estimate at that corner, each entered from the farther of codes 0 and 63, with the hold of the trial's slowest estimate, and sickle_tap/settling.py gives settle_ns and settle_tc_ns of the slowest of them. Because the schematic has no wires, the tran deck adds the wiring of the sizing estimate, 40 fF on every routed net of the top cell (the coarse and fine taps, FB, FT and X) and 8.3 fF on OUT. Both decks run under the characterisation's start-up lines with HSPICE compatibility, because the kit's cards solve some multi-finger devices of a schematic to NaN without it (review row R23).
+Each trial's schematic netlists are written by the build step's Jinja2 templates, with the decoders, the driver and every switch, and two decks are run at every corner of the specification table. The dc deck is benches/dc.sp, the dc bench of the sign-off, with its solve methods and its judgement of every code, and its sweep gives INL, DNL, missing codes, idd and idd_tc through sickle_tap/dac6/linearity.py. The tran deck is the tran bench's deck written for the four slowest codes of the sizing step's settling estimate at that corner, each entered from the farther of codes 0 and 63, with the hold of the trial's slowest estimate, and sickle_tap/dac6/settling.py gives settle_ns and settle_tc_ns of the slowest of them. Because the schematic has no wires, the tran deck adds the wiring of the sizing estimate, 40 fF on every routed net of the top cell (the coarse and fine taps, FB, FT and X) and 8.3 fF on OUT. Both decks run under the characterisation's start-up lines with HSPICE compatibility, because the kit's cards solve some multi-finger devices of a schematic to NaN without it (review row R23).
 
 The rows with mismatch samples take the dc figure of each corner plus 5 sigma from the equations, the area row takes the sizing step's box estimate, and the leakage row takes the characterised output switch at ff and 85 C over its width. The prediction and model rows compare the tool and its model with the extracted block, so they hold no size and are not scored.
 

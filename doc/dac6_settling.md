@@ -2,7 +2,7 @@
 
 ## 1. Benches
 
-The settling rows are measured by benches/tran.sp, which `sickle-tap build` writes from the design file. It drives the extracted dac6 with HIZ_N high and 1 pF on OUT. Each code is entered from the farther of codes 0 and 63 (code 63 before codes 0 to 31, code 0 before codes 32 to 63), so the bench holds 128 codes, and every bit moves at the same instant with 1 ns edges. Each hold lasts three times the sizing step's slowest estimate, rounded up to 0.5 us and at least 2 us, and the maximum time step is 20 ns. A refined design takes the refine step's estimate instead, and the committed design, refined at commit 989bbe9, holds each code for 2.5 us. The post script, benches/tran.py, finds the holds on the recorded code and calls the settling module of the package, sickle_tap/settling.py, which the sizing step also uses. The figures are listed in the following table.
+The settling rows are measured by benches/tran.sp, which `sickle-tap build` writes from the design file. It drives the extracted dac6 with HIZ_N high and 1 pF on OUT. Each code is entered from the farther of codes 0 and 63 (code 63 before codes 0 to 31, code 0 before codes 32 to 63), so the bench holds 128 codes, and every bit moves at the same instant with 1 ns edges. Each hold lasts three times the sizing step's slowest estimate, rounded up to 0.5 us and at least 2 us, and the maximum time step is 20 ns. A refined design takes the refine step's estimate instead, and the committed design, refined at commit 989bbe9, holds each code for 2.5 us. The post script, benches/tran.py, finds the holds on the recorded code and calls the settling module of the package, sickle_tap/dac6/settling.py, which the sizing step also uses. The figures are listed in the following table.
 
 | Figure | Definition |
 |---|---|

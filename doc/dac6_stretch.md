@@ -68,7 +68,7 @@ Attempt 3:
 
 ## 3. Why no attempt settles
 
-A current limit I sets Ra at least VDD / (8 (I - leakage) s) at the corner of lowest string resistance s (ff_hot, with the card's factor at 125 C), and at ss_cold the string is 1.359 times its nominal (high sheet resistance and the card's factor at -40 C). With the switches at 1 mohm and no capacitance but the row's 1 pF and the allowed 50 fF on OUT, the string alone gives code 43 a single-pole settling of 949 ns for attempt 1 and 842 ns for attempt 3, from the output resistance of sickle_tap/divider.py (203 kohm and 180 kohm at ss_cold). The committed block, whose same bound is 430 ns, settles in 678 ns on its extracted layout at ss_cold (801 ns with the card's factor): the switches, the body capacitance of the string and the junctions add about 60 % to the bound. On attempt 3 the bound leaves 16 % of the 1,000 ns for all of that, and its extracted layout settles in 1,183 ns. The bound falls only with Ra or with the load, and Ra is set by the row itself; the lowest K that compensation allows at this Ra, 7.30 (the design file's k_bound), would lower Ra (2 + K / 4) by about 1 % against the K of 7.5.
+A current limit I sets Ra at least VDD / (8 (I - leakage) s) at the corner of lowest string resistance s (ff_hot, with the card's factor at 125 C), and at ss_cold the string is 1.359 times its nominal (high sheet resistance and the card's factor at -40 C). With the switches at 1 mohm and no capacitance but the row's 1 pF and the allowed 50 fF on OUT, the string alone gives code 43 a single-pole settling of 949 ns for attempt 1 and 842 ns for attempt 3, from the output resistance of sickle_tap/dac6/divider.py (203 kohm and 180 kohm at ss_cold). The committed block, whose same bound is 430 ns, settles in 678 ns on its extracted layout at ss_cold (801 ns with the card's factor): the switches, the body capacitance of the string and the junctions add about 60 % to the bound. On attempt 3 the bound leaves 16 % of the 1,000 ns for all of that, and its extracted layout settles in 1,183 ns. The bound falls only with Ra or with the load, and Ra is set by the row itself; the lowest K that compensation allows at this Ra, 7.30 (the design file's k_bound), would lower Ra (2 + K / 4) by about 1 % against the K of 7.5.
 
 ## 4. The best attempt on its extracted layout
 

@@ -23,7 +23,7 @@ Each bottom and top switch has its own width, a whole number of unit cells that 
 
 ## 2. Floor plan
 
-The parts are stacked from the bottom edge as given in the following table. The figures are those of the committed design file of commit 989bbe9, from the floor plan of sickle_tap/cells/top.py, and the straps and compensated lengths of Section 6 (commit 4b7c611) leave every one of them unchanged.
+The parts are stacked from the bottom edge as given in the following table. The figures are those of the committed design file of commit 989bbe9, from the floor plan of sickle_tap/dac6/cells/top.py, and the straps and compensated lengths of Section 6 (commit 4b7c611) leave every one of them unchanged.
 
 | Part | Height (um) | Contents |
 |---|---:|---|
@@ -54,7 +54,7 @@ The xhigh_po body expression has a pole some volts across a unit, and the solver
 | 3 | tran from the op of the last code that op solved (code 1 for code 0), with the code ramped to the false one at one code per us, held for 20 us in Gear integration with trtol = 1, and its last point taken | Each time step starts from the one before it, so the ramp stays on the physical branch. Between whole codes each bit moves linearly from its value at one code to its value at the next, and at a whole code every bit is exactly 0 or VDD. A dc sweep of the code would start by plain Newton (Section 4). |
 | 4 | op from source stepping | The only retry of the earlier bench, kept last because in the review draw it found the same false solution or overflowed the body expression |
 
-A code that all four leave false is written as it stands. The post script benches/dc.py reads the bench's table through the sweep reader of sickle_tap/linearity.py, which refuses a table holding such a code, names the code with its OUT voltage and supply currents, and prints no figure. The predict bench and `sickle-tap linearity` read the table through the same reader. From a table that passes, the post script prints inl_lsb, dnl_lsb, missing_codes, idd_ua and idd_tc_ua. The last divides the VP current, and not the VDD current, by the model card's body factor at the corner's temperature and sheet resistance. The reasons are review rows R7, R8 and R16 of doc/design_review.rst, and the figures of run R-DC are in its Section 3.
+A code that all four leave false is written as it stands. The post script benches/dc.py reads the bench's table through the sweep reader of sickle_tap/dac6/linearity.py, which refuses a table holding such a code, names the code with its OUT voltage and supply currents, and prints no figure. The predict bench and `sickle-tap linearity` read the table through the same reader. From a table that passes, the post script prints inl_lsb, dnl_lsb, missing_codes, idd_ua and idd_tc_ua. The last divides the VP current, and not the VDD current, by the model card's body factor at the corner's temperature and sheet resistance. The reasons are review rows R7, R8 and R16 of doc/design_review.rst, and the figures of run R-DC are in its Section 3.
 
 The ramp of commit 2d6da65 was compared with op at tt without mismatch, in a copy of the deck that marks every odd code false after op, so that each odd code was ramped from the even code below it. The 32 ramped codes lie within 6.7e-5 LSB of the op solutions of the unchanged deck. At samples 612250111 and 612250144 of the draw in Section 4, the ramped codes lie within 3.6e-8 LSB and 1.9e-4 LSB of the dc sweep of commit 8e45d55 at the same codes.
 
@@ -159,7 +159,7 @@ Of each strap's 3.8 ohm, 2.62 ohm is the generator's head from its met1 to the b
 
 ### 6.2 Drawn wiring of the string path
 
-sickle_tap/wiring.py draws each net of the string path as a resistor network from the floor plan: the head of every unit, the met2 stubs, met1 tracks and met2 lanes of the array, the drops and tracks of the channel under it, the FB and FT risers and B rails of the switch row, and in each bottom and top switch cell its A column, link column, met2 bars and the contact columns of its two devices. Each piece takes the sheet resistance of its layer and width, each via and contact its cuts by the GDS output's rules, with the sheet and contact resistances of the default ngspice style of the kit's Magic technology file (met1 and met2 0.125 ohm per square, via1 4.5 ohm, mcon 9.3 ohm, n and p diffusion contacts 185 ohm and 585 ohm per cut). The head is held at 15.0 ohm um over the unit's width, as Magic extracted it (R25). From each network the tool takes the resistance that adds to every element of the string equations: to each coarse unit and Rx the wiring between the points where its taps' switches leave the string, to the bottom switch of segment m the coarse tap wire, its own wiring and FB up to where fine switch 0 leaves it, to the top switch the coarse tap wire and all of FT, and to each fine resistor the wiring between the points where its fine switches leave it. In the committed design these come to the figures of the following table (floor plan at commit 4b7c611).
+sickle_tap/dac6/wiring.py draws each net of the string path as a resistor network from the floor plan: the head of every unit, the met2 stubs, met1 tracks and met2 lanes of the array, the drops and tracks of the channel under it, the FB and FT risers and B rails of the switch row, and in each bottom and top switch cell its A column, link column, met2 bars and the contact columns of its two devices. Each piece takes the sheet resistance of its layer and width, each via and contact its cuts by the GDS output's rules, with the sheet and contact resistances of the default ngspice style of the kit's Magic technology file (met1 and met2 0.125 ohm per square, via1 4.5 ohm, mcon 9.3 ohm, n and p diffusion contacts 185 ohm and 585 ohm per cut). The head is held at 15.0 ohm um over the unit's width, as Magic extracted it (R25). From each network the tool takes the resistance that adds to every element of the string equations: to each coarse unit and Rx the wiring between the points where its taps' switches leave the string, to the bottom switch of segment m the coarse tap wire, its own wiring and FB up to where fine switch 0 leaves it, to the top switch the coarse tap wire and all of FT, and to each fine resistor the wiring between the points where its fine switches leave it. In the committed design these come to the figures of the following table (floor plan at commit 4b7c611).
 
 | Wiring | Least | Greatest |
 |---|---:|---:|
@@ -217,7 +217,7 @@ Magic's resistance extraction numbers and joins the pieces of the supply meshes 
 
 ## 7. Model in high impedance
 
-With HIZ_N low, the model draws from OUT the current that the off output switch draws, as a function of V(X) and V(OUT) against VSS, where X is taken at VN plus the code's share of VP - VN. The characterise step records the output switch's two-sided off-current grid (37 by 37 points from 0 V to the supply) at 85 C and 125 C at every process of the specification, each at the highest supply of that process's corners, with ngspice's gmin at 1e-15 S (review row R31). `sickle-tap model` evaluates each grid on 10 by 10 points through the off switch of sickle_tap/predict.py, the same definition of the off currents as the prediction's, and writes asinh(I / 1 pA) into the model. The model reads that grid bilinearly and holds it at its edges. At the simulator's temperature the current goes geometrically from its 85 C value to its 125 C value, and beyond them on the same line, where both have the same sign; where the signs differ it goes linearly between them and is held at the nearer one outside. A conductance of 1 fS from OUT to VN keeps a dc path. tests/test_model.py holds the compiled model's current at 105 C, between grid points, within 0.1 % of this rule worked from the grids in Python.
+With HIZ_N low, the model draws from OUT the current that the off output switch draws, as a function of V(X) and V(OUT) against VSS, where X is taken at VN plus the code's share of VP - VN. The characterise step records the output switch's two-sided off-current grid (37 by 37 points from 0 V to the supply) at 85 C and 125 C at every process of the specification, each at the highest supply of that process's corners, with ngspice's gmin at 1e-15 S (review row R31). `sickle-tap model` evaluates each grid on 10 by 10 points through the off switch of sickle_tap/dac6/predict.py, the same definition of the off currents as the prediction's, and writes asinh(I / 1 pA) into the model. The model reads that grid bilinearly and holds it at its edges. At the simulator's temperature the current goes geometrically from its 85 C value to its 125 C value, and beyond them on the same line, where both have the same sign; where the signs differ it goes linearly between them and is held at the nearer one outside. A conductance of 1 fS from OUT to VN keeps a dc path. tests/test_model.py holds the compiled model's current at 105 C, between grid points, within 0.1 % of this rule worked from the grids in Python.
 
 The bench model_hiz (`benches/model.py hiz`) holds OUT of the extracted block and of the model at VN and at VP with HIZ_N low, at codes 0 and 63, with gmin at 1e-15 S in both, and prints the least and greatest signed ratio of the model's current into OUT to the block's. The rows model_hiz_low and model_hiz_high hold them within 0.5 to 2 at 85 C at every corner, so at each process. Two changes were needed before the model's current followed the block's where the output switch holds no voltage: the switch cells' schematics now carry their drawn diffusion areas and perimeters (review row R29), and the grids and the bench run at the lower gmin, because the extraction puts twelve devices, each with 1 pS across its junctions, on OUT where the schematic has two (R31).
 
@@ -241,5 +241,5 @@ The same run gave the transfer and output-resistance figures of the model bench 
 
 The output resistance at code 63 at ss_cold_lowres comes nearest the 10 % of model_rout: the table reads 8.8 % high there, and the cause was not studied.
 
-The fault off_current_model plants a deliberate test bug that makes every off switch of sickle_tap/predict.py draw nothing, writes the model again from the characterise step and compiles it, and must fail model_hiz_low. The fault off_current, which drops the off currents from the prediction alone, stays uncaught: the off-current term is at most 0.0175 LSB (ff_hot, code 56) in the run above, against the 0.1 LSB of the prediction row, and 0.0001 LSB at the other corners. signoff/pending lists it.
+The fault off_current_model plants a deliberate test bug that makes every off switch of sickle_tap/dac6/predict.py draw nothing, writes the model again from the characterise step and compiles it, and must fail model_hiz_low. The fault off_current, which drops the off currents from the prediction alone, stays uncaught: the off-current term is at most 0.0175 LSB (ff_hot, code 56) in the run above, against the 0.1 LSB of the prediction row, and 0.0001 LSB at the other corners. signoff/pending lists it.
 
