@@ -9,7 +9,8 @@ import pytest
 from conftest import ROOT
 
 PACKAGE = ROOT / "sickle_tap"
-SHARED = ("sickle_tap.kit", "sickle_tap.runner", "sickle_tap.spec", "sickle_tap.post", "sickle_tap.templates")
+SHARED = ("sickle_tap.kit", "sickle_tap.runner", "sickle_tap.spec", "sickle_tap.post", "sickle_tap.templates",
+          "sickle_tap.designfile")
 
 
 def module_name(path):
