@@ -97,10 +97,12 @@ def rout_deck(osdi, vdd, corner, header, netlist, codes):
         '    echo "model.py: code $code has no solution of the block\'s own"',
         "    quit 1",
         "  end",
+        # The low point is read back from its own plot. A variable set
+        # from $& holds six significant digits, 10 uV near VP, where the
+        # step moves OUT by about 0.1 mV.
         "  let low_b = v(outb)",
         "  let low_m = v(outm)",
-        "  set low_b = \"$&low_b\"",
-        "  set low_m = \"$&low_m\"",
+        "  set low = $curplot",
         f"  alter ifeedb dc = {STEP_A:g}",
         f"  alter ifeedm dc = {STEP_A:g}",
         "  op",
@@ -109,8 +111,8 @@ def rout_deck(osdi, vdd, corner, header, netlist, codes):
         '    echo "model.py: code $code has no solution of the block\'s own"',
         "    quit 1",
         "  end",
-        f"  let block = (v(outb) - $low_b) / {2 * STEP_A:g}",
-        f"  let model = (v(outm) - $low_m) / {2 * STEP_A:g}",
+        f"  let block = (v(outb) - {{$low}}.low_b) / {2 * STEP_A:g}",
+        f"  let model = (v(outm) - {{$low}}.low_m) / {2 * STEP_A:g}",
         '  echo "model.py: rout code $code block $&block model $&model"',
         "end",
         ".endc",

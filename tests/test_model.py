@@ -273,5 +273,25 @@ def test_output_resistance_run_short_garbled_or_negative_refused():
         model_bench.rout_points(text.replace("block 1e4", "block -1e4", 1), [0, 36])
 
 
+def test_output_resistance_near_vp_read_to_the_ohm(tmp_path):
+    # A stand-in block of 5178.9 ohm behind 1.5952559 V, beside the
+    # compiled model at ss_cold_lowres, code 63. Six significant digits
+    # of OUT there are 10 uV, against the 0.1 mV that the step moves it.
+    osdi = build.osdi(VIEW, tmp_path)
+    source = VIEW.read_text()
+    corner = model.corner_index(source, "ss_cold_lowres")
+    _, table_ohm, _ = model.rows(source)["ss_cold_lowres"][63]
+    header, netlist = tmp_path / "header.spice", tmp_path / "block.spice"
+    header.write_text("* stand-in block needs no models\n")
+    netlist.write_text("\n".join([".subckt dac6 VP VN VDD VSS D5 D4 D3 D2 D1 D0 HIZ_N OUT",
+                                  "vtap    tap  VN   1.5952559",
+                                  "rtap    tap  OUT  5178.9",
+                                  "rstring VP   VN   200k",
+                                  ".ends dac6", ""]))
+    deck = model_bench.rout_deck(osdi, 1.62, corner, header, netlist, [63])
+    (_, block, fitted), = model_bench.rout_points(model_bench.run(tmp_path / "run", "rout", deck), [63])
+    assert block == pytest.approx(5178.9, rel=1e-4)
+    assert fitted == pytest.approx(table_ohm, rel=1e-4)
+
 def test_bench_refuses_an_unknown_mode():
     assert model_bench.main(["nokit"]) == 1
