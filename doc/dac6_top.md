@@ -142,6 +142,8 @@ views/dac6.va is the Verilog-A model, written by `sickle-tap model` from the pre
 
 The model bench (benches/model.py, a command bench) runs at every corner. It runs the dc bench on the extracted block and the compiled model with the corner's table at the same 64 codes, and prints error_lsb, the largest per-code difference of OUT in LSB, which the specification's model row holds at tt and the project row model_corners at the other three corners, to the same 0.1 LSB. It then feeds a current of -10 nA and +10 nA into OUT of both, with HIZ_N high, at codes 0, 63 and the code where the table's output resistance peaks, and prints rout_error_pct, the largest difference of the two output resistances as a share of the block's, held within 10 % by the project row model_rout. The bench model_hiz is described in Section 7.
 
+The voltage of OUT at the low point of the step is read back from that point's own plot, because a variable set from a vector holds six significant digits, which near VP is 10 uV against the 0.1 mV that the step moves OUT. Read through such a variable, `signoff sim signoff/dac6.toml model` on commit 74508e2 put code 63 at ss_cold_lowres 8.8 % apart. On commit 8947acb the same run puts code 63 within 0.8 % at every corner, and the largest difference is 5.9 % at ss_cold_lowres, code 38, where the model reads low. There the characterise step takes the fine and output switches from the schematic cells with 10 mV across them, and near mid-rail at that corner both then read under the extracted cells.
+
 ## 6. Wire resistance
 
 signoff extracts the block with capacitance only unless a cell sets parasitics "rc", and in a resistor string the string current and the fine current flow through the metal. The block is therefore also signed off on an extraction with wire resistance, by `signoff run signoff/dac6_rc.toml`, which sets parasitics "rc" on dac6, runs the dc bench at the four corners of the locked signoff/dac6_rc.limits.toml with ngspice's KLU solver, and holds its dc rows and a project row on the prediction (sickle-tap architecture, Section 2.9). The post script benches/dc_rc.py prints the dc figures of benches/dc.py and, as prediction_lsb, the largest difference of INL or DNL between the same sweep and the tool's prediction at that corner, held at the 0.1 LSB of the prediction row.
