@@ -78,8 +78,9 @@ signoff: build
 	signoff run signoff/dac6.toml
 	signoff run signoff/dac6_rc.toml
 
+# Two pytest workers, one a core of CI's two
 test: venv tools
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -n $(WORKERS)
 
 clean:
 	rm -rf build

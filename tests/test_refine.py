@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_refine.py   refine step: scoring, trials and reproducibility
 # ------------------------------------------------------------------
+import concurrent.futures
 import copy
 import math
 import shutil
@@ -267,15 +268,22 @@ def test_a_count_of_trials_that_is_no_whole_number_fails(spec, tmp_path, trials)
 def test_three_trials_give_the_same_best_trial_twice(spec, tmp_path):
     # A dc-only objective at tt with one worker keeps this within the
     # CI budget; every other corner and the tran deck run the same way.
+    # The two searches run side by side, each in its own folders.
     curves = tmp_path / "switches.json"
     shutil.copy(CURVES, curves)
-    chosen = []
-    for attempt in ("first", "second"):
+
+    def search(attempt):
         design = tmp_path / attempt / "design.toml"
         design.parent.mkdir()
         shutil.copy(START, design)
         found, trials = refine.main(SPEC, design, curves, 3, 7, 1, folder=tmp_path / attempt / "runs",
                                     corners=["tt"], benches=("dc",), progress=False)
+        return design, found, trials
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        searches = list(pool.map(search, ("first", "second")))
+    chosen = []
+    for design, found, trials in searches:
         assert len(trials) == 3 and all(not item.score.failed for item in trials)
         assert (design.parent / "refine_trials.csv").read_text().count("\n") == 5
         written = design_file.load(design)

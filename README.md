@@ -14,7 +14,7 @@ The tests are run as follows.
 
     make test
 
-Both commands create the virtual environment in .venv and install the package and its Python packages (numpy, scipy, optuna, Jinja2, spicelib, tqdm, matplotlib and pytest from PyPI) before they start. All of these are served under their own names, so no substitute is used. spicelib runs every batch ngspice run of the tool, optuna drives the refine step, tqdm shows its progress, and matplotlib draws the datasheet's plots and those of the studies under doc/.
+Both commands create the virtual environment in .venv and install the package and its Python packages (numpy, scipy, optuna, Jinja2, spicelib, tqdm, matplotlib, pytest and pytest-xdist from PyPI) before they start. All of these are served under their own names, so no substitute is used. spicelib runs every batch ngspice run of the tool, optuna drives the refine step, tqdm shows its progress, and matplotlib draws the datasheet's plots and those of the studies under doc/. The tests run in two pytest-xdist workers.
 
 ## 2. Sign-off
 
