@@ -10,7 +10,7 @@ from conftest import ROOT
 
 PACKAGE = ROOT / "sickle_tap"
 SHARED = ("sickle_tap.kit", "sickle_tap.runner", "sickle_tap.spec", "sickle_tap.post", "sickle_tap.templates",
-          "sickle_tap.designfile")
+          "sickle_tap.designfile", "sickle_tap.wrdata")
 
 
 def module_name(path):

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import SickleError
+from ..wrdata import read_columns
 from . import linearity
 
 CODES = 64
@@ -75,7 +76,7 @@ class Wave:
 def read_wave(path):
     """The columns of the tran bench's wrdata file, found by vector name and checked row by row."""
     path = Path(path)
-    index, table, rows = linearity.read_columns(path, COLUMNS, "waveform", "time points")
+    index, table, rows = read_columns(path, COLUMNS, "waveform", "time points")
     if len(rows) < 2:
         raise SickleError(f"{path} holds {len(rows)} time points, too few for a waveform")
     time = table[:, index["time"]]
