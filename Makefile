@@ -9,7 +9,8 @@ WORKERS ?= 2
 TRIALS  ?= 40
 SEED    ?= 1
 
-.PHONY: all venv tools lock netlists layout views build variant characterise model size refine compensate signoff test clean
+.PHONY: all venv tools lock netlists layout views build variant characterise model size refine compensate signoff test clean \
+        bod-characterise bod-size bod-build
 
 all: signoff
 
@@ -69,6 +70,19 @@ refine: characterise
 
 compensate: venv
 	$(TOOL) compensate
+
+# ==================================================================
+# BOD comparator
+# ==================================================================
+
+bod-characterise: venv tools
+	$(TOOL) bod characterise --workers $(WORKERS)
+
+bod-size: bod-characterise
+	$(TOOL) bod size
+
+bod-build: venv tools
+	$(TOOL) bod build --workers $(WORKERS)
 
 # ==================================================================
 # Sign-off and tests

@@ -8,6 +8,8 @@ from . import SickleError
 from .dac6.design import DEFAULT_PATH as DESIGN
 
 SPEC = "signoff/dac6.limits.toml"
+BOD_SPEC = "signoff/bod.limits.toml"
+BOD_CURVES = "build/bod/characterise.json"
 
 
 def _size(args):
@@ -91,8 +93,48 @@ def _linearity(args):
         print(f"every code is within INL {limits['inl']:g} LSB, DNL {limits['dnl']:g} LSB and has no missing step")
 
 
+def _bod_characterise(args):
+    from .bod import characterise
+    characterise.main(args.spec, args.design, args.output, args.workers)
+
+
+def _bod_size(args):
+    from .bod import size
+    size.main(args.spec, args.curves, args.design)
+
+
+def _bod_build(args):
+    from .bod import build
+    build.build(args.design, args.cells, args.build, args.workers)
+
+
+def _bod(commands):
+    from .bod.design import DEFAULT_PATH as BOD_DESIGN
+    bod = commands.add_parser("bod", help="the BOD comparator's steps").add_subparsers(dest="step", required=True)
+
+    step = bod.add_parser("characterise", help="the comparator's device curves, slope factor and mismatch per corner")
+    step.add_argument("--spec", default=BOD_SPEC)
+    step.add_argument("--design", default=BOD_DESIGN)
+    step.add_argument("--output", default=BOD_CURVES)
+    step.add_argument("--workers", type=int, default=2)
+    step.set_defaults(run=_bod_characterise)
+
+    step = bod.add_parser("size", help="the comparator sized from its equations into its design file")
+    step.add_argument("--spec", default=BOD_SPEC)
+    step.add_argument("--curves", default=BOD_CURVES)
+    step.add_argument("--design", default=BOD_DESIGN)
+    step.set_defaults(run=_bod_size)
+
+    step = bod.add_parser("build", help="the comparator's netlist, Magic Tcl and GDS")
+    step.add_argument("--design", default=BOD_DESIGN)
+    step.add_argument("--cells", default="cells")
+    step.add_argument("--build", default="build")
+    step.add_argument("--workers", type=int, default=2)
+    step.set_defaults(run=_bod_build)
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="sickle-tap", description="Sizes, generates and signs off the DAC6 trim divider.")
+    top = argparse.ArgumentParser(prog="sickle-tap", description="Sizes, generates and signs off the DAC6 trim divider and the BOD comparator.")
     commands = top.add_subparsers(dest="command", required=True)
 
     step = commands.add_parser("characterise", help="switch curves per corner from ngspice")
@@ -161,6 +203,8 @@ def parser():
 
     step = commands.add_parser("thesis", help="the thesis's DAC6 case, printed form beside the derived expression")
     step.set_defaults(run=_thesis)
+
+    _bod(commands)
 
     step = commands.add_parser("linearity", help="per-code INL, DNL and current of one dc sweep")
     step.add_argument("sweep", help="the dc bench's dc.txt")
