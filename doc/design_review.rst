@@ -331,7 +331,7 @@ The findings, their fixes and their coverage are listed in the following table.
      - At VP = VDD = 1.55 V the dc deck reads DNL 0.294 LSB at ss_cold_lowres and 0.214 LSB at ss_cold, on the step from code 39.
      - medium
      - Not built yet; the calibration step adds dc rows at the trip supply.
-     - None yet; bod:calibration stands in signoff/pending.
+     - None yet; plan:calibration stands in signoff/pending.
    * - W5
      - The refine step's reproducibility test did not fit its budget line.
      - One trial at four corners costs about 408 s of core time on the extracted block, so two refines of even one trial take 6.8 min on 2 cores.

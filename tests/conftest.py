@@ -24,12 +24,13 @@ def spec():
     return spec_file.load(SPEC)
 
 
-def ngspice(deck, folder):
-    """Runs one deck in batch mode and returns its output; any error fails the test."""
+def ngspice(deck, folder, init=("set ngbehavior=hsa",)):
+    """Runs one deck in batch mode and returns its output; any error fails the test. init holds the
+    start-up lines after one thread and no model check."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     folder = Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", *init, ""]))
     path = folder / "deck.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=300,
