@@ -2,18 +2,11 @@
 # cells/__init__.py   registry of the generated DAC6 cells
 # ------------------------------------------------------------------
 import importlib
-from dataclasses import dataclass
+
+from ...magic import Cell
 
 TOP = "dac6"
 MODULES = {"rarray": ("dac6_rarray",), "switch": ("dac6_sw",), "decoder": ("dac6_dec", "dac6_drv"), "top": (TOP,)}
-
-
-@dataclass(frozen=True)
-class Cell:
-    name: str
-    ports: tuple
-    schematic: str
-    layout: str
 
 
 def _named(prefix, name):
