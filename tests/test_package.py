@@ -10,7 +10,7 @@ from conftest import ROOT
 
 PACKAGE = ROOT / "sickle_tap"
 SHARED = ("sickle_tap.kit", "sickle_tap.runner", "sickle_tap.spec", "sickle_tap.post", "sickle_tap.templates",
-          "sickle_tap.designfile", "sickle_tap.wrdata")
+          "sickle_tap.designfile", "sickle_tap.wrdata", "sickle_tap.magic")
 
 
 def module_name(path):
@@ -70,7 +70,15 @@ def test_shared_modules_know_no_block():
     edges = graph()
     for name in SHARED:
         assert name in edges, f"{name} is missing"
-        assert not [module for module in edges[name] if module.startswith("sickle_tap.dac6")], name
+        assert not [module for module in edges[name] if module.startswith(("sickle_tap.dac6", "sickle_tap.bod"))], name
+
+
+def test_blocks_know_no_other_block():
+    edges = graph()
+    for name, imports in edges.items():
+        for block, other in (("sickle_tap.dac6", "sickle_tap.bod"), ("sickle_tap.bod", "sickle_tap.dac6")):
+            if name.startswith(block):
+                assert not [module for module in imports if module.startswith(other)], name
 
 
 def test_every_block_template_is_found():
