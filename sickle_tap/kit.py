@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# kit.py   xhigh_po constants read from the kit's model cards
+# kit.py   the kit's paths, model sections and xhigh_po card
 # ------------------------------------------------------------------
 import math
 import os
@@ -147,3 +147,48 @@ def resistor(folder=None):
         cap_factor[cap] = base + corner_factor * step
     return Resistor(sheet, head, head_ohm, head_width, length_offset, width_offset, narrow, slope,
                     tc1_base, -tc1_slope, tc2, tnom, mismatch, cap_pf_um2, cap_length, cap_factor)
+
+
+# ==================================================================
+# Model loading
+# ==================================================================
+
+
+def library():
+    return pdk_path("libs.tech/combined/sky130.lib.spice", "the kit's model library")
+
+
+def section(path, name):
+    """The cards of one .lib section, include paths made whole and called sections written out."""
+    path = Path(path)
+    match = re.search(rf"^\.lib[ \t]+{re.escape(name)}[ \t]*$(.*?)^\.endl\b", path.read_text(), re.S | re.M)
+    if match is None:
+        raise SickleError(f"{path} has no section {name!r}")
+    lines = []
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if not words or not line.startswith("."):
+            continue
+        if words[0] == ".lib" and len(words) == 3:
+            lines.extend(section(path.parent / words[1], words[2]))
+        elif words[0] == ".include" and len(words) == 2:
+            lines.append(f".include {path.parent / words[1]}")
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def models(corner, path=None):
+    """The lines that load the transistor, resistor and capacitor models of a corner."""
+    path = Path(path) if path else library()
+    if corner.res == "typ" and corner.cap == "typ":
+        return [f".lib {path} {corner.process}"]
+
+    # The kit pairs non-typical passives with typical transistors only,
+    # so the process section is copied with its passive files swapped.
+    text = "\n".join(section(path, corner.process))
+    if "res_nom" not in text or "res_typical__cap_typical" not in text:
+        raise SickleError(f"section {corner.process} of {path} names no passive corner to replace")
+    text = text.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
+    text = text.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}")
+    return text.split("\n")

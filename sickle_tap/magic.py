@@ -35,7 +35,7 @@ def wrap(cell, gds):
         f"cellname rename (UNNAMED) {cell.name}",
         f"load {cell.name}",
         cell.layout.rstrip(),
-        f"select top cell",
+        "select top cell",
         "writeall force",
         f"gds write {gds}",
         "quit -noprompt",

@@ -2,7 +2,6 @@
 # test_package.py   block rooms and imports of the package
 # ------------------------------------------------------------------
 import ast
-from pathlib import Path
 
 import pytest
 

@@ -4,10 +4,10 @@
 import concurrent.futures
 import json
 import math
-import re
 from pathlib import Path
 
-from .. import SickleError, kit, spec as spec_file
+from .. import SickleError, spec as spec_file
+from ..kit import models
 from . import design as design_file
 from ..runner import Runner
 from ..spec import Corner
@@ -21,50 +21,6 @@ OFF_PROCESS = "ff"
 OFF_TEMPS = (85, 125)
 HIZ_TEMPS = (85, 125)           # the output switch's grids for the model's high-impedance current
 HIZ_GMIN = 1e-15                # ngspice's gmin in those, under the junctions' own leakage
-
-# ==================================================================
-# Model loading
-# ==================================================================
-
-def library():
-    return kit.pdk_path("libs.tech/combined/sky130.lib.spice", "the kit's model library")
-
-
-def section(path, name):
-    """The cards of one .lib section, include paths made whole and called sections written out."""
-    path = Path(path)
-    match = re.search(rf"^\.lib[ \t]+{re.escape(name)}[ \t]*$(.*?)^\.endl\b", path.read_text(), re.S | re.M)
-    if match is None:
-        raise SickleError(f"{path} has no section {name!r}")
-    lines = []
-    for line in match[1].split("\n"):
-        words = [word.strip("\"'") for word in line.split()]
-        if not words or not line.startswith("."):
-            continue
-        if words[0] == ".lib" and len(words) == 3:
-            lines.extend(section(path.parent / words[1], words[2]))
-        elif words[0] == ".include" and len(words) == 2:
-            lines.append(f".include {path.parent / words[1]}")
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def models(corner, path=None):
-    """The lines that load the transistor, resistor and capacitor models of a corner."""
-    path = Path(path) if path else library()
-    if corner.res == "typ" and corner.cap == "typ":
-        return [f".lib {path} {corner.process}"]
-
-    # The kit pairs non-typical passives with typical transistors only,
-    # so the process section is copied with its passive files swapped.
-    text = "\n".join(section(path, corner.process))
-    if "res_nom" not in text or "res_typical__cap_typical" not in text:
-        raise SickleError(f"section {corner.process} of {path} names no passive corner to replace")
-    text = text.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
-    text = text.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}")
-    return text.split("\n")
-
 
 # ==================================================================
 # Sweep points
