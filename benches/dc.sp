@@ -57,7 +57,10 @@ xdut   vp vn vdd vss d5 d4 d3 d2 d1 d0 hiz_n out  dac6
 * step, because on the extraction with wire resistance one code landed
 * on a false branch at 3 and solved at 2, 5 and 10 in one op each
 * (12 s), where the ramp took 14 min.
-option noopiter gminfactor=3
+* The first try of each code divides gmin by 30 at a step. It takes
+* fewer Newton iterations than 3 at every corner, and a code that it
+* leaves false goes through every retry above from op at 3.
+option noopiter gminfactor=30
 alias judge let false = -i(vvp) lt 0 or abs(i(vvp)) gt 1m or abs(i(vvdd)) gt 1m or v(out) lt v(vn) - 50m or v(out) gt v(vp) + 50m
 set wr_singlescale
 set wr_vecnames
@@ -72,6 +75,12 @@ while index lt 64
   alter vcode dc = $&index
   op
   judge
+  if false
+    echo "dc.sp: code $&index false after gmin stepping by 30, solved again with gmin divided by 3 at a step"
+    option gminfactor=3
+    op
+    judge
+  end
   if false
     echo "dc.sp: code $&index false after gmin stepping, solved again with gmin divided by 2 at a step"
     option gminfactor=2
@@ -123,6 +132,7 @@ while index lt 64
       echo "dc.sp: code $&index false after every method"
     end
   end
+  option gminfactor=30
   wrdata dc.txt v(code) v(out) v(vp) v(vn) i(vvp) i(vvdd)
   set appendwrite
   unset wr_vecnames
