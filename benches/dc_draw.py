@@ -11,11 +11,13 @@ from collections import defaultdict
 from pathlib import Path
 
 # Lines of benches/dc.sp in the run log, each with the method it names;
-# fresh is a code that the sweep left false, solved from nothing.
+# fresh is a code that the sweep or the first try at gmin divided by 30
+# left false, solved again from nothing.
 # The source-stepping pattern also reads the lines of the deck at
 # commit 0d0023d (no ramp) and 42de1ab (a dc sweep in place of it), and
 # the ramp pattern those of decks before the retry at gmin divided by 2.
-METHODS = (("fresh", re.compile(r"^dc\.sp: code (\d+) (false in the sweep, solved again|not reached by the sweep, solved) from nothing")),
+METHODS = (("fresh", re.compile(r"^dc\.sp: code (\d+) (false in the sweep, solved again from nothing|"
+                                r"not reached by the sweep, solved from nothing|false after gmin stepping by 30, solved again)")),
            ("gentler", re.compile(r"^dc\.sp: code (\d+) false after gmin stepping, solved again")),
            ("ramp", re.compile(r"^dc\.sp: code (\d+) false after gmin stepping( by 2)?, ramped again")),
            ("source", re.compile(r"^dc\.sp: code (\d+) (false after the (ramp|sweep)|solved again by source stepping)")),

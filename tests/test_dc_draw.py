@@ -45,6 +45,18 @@ def test_methods_and_refusals_counted(tmp_path, capsys):
     assert "ss_cold sample 1: no post.log; the run was voided" in text
 
 
+def test_first_try_retries_counted_as_solved_again(tmp_path, capsys):
+    sample(tmp_path, "ss_cold", 1, "dc.sp: code 21 false after gmin stepping by 30, solved again with gmin divided by 3 at a step\n"
+                                   "dc.sp: code 40 false after gmin stepping by 30, solved again with gmin divided by 3 at a step\n")
+    sample(tmp_path, "ss_cold", 2, "dc.sp: code 40 false after gmin stepping by 30, solved again with gmin divided by 3 at a step\n"
+                                   "dc.sp: code 40 false after gmin stepping, solved again with gmin divided by 2 at a step\n")
+    sample(tmp_path, "ss_cold", 3)
+    dc_draw.main([tmp_path])
+    text = capsys.readouterr().out
+    assert "| ss_cold | 3 | 2 | 3 | 1 | 0 | 0 | 0 | 0 | 0.010 (1) | 0.002 (1) |" in text
+    assert "ss_cold sample 2: gentler at codes [40]" in text and "ss_cold sample 1:" not in text
+
+
 @pytest.mark.parametrize("first, second", [(0.2, 0.1), (0.1, 0.2)])
 def test_largest_figure_in_both_orders(tmp_path, capsys, first, second):
     sample(tmp_path, "tt", 1, post=f"inl_lsb = {first}\ndnl_lsb = {second}\n")
