@@ -49,17 +49,21 @@ xdut   vp vn vdd vss d5 d4 d3 d2 d1 d0 hiz_n out  dac6
 * on the false branch at ss_cold_lowres. Source stepping
 * is the last retry, and a code still false is written as it stands
 * for the post script to refuse.
-* Dynamic gmin stepping divides gmin by 3 at a step instead of the
-* default 10. At the cold corners the default left a false code in
-* four samples of ten and now and then overflowed the body
-* expression inside op, which voids the run.
-* A false code is first solved again by op with gmin divided by 2 at a
-* step, because on the extraction with wire resistance one code landed
+* The first retry divides gmin by 3 at a step, the first try of the
+* earlier bench. At the cold corners that bench's default of 10 left a
+* false code in four samples of ten and now and then overflowed the
+* body expression inside op, which voids the run.
+* A code still false is solved again by op with gmin divided by 2 at a
+* step before the ramp, because on the extraction with wire resistance one code landed
 * on a false branch at 3 and solved at 2, 5 and 10 in one op each
 * (12 s), where the ramp took 14 min.
-* The first try of each code divides gmin by 30 at a step. It takes
-* fewer Newton iterations than 3 at every corner, and a code that it
-* leaves false goes through every retry above from op at 3.
+* The first try divides gmin by 30 at a step, for 37 % fewer Newton
+* iterations than 3 and 18 % less time a run. It leaves up to four
+* codes of a cold sample false, which op at 3 then solves, and it
+* voided none of 200 cold samples. Larger factors save few iterations
+* and leave more codes false. With KLU it left tens of codes false on
+* the capacitance-only extraction, though it held at every corner of
+* the RC extraction, which signoff/dac6_rc.toml solves with KLU.
 option noopiter gminfactor=30
 alias judge let false = -i(vvp) lt 0 or abs(i(vvp)) gt 1m or abs(i(vvdd)) gt 1m or v(out) lt v(vn) - 50m or v(out) gt v(vp) + 50m
 set wr_singlescale
