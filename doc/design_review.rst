@@ -312,8 +312,8 @@ The findings, their fixes and their coverage are listed in the following table.
      - A plain continuation of the dc deck lands on false branches, so the CI budget did not close.
      - `dc vcode 0 63 1` in place of the op loop gave false codes at tt (8, 9, 40, 56), ss_cold (21 to 63) and ff_hot (16, 17, 32 to 63); with a 1.7 s retry for each, a ss_cold run costs about 82 s against 16 s.
      - high
-     - Tried and not kept. A deck that solves the codes in one sweep, each by plain Newton from the code before it (reltol 1e-6, up to 200 iterations a code), and a code that the sweep leaves false by op from gmin stepping from nothing (about 0.2 s, not the ramp's 1.7 s), took 41 % less time at tt, 19 % less at ss_cold and 11 % more at ff_hot than one op a code and agreed within 1e-7 LSB (doc/ci_budget.md, Section 4). A sweep cannot be seeded again partway, and a new sweep's first point solved from nothing landed false at ff_hot where op solved. With it and 30 samples each at ss_cold and ff_hot, CI on 2 cores took 43.7 min at commit dde1003. But ngspice aborted the sweep where its own fallback inside it ended in an error, at tt sample 127 (code 53) and, in the next CI run, at tt on the extraction with wire resistance (an overflow of the body expression), and signoff voids such a run, so the second failed the RC sign-off. The bench stays one op a code, which voided no run, and the samples at ss_cold and ff_hot wait in plan:mc_corners with their measured cost. Node sets from the equations' node voltages were not tried.
-     - The benchmark of doc/ci_budget.md, Section 4; the CI runs of commits dde1003 and ffc3668 named there; the draw with the sweep deck in "DAC6 top level", Section 4; plan:mc_corners in signoff/pending.
+     - Tried and not kept. A deck that solves the codes in one sweep, each by plain Newton from the code before it (reltol 1e-6, up to 200 iterations a code), and a code that the sweep leaves false by op from gmin stepping from nothing (about 0.2 s, not the ramp's 1.7 s), took 41 % less time at tt, 19 % less at ss_cold and 11 % more at ff_hot than one op a code and agreed within 1e-7 LSB (doc/ci_budget.md, Section 4). A sweep cannot be seeded again partway, and a new sweep's first point solved from nothing landed false at ff_hot where op solved. With it and 30 samples each at ss_cold and ff_hot, CI on 2 cores took 43.7 min at commit dde1003. But ngspice aborted the sweep where its own fallback inside it ended in an error, at tt sample 127 (code 53) and, in the next CI run, at tt on the extraction with wire resistance (an overflow of the body expression), and signoff voids such a run, so the second failed the RC sign-off. The bench stays one op a code, which voided no run, and the samples at ss_cold and ff_hot wait in plan:mc_corners with their measured cost. Node sets from the equations' node voltages were not tried. Since commit 652d3d3 the first try of each code divides gmin by 30 at a step, with the earlier op at 3 and its retries after it, for 37 % fewer Newton iterations and 18 % less time a run, short of the third that was sought ("CI time budget", Section 4.2).
+     - The benchmark of doc/ci_budget.md, Section 4; the benchmark and the cold draw of the first try at 30 in "CI time budget", Section 4.2; the CI runs of commits dde1003 and ffc3668 named there; the draw with the sweep deck in "DAC6 top level", Section 4; plan:mc_corners in signoff/pending.
    * - W2
      - The wire-resistance reading blamed the straps for what the fine branch's wiring does.
      - The codes at coarse taps move linearly (53 ohm at VP, 17.5 ohm at VN), while each segment droops a further 0.0028 LSB a step from 251 ohm to 326 ohm of uncompensated wiring in FB, FT and the coarse tap wires.

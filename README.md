@@ -63,7 +63,7 @@ Every ngspice run of the tool, from the characterise step, the refine step, the 
 
 The floor plan also gives the wire resistance of the string path (sickle_tap/wiring.py). Each net from VP through the units to VN, the coarse tap wires, FB, FT and the joins of the fine string is drawn as a resistor network of its met1 and met2 pieces, vias and contacts, with the sheet and contact resistances of the kit's Magic technology file and a head resistance of the xhigh_po units measured once by Magic. VP and VN reach the ends of the coarse string through straps of under 5 ohm. The sizing and refine steps take the mean drawn wiring of each fine step out of r0 to r6, that of the coarse tap wires, FB and FT out of r7 and that above C8 out of Rx, and record the amounts in [string] of the design file. The string figures that the sizing step records under [first_cut] are those of the compensated string with its drawn wiring. The prediction carries the drawn wiring wherever the netlist that it is compared with holds wire resistors, and none on the capacitance-only extraction, where r7 then over-compensates by the wiring. The refine step runs its trials on the schematic, which holds no wire resistance, with the string as the equations give it, and compensates only the design that it writes.
 
-The block's own top cell, dac6, holds the resistor array, the switch row in one deep n-well, the two decoders and the HIZ_N driver, all generated from the design file. The dc bench (benches/dc.sp, hand-written) solves each of the 64 codes from gmin stepping, solves a code that lands on a false solution again with gentler gmin stepping, then by a tran that ramps the code from the last code solved and then by source stepping, and its post script, benches/dc.py, prints the INL, DNL, missing-code and supply-current figures. A table that still holds a false solution is refused with the code named, and no figure is printed. benches/dc_draw.py counts the retries and refusals of a mismatch draw of `signoff sim` outside CI, and doc/dc_deck_benchmark.py times two dc decks in turn on the same run folders. A sweep written by that bench, such as build/signoff/dac6/spec/dc/tt/dc.txt, can be read code by code with `sickle-tap linearity`.
+The block's own top cell, dac6, holds the resistor array, the switch row in one deep n-well, the two decoders and the HIZ_N driver, all generated from the design file. The dc bench (benches/dc.sp, hand-written) solves each of the 64 codes from gmin stepping with gmin divided by 30 at a step, solves a code that lands on a false solution again with gentler gmin stepping (3, then 2), then by a tran that ramps the code from the last code solved and then by source stepping, and its post script, benches/dc.py, prints the INL, DNL, missing-code and supply-current figures. A table that still holds a false solution is refused with the code named, and no figure is printed. benches/dc_draw.py counts the retries and refusals of a mismatch draw of `signoff sim` outside CI, doc/dc_deck_benchmark.py times two dc decks in turn on the same run folders with their Newton iterations, and doc/dc_gmin_factors.py counts the iterations and false codes of the first try at several gmin factors. A sweep written by that bench, such as build/signoff/dac6/spec/dc/tt/dc.txt, can be read code by code with `sickle-tap linearity`.
 
 The tran bench (benches/tran.sp) enters each code from the farther of codes 0 and 63 into 1 pF, and its post script, benches/tran.py, prints the settling figures through sickle_tap/settling.py. The leak bench (benches/leak.sp, hand-written) holds OUT at either rail with the output switch off. Three studies run outside CI after a signoff run or sim: benches/tran_step_check.py repeats the slowest code at a tenth of the time step, signoff/crossings.toml adds three corners for `signoff sim`, and doc/settling_attempts.py, with curves from doc/lvt_curves.py, evaluated the settling estimate of variants of the first block's string and switches (settling_attempts.py reads the design file of commit 722006c).
 

@@ -82,7 +82,96 @@ Both decks wrote the same table within 1e-7 LSB at every code of every run, and 
 
 With the sweep deck and the project rows dnl_mc_corners and inl_mc_corners (30 samples each at ss_cold and ff_hot), .ci/run on a clean clone of commit dde1003 on 2 cores took 2,623 s (43.7 min: tests 245 s, signoff 2,021 s, signoff_rc 301 s) and passed, under the plan's 45 min. In it ngspice aborted the sweep of tt sample 127 at code 53, where its own fallback inside the sweep ended in "Error: Transient op failed", and signoff voided that run. The deck had filled codes 53 to 63 with code 52's row, which the sweep reader would have refused; commit ffc3668 solves the codes past an aborted sweep on their own. Its CI run on 2 cores voided tt sample 127 again and then failed: the sweep of the RC extraction at tt overflowed the body expression ("4.97708e+172, 2 out of range for ^") and voided the run, so the dc rows of signoff/dac6_rc.toml had no value at tt. Its RC stage took 429 s against 205 s with one op a code, because the sweep leaves most codes of the RC extraction false. The bench went back to one op a code, which voided no run in any CI run, and the samples at ss_cold and ff_hot stay out of CI: at the old deck's 15.8 s and 13.9 s a run (the table above), 60 samples add about 7.4 min to CI on 2 cores, over the 45 min of the plan.
 
-### 4.2 The solve repair
+### 4.2 First try at a larger gmin step
+
+The dc bench of commit 652d3d3 solves each code first by op from dynamic gmin stepping with gmin divided by 30 at a step. A code that this leaves off the rails or over the supply bound goes through the whole ladder of commit e1323ba, from op with gmin divided by 3 at a step to source stepping ("DAC6 top level", Section 3). It was timed beside the deck of commit e1323ba by
+
+    .venv/bin/python doc/dc_deck_benchmark.py --old OLD.sp --new NEW.sp --core 7 --repeat 5 RUN_TT
+    .venv/bin/python doc/dc_deck_benchmark.py --old OLD.sp --new NEW.sp --core 7 RUN_SS_1 ... RUN_SS_5 \
+        RUN_LOWRES_1 ... RUN_LOWRES_5 RUN_FF_1 ... RUN_FF_5
+
+with the script of commit bf6fc6d, where OLD.sp and NEW.sp are benches/dc.sp of the two commits. Each RUN is a run folder of the dc bench written at commit e1323ba, the nominal run of `signoff sim signoff/dac6.toml dc --corner tt` for RUN_TT and the samples 1 to 5 of `signoff sim signoff/dac6.toml dc --corner ss_cold,ss_cold_lowres,ff_hot --samples 5` for the others. The script is that of Section 4.1 with two additions. Each deck ends with ngspice's `rusage all`, whose count of Newton iterations and analysis time the script prints, and a run whose log holds an ngspice error counts as voided. The two decks ran in turn on core 7 of eight while other work held two to four of the other cores, so one deck on one run varied by up to 50 % between pairs (11.7 s to 17.8 s for the old deck at tt). The wall times and iteration counts are given in the following table.
+
+| Run | Load and code 0 (s) | Old deck (s) | New deck (s) | Iterations, old | Iterations, new | Retries, new | Largest difference of OUT (LSB) |
+|---|---:|---:|---:|---:|---:|---|---:|
+| tt (1) | 3.67 | 15.76 | 12.86 | 6905 | 3993 | none | 7.1e-09 |
+| tt (2) | 4.44 | 17.78 | 12.83 | 6905 | 3993 | none | 7.1e-09 |
+| tt (3) | 3.00 | 13.46 | 9.66 | 6905 | 3993 | none | 7.1e-09 |
+| tt (4) | 2.90 | 11.67 | 10.32 | 6905 | 3993 | none | 7.1e-09 |
+| tt (5) | 2.71 | 11.80 | 12.20 | 6905 | 3993 | none | 7.1e-09 |
+| ss_cold sample 1 | 4.00 | 18.06 | 13.11 | 7136 | 4874 | op at 3 for 2 codes | 8.2e-09 |
+| ss_cold sample 2 | 3.53 | 17.98 | 14.72 | 7245 | 5497 | op at 3 for 4 codes | 1.4e-08 |
+| ss_cold sample 3 | 4.81 | 15.37 | 11.43 | 7065 | 4938 | op at 3 for 2 codes | 1.1e-08 |
+| ss_cold sample 4 | 3.11 | 14.70 | 14.47 | 7035 | 4902 | op at 3 for 1 code | 1.4e-08 |
+| ss_cold sample 5 | 4.03 | 17.66 | 15.83 | 6992 | 5248 | op at 3 for 3 codes | 8.2e-09 |
+| ss_cold_lowres sample 1 | 3.71 | 16.24 | 12.86 | 7041 | 4592 | none | 7.1e-09 |
+| ss_cold_lowres sample 2 | 3.86 | 15.25 | 14.68 | 7188 | 4836 | op at 3 for 2 codes | 8.2e-09 |
+| ss_cold_lowres sample 3 | 4.61 | 15.35 | 17.05 | 7145 | 4545 | op at 3 for 1 code | 3.6e-09 |
+| ss_cold_lowres sample 4 | 3.89 | 17.93 | 11.43 | 7017 | 4627 | op at 3 for 1 code | 6.8e-09 |
+| ss_cold_lowres sample 5 | 3.03 | 15.53 | 12.55 | 6989 | 4604 | op at 3 for 1 code | 1.1e-08 |
+| ff_hot sample 1 | 2.49 | 12.16 | 10.31 | 6423 | 3713 | none | 7.1e-09 |
+| ff_hot sample 2 | 3.80 | 17.96 | 12.93 | 6377 | 3696 | none | 7.1e-09 |
+| ff_hot sample 3 | 3.14 | 15.34 | 13.71 | 6400 | 3695 | none | 7.1e-09 |
+| ff_hot sample 4 | 3.93 | 13.35 | 11.79 | 6403 | 3688 | none | 1.4e-08 |
+| ff_hot sample 5 | 5.82 | 18.49 | 12.37 | 6383 | 3695 | none | 7.1e-09 |
+
+Both decks wrote the same table within 1.4e-8 LSB at every code of every run, and neither voided or refused a run. The old deck needed no retry. The first try at 30 left one to four codes false in nine of the ten cold samples and none at tt or ff_hot, and op at 3 solved every one of them. The sums of each corner are given in the following table.
+
+| Runs | Count | Old deck (s) | New deck (s) | Change | Iterations, old | Iterations, new | Analysis, old (s) | Analysis, new (s) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 5 | 70.5 | 57.9 | -17.9 % | 34,525 | 19,965 | 49.0 | 34.5 |
+| ss_cold | 5 | 83.8 | 69.6 | -17.0 % | 35,473 | 25,459 | 58.3 | 42.3 |
+| ss_cold_lowres | 5 | 80.3 | 68.6 | -14.6 % | 35,380 | 23,204 | 57.1 | 40.2 |
+| ff_hot | 5 | 77.3 | 61.1 | -20.9 % | 31,986 | 18,487 | 51.9 | 35.0 |
+| all | 20 | 311.8 | 257.1 | -17.6 % | 137,364 | 87,115 | 216.3 | 152.0 |
+
+The new deck took 37 % fewer Newton iterations and 30 % less analysis time, but only 18 % less wall time, against the third that was aimed at. The rest of a run does not shrink with the iterations. Loading the models and the netlist takes 2.5 s to 5.8 s of every run (the load column), and a line through the analysis time of both decks at tt gives about 1.0 ms an iteration and 45 ms an op whatever its iterations. Over the 20 runs a run took 2.7 s less, which would take about 5 min off the dc bench's 234 runs in CI on 2 cores. That is an estimate from this benchmark, and no CI run was made with the new deck.
+
+On the extraction with wire resistance an iteration costs more, so the gain is larger there. One pair on the run folder of `signoff sim signoff/dac6_rc.toml dc --corner tt` at commit 652d3d3 took 88.6 s with the old deck and 60.4 s with the new (32 % less, 7,095 against 4,055 iterations, the same table within 2.5e-8 LSB). At commit fbe4d30 the same command took 84.7 s on core 7, extraction and post script included. Its run took 78 s from its deck to its last file, against 87 s to 95 s a corner for the old deck in Section 3, and gave the same figures, with no retry. The same command at ss_cold, ss_cold_lowres and ff_hot at commit 652d3d3 held every row, also without a retry.
+
+The same deck was drawn at the two cold corners, where the earlier bench at the default factor of 10 had voided runs by an overflow of the body expression inside op ("DAC6 top level", Section 4), by
+
+    signoff sim signoff/dac6.toml dc --samples 100 --seed 20261225 --corner ss_cold,ss_cold_lowres -j 2 --out build/draw_f30
+
+at commit 652d3d3 on cores 6 and 7, in 1,517 s. The following table was written by benches/dc_draw.py of commit aa6fec7 from that folder, which counts a code that the first try left false under the codes solved again from nothing.
+
+| Corner | Samples | A code solved again from nothing | Codes so solved | Retried by gmin stepping by 2 | By the ramp | By source stepping | Unsolved | Refused | Largest INL (LSB, sample) | Largest DNL (LSB, sample) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| ss_cold_lowres | 100 | 71 | 112 | 0 | 0 | 0 | 0 | 0 | 0.159 (612250067) | 0.099 (612250048) |
+| ss_cold | 100 | 61 | 93 | 0 | 0 | 0 | 0 | 0 | 0.139 (612250067) | 0.069 (612250045) |
+
+No run was voided or refused, and op at 3 solved every code that the first try left false. The largest INL and DNL equal those of the sweep deck's draw with the same seed ("DAC6 top level", Section 4).
+
+Three forms of the first try were recorded, as given in the following table. The first two were timed by the benchmark above on the same 20 runs. The second is the deck of commit 652d3d3 with 10 in place of 30, timed in a busier spell, so its old deck took 342.7 s against 311.8 s.
+
+| Attempt | First try | Old deck (s) | New deck (s) | Change | Iterations, old | Iterations, new | Outcome |
+|---|---|---:|---:|---:|---:|---:|---|
+| 1 | op, gmin divided by 30 at a step | 311.8 | 257.1 | -17.6 % | 137,364 | 87,115 | kept |
+| 2 | op, gmin divided by 10 at a step | 342.7 | 294.1 | -14.2 % | 137,364 | 107,815 | not kept |
+| 3 | op with the KLU solver, gmin divided by 30 at a step | | | | | | not kept |
+
+Attempt 2 took 15.7 % less time at tt, 19.3 % at ss_cold, 7.2 % at ss_cold_lowres and 13.3 % at ff_hot, and retried four codes by op at 3 in three cold samples. It needs more iterations than attempt 1 at every corner and saved less time. Attempt 3 asks for KLU in the deck, the solver of the RC extraction in signoff/dac6_rc.toml. It was run by
+
+    .venv/bin/python doc/dc_gmin_factors.py --klu --timeout 300 --factors 3,30 --core 6 RUN_TT RUN_SS_1 RUN_FF_1
+
+at commit 761e06d, with the run folders above, and was not benchmarked, because it failed on the capacitance-only extraction. At tt the first try at 30 left codes 2, 5 and 10 false before the run was stopped after 300 s, and at ss_cold sample 1 it left 28 codes false in 251,633 iterations, where op at 3 with KLU left none. At ff_hot sample 1 KLU left 17 codes false even at 3 and 22 at 30. The RC extraction, which signoff/dac6_rc.toml solves with KLU, held with the first try at 30 at every corner (above).
+
+The script also gave the iterations and the false codes of the first try alone at each factor, on the sparse solver, by
+
+    .venv/bin/python doc/dc_gmin_factors.py --factors 3,10,30,100,1000 --core 6 RUN_TT RUN_SS_1 RUN_LOWRES_1 RUN_FF_1
+
+at commit 761e06d, as given in the following table. Its analysis times are left out, because they varied more with the load of other work on the machine than between factors.
+
+| Run | Iterations at 3 | At 10 | At 30 | At 100 | At 1000 | Codes false at 3, 10, 30, 100, 1000 |
+|---|---:|---:|---:|---:|---:|---|
+| tt | 6905 | 5446 | 3993 | 3956 | 3348 | 0, 0, 0, 0, 0 |
+| ss_cold sample 1 | 7136 | 5655 | 4660 | 4933 | 4011 | 0, 0, 2, 4, 4 |
+| ss_cold_lowres sample 1 | 7041 | 5596 | 4592 | 4763 | 3918 | 0, 2, 0, 2, 17 |
+| ff_hot sample 1 | 6423 | 4628 | 3713 | 3471 | 2819 | 0, 0, 0, 2, 0 |
+
+Above 30 the iterations fall little while the false codes rise, and each false code costs a further op at 3 of about 110 iterations.
+
+### 4.3 The solve repair
 
 The dc bench of commit 0d0023d retried a false code by source stepping alone. The bench of commit 6f52457 steps gmin down by a factor of 3 instead of 10 in op, retries a false code by a tran that ramps the code from the last code that op solved, and then by source stepping ("DAC6 top level", Section 3). Both decks were run by ngspice on one core (taskset to core 7 of eight) on the same extracted block, at tt, 1.8 V and 27 C without mismatch, each behind the header of the run folder of `signoff sim signoff/dac6.toml dc --corner tt --samples 0` at commit 8e45d55. The two decks were run in turn, five times each, while a mismatch draw held five other cores and a CI run two. The wall times are given in the following table.
 

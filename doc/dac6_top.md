@@ -45,20 +45,23 @@ The built layout is shown below (doc/dac6_layout_plot.py on build/gds/dac6.gds).
 
 benches/dc.sp holds VP and VDD at the corner's supply from separate sources, drives D5 to D0 from behavioural bit sources of one code source, and leaves OUT unloaded. Each of the 64 codes is solved by op from gmin stepping in one ngspice run.
 
-The xhigh_po body expression has a pole some volts across a unit, and the solver can settle beyond it on a false solution, with the string taps volts outside the rails and about 160 mA flowing back into VP. A solution with OUT more than 50 mV outside VN to VP, more than 1 mA from VP or VDD, or any current flowing back into VP is not a state of this block, so that code is solved again by the methods given in the following table, in order, and the log names each retry.
+The xhigh_po body expression has a pole some volts across a unit, and the solver can settle beyond it on a false solution, with the string taps volts outside the rails and about 160 mA flowing back into VP. A solution with OUT more than 50 mV outside VN to VP, more than 1 mA from VP or VDD, or any current flowing back into VP is not a state of this block. Each code is solved by the methods given in the following table, in order, until its solution is a state of the block, and the log names each retry.
 
 | Order | Method | Why |
 |---:|---|---|
-| 1 | op from dynamic gmin stepping, gmin divided by 3 at a step (ngspice's gminfactor, default 10) | Solves nearly every code at the cost of the earlier bench. With the default factor, 40 of 100 samples at ss_cold had a false code and two runs were voided by an overflow inside op (Section 4). |
-| 2 | op from dynamic gmin stepping again, gmin divided by 2 at a step | One op more. In the CI run of commit 71f9609, code 0 at tt on the extraction with wire resistance landed on a false branch at a factor of 3 (OUT at 4.3 V, 5.2 mA from VDD) and solved at 2, 5 and 10 in 12 s each, where the ramp that followed took 14 min (Section 6.5). |
-| 3 | tran from the op of the last code that op solved (code 1 for code 0), with the code ramped to the false one at one code per us, held for 20 us in Gear integration with trtol = 1, and its last point taken | Each time step starts from the one before it, so the ramp stays on the physical branch. Between whole codes each bit moves linearly from its value at one code to its value at the next, and at a whole code every bit is exactly 0 or VDD. A dc sweep of the code would start by plain Newton (Section 4). |
-| 4 | op from source stepping | The only retry of the earlier bench, kept last because in the review draw it found the same false solution or overflowed the body expression |
+| 1 | op from dynamic gmin stepping, gmin divided by 30 at a step (ngspice's gminfactor, default 10) | The first try. It needs 37 % fewer Newton iterations than a factor of 3 and 18 % less time a run, and leaves up to four codes of a cold sample false ("CI time budget", Section 4.2). |
+| 2 | op from dynamic gmin stepping again, gmin divided by 3 at a step | The first try of the bench of commit e1323ba, which solves nearly every code. With the default factor, 40 of 100 samples at ss_cold had a false code and two runs were voided by an overflow inside op (Section 4). |
+| 3 | op from dynamic gmin stepping again, gmin divided by 2 at a step | One op more. In the CI run of commit 71f9609, code 0 at tt on the extraction with wire resistance landed on a false branch at a factor of 3 (OUT at 4.3 V, 5.2 mA from VDD) and solved at 2, 5 and 10 in 12 s each, where the ramp that followed took 14 min (Section 6.5). |
+| 4 | tran from the op of the last code that op solved (code 1 for code 0), with the code ramped to the false one at one code per us, held for 20 us in Gear integration with trtol = 1, and its last point taken | Each time step starts from the one before it, so the ramp stays on the physical branch. Between whole codes each bit moves linearly from its value at one code to its value at the next, and at a whole code every bit is exactly 0 or VDD. A dc sweep of the code would start by plain Newton (Section 4). |
+| 5 | op from source stepping | The only retry of the bench of commit 0d0023d, kept last because in the review draw it found the same false solution or overflowed the body expression |
 
-A code that all four leave false is written as it stands. The post script benches/dc.py reads the bench's table through the sweep reader of sickle_tap/linearity.py, which refuses a table holding such a code, names the code with its OUT voltage and supply currents, and prints no figure. The predict bench and `sickle-tap linearity` read the table through the same reader. From a table that passes, the post script prints inl_lsb, dnl_lsb, missing_codes, idd_ua and idd_tc_ua. The last divides the VP current, and not the VDD current, by the model card's body factor at the corner's temperature and sheet resistance. The reasons are review rows R7, R8 and R16 of doc/design_review.rst, and the figures of run R-DC are in its Section 3.
+A code that all five leave false is written as it stands. The post script benches/dc.py reads the bench's table through the sweep reader of sickle_tap/linearity.py, which refuses a table holding such a code, names the code with its OUT voltage and supply currents, and prints no figure. The predict bench and `sickle-tap linearity` read the table through the same reader. From a table that passes, the post script prints inl_lsb, dnl_lsb, missing_codes, idd_ua and idd_tc_ua. The last divides the VP current, and not the VDD current, by the model card's body factor at the corner's temperature and sheet resistance. The reasons are review rows R7, R8 and R16 of doc/design_review.rst, and the figures of run R-DC are in its Section 3.
 
 The ramp of commit 2d6da65 was compared with op at tt without mismatch, in a copy of the deck that marks every odd code false after op, so that each odd code was ramped from the even code below it. The 32 ramped codes lie within 6.7e-5 LSB of the op solutions of the unchanged deck. At samples 612250111 and 612250144 of the draw in Section 4, the ramped codes lie within 3.6e-8 LSB and 1.9e-4 LSB of the dc sweep of commit 8e45d55 at the same codes.
 
 A deck that solves the codes in one dc sweep, each by plain Newton from the code before it, and a code that the sweep leaves false by the methods above, was built, benchmarked and run in CI, and was not kept (review row W1). It took 41 % less time than this bench at tt and 5 % less over ten samples at ss_cold and ff_hot, and agreed with it within 1e-7 LSB (doc/ci_budget.md, Section 4), and its draw of Section 4 refused no sample. In CI, though, ngspice aborted the sweep twice where its own fallback inside the sweep ended in an error: at tt sample 127 of the capacitance-only extraction (code 53) and at tt on the extraction with wire resistance, where the body expression overflowed. signoff voids a run with an ngspice error, and the second void failed the dc rows of signoff/dac6_rc.toml. This bench, one op a code, voided no run in CI.
+
+The first try at a factor of 30 (commit 652d3d3) was drawn on 100 samples at each cold corner with the seed of Section 4. At ss_cold 61 samples and at ss_cold_lowres 71 had a code that op at 3 solved again, no code needed a later method, and no run was voided or refused ("CI time budget", Section 4.2). Solved with KLU, which signoff/dac6_rc.toml uses for the extraction with wire resistance, the capacitance-only extraction left up to 28 codes of a run false with this first try, and 17 at ff_hot even at a factor of 3. On the extraction with wire resistance the first try at 30 held at all four corners without a retry. The bench itself sets no solver.
 
 ## 4. Mismatch draw
 
