@@ -10,7 +10,9 @@ L_MIN_UM = 0.15
 L_LEAK_UM = 0.35
 W_MIN_UM = 0.42
 RESISTOR_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
-GRID_UM = 0.005
+# The kit's generators centre each device on Magic's 5 nm grid, so a
+# drawn width or length takes whole pairs of its steps.
+GRID_UM = 0.01
 
 # ==================================================================
 # Schema
