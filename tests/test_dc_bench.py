@@ -56,11 +56,12 @@ def test_every_retry_writes_its_own_solution(tmp_path):
 
 
 def test_ramp_retry_from_the_last_solved_code(tmp_path):
-    # Only code 37 is made false after both ops, so its ramp starts at 36.
+    # Only code 37 is made false after the three ops, so its ramp starts at 36.
     plant = "let false = false or v(code) eq 37\n"
     text = DECK.read_text().replace("  op\n  judge\n", "  op\n  judge\n  " + plant, 1)
+    text = text.replace("    option gminfactor=3\n    op\n    judge\n", "    option gminfactor=3\n    op\n    judge\n    " + plant, 1)
     text = text.replace("    option gminfactor=3\n    judge\n", "    option gminfactor=3\n    judge\n    " + plant, 1)
-    assert text.count("v(code) eq 37") == 2
+    assert text.count("v(code) eq 37") == 3
     output, sweep = run(tmp_path / "ramped", text)
     assert "dc.sp: code 37 false after gmin stepping, solved again with gmin divided by 2 at a step" in output
     assert "dc.sp: code 37 false after gmin stepping by 2, ramped again from code 36" in output
@@ -69,9 +70,12 @@ def test_ramp_retry_from_the_last_solved_code(tmp_path):
 
 
 def test_gentler_gmin_stepping_solves_before_the_ramp(tmp_path):
-    # Code 37 is made false after the first op only, so the second op at
+    # Code 37 is made false after the ops at 30 and 3 only, so the op at
     # gmin divided by 2 solves it and no ramp runs
-    text = DECK.read_text().replace("  op\n  judge\n", "  op\n  judge\n  let false = false or v(code) eq 37\n", 1)
+    plant = "let false = false or v(code) eq 37\n"
+    text = DECK.read_text().replace("  op\n  judge\n", "  op\n  judge\n  " + plant, 1)
+    text = text.replace("    option gminfactor=3\n    op\n    judge\n", "    option gminfactor=3\n    op\n    judge\n    " + plant, 1)
+    assert text.count("v(code) eq 37") == 2
     output, sweep = run(tmp_path / "gentler", text)
     assert "dc.sp: code 37 false after gmin stepping, solved again with gmin divided by 2 at a step" in output
     assert "ramped again" not in output and "dc.sp: code 36" not in output
