@@ -126,6 +126,22 @@ at commit 91d9725 on six cores, in 13 min, outside CI. The following table was w
 
 No sample was refused and none needed the ramp; op with gmin divided by 2 solved code 40 of ss_cold sample 612250006 and code 47 of ss_cold_lowres sample 612250075. Every sample holds the limits of inl_mc (0.5 LSB) and dnl_mc (0.25 LSB) at every corner. A run took 10.1 s on average at tt, 12.0 s at ss_cold, 12.2 s at ff_hot and 11.1 s at ss_cold_lowres, from its deck to its last file, with six runs at once.
 
+The bench in use, whose first try divides gmin by 30 at a step (Section 3), was drawn at all four corners with the same seed, 400 samples in all, by
+
+    signoff sim signoff/dac6.toml dc --samples 100 --seed 20261225 --corner ss_cold,ss_cold_lowres -j 2 --out build/draw_f30
+    signoff sim signoff/dac6.toml dc --samples 100 --seed 20261225 --corner tt,ff_hot -j 2 --out build/draw_f30_b
+
+the first at commit 652d3d3 in 1,517 s and the second at commit 5cc3215 in about 40 min, each on two cores while other work held the rest of the machine, outside CI. The two commits run the same deck, apart from its comments. The following table was written by benches/dc_draw.py from the two folders. The third column counts the samples in which the first try left at least one code false, which op at gmin divided by 3 then solved.
+
+| Corner | Samples | Solved again at 3 | Codes so solved | Retried by gmin stepping by 2 | By the ramp | By source stepping | Unsolved | Voided or refused | Largest INL (LSB, sample) | Largest DNL (LSB, sample) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 100 | 23 | 24 | 0 | 0 | 0 | 0 | 0 | 0.127 (612250068) | 0.041 (612250015) |
+| ss_cold | 100 | 61 | 93 | 0 | 0 | 0 | 0 | 0 | 0.139 (612250067) | 0.069 (612250045) |
+| ff_hot | 100 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0.131 (612250068) | 0.041 (612250015) |
+| ss_cold_lowres | 100 | 71 | 112 | 0 | 0 | 0 | 0 | 0 | 0.159 (612250067) | 0.099 (612250048) |
+
+No sample was voided or refused, and no code needed more than the op at 3. Every sample holds the limits of inl_mc and dnl_mc at every corner, and the largest figures equal those of the sweep deck's draw above.
+
 ## 5. Views
 
 `sickle-tap build` writes the symbol and the LEF abstract of dac6 to build/views, and `make views` copies them to views/, where they are committed. signoff's rebuilt check holds each committed view equal to the one just built, and its lef check holds the abstract true of the layout.
