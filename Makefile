@@ -88,9 +88,10 @@ bod-build: venv tools
 # Sign-off and tests
 # ==================================================================
 
-signoff: build
+signoff: build bod-build
 	signoff run signoff/dac6.toml
 	signoff run signoff/dac6_rc.toml
+	signoff run signoff/bod.toml
 
 # Two pytest workers, one a core of CI's two
 test: venv tools
