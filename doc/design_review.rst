@@ -343,25 +343,25 @@ The findings, their fixes and their coverage are listed in the following table.
      - The CI run of commit 664c9a5 took 53.7 min on 2 cores and left 6.3 min, against a first BOD estimate of 10 min with slow tran ramps on the extracted DAC6. The only cheaper dc deck measured saved 5 % at ss_cold and ff_hot and was withdrawn (W1).
      - high
      - Thresholds by dc sweeps, tran only for the step and the release ramp. The BOD stage enters CI only with its measured time on 2 cores, and a cheaper dc deck is landed first.
-     - Not covered yet: the BOD is not built, and signoff/pending holds bod:comparator. The dc deck's benchmark is "CI time budget", Section 4.
+     - The comparator's thresholds are found by dc sweeps (benches/cmp.sp), and its stage runs in CI with its time in doc/ci_budget.md. The dc deck's first try at gmin divided by 30 saved 17.6 % of the dc bench's time ("CI time budget", Section 4.2). The detector's benches are not built, and their rows stand in signoff/pending.
    * - B2
      - The comparator's bias resistor was judged without its temperature coefficient.
      - In signoff's runs a 0.35 um x 600 um xhigh_po unit reads 737.4 kohm at -40 C, 27 C and 125 C alike. A probe comparator drew 1.57 uA as simulated and 1.95 uA by the card at ff_hot.
      - high
      - The sizing step sizes the resistor with the card's factor, and the rows cmp_idd_tc and response_tc of the BOD table hold the figures with it.
-     - Not covered yet: the rows of signoff/bod.limits.toml are not run, and signoff/pending holds bod:comparator.
+     - The row cmp_idd_tc at every corner on the extracted bod_cmp (1.617 uA at ff_hot against 1.285 uA as simulated, "BOD comparator", Section 4). response_tc waits for the detector's step bench, in signoff/pending.
    * - B3
      - The hysteresis rows were held only at the nominal reference, and at its ends the rising trip could pass 1.62 V.
      - At VREF = 1.14 V (code 47) half a trim step, 8 mV of offset and 30 mV of input hysteresis put the rising trip at 1.622 V. At 1.26 V (code 52) 12 mV at the input is 14.8 mV at the supply.
      - medium
      - Input band of 13 mV to 27 mV at both ends of the reference range, and the trip bench at 1.14 V, 1.2 V and 1.26 V with supply band 15 mV to 38 mV (BOD table).
-     - Not covered yet: the rows cmp_hys_low, cmp_hys_high, trip_hys_low and trip_hys_high are not run, and signoff/pending holds bod:comparator.
+     - The rows cmp_hys_low and cmp_hys_high at VREF 1.14 V and 1.26 V at every corner on the extracted bod_cmp (14.1 mV to 19.5 mV). trip_hys_low and trip_hys_high wait for the detector's trip bench, in signoff/pending.
    * - B4
      - The release window measured the ramp's delay, so a comparator that met the response row failed release.
      - On a ramp of 8.1 mV/us at ss_cold a comparator with an 872 ns step response left OK high until VDD was 21 mV under V_fall, and ok_ratio read 1.0.
      - medium
      - The falling window opens at V_fall - 20 mV - S x 2000 ns, with V_fall from a dc sweep in the same run, and the sizing step estimates the delay on a ramp.
-     - Not covered yet: the release bench and its test of the window with a comparator at the response limit do not exist, and signoff/pending holds bod:comparator.
+     - The sizing step estimates the ramp delay (81 % of its allowance at 8.1 mV/us). The release bench and its test of the window with a comparator at the response limit do not exist yet, and bod:spec:release stands in signoff/pending.
 
 3. Run R-DC
 ===========

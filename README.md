@@ -10,7 +10,7 @@ The main job builds every netlist and layout of DAC6 from the committed design f
 
     make signoff
 
-The tests are run as follows.
+It builds and signs off the BOD comparator the same way. The tests are run as follows.
 
     make test
 
@@ -18,7 +18,7 @@ Both commands create the virtual environment in .venv and install the package an
 
 ## 2. Sign-off
 
-The project's sign-off is the machine's `signoff` command, which the project needs and does not write. It runs twice: `signoff run signoff/dac6.toml` holds every row of the specification table on signoff's default extraction, which holds capacitance only, and `signoff run signoff/dac6_rc.toml` holds the dc rows again (the locked signoff/dac6_rc.limits.toml) on an extraction with wire resistance, with a project row on the tool's prediction of the same sweep. Only a last line of SIGNOFF PASS from both means that DAC6 is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending with its reason, and the block is not signed off while that list holds a row.
+The project's sign-off is the machine's `signoff` command, which the project needs and does not write. It runs twice: `signoff run signoff/dac6.toml` holds every row of the specification table on signoff's default extraction, which holds capacitance only, and `signoff run signoff/dac6_rc.toml` holds the dc rows again (the locked signoff/dac6_rc.limits.toml) on an extraction with wire resistance, with a project row on the tool's prediction of the same sweep. Only a last line of SIGNOFF PASS from both means that DAC6 is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending with its reason, and the block is not signed off while that list holds a row. `signoff run signoff/bod.toml` holds the BOD comparator's rows of the locked signoff/bod.limits.toml on the extracted bod_cmp, and lists the detector's rows in signoff/pending until the detector is built.
 
 ## 3. Tools
 
@@ -72,3 +72,15 @@ The model bench (benches/model.py) runs at every corner: it compares the model's
 The 10 uA variant of "DAC6 at 10 uA" (doc/dac6_stretch.md) is built by `sickle-tap build --design designs/dac6_10ua/design.toml --cells designs/dac6_10ua/cells --build build/dac6_10ua --benches designs/dac6_10ua/benches` and run by `signoff sim signoff/dac6_10ua.toml BENCH`, outside CI.
 
 The predict bench (benches/predict.py, a command bench) runs the dc sweep of the extracted block at each corner beside the tool's prediction, with the switch cells characterised at that corner and the off current of every off switch taken into account, and prints error_lsb. In signoff/dac6_rc.toml the dc bench's post script is benches/dc_rc.py, which prints the dc figures and, as prediction_lsb, the same comparison on the sweep of the RC extraction. signoff/dac6_rc_settle.toml runs the tran bench on the RC extraction for a study outside CI. The derivation behind the prediction, the thesis comparison and the loading-window study (doc/loading_window.py) are in "DAC6 equations". benches/predict_op_check.py repeats one code of the bench's sweep as a plain operating point, outside CI.
+
+## 5. BOD comparator
+
+The comparator bod_cmp of "BOD comparator" has steps of its own, as given in the following table. Its modules and templates are in sickle_tap/bod/, and it shares the kit, the runner, the specification reader and the Magic runs with DAC6.
+
+| Step | Command | Writes |
+|---|---|---|
+| Characterise | `sickle-tap bod characterise` (`make bod-characterise`) | V_gs against current, the slope factor n and the gate capacitance of the pair's nfet, the LVT loads and the mirror at every corner, and the Pelgrom coefficients of a fixed-seed mismatch run at tt, in build/bod/characterise.json |
+| Size | `sickle-tap bod size` (`make bod-size`) | designs/bod/design.toml, with the share of every row's limit that sizing estimates printed; nothing where a row or rule is missed by its own estimate. A run takes about 15 min on one core |
+| Build | `sickle-tap bod build` (`make bod-build`) | cells/bod_cmp.spice, build/tcl/bod_cmp.tcl and build/gds/bod_cmp.gds |
+
+The cmp bench (benches/cmp.sp, hand-written) sweeps INP from 60 mV under VREF to 60 mV over it and back by dc sweeps, and its post script, benches/cmp.py, prints offset_mv, hys_mv, idd_ua and idd_tc_ua through sickle_tap/bod/measure.py, which refuses a sweep that does not switch exactly once from the state it starts in.
