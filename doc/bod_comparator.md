@@ -53,7 +53,7 @@ The offset sigma is sqrt(A_n^2 / (2 W L) + k^2 sigma_load^2 / 2), where k is the
 
 ## 4. Figures
 
-The cmp rows of the specification on the extracted bod_cmp are given in the following table, from the run `signoff run signoff/bod.toml -j 2` on the design of commit 3d97332 (build/signoff/bod).
+The cmp rows of the specification on the extracted bod_cmp are given in the following table, from the run `signoff run signoff/bod.toml` within .ci/run on a clean clone of commit cf47df5, on 2 cores. A run of the same configuration with `-j 2` on the design of commit 3d97332 gave the same figures.
 
 | Row | Limit | Worst | Where |
 |---|---|---:|---|

@@ -2,35 +2,35 @@
 
 ## 1. Measurement
 
-The stage times below were printed by .ci/run on a clean clone of main at commit 664c9a5, the block whose Verilog-A model holds a table for each corner (issue 19), run as
+The stage times below were printed by .ci/run on a clean clone of main at commit cf47df5, which adds the BOD comparator's stages and runs the dc bench whose first try divides gmin by 30 (Section 4.2), run as
 
     git clone CHECKOUT ci && cd ci
     env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" PYTHON_EXE="$PYTHON_EXE" HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
 
-so that it ran on 2 cores with an empty HOME, while other work held up to six of the other cores. It ended with exit code 0 after 3,220 s (53.7 min) of wall time, with SIGNOFF OPEN for signoff/dac6.toml (only the fault entry off_current open, as signoff/pending lists) and SIGNOFF PASS for signoff/dac6_rc.toml. The signoff stage ran the rebuilt and lef checks, drc, lvs and pex of the fifteen cells, the switch bench, the dc, tran, leak, predict and model benches at four corners, the model_hiz bench at 85 C at four corners, 200 mismatch samples of the dc bench at tt and 30 at ss_cold_lowres, and the seven fault entries. The signoff_rc stage ran the lef check, drc, lvs, the extraction with wire resistance and the dc bench at four corners with its prediction. The model stage ran the characterise step at four corners and wrote the model again. The refine step is not part of CI. The tests run three refine trials twice at tt and the characterise step at four corners.
+so that it ran on 2 cores with an empty HOME, while other work held some of the other cores. It ended with exit code 0 after 2,713 s (45.2 min) of stage time, with SIGNOFF OPEN for signoff/dac6.toml (only the fault entry off_current open, as signoff/pending lists), SIGNOFF PASS for signoff/dac6_rc.toml and SIGNOFF OPEN for signoff/bod.toml (only the detector's six rows open, as signoff/pending lists). The signoff_bod stage ran drc, lvs and pex of bod_cmp and the fifteen DAC6 cells, the cmp bench at four corners and two references, 30 samples at tt and the two faults.
 
-The same command at commit 8cc2e52, before the model at every corner, took 3,133 s (52.2 min), and at commit 71f9609 3,928 s (65.5 min), over the 60 min limit, because the dc run at tt on the RC extraction found code 0 on a false branch and spent 839 s in the ramp ("DAC6 top level", Section 6.5, review row R28).
-
-The final commit of issue 21, a641e2d, runs the same dc deck as commit 664c9a5 and adds the variant stage of "DAC6 at 10 uA" (7 s and 8 s on 2 cores in the runs of commits dde1003 and ffc3668). .ci/run on a clean clone of it passed on 8 cores in 1,614 s (tests 266 s, signoff 1,178 s, signoff_rc 114 s) while a mismatch draw held four of the cores for most of the run; it was not run again on 2 cores for lack of time, so the 2-core figure of commit 664c9a5 stands for it, with the variant stage's 8 s on top.
+The earlier runs of the table were made the same way: commit 664c9a5 (53.7 min, the model at every corner), commit 8cc2e52 (52.2 min) and commit 71f9609 (65.5 min, over the limit, because the dc run at tt on the RC extraction spent 839 s in the ramp, "DAC6 top level", Section 6.5).
 
 ## 2. Stages against the plan
 
-The measured times and the budget of the sickle-tap architecture, Section 5.5, are given in the following table.
+The measured times and the budget of the sickle-tap architecture, Sections 5.5 and 8.6, are given in the following table.
 
-| Stage of .ci/run | 664c9a5 (2 cores) | 8cc2e52 (2 cores) | 71f9609 (2 cores) | Plan's stage | Budget (2 cores) |
+| Stage of .ci/run | cf47df5 (2 cores) | 664c9a5 (2 cores) | 8cc2e52 (2 cores) | Plan's stage | Budget (2 cores) |
 |---|---:|---:|---:|---|---:|
 | tools | 0 s | 0 s | 0 s | | |
-| venv | 24 s | 21 s | 18 s | (with the tests) | |
-| tests | 263 s | 189 s | 213 s | Virtual environment, packages and unit tests; the refine step's reproducibility test | 2 min; 2 min |
-| build | 10 s | 7 s | 7 s | Generation of every view, DRC, LVS and extraction | 1 min |
-| model (characterise step and `sickle-tap model`) | 21 s | | | (with the build) | |
+| venv | 23 s | 24 s | 21 s | (with the tests) | |
+| tests | 165 s | 263 s | 189 s | Virtual environment, packages and unit tests; the refine step's reproducibility test | 2 min; 2 min |
+| build, bod_build and variant | 22 s | 10 s | 7 s | Generation of every view, DRC, LVS and extraction | 1 min |
+| model (characterise step and `sickle-tap model`) | 19 s | 21 s | | (with the build) | |
 | netlists and model (committed equal to rebuilt) | 0 s | 0 s | 0 s | | |
-| signoff: whole | 2,697 s | 2,702 s | spec 2,560 s with faults 273 s | | |
-| signoff: faults (seven entries; six before) | 328 s | 268 s | 273 s | Faults | 5 min |
-| signoff_rc | 205 s | 214 s | 856 s | RC sign-off of the dc rows | 7 min |
-| total | 3,220 s | 3,133 s | 3,928 s | | 60 min |
+| signoff (whole, faults included) | 2,221 s | 2,697 s | 2,702 s | | |
+| signoff_rc | 171 s | 205 s | 214 s | RC sign-off of the dc rows | 7 min |
+| signoff_bod | 92 s | | | BOD stage, estimated at about 7 min | |
+| total | 2,713 s | 3,220 s | 3,133 s | | 60 min |
 
-The run leaves 6.3 min under the 60 min limit. Against commit 8cc2e52 the model at every corner cost 74 s in the tests (the characterise step's two-sided grids in tests/test_runner.py and tests/test_characterise.py, the compiled model at every corner and at 105 C in tests/test_model.py), 21 s in the model stage and 60 s in the faults (off_current_model, whose build runs the characterise step), and the bench time of the signoff stage shifted within its spread (Section 3). The dc deck's 234 runs still take 34 min of the 54 (review row W1).
+The run leaves 14.8 min under the 60 min limit. Against commit 664c9a5 the tests took 98 s less, because they run in two pytest-xdist workers and the refine test runs its two searches side by side, and the signoff stage took 476 s less with the dc bench's first try at gmin divided by 30. The BOD comparator's stage took 92 s on 2 cores, against the plan's estimate of about 7 min for the comparator and the detector together. The detector's benches (trip, step and release on the extracted detector with DAC6 inside) are not built, and their time is not in this run.
+
+The run did not end within 45 min, so the 30 samples at ss_cold and ff_hot (plan:mc_corners) were not added. With the new deck a run took 12.9 s on one core on average in the benchmark of Section 4.2, so 60 samples would add about 6.5 min on 2 cores.
 
 ## 3. Benches
 
@@ -193,4 +193,4 @@ The model bench took 19 s to 25 s a corner and the model_hiz bench 4 s to 6 s in
 
 ## 6. Refine test
 
-tests/test_refine.py runs three refine trials at tt on the dc deck alone with one worker, twice, and holds the best trial of both refines equal (review row W5). It took 95 s by pytest's own timing on an otherwise idle machine, and the whole tests stage took 189 s on 2 cores in the CI run of Section 1 (209 s at commit f8563bf). tests/test_runner.py adds about 25 s, most of it the characterise step at four corners with two workers.
+tests/test_refine.py runs three refine trials at tt on the dc deck alone with one worker, twice, and holds the best trial of both refines equal (review row W5). The two refines run side by side in two threads, each with its own folders, and took 50 s together on cores 0 and 1 (pytest's own timing), against about 100 s one after the other. With the tests in two pytest-xdist workers the whole tests stage took 165 s on 2 cores in the CI run of Section 1, against 263 s at commit 664c9a5, with every assertion kept. tests/test_runner.py adds about 25 s, most of it the characterise step at four corners with two workers.
