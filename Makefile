@@ -91,6 +91,7 @@ bod-build: venv tools
 signoff: build bod-build
 	signoff run signoff/dac6.toml
 	signoff run signoff/dac6_rc.toml
+	signoff run signoff/dac6_crossings.toml
 	signoff run signoff/bod.toml
 
 # Two pytest workers, one a core of CI's two

@@ -3,11 +3,14 @@
 * dc.sp   transfer and supply current at each of the 64 codes
 * ------------------------------------------------------------------
 .param vdd=1.8
+* VP equals VDD unless a row sets the parameter vp, as the _vp18 rows
+* of the specification table do (1.8 V while VDD takes the corner's).
+.param vp={vdd}
 
 * ==================================================================
 * Supplies, separate sources for the string and the logic
 * ==================================================================
-vvp    vp     0  {vdd}
+vvp    vp     0  {vp}
 vvdd   vdd    0  {vdd}
 vvn    vn     0  0
 vvss   vss    0  0

@@ -6,17 +6,20 @@
 * The leakage row runs this deck at 85 C at each corner. It prints
 * leak_na, the largest magnitude of the six currents into OUT.
 .param vdd=1.8
+* VP equals VDD unless a row sets the parameter vp, as the _vp18 rows
+* of the specification table do (1.8 V while VDD takes the corner's).
+.param vp={vdd}
 .param rail=0
 
 * ==================================================================
 * Supplies, the output held by the bench
 * ==================================================================
-vvp    vp     0  {vdd}
+vvp    vp     0  {vp}
 vvdd   vdd    0  {vdd}
 vvn    vn     0  0
 vvss   vss    0  0
 vhiz   hiz_n  0  0
-vout   out    0  {rail * vdd}
+vout   out    0  {rail * vp}
 
 * ==================================================================
 * Code source and bit drivers, as in the dc bench

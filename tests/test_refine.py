@@ -139,6 +139,17 @@ def test_a_row_the_refine_cannot_measure_is_refused(tmp_path):
     with pytest.raises(SickleError, match="row gain: the refine step has no measure of ac.gain_db"):
         refine.scored_rows(spec, spec.corners)
 
+def test_a_row_at_vp_the_decks_do_not_set_is_left_out_with_its_reason():
+    spec = spec_file.load(SPEC)
+    rows, left = refine.scored_rows(spec, spec.corners)
+    scored_names = {entry.row.name for entry in rows}
+    assert {"dnl", "inl", "settling_tc"} <= scored_names
+    assert not scored_names & {"dnl_vp18", "missing_codes_vp18", "inl_vp18", "settling_tc_vp18"}
+    reasons = dict(left)
+    assert reasons["dnl_vp18"] == "it holds VP at 1.8 V, and the refine's decks hold VP at VDD"
+    assert "leakage" in scored_names
+
+
 # ==================================================================
 # Trials on a stand-in runner
 # ==================================================================
@@ -351,7 +362,8 @@ def test_the_output_switch_range_ends_at_the_c_out_allowance(spec, tmp_path):
 # ==================================================================
 
 HELD = {"dnl": 0.1, "dnl_mc": 0.1, "missing_codes": 0, "inl": 0.2, "inl_mc": 0.2, "idd": 20.0, "idd_tc": 20.0,
-        "settling": 500.0, "settling_tc": 600.0, "leakage": 1.0, "area": 18000.0, "prediction": 0.01, "model": 0.01}
+        "settling": 500.0, "settling_tc": 600.0, "leakage": 1.0, "area": 18000.0, "prediction": 0.01, "model": 0.01,
+        "dnl_vp18": 0.1, "missing_codes_vp18": 0, "inl_vp18": 0.2, "settling_tc_vp18": 600.0}
 
 
 def values_file(folder, figures, extra=()):

@@ -314,6 +314,9 @@ def test_row_shares_by_hand(spec, resistor, switches):
     assert record["rows"]["idd_tc"]["share"] == pytest.approx((corner["string_ua"] + 1.0) / 25.0)
     assert record["rows"]["area"]["share"] == pytest.approx(record["box_estimate_um2"] / 25000)
     assert "missing_codes" not in record["rows"] and "prediction" not in record["rows"]
+    # A row at VP 1.8 V is not estimated: sizing holds VP at VDD
+    assert "dnl_vp18" not in record["rows"] and "settling_tc_vp18" not in record["rows"]
+    assert "dnl" in record["rows"] and "settling_tc" in record["rows"]
 
 
 def test_a_variant_that_misses_its_allowances_is_written_as_the_attempt(tmp_path, spec, monkeypatch):

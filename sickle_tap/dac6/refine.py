@@ -73,6 +73,9 @@ def scored_rows(spec, corners, benches=BENCHES):
         if row.figure in LEFT_OUT:
             left.append((row.name, LEFT_OUT[row.figure]))
             continue
+        if "vp" in row.at:
+            left.append((row.name, f"it holds VP at {row.at['vp']:g} V, and the refine's decks hold VP at VDD"))
+            continue
         if row.figure not in SOURCES:
             raise SickleError(f"{spec.path}: row {row.name}: the refine step has no measure of {row.figure}")
         if row.samples and row.figure not in SAMPLED:

@@ -515,6 +515,8 @@ def row_shares(spec, candidate, leak=LEAK_ALLOWANCE_A):
         share, where = None, "not estimated by sizing"
         if row.max is None or row.max == 0:
             pass
+        elif "vp" in row.at:
+            where = f"not estimated by sizing, which holds VP at VDD; the row holds it at {row.at['vp']:g} V"
         elif row.figure in ("dc.idd_ua", "dc.idd_tc_ua"):
             label = "sim" if row.figure == "dc.idd_ua" else "card"
             share, where = max(((figures["string_ua"] + leak * 1e6) / row.max, name)

@@ -18,7 +18,7 @@ Both commands create the virtual environment in .venv and install the package an
 
 ## 2. Sign-off
 
-The project's sign-off is the machine's `signoff` command, which the project needs and does not write. It runs twice: `signoff run signoff/dac6.toml` holds every row of the specification table on signoff's default extraction, which holds capacitance only, and `signoff run signoff/dac6_rc.toml` holds the dc rows again (the locked signoff/dac6_rc.limits.toml) on an extraction with wire resistance, with a project row on the tool's prediction of the same sweep. Only a last line of SIGNOFF PASS from both means that DAC6 is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending with its reason, and the block is not signed off while that list holds a row. `signoff run signoff/bod.toml` holds the BOD comparator's rows of the locked signoff/bod.limits.toml on the extracted bod_cmp, and lists the detector's rows in signoff/pending until the detector is built.
+The project's sign-off is the machine's `signoff` command, which the project needs and does not write. For DAC6 it runs three times: `signoff run signoff/dac6.toml` holds every row of the specification table on signoff's default extraction, which holds capacitance only, and `signoff run signoff/dac6_rc.toml` holds the dc rows again (the locked signoff/dac6_rc.limits.toml) on an extraction with wire resistance, with a project row on the tool's prediction of the same sweep. `signoff run signoff/dac6_crossings.toml` holds the dc rows with VP at the specification's 1.8 V at the crossings that the table has no corner for (VDD at 1.62 V: fast and hot with the resistors typical and high, slow and cold with them typical, and typical). Only a last line of SIGNOFF PASS from all three means that DAC6 is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending with its reason, and the block is not signed off while that list holds a row. `signoff run signoff/bod.toml` holds the BOD comparator's rows of the locked signoff/bod.limits.toml on the extracted bod_cmp, and lists the detector's rows in signoff/pending until the detector is built.
 
 ## 3. Tools
 
