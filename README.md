@@ -57,7 +57,7 @@ The design file, the cell netlists, the switch bench and the tran bench are gene
 
 Sizing searches K, the fine string's width, the number of unit cells of each bottom and top switch at its own tap, and the widths of the fine and output switches together. It judges each candidate by the estimate of every binding row (mismatch, settling, area and output leakage, "DAC6 settling and output leakage", Section 2), within a fixed count of candidates, and prints its progress. It writes the candidate whose largest share of its allowance is least, and writes nothing where that share is over 1. A run takes about 4 minutes on one core.
 
-The refine step starts from the design file as it stands and runs exactly N trials of optuna's TPE sampler with the given seed, the design itself being the first. Each trial varies Ra (95 % to 140 % of the design's), K, the fine string's width, the unit count of every bottom and top switch and the widths of the fine and output switches, within the ranges stated at the head of sickle_tap/dac6/refine.py. It writes the trial's schematic netlists with the build step's templates and runs, at every corner of the specification table, the dc bench's deck and a tran deck of the four slowest codes of the settling estimate, at most W ngspice runs at once, each worker in its own folder under build/refine. The tran deck adds the sizing estimate's wiring (40 fF on every routed net of the top cell, 8.3 fF on OUT), which the schematic lacks. Mismatch is the dc figure plus 5 sigma from the equations, the area is the box estimate, and the leakage is the characterised output switch at ff and 85 C. A trial scores the smallest margin, as a share of the limit, over the binding rows of the table; the stretch rows break ties only between trials that meet every binding row. A trial that breaks a sizing rule (output leakage, the capacitance of OUT, the Rb budget), or whose run fails, times out or leaves a figure missing or unreadable, scores minus infinity with its reason, and the search goes on. The prediction and model rows compare the tool with the extracted block and are not scored. The best trial is written to the design file with a [refine] table, [first_cut] is kept, and nothing is written where no trial meets every binding row. `make refine` runs 40 trials with seed 1 after the characterise step, and doc/dac6_refine.md records the run behind the committed design.
+The refine step starts from the design file as it stands and runs exactly N trials of optuna's TPE sampler with the given seed, the design itself being the first. Each trial varies Ra (95 % to 140 % of the design's), K, the fine string's width, the unit count of every bottom and top switch and the widths of the fine and output switches, within the ranges stated at the head of sickle_tap/dac6/refine.py. It writes the trial's schematic netlists with the build step's templates and runs, at every corner of the specification table, the dc bench's deck and a tran deck of the four slowest codes of the settling estimate, at most W ngspice runs at once, each worker in its own folder under build/refine. The tran deck adds the sizing estimate's wiring (40 fF on every routed net of the top cell, 8.3 fF on OUT), which the schematic lacks. Mismatch is the dc figure plus 5 sigma from the equations, the area is the box estimate, and the leakage is the characterised output switch at ff and 85 C. A trial scores the smallest margin, as a share of the limit, over the binding rows of the table; the stretch rows break ties only between trials that meet every binding row. A trial that breaks a sizing rule (output leakage, the capacitance of OUT, the Rb budget), or whose run fails, times out or leaves a figure missing or unreadable, scores minus infinity with its reason, and the search goes on. The prediction and model rows compare the tool with the extracted block and are not scored. The rows at VP 1.8 V (those named _vp18) are not scored either, because both decks hold VP at VDD; signoff holds them on the extracted block, and the sizing step reports them as not estimated. The best trial is written to the design file with a [refine] table, [first_cut] is kept, and nothing is written where no trial meets every binding row. `make refine` runs 40 trials with seed 1 after the characterise step, and doc/dac6_refine.md records the run behind the committed design.
 
 Every ngspice run of the tool, from the characterise step, the refine step, the predict and model benches and the study scripts in benches/, goes through one runner (sickle_tap/runner.py) built on spicelib's ngspice simulator and run queue. The signoff benches keep their own decks.
 

@@ -16,7 +16,7 @@ r, r7 and Rx follow from Ra, K and the typical corner's mean switch resistances,
 
 Each trial's schematic netlists are written by the build step's Jinja2 templates, with the decoders, the driver and every switch, and two decks are run at every corner of the specification table. The dc deck is benches/dc.sp, the dc bench of the sign-off, with its solve methods and its judgement of every code, and its sweep gives INL, DNL, missing codes, idd and idd_tc through sickle_tap/dac6/linearity.py. The tran deck is the tran bench's deck written for the four slowest codes of the sizing step's settling estimate at that corner, each entered from the farther of codes 0 and 63, with the hold of the trial's slowest estimate, and sickle_tap/dac6/settling.py gives settle_ns and settle_tc_ns of the slowest of them. Because the schematic has no wires, the tran deck adds the wiring of the sizing estimate, 40 fF on every routed net of the top cell (the coarse and fine taps, FB, FT and X) and 8.3 fF on OUT. Both decks run under the characterisation's start-up lines with HSPICE compatibility, because the kit's cards solve some multi-finger devices of a schematic to NaN without it (review row R23).
 
-The rows with mismatch samples take the dc figure of each corner plus 5 sigma from the equations, the area row takes the sizing step's box estimate, and the leakage row takes the characterised output switch at ff and 85 C over its width. The prediction and model rows compare the tool and its model with the extracted block, so they hold no size and are not scored.
+The rows with mismatch samples take the dc figure of each corner plus 5 sigma from the equations, the area row takes the sizing step's box estimate, and the leakage row takes the characterised output switch at ff and 85 C over its width. The prediction and model rows compare the tool and its model with the extracted block, so they hold no size and are not scored. The rows at VP 1.8 V (those named _vp18) are not scored either, because both decks hold VP at VDD; signoff holds them on the extracted block, and the sizing step reports them as not estimated.
 
 A trial scores the smallest margin over the binding rows of the table at every corner, each margin a share of its row's limit. Missing codes, whose limit is 0, count only when missed. Trials whose smallest margins differ by less than 0.001 are tied, and a tie between trials that meet every binding row goes to the larger smallest margin over the stretch rows. A trial whose run fails, times out, or leaves a figure missing or unreadable scores minus infinity, its reason is printed and written to the trials report, and the search goes on. The best trial is written to the design file with a [refine] table of the seed, the trials, the score and the chosen trial's figures at every corner, and [first_cut] is kept. Every trial is one line of designs/dac6/refine_trials.csv, with its parameters, each scored row's figure at its worst corner, its margins and its reason where it failed.
 
