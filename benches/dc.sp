@@ -65,8 +65,8 @@ xdut   vp vn vdd vss d5 d4 d3 d2 d1 d0 hiz_n out  dac6
 * codes of a cold sample false, which op at 3 then solves, and it
 * voided none of 200 cold samples. Larger factors save few iterations
 * and leave more codes false. With KLU it left up to 28 codes false
-* on the capacitance-only extraction, though it held at every corner
-* of the RC extraction, which signoff/dac6_rc.toml solves with KLU.
+* on the capacitance-only extraction. signoff/dac6_rc.toml solves the
+* RC extraction with KLU and a 1 pS shunt at every node.
 option noopiter gminfactor=30
 alias judge let false = -i(vvp) lt 0 or abs(i(vvp)) gt 1m or abs(i(vvdd)) gt 1m or v(out) lt v(vn) - 50m or v(out) gt v(vp) + 50m
 set wr_singlescale

@@ -35,10 +35,17 @@ def simulate(folder, header, netlist):
 
 
 def corner():
+    """The corner of the run, with the string's supply as its voltage.
+
+    The decoders and the switches' wells are supplied from VP, so the
+    switches are characterised at VP: at SIGNOFF_VP where a row sets vp
+    (the _vp18 rows), and otherwise at SIGNOFF_VDD, which VP then equals.
+    """
+    name = "SIGNOFF_VP" if os.environ.get("SIGNOFF_VP", "").strip() else "SIGNOFF_VDD"
     try:
-        vdd = float(post.setting("SIGNOFF_VDD"))
+        vdd = float(post.setting(name))
     except ValueError:
-        raise SickleError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a voltage") from None
+        raise SickleError(f"{name} {os.environ[name]!r} is not a voltage") from None
     return Corner(post.setting("SIGNOFF_CORNER"), post.setting("SIGNOFF_PROCESS"), vdd, post.temperature(),
                   post.setting("SIGNOFF_RES"), post.setting("SIGNOFF_CAP"))
 

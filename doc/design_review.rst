@@ -362,6 +362,12 @@ The findings, their fixes and their coverage are listed in the following table.
      - medium
      - The falling window opens at V_fall - 20 mV - S x 2000 ns, with V_fall from a dc sweep in the same run, and the sizing step estimates the delay on a ramp.
      - The sizing step estimates the ramp delay (81 % of its allowance at 8.1 mV/us). The release bench and its test of the window with a comparator at the response limit do not exist yet, and bod:spec:release stands in signoff/pending.
+   * - V1
+     - Decoders on VDD left switches under-driven or leaking with VP above VDD.
+     - VP 1.8 V, VDD 1.62 V: DNL 0.454 LSB at ss_cold_lowres.
+     - high
+     - Decoders and switch wells on VP.
+     - The _vp18 rows; signoff/dac6_crossings.toml.
 
 3. Run R-DC
 ===========

@@ -51,7 +51,8 @@ def _model(args):
 
 def _datasheet(args):
     from .dac6 import datasheet
-    datasheet.main(args.folder, args.label, args.pictures, layout=args.layout, rc=args.rc, rc_label=args.rc_label)
+    datasheet.main(args.folder, args.label, args.pictures, layout=args.layout, rc=args.rc, rc_label=args.rc_label,
+                   crossings=args.crossings, crossings_label=args.crossings_label)
 
 
 def _characterise(args):
@@ -199,6 +200,9 @@ def parser():
     step.add_argument("--layout", help="how the layout picture was drawn, where it differs from --pictures")
     step.add_argument("--rc", metavar="RC_RUN", help="the folder of a run of signoff/dac6_rc.toml, such as build/signoff/dac6_rc")
     step.add_argument("--rc-label", help="that run's command and commit")
+    step.add_argument("--crossings", metavar="CROSSINGS_RUN",
+                      help="the folder of a run of signoff/dac6_crossings.toml, such as build/signoff/dac6_crossings")
+    step.add_argument("--crossings-label", help="that run's command and commit")
     step.set_defaults(run=_datasheet)
 
     step = commands.add_parser("thesis", help="the thesis's DAC6 case, printed form beside the derived expression")

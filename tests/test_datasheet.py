@@ -21,9 +21,10 @@ def run_folder(tmp_path, lines):
     (run / "spec").mkdir(parents=True)
     (run / "spec" / "values.csv").write_text(HEADER + "".join(line + "\n" for line in lines))
     for corner in CORNERS:
-        folder = run / "spec" / "dc" / corner
-        folder.mkdir(parents=True)
-        test_linearity.write(folder, test_linearity.columns())
+        for suffix in ("", "_vp_1.8"):
+            folder = run / "spec" / "dc" / f"{corner}{suffix}"
+            folder.mkdir(parents=True)
+            test_linearity.write(folder, test_linearity.columns())
     folder = run / "spec" / "tran" / "ss_cold"
     folder.mkdir(parents=True)
     test_settling.write(folder, test_settling.waveform(taus={43: 120e-9}))
@@ -86,7 +87,7 @@ def test_document_and_plots_written(tmp_path):
     assert "signoff run at commit abc1234" in text
     assert "| 0.3 | -20 % | missed |" in text
     assert "The slowest code, 43 at ss_cold" in text
-    for name in ("linearity", "settling", "resistance"):
+    for name in ("linearity", "linearity_vp18", "settling", "resistance"):
         assert (figures / f"{name}.png").stat().st_size > 1000
         assert f"(figures/{name}.png)" in text
 
@@ -167,3 +168,37 @@ def test_a_single_sample_has_no_deviation(tmp_path):
     _, text = datasheet.rows(LIMITS, CONFIG)
     (line,) = datasheet.sample_statistics(datasheet.values(run), text)
     assert line["count"] == 1 and line["std"] is None and line["mean"] == pytest.approx(0.07)
+
+
+def test_a_run_without_the_sweeps_at_vp_18_is_refused(tmp_path):
+    run = run_folder(tmp_path, ["settling,ss_cold,640.0,ns,layout"])
+    (run / "spec" / "dc" / "ff_hot_vp_1.8" / "dc.txt").unlink()
+    output, figures = tmp_path / "doc" / "sheet.md", tmp_path / "doc" / "figures"
+    figures.parent.mkdir()
+    with pytest.raises(SickleError, match="ff_hot_vp_1.8/dc.txt does not exist"):
+        datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, output, figures, ROOT / "views" / "dac6.va")
+
+
+def test_the_crossings_run_adds_its_rows(tmp_path):
+    run = run_folder(tmp_path, ["settling,ss_cold,640.0,ns,layout"])
+    cross = tmp_path / "cross"
+    (cross / "spec").mkdir(parents=True)
+    (cross / "spec" / "values.csv").write_text(
+        HEADER + "dnl_vp18_crossings,ff_hot_lowvdd vp=1.8,0.03,LSB,layout\n"
+        "dnl_vp18_crossings,ss_cold_typres vp=1.8,0.3,LSB,layout\n")
+    output, figures = tmp_path / "doc" / "sheet.md", tmp_path / "doc" / "figures"
+    figures.parent.mkdir()
+    datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, output, figures, ROOT / "views" / "dac6.va",
+                   crossings=cross, crossings_label="crossings run at commit abc1234")
+    text = output.read_text()
+    assert "by the run crossings run at commit abc1234" in text
+    assert "| tt_lowvdd | ff_hot_lowvdd | ff_hot_lowvdd_hires | ss_cold_typres |" in text
+    assert "| Largest \\|DNL\\| over the 63 code steps, VP at 1.8 V (project) | at most 0.25 LSB |  | 0.03 |  | 0.3 | 0.3 | -20 % | missed |" in text
+
+    with pytest.raises(SickleError, match="--crossings-label"):
+        datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, output, figures, ROOT / "views" / "dac6.va",
+                       crossings=cross)
+    (cross / "spec" / "values.csv").write_text(HEADER + "area,dac6,19715,um2,layout\n")
+    with pytest.raises(SickleError, match="has a figure"):
+        datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, output, figures, ROOT / "views" / "dac6.va",
+                       crossings=cross, crossings_label="crossings run")

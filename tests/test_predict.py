@@ -241,3 +241,29 @@ def test_a_tap_of_several_units_leaks_their_sum():
     nodes = {f"F{k}": 0.1 * k for k in range(8)} | {"FT": 0.8} | {f"C{m}": 0.2 * m for m in range(1, 9)}
     currents, _ = predict.off_currents(0, 0, nodes, 0.0, leaks)
     assert currents["C2"] == pytest.approx(-3e-9, rel=1e-9) and currents["C1"] == pytest.approx(-1e-9, rel=1e-9)
+
+
+def _bench_corner(monkeypatch, **settings):
+    sys.path.insert(0, str(ROOT / "benches"))
+    try:
+        import predict as bench
+    finally:
+        sys.path.remove(str(ROOT / "benches"))
+    for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(key)
+    base = dict(SIGNOFF_CORNER="ss_cold", SIGNOFF_PROCESS="ss", SIGNOFF_VDD="1.62", SIGNOFF_TEMP="-40",
+                SIGNOFF_RES="high", SIGNOFF_CAP="high")
+    for key, value in {**base, **settings}.items():
+        monkeypatch.setenv(key, value)
+    return bench.corner()
+
+
+def test_bench_corner_takes_vp_where_a_row_sets_it(monkeypatch):
+    assert _bench_corner(monkeypatch).vdd == 1.62
+    assert _bench_corner(monkeypatch, SIGNOFF_VP="1.8").vdd == 1.8
+    assert _bench_corner(monkeypatch, SIGNOFF_VP="1.8").temp == -40
+
+
+def test_bench_corner_refuses_a_garbled_vp(monkeypatch):
+    with pytest.raises(SickleError, match="SIGNOFF_VP 'high' is not a voltage"):
+        _bench_corner(monkeypatch, SIGNOFF_VP="high")

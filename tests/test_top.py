@@ -71,6 +71,11 @@ def test_each_segment_closes_its_own_taps(design):
         assert found[f"XF{m}"][:4] == ["FB" if m == 0 else f"F{m}", "X", f"FY{m}", f"FYB{m}"]
     assert found["XO"][:4] == ["X", "OUT", "HIZ_N", "HIZ_NB"]
 
+    # Decoders and every switch's wells on VP, the HIZ_N driver alone on VDD
+    assert found["XDC"][-3:] == ["VP", "VSS", "dac6_dec8"] and found["XDF"][-3:] == ["VP", "VSS", "dac6_dec8"]
+    assert all(words[-3] == "VP" for name, words in found.items() if name[:2] in ("XB", "XT", "XF", "XO"))
+    assert found["XI"] == ["HIZ_N", "HIZ_NB", "VDD", "VSS", "dac6_drv"]
+
     # D5 is the MSB, so the coarse decoder takes D3 as its A0
     assert found["XDC"][:3] == ["D3", "D4", "D5"] and found["XDF"][:3] == ["D0", "D1", "D2"]
 
@@ -85,8 +90,8 @@ def test_unequal_counts_give_each_tap_its_own_cell_in_order(design):
     found = instances(netlist)
     for m in range(8):
         low = "VN" if m == 0 else f"C{m}"
-        assert found[f"XB{m}"] == [low, "FB", f"CY{m}", f"CYB{m}", "VDD", "VSS", f"dac6_sw_bot_x{bottom[m]}"]
-        assert found[f"XT{m}"] == [f"C{m + 1}", "FT", f"CY{m}", f"CYB{m}", "VDD", "VSS", f"dac6_sw_top_x{upper[m]}"]
+        assert found[f"XB{m}"] == [low, "FB", f"CY{m}", f"CYB{m}", "VP", "VSS", f"dac6_sw_bot_x{bottom[m]}"]
+        assert found[f"XT{m}"] == [f"C{m + 1}", "FT", f"CY{m}", f"CYB{m}", "VP", "VSS", f"dac6_sw_top_x{upper[m]}"]
 
     # Row: taps in order, each cell of its own count
     row = [(name, kind) for name, kind in floorplan.row(changed) if kind and kind[:3] in ("bot", "top")]
@@ -247,3 +252,30 @@ def test_every_generated_device_takes_a_name_of_its_own(design):
             names.append(words[-1])
     static = [name for name in names if "$" not in name]
     assert len(static) == len(set(static)) and len(static) > 40
+
+
+def _spine(design, centre):
+    """The top level's supplies with the VP strap moved to be centred at x = centre nm."""
+    plan, _ = top.drawing(design)
+    plan = copy.deepcopy(plan)
+    x0, y0, x1, y1 = plan["parts"]["straps"]["VP"]
+    half = (x1 - x0) // 2
+    plan["parts"]["straps"]["VP"] = (centre - half, y0, centre + half, y1)
+    drawing = top.Drawing()
+    top._supplies(drawing, plan, plan["parts"], 0, 5000, plan["width"] - 1000)
+    return plan, drawing
+
+
+def test_the_vp_spine_lands_in_the_gap_between_the_decoders(design):
+    plan, _ = top.drawing(design)
+    low, high = plan["coarse_x"] + plan["parts"]["decoder"][0], plan["fine_x"]
+    inside = low + floorplan.VIA2_PAD + floorplan.GRID_NM
+    _, drawing = _spine(design, inside)
+    spines = [rect for rect in drawing.rects if rect[0] == "metal3"]
+    assert len(spines) == 1 and spines[0][1] <= inside <= spines[0][3]
+    assert sum(1 for rect in drawing.rects if rect[0] == "via2") == 3
+    for centre in (low + floorplan.VIA2_PAD, high - floorplan.VIA2_PAD, low - 10000):
+        with pytest.raises(SickleError, match="misses the gap between the decoders"):
+            _spine(design, centre)
+    # VDD is labelled on the driver's rail alone, VP nowhere in the supplies
+    assert [label[0] for label in drawing.labels] == ["VSS", "VDD"]

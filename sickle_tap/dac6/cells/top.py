@@ -4,8 +4,9 @@
 from dataclasses import dataclass
 
 from ... import SickleError
-from ..floorplan import (DECODER_GAP, GRID_NM, GROUP_GAP, INPUT_REACH, PIN_VIA, PITCH, ROW_LEFT, SEARCH_STEP,
-                         SEARCH_STEPS, SEGMENTS, SPACE, STRAP, VIA, WIRE, channel_height, row, tap_cells, track_y)
+from ..floorplan import (DECODER_GAP, DRIVER_GAP, GRID_NM, GROUP_GAP, INPUT_REACH, PIN_VIA, PITCH, ROW_LEFT,
+                         SEARCH_STEP, SEARCH_STEPS, SEGMENTS, SPACE, STRAP, VIA, VIA2, VIA2_PAD, VP_SPINE, WIRE,
+                         channel_height, row, tap_cells, track_y)
 from ...templates import render
 from . import Cell, decoder, rarray, switch
 
@@ -84,6 +85,9 @@ class Drawing:
     def via(self, x, y):
         for layer, size in (("metal1", WIRE), ("via1", VIA), ("metal2", WIRE)):
             self.rect(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+    def via2(self, x, y):
+        self.rect("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
 
     def label(self, name, layer, x0, y0, x1, y1):
         self.labels.append((name, layer, x0, y0, x1, y1, PORTS.index(name) + 1))
@@ -231,7 +235,7 @@ def lower_nets(parts, places, row_y, coarse_x, fine_x):
     columns = parts["columns"]["out"]
     add(nets, "HIZ_N", Pin(places["XO"] + columns["EN"], "high", row_y + PIN_VIA, True))
     add(nets, "HIZ_NB", Pin(places["XO"] + columns["ENB"], "high", row_y + PIN_VIA, True))
-    driver_x = fine_x + width
+    driver_x = fine_x + width + DRIVER_GAP
     for name, pin in (("HIZ_N", "A"), ("HIZ_NB", "Y")):
         add(nets, name, Pin(driver_x + driver_pins[pin][0], "low", driver_pins[pin][1]))
     return list(nets.values())
@@ -285,7 +289,7 @@ def floorplan(design):
     assign(upper, "channel under the array")
     assign(lower, "channel over the decoders")
     driver_width, _ = parts["driver"]
-    width = max(parts["array"][0], row_end + 2 * STRAP, fine_x + dec_width + driver_width + 2 * STRAP)
+    width = max(parts["array"][0], row_end + 2 * STRAP, fine_x + dec_width + DRIVER_GAP + driver_width + 2 * STRAP)
     width += -width % (2 * GRID_NM)
     return {"parts": parts, "places": places, "row_end": row_end, "row_y": row_y, "row_top": row_top,
             "array_y": array_y, "coarse_x": coarse_x, "fine_x": fine_x, "upper": upper, "lower": lower,
@@ -330,8 +334,9 @@ def _decoders(drawing, plan, parts):
     rows = parts["plan"]
     lift = -rows.bottom
     coarse_x, fine_x = plan["coarse_x"], plan["fine_x"]
+    driver_x = fine_x + dec_width + DRIVER_GAP
     drawing.instances += [("dac6_dec8", "XDC", coarse_x, 0), ("dac6_dec8", "XDF", fine_x, 0),
-                          ("dac6_drv", "XI", fine_x + dec_width, 0)]
+                          ("dac6_drv", "XI", driver_x, 0)]
 
     # Rails between the decoders. The n-well is left off the gap, because
     # a long strip with no tap of its own breaks nwell.4 in Magic once the
@@ -339,6 +344,11 @@ def _decoders(drawing, plan, parts):
     gap = (coarse_x + dec_width, fine_x)
     for rail_y in (lift, lift + rows.vdd):
         drawing.rect("metal1", gap[0], rail_y - decoder.RAIL_WIDTH // 2, gap[1], rail_y + decoder.RAIL_WIDTH // 2)
+
+    # The decoders' rail above is VP and the driver's is VDD, so only VSS
+    # crosses to the driver, and their n-wells stand apart.
+    drawing.rect("metal1", fine_x + dec_width, lift - decoder.RAIL_WIDTH // 2, driver_x,
+                 lift + decoder.RAIL_WIDTH // 2)
 
     # Code inputs, the lowest bit's pin taken farthest out
     for x, bits in ((coarse_x, ("D5", "D4", "D3")), (fine_x, ("D2", "D1", "D0"))):
@@ -352,14 +362,20 @@ def _decoders(drawing, plan, parts):
 
     # HIZ_N also to the bottom edge
     pin_x, pin_y = driver_pins["A"]
-    x = fine_x + dec_width + pin_x
+    x = driver_x + pin_x
     drawing.rect("metal2", x - WIRE // 2, 0, x + WIRE // 2, pin_y)
     drawing.label("HIZ_N", "metal2", x - WIRE // 2, 0, x + WIRE // 2, WIRE)
-    return lift, lift + rows.vdd, fine_x + dec_width + driver_width
+    return lift, lift + rows.vdd, driver_x + driver_width
 
 
 def _supplies(drawing, plan, parts, vss_y, vdd_y, logic_end):
-    """VSS strap on the left edge, VDD strap on the right, each joining the rails it meets."""
+    """VSS strap on the left edge, the driver's VDD pin on the right, and the VP spine.
+
+    The decoders and the switch row (the wells of every switch) take VP
+    from the strap at the array's top edge down a met3 spine, which
+    meets the switch row's rail and the decoders' rail between the two
+    decoders. VDD feeds the HIZ_N driver alone.
+    """
     rows, width = parts["rows"], plan["width"]
     rail = switch.units(switch.RAIL_UM) * GRID_NM // 2
     row_y, array_y = plan["row_y"], plan["array_y"]
@@ -375,13 +391,26 @@ def _supplies(drawing, plan, parts, vss_y, vdd_y, logic_end):
     drawing.rect("metal2", 0, vss_y - WIRE // 2, STRAP, ring_y + WIRE // 2)
     drawing.label("VSS", "metal2", 0, vss_y - WIRE // 2, STRAP, vss_y + WIRE // 2)
 
-    # VDD: decoder rail, switch row rail
+    # VDD: the driver's rail to a pin on the right edge
     drawing.rect("metal1", logic_end, vdd_y - half, width, vdd_y + half)
     drawing.via(width - STRAP // 2, vdd_y)
-    row_vdd = row_y + rows["vdd"]
-    drawing.rect("metal2", plan["places"]["OUT"], row_vdd - rail, width, row_vdd + rail)
-    drawing.rect("metal2", width - STRAP, vdd_y - WIRE // 2, width, row_vdd + rail)
+    drawing.rect("metal2", width - STRAP, vdd_y - WIRE // 2, width, vdd_y + WIRE // 2)
     drawing.label("VDD", "metal2", width - STRAP, vdd_y - WIRE // 2, width, vdd_y + WIRE // 2)
+
+    # VP: met3 spine under the strap's centre, via2 onto the strap, the
+    # switch row's rail and a met2 pad on the decoders' rail
+    x0, y0, x1, y1 = parts["straps"]["VP"]
+    spine = (x0 + x1) // 2 // GRID_NM * GRID_NM
+    gap = (plan["coarse_x"] + parts["decoder"][0], plan["fine_x"])
+    if not gap[0] + VIA2_PAD < spine < gap[1] - VIA2_PAD:
+        raise SickleError(f"the VP spine at x = {spine} nm misses the gap between the decoders, {gap[0]} to {gap[1]} nm")
+    strap_y = array_y + (y0 + y1) // 2
+    drawing.rect("metal3", spine - VP_SPINE // 2, vdd_y - VIA2_PAD // 2, spine + VP_SPINE // 2, array_y + y1)
+    drawing.via2(spine, strap_y)
+    drawing.via2(spine, row_y + rows["vdd"])
+    drawing.via(spine - VIA2_PAD // 2, vdd_y)
+    drawing.rect("metal2", spine - VIA2_PAD, vdd_y - VIA2_PAD // 2, spine + VIA2_PAD, vdd_y + VIA2_PAD // 2)
+    drawing.via2(spine + VIA2_PAD // 4, vdd_y)
 
 
 def drawing(design):

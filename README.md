@@ -50,7 +50,7 @@ The steps of the flow are subcommands of `sickle-tap`, as given in the following
 | Views | `make views` | dac6/build.py | views/dac6.sym (xschem symbol) and views/dac6.lef (LEF abstract), copied from build/views |
 | Linearity | `sickle-tap linearity SWEEP --corner NAME` | dac6/linearity.py | nothing; prints INL and DNL per code of one dc bench run and names the codes outside a limit |
 | Model | `make model` (`sickle-tap model` after the characterise step) | dac6/model.py | views/dac6.va, the Verilog-A model with a table of the predicted transfer for each corner, chosen by its parameter corner (0 tt, 1 ss_cold, 2 ff_hot, 3 ss_cold_lowres, as its header lists), and the output switch's off current with HIZ_N low; `sickle-tap build` checks that every table is whole and compiles it to build/views/dac6.osdi with OpenVAF |
-| Datasheet | `sickle-tap datasheet RUN --label TEXT --pictures TEXT` | dac6/datasheet.py | doc/dac6_datasheet.md and its plots in doc/datasheet, from the folder of a signoff run (RUN, such as build/signoff/dac6), naming the run and the commit of the study and layout pictures; with `--rc RC_RUN --rc-label TEXT` it adds the dc rows of a run of signoff/dac6_rc.toml |
+| Datasheet | `sickle-tap datasheet RUN --label TEXT --pictures TEXT` | dac6/datasheet.py | doc/dac6_datasheet.md and its plots in doc/datasheet, from the folder of a signoff run (RUN, such as build/signoff/dac6), naming the run and the commit of the study and layout pictures; with `--rc RC_RUN --rc-label TEXT` it adds the dc rows of a run of signoff/dac6_rc.toml, and with `--crossings CROSSINGS_RUN --crossings-label TEXT` the rows of a run of signoff/dac6_crossings.toml |
 | Thesis | `sickle-tap thesis` | dac6/thesis.py | nothing; prints the thesis's DAC6 case by its printed equations and by the derived expression, code by code |
 
 The design file, the cell netlists, the switch bench and the tran bench are generated and committed. After a change of the equations, `make size build` regenerates them. Sizing scales the characterised curves of the unit switch cells to the widths that it chooses, so `make size` is repeated until the design file no longer changes.

@@ -6,8 +6,10 @@ The dac6 cell assembles the resistor array, the switch cells, the two 1-of-8 dec
 
 | Port | Direction | Function |
 |---|---|---|
-| VP, VN | supply | Top and bottom of the coarse string |
-| VDD, VSS | supply | Decoders, driver, well ties, array guard ring (VSS) |
+| VP | supply | Top of the coarse string; supply of the decoders and of the switches' wells |
+| VN | supply | Bottom of the coarse string |
+| VDD | supply | Supply of the HIZ_N driver |
+| VSS | supply | Decoders, driver, switches' wells, array guard ring |
 | D5 to D0 | input | Code, D5 is the MSB |
 | HIZ_N | input | Output switch on while high |
 | OUT | output | Tap voltage |
@@ -21,6 +23,8 @@ Each bottom and top switch has its own width, a whole number of unit cells that 
 | Bottom (at Cm) | 1 | 2 | 1 | 2 | 1 | 12 | 3 | 2 |
 | Top (at Cm+1) | 2 | 1 | 2 | 2 | 20 (7 + 7 + 6) | 3 | 1 | 2 |
 
+
+The decoders and the wells of every switch take VP, not VDD, so each transmission gate is driven and biased from the string it switches. The specification holds VP at 1.8 V while VDD goes from 1.62 V to 1.98 V. With the decoders on VDD at 1.62 V, the nfet of a switch near mid-string would see 0.72 V of gate drive at ss and -40 C, and the pfet of an off top or fine switch whose tap stands above VDD would conduct into the string and into its well. From VP, every gate swings from VSS to VP and every off well sits at VP or VSS, so the switches see at each VP what they see with VP equal to VDD at that supply. The code inputs and HIZ_N swing to VDD; the decoders' first gates take them at either supply, since VP and VDD differ by at most 0.36 V in the specification. VDD supplies the HIZ_N driver alone, and so the gate of the output switch's pfet.
 ## 2. Floor plan
 
 The parts are stacked from the bottom edge as given in the following table. The figures are those of the committed design file of commit 989bbe9, from the floor plan of sickle_tap/dac6/cells/top.py, and the straps and compensated lengths of Section 6 (commit 4b7c611) leave every one of them unchanged.
@@ -35,7 +39,7 @@ The parts are stacked from the bottom edge as given in the following table. The 
 
 The box is 182.77 um by 107.67 um, 19,679 um2 by the floor plan and 19,715 um2 as signoff measures the GDS (`signoff run` at commit 989bbe9), 79 % of the area row. The switch row sets the width. Sizing's estimate, which gives each channel a track count from its nets rather than routing it, is 19,427 um2. The first cut, at commit 3b7d703, was 178.79 um by 99.94 um and 17,903 um2.
 
-Abutted switch cells of one group share their B rail, and the cells of a split switch are placed side by side. A gap of 1 um after each group cuts B, and there a met1 riser takes FB, FT, X or OUT up from the B rail. The deep n-well, the n-well ring and the VDD and VSS rails are painted across the three gaps inside the row, so every switch cell sits in one deep n-well split by n-well strips. Each channel is routed with horizontal met1 tracks and vertical met2 drops by the constrained left-edge rule, and the row and the fine decoder are shifted in 50 nm steps to the placement with the fewest tracks. VSS is joined by a met2 strap on the left edge and VDD by one on the right. VP is labelled on the top edge and VN on the left edge, at the ends of their straps to the coarse string (Section 6.1). The decoders' rails are carried across the gap between them in met1, and each decoder keeps its own n-well and taps.
+Abutted switch cells of one group share their B rail, and the cells of a split switch are placed side by side. A gap of 1 um after each group cuts B, and there a met1 riser takes FB, FT, X or OUT up from the B rail. The deep n-well, the n-well ring and the two rails (VSS, and the cells' VDD port, which the top level joins to VP) are painted across the three gaps inside the row, so every switch cell sits in one deep n-well split by n-well strips. Each channel is routed with horizontal met1 tracks and vertical met2 drops by the constrained left-edge rule, and the row and the fine decoder are shifted in 50 nm steps to the placement with the fewest tracks. VSS is joined by a met2 strap on the left edge. VP comes down a 1 um met3 spine from its strap on the top edge, over the array and the row, with a via2 onto the switch row's rail and another, through a met2 pad, onto the decoders' rail in the gap between the two decoders. The HIZ_N driver stands 2 um right of the fine decoder, so that their n-wells (VDD and VP) stay apart, and only VSS is carried across that gap; the driver's VDD rail runs in met1 to the VDD pin on the right edge. VP is labelled on the top edge and VN on the left edge, at the ends of their straps to the coarse string (Section 6.1). The decoders' rails are carried across the gap between them in met1, and each decoder keeps its own n-well and taps.
 
 The built layout is shown below (doc/dac6_layout_plot.py on build/gds/dac6.gds).
 
@@ -43,7 +47,7 @@ The built layout is shown below (doc/dac6_layout_plot.py on build/gds/dac6.gds).
 
 ## 3. DC bench
 
-benches/dc.sp holds VP and VDD at the corner's supply from separate sources, drives D5 to D0 from behavioural bit sources of one code source, and leaves OUT unloaded. Each of the 64 codes is solved by op from gmin stepping in one ngspice run.
+benches/dc.sp holds VDD at the corner's supply and VP at the parameter vp from separate sources, VP equal to VDD unless a row sets vp (the rows named _vp18 set 1.8 V), drives D5 to D0 from behavioural bit sources of one code source, and leaves OUT unloaded. Each of the 64 codes is solved by op from gmin stepping in one ngspice run.
 
 The xhigh_po body expression has a pole some volts across a unit, and the solver can settle beyond it on a false solution, with the string taps volts outside the rails and about 160 mA flowing back into VP. A solution with OUT more than 50 mV outside VN to VP, more than 1 mA from VP or VDD, or any current flowing back into VP is not a state of this block. Each code is solved by the methods given in the following table, in order, until its solution is a state of the block, and the log names each retry.
 
@@ -61,7 +65,7 @@ The ramp of commit 2d6da65 was compared with op at tt without mismatch, in a cop
 
 A deck that solves the codes in one dc sweep, each by plain Newton from the code before it, and a code that the sweep leaves false by the methods above, was built, benchmarked and run in CI, and was not kept (review row W1). It took 41 % less time than this bench at tt and 5 % less over ten samples at ss_cold and ff_hot, and agreed with it within 1e-7 LSB (doc/ci_budget.md, Section 4), and its draw of Section 4 refused no sample. In CI, though, ngspice aborted the sweep twice where its own fallback inside the sweep ended in an error: at tt sample 127 of the capacitance-only extraction (code 53) and at tt on the extraction with wire resistance, where the body expression overflowed. signoff voids a run with an ngspice error, and the second void failed the dc rows of signoff/dac6_rc.toml. This bench, one op a code, voided no run in CI.
 
-The first try at a factor of 30 (commit 652d3d3) was drawn on 100 samples at each cold corner with the seed of Section 4. At ss_cold 61 samples and at ss_cold_lowres 71 had a code that op at 3 solved again, no code needed a later method, and no run was voided or refused ("CI time budget", Section 4.2). Solved with KLU, which signoff/dac6_rc.toml uses for the extraction with wire resistance, the capacitance-only extraction left up to 28 codes of a run false with this first try, and 17 at ff_hot even at a factor of 3. On the extraction with wire resistance the first try at 30 held at all four corners without a retry. The bench itself sets no solver.
+The first try at a factor of 30 (commit 652d3d3) was drawn on 100 samples at each cold corner with the seed of Section 4. At ss_cold 61 samples and at ss_cold_lowres 71 had a code that op at 3 solved again, no code needed a later method, and no run was voided or refused ("CI time budget", Section 4.2). Solved with KLU, which signoff/dac6_rc.toml uses for the extraction with wire resistance, the capacitance-only extraction left up to 28 codes of a run false with this first try, and 17 at ff_hot even at a factor of 3. signoff/dac6_rc.toml solves the extraction with wire resistance with KLU and a 1 pS shunt from every node to ground (rshunt). Without the shunt KLU's gmin stepping fails on that extraction at tt code 3 and at several codes of ss_cold, and ngspice's transient op then overflows the xhigh_po body expression, which voids the run; with it every code of tt and ss_cold solves, and code 3 at tt moves by 3 uV against the sparse solver without the shunt. The bench itself sets no solver.
 
 ## 4. Mismatch draw
 
@@ -165,7 +169,7 @@ The voltage of OUT at the low point of the step is read back from that point's o
 
 ## 6. Wire resistance
 
-signoff extracts the block with capacitance only unless a cell sets parasitics "rc", and in a resistor string the string current and the fine current flow through the metal. The block is therefore also signed off on an extraction with wire resistance, by `signoff run signoff/dac6_rc.toml`, which sets parasitics "rc" on dac6, runs the dc bench at the four corners of the locked signoff/dac6_rc.limits.toml with ngspice's KLU solver, and holds its dc rows and a project row on the prediction (sickle-tap architecture, Section 2.9). The post script benches/dc_rc.py prints the dc figures of benches/dc.py and, as prediction_lsb, the largest difference of INL or DNL between the same sweep and the tool's prediction at that corner, held at the 0.1 LSB of the prediction row.
+signoff extracts the block with capacitance only unless a cell sets parasitics "rc", and in a resistor string the string current and the fine current flow through the metal. The block is therefore also signed off on an extraction with wire resistance, by `signoff run signoff/dac6_rc.toml`, which sets parasitics "rc" on dac6, runs the dc bench at the four corners of the locked signoff/dac6_rc.limits.toml with ngspice's KLU solver and a 1 pS shunt at every node (Section 3), and holds its dc rows and a project row on the prediction (sickle-tap architecture, Section 2.9). The post script benches/dc_rc.py prints the dc figures of benches/dc.py and, as prediction_lsb, the largest difference of INL or DNL between the same sweep and the tool's prediction at that corner, held at the 0.1 LSB of the prediction row.
 
 ### 6.1 Straps
 
