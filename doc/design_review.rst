@@ -368,6 +368,12 @@ The findings, their fixes and their coverage are listed in the following table.
      - high
      - Decoders and switch wells on VP.
      - The _vp18 rows; signoff/dac6_crossings.toml.
+   * - V2
+     - Documents claimed OK held low at power-up, and model resistance without the body coefficient.
+     - OK can read high above VDD = 1.0 V on a fast rise; the card's factor moves the peak resistance.
+     - medium
+     - Claims narrowed, factor named.
+     - "BOD comparator", Section 1; "DAC6 datasheet", Sections 5 and 6.
 
 3. Run R-DC
 ===========

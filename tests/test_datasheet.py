@@ -16,7 +16,9 @@ HEADER = "row,where,value,unit,netlist\n"
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_lowres")
 
 
-def run_folder(tmp_path, lines):
+def run_folder(tmp_path, lines, settle_tc=True):
+    if settle_tc:
+        lines = [*lines, "settling_tc,ss_cold,760.0,ns,layout"]
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     (run / "spec" / "values.csv").write_text(HEADER + "".join(line + "\n" for line in lines))
@@ -87,6 +89,8 @@ def test_document_and_plots_written(tmp_path):
     assert "signoff run at commit abc1234" in text
     assert "| 0.3 | -20 % | missed |" in text
     assert "The slowest code, 43 at ss_cold" in text
+    assert "and in 760 ns with the card's resistance factor at that corner" in text
+    assert "leave out the xhigh_po body temperature coefficient" in text
     for name in ("linearity", "linearity_vp18", "settling", "resistance"):
         assert (figures / f"{name}.png").stat().st_size > 1000
         assert f"(figures/{name}.png)" in text
@@ -202,3 +206,11 @@ def test_the_crossings_run_adds_its_rows(tmp_path):
     with pytest.raises(SickleError, match="has a figure"):
         datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, output, figures, ROOT / "views" / "dac6.va",
                        crossings=cross, crossings_label="crossings run")
+
+
+def test_a_run_without_settling_tc_at_the_slowest_corner_is_refused(tmp_path):
+    run = run_folder(tmp_path, ["settling,ss_cold,640.0,ns,layout", "settling_tc,tt,500.0,ns,layout"], settle_tc=False)
+    output, figures = tmp_path / "doc" / "sheet.md", tmp_path / "doc" / "figures"
+    figures.parent.mkdir()
+    with pytest.raises(SickleError, match="no settling_tc figure at ss_cold"):
+        datasheet.main(run, "run", "at commit abc1234", LIMITS, CONFIG, output, figures, ROOT / "views" / "dac6.va")

@@ -286,7 +286,7 @@ def text(label, corners, lines, settle, peak, figures, pictures, layout=None, rc
                 f"held on an extraction with wire resistance, by the run {rc_label}, as given in the following "
                 "table.", ""]
         out += _table(rc_corners, rc_lines)
-    settle_corner, settle_code, settle_ns = settle
+    settle_corner, settle_code, settle_ns, settle_tc_ns = settle
     if crossings is not None:
         cross_label, cross_corners, cross_lines = crossings
         out += ["", "The specification's crossings that its table has no corner for are held with VP at 1.8 V and "
@@ -298,8 +298,10 @@ def text(label, corners, lines, settle, peak, figures, pictures, layout=None, rc
             f"![INL and DNL per code]({figures}/linearity.png)", "",
             f"![INL and DNL per code, VP at 1.8 V]({figures}/linearity_vp18.png)", "",
             "## 5. Settling", "",
-            f"The slowest code, {settle_code} at {settle_corner}, settles in {settle_ns:.0f} ns into 1 pF. Its "
-            "hold is plotted below with the 0.5 LSB band about its final value.", "",
+            f"The slowest code, {settle_code} at {settle_corner}, settles in {settle_ns:.0f} ns into 1 pF as "
+            f"simulated, and in {settle_tc_ns:.0f} ns with the card's resistance factor at that corner (row "
+            "settling_tc of the same run). Its hold is plotted below with the 0.5 LSB band about its final value, "
+            "as simulated.", "",
             f"![Slowest settling]({figures}/settling.png)", "",
             "## 6. Output resistance", "",
             "The Verilog-A model holds a table for each corner, chosen by its parameter corner. The output "
@@ -307,7 +309,10 @@ def text(label, corners, lines, settle, peak, figures, pictures, layout=None, rc
             "vector-quantization system, Section 3.5, puts the largest output resistance of its own case, about "
             "5 kohm, at code 100000, which is marked in the plot for comparison (\"DAC6 equations\", Section 5). "
             "This section comes from views/dac6.va, not from the run; the model bench holds the table's resistance "
-            "at codes 0, the peak and 63 against the extracted block (row model_rout).", "",
+            "at codes 0, the peak and 63 against the extracted block (row model_rout). The tables, and so the "
+            "model's output resistance, leave out the xhigh_po body temperature coefficient, which scales the "
+            "string's resistance by the card's factor at the corner's temperature, the factor of the rows idd_tc "
+            "and settling_tc.", "",
             "| Corner | Parameter corner | Peak output resistance (kohm) | Code of the peak |", "|---|---:|---:|---:|"]
     out += [f"| {name} | {index} | {ohm / 1e3:.1f} | {code} |" for index, (name, (code, ohm)) in enumerate(peak.items())]
     out += ["", f"![Output resistance per code]({figures}/resistance.png)", "",
@@ -371,12 +376,15 @@ def main(run, label, pictures, limits="signoff/dac6.limits.toml", config="signof
     if settle is None or settle["where"] is None:
         raise SickleError(f"{run}: the run holds no settling figure")
     corner = settle["where"].split()[0]
+    settle_tc = next((line for line in lines if line["name"] == "settling_tc"), None)
+    if settle_tc is None or settle_tc["corners"].get(corner) is None:
+        raise SickleError(f"{run}: the run holds no settling_tc figure at {corner}, the corner of the slowest code")
     code, ns = settling_plot(run, corner, folder / "settling.png")
     tables = model_resistance(model)
     resistance_plot(tables, folder / "resistance.png")
     relative = Path(figures).relative_to(Path(output).parent)
     peaks = {name: (int(np.argmax(ohms)), float(ohms.max())) for name, ohms in tables.items()}
-    document = text(label, corners, lines, (corner, code, ns), peaks, relative, pictures, layout, rc_table,
+    document = text(label, corners, lines, (corner, code, ns, settle_tc["corners"][corner]), peaks, relative, pictures, layout, rc_table,
                     sample_statistics(found, text_rows), cross_table)
     Path(output).write_text(document)
     print(f"wrote {output}")

@@ -4,9 +4,9 @@
 
 bod_cmp compares the tap of DAC6 (INP) with the external reference VREF (INN) and drives OK high while INP is above INN. It is the comparator of the brown-out detector of "sickle-tap architecture", Section 8, and every size of it is written by `sickle-tap bod size` into designs/bod/design.toml from the curves of its own devices. The cell is drawn by `sickle-tap bod build` and signed off by `signoff run signoff/bod.toml`.
 
-The input sits within about 0.3 V of VDD at the trip, so the input pair is nfet_01v8 and its loads are pfet_01v8_lvt. Each side of the pair has a diode-connected load and a cross-coupled load alpha times as wide, and the positive feedback of the cross-coupled loads gives the hysteresis. A second stage, a pfet_01v8_lvt (M5) whose gate is the drain D1 of the INP side, pulls O2 up against a mirror sink, and two inverters drive OK. The bias is an xhigh_po resistor from VDD into a diode-connected nfet, mirrored to the tail and to the second stage's sink, so it starts with the supply and needs no start-up circuit.
+The input sits within about 0.3 V of VDD at the trip, so the input pair is nfet_01v8 and its loads are pfet_01v8_lvt. Each side of the pair has a diode-connected load and a cross-coupled load alpha times as wide, and the positive feedback of the cross-coupled loads gives the hysteresis. A second stage, a pfet_01v8_lvt (M5) whose gate is the drain D1 of the INP side, pulls O2 up against a mirror sink, and two inverters drive OK. The bias is an xhigh_po resistor from VDD into a diode-connected nfet, mirrored to the tail and to the second stage's sink. It has no start-up circuit: the mirrors start through the bias resistor into their gate capacitance over microseconds, while D1 lags VDD.
 
-When the first stage carries no current or lacks headroom, D1 rises to VDD, M5 is off and the sink holds O2 low, so OK reads low and a collapsing supply never releases it. M5 is a mirror of the D1 loads, and its width is chosen so that it carries the sink's current where D1 and D2 are equal. O2 then switches where the latch flips, and not earlier on the continuous part of the latch's curve, which in a first probe with a narrower M5 put 3 mV of offset into the falling threshold.
+On a falling supply, when the first stage carries no current or lacks headroom, D1 rises to VDD, M5 is off and the sink holds O2 low, so OK reads low and a collapsing supply never releases it. On a rising supply OK is held low from VDD = 1.0 V on only where the supply rises no faster than 8.1 mV/us above 0.9 V, the ramp of the release row. Below VDD = 1.0 V OK is not defined, and on a faster rise it can read high while the bias starts, so a reset released on OK during a fast power-up can be released below the trip. M5 is a mirror of the D1 loads, and its width is chosen so that it carries the sink's current where D1 and D2 are equal. O2 then switches where the latch flips, and not earlier on the continuous part of the latch's curve, which in a first probe with a narrower M5 put 3 mV of offset into the falling threshold.
 
 The ports are listed in the following table.
 
@@ -16,7 +16,7 @@ The ports are listed in the following table.
 | VSS | supply | Ground |
 | INP | input | Tap of DAC6 (OUT) |
 | INN | input | Reference VREF, 1.14 V to 1.26 V |
-| OK | output | High while INP is above INN by the rising threshold, low below the falling one |
+| OK | output | High while INP is above INN by the rising threshold, low below the falling one; from VDD = 1.0 V on, on a supply that rises no faster than 8.1 mV/us above 0.9 V. Not defined below VDD = 1.0 V, and may read high on a faster rise while the bias starts |
 
 ## 2. Sizes
 
