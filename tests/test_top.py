@@ -268,7 +268,8 @@ def _spine(design, centre):
 
 def test_the_vp_spine_lands_in_the_gap_between_the_decoders(design):
     plan, _ = top.drawing(design)
-    low, high = plan["coarse_x"] + plan["parts"]["decoder"][0], plan["fine_x"]
+    low = plan["coarse_x"] + plan["parts"]["decoder"][0]
+    high = plan["fine_x"] - floorplan.INPUT_REACH - 2 * floorplan.PITCH - floorplan.WIRE // 2 - floorplan.SPACE
     inside = low + floorplan.VIA2_PAD + floorplan.GRID_NM
     _, drawing = _spine(design, inside)
     spines = [rect for rect in drawing.rects if rect[0] == "metal3"]

@@ -384,7 +384,8 @@ def main(run, label, pictures, limits="signoff/dac6.limits.toml", config="signof
     resistance_plot(tables, folder / "resistance.png")
     relative = Path(figures).relative_to(Path(output).parent)
     peaks = {name: (int(np.argmax(ohms)), float(ohms.max())) for name, ohms in tables.items()}
-    document = text(label, corners, lines, (corner, code, ns, settle_tc["corners"][corner]), peaks, relative, pictures, layout, rc_table,
+    settle = (corner, code, ns, settle_tc["corners"][corner])
+    document = text(label, corners, lines, settle, peaks, relative, pictures, layout, rc_table,
                     sample_statistics(found, text_rows), cross_table)
     Path(output).write_text(document)
     print(f"wrote {output}")

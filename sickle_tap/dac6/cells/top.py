@@ -401,7 +401,8 @@ def _supplies(drawing, plan, parts, vss_y, vdd_y, logic_end):
     # switch row's rail and a met2 pad on the decoders' rail
     x0, y0, x1, y1 = parts["straps"]["VP"]
     spine = (x0 + x1) // 2 // GRID_NM * GRID_NM
-    gap = (plan["coarse_x"] + parts["decoder"][0], plan["fine_x"])
+    # The gap between the decoders, short of the fine decoder's input drops
+    gap = (plan["coarse_x"] + parts["decoder"][0], plan["fine_x"] - INPUT_REACH - 2 * PITCH - WIRE // 2 - SPACE)
     if not gap[0] + VIA2_PAD < spine < gap[1] - VIA2_PAD:
         raise SickleError(f"the VP spine at x = {spine} nm misses the gap between the decoders, {gap[0]} to {gap[1]} nm")
     strap_y = array_y + (y0 + y1) // 2
