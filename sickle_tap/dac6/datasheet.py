@@ -336,6 +336,20 @@ CROSSINGS = "signoff/dac6_crossings.toml"
 VP18 = "_vp_1.8"               # signoff's folder suffix of the runs at vp = 1.8
 
 
+def side_table(run, label, limits, config, what, option, empty):
+    """(label, corners, lines) of a second run's table, or None where no run is named; a run named without
+    its label, or the other way round, and a run without a figure of its rows are refused."""
+    if (run is None) != (label is None) or (label is not None and not label.strip()):
+        raise SickleError(f"name {what} and its label together, with {option} and {option}-label")
+    if run is None:
+        return None
+    spec, text_rows = rows(limits, config)
+    corners, lines = characteristics(values(run), spec, text_rows)
+    if all(line["worst"] is None for line in lines):
+        raise SickleError(f"{run}: {empty}")
+    return label, corners, lines
+
+
 def main(run, label, pictures, limits="signoff/dac6.limits.toml", config="signoff/dac6.toml", output=OUTPUT,
          figures=FIGURES, model=MODEL, layout=None, rc=None, rc_label=None, rc_limits=RC_LIMITS, rc_config=RC_CONFIG,
          crossings=None, crossings_label=None, crossings_config=CROSSINGS):
@@ -345,24 +359,10 @@ def main(run, label, pictures, limits="signoff/dac6.limits.toml", config="signof
         raise SickleError("name the commit of the study and layout pictures with --pictures")
     if layout is not None and not layout.strip():
         raise SickleError("name the commit of the layout picture with --layout, or leave it to --pictures")
-    if (rc is None) != (rc_label is None) or (rc_label is not None and not rc_label.strip()):
-        raise SickleError("name the run with wire resistance and its label together, with --rc and --rc-label")
-    rc_table = None
-    if rc is not None:
-        rc_spec, rc_rows = rows(rc_limits, rc_config)
-        rc_corners, rc_lines = characteristics(values(rc), rc_spec, rc_rows)
-        if all(line["worst"] is None for line in rc_lines):
-            raise SickleError(f"{rc}: no dc row has a figure")
-        rc_table = (rc_label, rc_corners, rc_lines)
-    if (crossings is None) != (crossings_label is None) or (crossings_label is not None and not crossings_label.strip()):
-        raise SickleError("name the run of the crossings and its label together, with --crossings and --crossings-label")
-    cross_table = None
-    if crossings is not None:
-        cross_spec, cross_rows = rows(crossings_config, crossings_config)
-        cross_corners, cross_lines = characteristics(values(crossings), cross_spec, cross_rows)
-        if all(line["worst"] is None for line in cross_lines):
-            raise SickleError(f"{crossings}: no row of {crossings_config} has a figure")
-        cross_table = (crossings_label, cross_corners, cross_lines)
+    rc_table = side_table(rc, rc_label, rc_limits, rc_config, "the run with wire resistance", "--rc",
+                          "no dc row has a figure")
+    cross_table = side_table(crossings, crossings_label, crossings_config, crossings_config, "the run of the crossings",
+                             "--crossings", f"no row of {crossings_config} has a figure")
     found = values(run)
     spec, text_rows = rows(limits, config)
     corners, lines = characteristics(found, spec, text_rows)
