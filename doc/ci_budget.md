@@ -2,35 +2,36 @@
 
 ## 1. Measurement
 
-The stage times below were printed by .ci/run on a clean clone of main at commit cf47df5, which adds the BOD comparator's stages and runs the dc bench whose first try divides gmin by 30 (Section 4.2), run as
+The stage times below were printed by .ci/run on a clean clone of main at commit 154dc66, which adds the rows with VP at 1.8 V (four dc and four tran runs more in the signoff stage, four dc runs more on the RC extraction) and the stage signoff_cross, run as
 
     git clone CHECKOUT ci && cd ci
     env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" PYTHON_EXE="$PYTHON_EXE" HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
 
-so that it ran on 2 cores with an empty HOME, while other work held some of the other cores. It ended with exit code 0 after 2,713 s (45.2 min) of stage time, with SIGNOFF OPEN for signoff/dac6.toml (only the fault entry off_current open, as signoff/pending lists), SIGNOFF PASS for signoff/dac6_rc.toml and SIGNOFF OPEN for signoff/bod.toml (only the detector's six rows open, as signoff/pending lists). The signoff_bod stage ran drc, lvs and pex of bod_cmp and the fifteen DAC6 cells, the cmp bench at four corners and two references, 30 samples at tt and the two faults.
+so that it ran on 2 cores with an empty HOME, while other work held some of the other cores for part of the signoff stage. It ended with exit code 0 after 3,501 s (58.4 min) of stage time, with SIGNOFF OPEN for signoff/dac6.toml (only the fault entry off_current open, as signoff/pending lists), SIGNOFF PASS for signoff/dac6_rc.toml and signoff/dac6_crossings.toml, and SIGNOFF OPEN for signoff/bod.toml (only the detector's six rows open, as signoff/pending lists).
 
-The earlier runs of the table were made the same way: commit 664c9a5 (53.7 min, the model at every corner), commit 8cc2e52 (52.2 min) and commit 71f9609 (65.5 min, over the limit, because the dc run at tt on the RC extraction spent 839 s in the ramp, "DAC6 top level", Section 6.5).
+The earlier runs of the table were made the same way: commit cf47df5 (45.2 min, the BOD comparator's stages added), commit 664c9a5 (53.7 min, the model at every corner), commit 8cc2e52 (52.2 min) and commit 71f9609 (65.5 min, over the limit, because the dc run at tt on the RC extraction spent 839 s in the ramp, "DAC6 top level", Section 6.5).
 
 ## 2. Stages against the plan
 
 The measured times and the budget of the sickle-tap architecture, Sections 5.5 and 8.6, are given in the following table.
 
-| Stage of .ci/run | cf47df5 (2 cores) | 664c9a5 (2 cores) | 8cc2e52 (2 cores) | Plan's stage | Budget (2 cores) |
+| Stage of .ci/run | 154dc66 (2 cores) | cf47df5 (2 cores) | 664c9a5 (2 cores) | Plan's stage | Budget (2 cores) |
 |---|---:|---:|---:|---|---:|
 | tools | 0 s | 0 s | 0 s | | |
-| venv | 23 s | 24 s | 21 s | (with the tests) | |
-| tests | 165 s | 263 s | 189 s | Virtual environment, packages and unit tests; the refine step's reproducibility test | 2 min; 2 min |
-| build, bod_build and variant | 22 s | 10 s | 7 s | Generation of every view, DRC, LVS and extraction | 1 min |
-| model (characterise step and `sickle-tap model`) | 19 s | 21 s | | (with the build) | |
+| venv | 22 s | 23 s | 24 s | (with the tests) | |
+| tests | 176 s | 165 s | 263 s | Virtual environment, packages and unit tests; the refine step's reproducibility test | 2 min; 2 min |
+| build, bod_build and variant | 20 s | 22 s | 10 s | Generation of every view, DRC, LVS and extraction | 1 min |
+| model (characterise step and `sickle-tap model`) | 18 s | 19 s | 21 s | (with the build) | |
 | netlists and model (committed equal to rebuilt) | 0 s | 0 s | 0 s | | |
-| signoff (whole, faults included) | 2,221 s | 2,697 s | 2,702 s | | |
-| signoff_rc | 171 s | 205 s | 214 s | RC sign-off of the dc rows | 7 min |
-| signoff_bod | 92 s | | | BOD stage, estimated at about 7 min | |
-| total | 2,713 s | 3,220 s | 3,133 s | | 60 min |
+| signoff (whole, faults included) | 2,814 s | 2,221 s | 2,697 s | | |
+| signoff_rc | 332 s | 171 s | 205 s | RC sign-off of the dc rows | 7 min |
+| signoff_cross | 37 s | | | | |
+| signoff_bod | 82 s | 92 s | | BOD stage, estimated at about 7 min | |
+| total | 3,501 s | 2,713 s | 3,220 s | | 60 min |
 
-The run leaves 14.8 min under the 60 min limit. Against commit 664c9a5 the tests took 98 s less, because they run in two pytest-xdist workers and the refine test runs its two searches side by side, and the signoff stage took 476 s less with the dc bench's first try at gmin divided by 30. The BOD comparator's stage took 92 s on 2 cores, against the plan's estimate of about 7 min for the comparator and the detector together. The detector's benches (trip, step and release on the extracted detector with DAC6 inside) are not built, and their time is not in this run.
+The run leaves 1.6 min under the 60 min limit. Against commit cf47df5 the signoff stage took 593 s more: its spec check took 2,533 s and its faults 280 s. In its run folders the tran bench's eight runs took 105 s to 127 s each on one core (950 s of core time, half of it the four runs at VP 1.8 V), and the dc bench's 238 runs 12 s to 28 s each (3,832 s, median 15 s, against 12.9 s a run in the benchmark of Section 4.2). The RC stage doubled with its four runs at VP 1.8 V. signoff_cross runs DRC, LVS and the extraction of the fifteen cells again and the dc bench at four corners.
 
-The run did not end within 45 min, so the 30 samples at ss_cold and ff_hot (plan:mc_corners) were not added. With the new deck a run took 12.9 s on one core on average in the benchmark of Section 4.2, so 60 samples would add about 6.5 min on 2 cores.
+No stage can be added without a saving first. The samples at ss_cold and ff_hot (plan:mc_corners, about 6.5 min), the BOD detector's benches and any further corner need a cheaper dc or tran bench, or fewer runs of them, before they enter CI.
 
 ## 3. Benches
 

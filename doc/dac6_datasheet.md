@@ -2,11 +2,11 @@
 
 # DAC6 datasheet
 
-Every figure and table below comes from the run `signoff run signoff/dac6.toml` within .ci/run on a clean clone of commit a641e2d, on 8 cores, unless a section names another.
+Every figure and table below comes from the run `signoff run signoff/dac6.toml` within .ci/run on a clean clone of commit 154dc66, on 2 cores, unless a section names another.
 
 ## 1. Description
 
-DAC6 is a 6-bit two-stage resistor-string DAC for the trim divider of a brown-out detector on SKY130. A coarse string of eight units spans VP to VN, and a compensated fine string of eight resistors is switched across the selected unit by bulk-switched transmission gates. A fine switch and an output switch take the selected fine tap to OUT, which is left floating while HIZ_N is low.
+DAC6 is a 6-bit two-stage resistor-string DAC for the trim divider of a brown-out detector on SKY130. A coarse string of eight units spans VP to VN, and a compensated fine string of eight resistors is switched across the selected unit by bulk-switched transmission gates. A fine switch and an output switch take the selected fine tap to OUT, which is left floating while HIZ_N is low. The decoders and the wells of every switch are supplied from VP, so that each gate swings over the whole string whether VP is above or below VDD; VDD supplies the HIZ_N driver alone. The code inputs D5 to D0 and HIZ_N swing from VSS to VDD.
 
 ## 2. Pins
 
@@ -14,10 +14,10 @@ The pins are listed in the following table.
 
 | Pin | Direction | Use | Function |
 |---|---|---|---|
-| VP | inout | power | Top of the coarse string |
+| VP | inout | power | Top of the coarse string; supply of the decoders and of the switches' wells |
 | VN | inout | ground | Bottom of the coarse string |
-| VDD | inout | power | Decoders, driver, well ties |
-| VSS | inout | ground | Decoders, driver, array guard ring |
+| VDD | inout | power | Supply of the HIZ_N driver |
+| VSS | inout | ground | Decoders, driver, switches' wells, array guard ring |
 | D5 | in | signal | Code bit 5 (MSB) |
 | D4 | in | signal | Code bit 4 |
 | D3 | in | signal | Code bit 3 |
@@ -34,28 +34,32 @@ Each row is given at every corner of the specification table on the extracted bl
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowres | Worst | Margin | Status |
 |---|---|---:|---:|---:|---:|---:|---:|---|
 | Largest \|DNL\| over the 63 code steps | at most 0.25 LSB | 0.02256 | 0.05473 | 0.02633 | 0.08298 | 0.08298 | 67 % | met |
-| Largest \|DNL\| in each of 30 mismatch samples | at most 0.25 LSB | 0.03765 |  |  |  | 0.03765 | 85 % | met |
+| Largest \|DNL\| in each of 30 mismatch samples | at most 0.25 LSB | 0.03751 |  |  |  | 0.03751 | 85 % | met |
 | Code steps below 0.1 LSB or negative | at most 0  | 0 | 0 | 0 | 0 | 0 |  | met |
 | Largest \|INL\| against VN + code (VP - VN) / 64 | at most 0.5 LSB | 0.0417 | 0.07345 | 0.04419 | 0.09342 | 0.09342 | 81 % | met |
-| Largest \|INL\| in each of 30 mismatch samples | at most 0.5 LSB | 0.1091 |  |  |  | 0.1091 | 78 % | met |
+| Largest \|DNL\| over the 63 code steps, VP at 1.8 V | at most 0.25 LSB | 0.02256 | 0.0227 | 0.02547 | 0.0275 | 0.0275 | 89 % | met |
+| Code steps below 0.1 LSB or negative, VP at 1.8 V | at most 0  | 0 | 0 | 0 | 0 | 0 |  | met |
+| Largest \|INL\| against VN + code (VP - VN) / 64, VP at 1.8 V | at most 0.5 LSB | 0.0417 | 0.03908 | 0.04309 | 0.04684 | 0.04684 | 91 % | met |
+| Largest \|INL\| in each of 30 mismatch samples | at most 0.5 LSB | 0.1094 |  |  |  | 0.1094 | 78 % | met |
 | Static current from VP and VDD, worst code | at most 25 uA | 12.01 | 9.4 | 15.59 | 12.71 | 15.59 | 38 % | met |
 | Static current with the card's body temperature coefficient on the VP current | at most 25 uA | 12.07 | 7.954 | 19.61 | 10.94 | 19.61 | 22 % | met |
-| Settling to 0.5 LSB into 1 pF, worst code | at most 1000 ns | 572.5 | 677.6 | 492.9 | 517.6 | 677.6 | 32 % | met |
-| Settling time scaled by the card's resistance factor where it exceeds 1 | at most 1000 ns | 572.5 | 800.7 | 492.9 | 601.6 | 800.7 | 20 % | met |
+| Settling to 0.5 LSB into 1 pF, worst code | at most 1000 ns | 572.7 | 677.7 | 493 | 517.5 | 677.7 | 32 % | met |
+| Settling time scaled by the card's resistance factor where it exceeds 1 | at most 1000 ns | 572.7 | 800.8 | 493 | 601.5 | 800.8 | 20 % | met |
+| Settling time scaled by the card's resistance factor where it exceeds 1, VP at 1.8 V | at most 1000 ns | 572.7 | 804.8 | 490.6 | 593 | 804.8 | 20 % | met |
 | Output current with HIZ_N low, OUT at either rail, 85 C | at most 10 nA | 0.1695 | 0.05396 | 0.5828 | 0.05396 | 0.5828 | 94 % | met |
 | Bounding box of the layout | at most 25000 um2 |  |  |  |  | 19,715 | 21 % | met |
 | Largest difference per code between predicted and extracted INL or DNL | at most 0.1 LSB | 0.00822 | 0.01324 | 0.01184 | 0.01564 | 0.01564 | 84 % | met |
 | Largest difference per code between the Verilog-A model and the extracted netlist | at most 0.1 LSB | 0.00822 |  |  |  | 0.00822 | 92 % | met |
-| Largest \|INL\| in each of 200 mismatch samples (stretch) | at most 0.25 LSB | 0.1392 |  |  |  | 0.1392 | 44 % | met |
+| Largest \|INL\| in each of 200 mismatch samples (stretch) | at most 0.25 LSB | 0.1398 |  |  |  | 0.1398 | 44 % | met |
 | Static current with the card's body temperature coefficient, worst code (stretch) | at most 10 uA | 12.07 | 7.954 | 19.61 | 10.94 | 19.61 | -96 % | missed |
 | bottom switch on-resistance over the tap sweep, the Rb budget (project) | at most 3000 ohm | 92.15 | 748.3 | 50.93 | 748.3 | 748.3 | 75 % | met |
 | output switch off current at 85 C, B at VSS; sizing's budget under the leakage row (project) | at most 5 nA | 0.1728 | 0.05486 | 0.6003 | 0.05486 | 0.6003 | 88 % | met |
 | output switch off current at 85 C, B at VDD (project) | at most 5 nA | 0.1785 | 0.05901 | 0.6037 | 0.05901 | 0.6037 | 88 % | met |
-| capacitance of OUT apart from the load, output switch off: wiring and the switch's drain (project) | at most 50 fF | 24.12 | 24.83 | 23.14 | 24.83 | 24.83 | 50 % | met |
-| Largest \|DNL\| in each of 30 mismatch samples at ss_cold_lowres (project) | at most 0.25 LSB |  |  |  | 0.1032 | 0.1032 | 59 % | met |
-| Largest \|INL\| in each of 30 mismatch samples at ss_cold_lowres (project) | at most 0.5 LSB |  |  |  | 0.1557 | 0.1557 | 69 % | met |
+| capacitance of OUT apart from the load, output switch off: wiring and the switch's drain (project) | at most 50 fF | 24 | 24.71 | 23.02 | 24.71 | 24.71 | 51 % | met |
+| Largest \|DNL\| in each of 30 mismatch samples at ss_cold_lowres (project) | at most 0.25 LSB |  |  |  | 0.1031 | 0.1031 | 59 % | met |
+| Largest \|INL\| in each of 30 mismatch samples at ss_cold_lowres (project) | at most 0.5 LSB |  |  |  | 0.1558 | 0.1558 | 69 % | met |
 | Largest difference per code between the model's table at the corner and the extracted netlist (project) | at most 0.1 LSB |  | 0.01324 | 0.01184 | 0.01564 | 0.01564 | 84 % | met |
-| Output resistance of the model against a current step into the extracted block, codes 0, the table's peak and 63 (project) | at most 10 % | 3.936 | 4.248 | 4.35 | 8.759 | 8.759 | 12 % | met |
+| Output resistance of the model against a current step into the extracted block, codes 0, the table's peak and 63 (project) | at most 10 % | 0.1788 | 4.255 | 0.7988 | 5.902 | 5.902 | 41 % | met |
 | Least ratio of the model's current into OUT to the block's, HIZ_N low, OUT at VN and VP, codes 0 and 63 (project) | at least 0.5  | 0.9376 | 0.9572 | 0.8849 | 0.9471 | 0.8849 | 77 % | met |
 | Greatest ratio of the model's current into OUT to the block's, at the same points (project) | at most 2  | 1.002 | 1.093 | 0.9511 | 1.094 | 1.094 | 45 % | met |
 
@@ -63,38 +67,51 @@ The rows with mismatch samples give, at each corner where they run, the worst sa
 
 | Row | Corner | Samples | Worst | Mean | Standard deviation | Limit |
 |---|---|---:|---:|---:|---:|---|
-| dnl_mc | tt | 30 | 0.03765 (sample 5) | 0.02617 | 0.00405 | at most 0.25 LSB |
-| inl_mc | tt | 30 | 0.1091 (sample 28) | 0.06162 | 0.02056 | at most 0.5 LSB |
-| inl_mc200 | tt | 200 | 0.1392 (sample 176) | 0.06515 | 0.02055 | at most 0.25 LSB |
-| dnl_mc_lowres | ss_cold_lowres | 30 | 0.1032 (sample 23) | 0.08477 | 0.007478 | at most 0.25 LSB |
-| inl_mc_lowres | ss_cold_lowres | 30 | 0.1557 (sample 28) | 0.09846 | 0.02429 | at most 0.5 LSB |
+| dnl_mc | tt | 30 | 0.03751 (sample 5) | 0.02623 | 0.004016 | at most 0.25 LSB |
+| inl_mc | tt | 30 | 0.1094 (sample 28) | 0.06171 | 0.02058 | at most 0.5 LSB |
+| inl_mc200 | tt | 200 | 0.1398 (sample 176) | 0.06518 | 0.02058 | at most 0.25 LSB |
+| dnl_mc_lowres | ss_cold_lowres | 30 | 0.1031 (sample 23) | 0.08468 | 0.007622 | at most 0.25 LSB |
+| inl_mc_lowres | ss_cold_lowres | 30 | 0.1558 (sample 28) | 0.09854 | 0.02432 | at most 0.5 LSB |
 
 The table above is taken on signoff's extraction with capacitance only. The dc rows are also held on an extraction with wire resistance, by the run `signoff run signoff/dac6_rc.toml` within the same .ci/run, as given in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowres | Worst | Margin | Status |
 |---|---|---:|---:|---:|---:|---:|---:|---|
-| Largest \|DNL\| over the 63 code steps | at most 0.25 LSB | 0.03101 | 0.06284 | 0.01559 | 0.09375 | 0.09375 | 63 % | met |
+| Largest \|DNL\| over the 63 code steps | at most 0.25 LSB | 0.03141 | 0.06325 | 0.01547 | 0.09415 | 0.09415 | 62 % | met |
 | Code steps below 0.1 LSB or negative | at most 0  | 0 | 0 | 0 | 0 | 0 |  | met |
-| Largest \|INL\| against VN + code (VP - VN) / 64 | at most 0.5 LSB | 0.0329 | 0.07187 | 0.03176 | 0.09112 | 0.09112 | 82 % | met |
-| Static current from VP and VDD, worst code | at most 25 uA | 11.99 | 9.387 | 15.56 | 12.69 | 15.56 | 38 % | met |
-| Static current with the card's body temperature coefficient on the VP current | at most 25 uA | 12.05 | 7.944 | 19.57 | 10.92 | 19.57 | 22 % | met |
-| Largest difference of INL or DNL between the dc sweep on the RC extraction and the tool's prediction with the drawn wiring (project) | at most 0.1 LSB | 0.008954 | 0.01418 | 0.01269 | 0.01691 | 0.01691 | 83 % | met |
+| Largest \|INL\| against VN + code (VP - VN) / 64 | at most 0.5 LSB | 0.03084 | 0.06974 | 0.03005 | 0.08953 | 0.08953 | 82 % | met |
+| Largest \|DNL\| over the 63 code steps, VP at 1.8 V | at most 0.25 LSB | 0.03141 | 0.02724 | 0.01864 | 0.04617 | 0.04617 | 82 % | met |
+| Code steps below 0.1 LSB or negative, VP at 1.8 V | at most 0  | 0 | 0 | 0 | 0 | 0 |  | met |
+| Largest \|INL\| against VN + code (VP - VN) / 64, VP at 1.8 V | at most 0.5 LSB | 0.03084 | 0.03562 | 0.03006 | 0.04336 | 0.04336 | 91 % | met |
+| Static current from VP and VDD, worst code | at most 25 uA | 12 | 9.391 | 15.57 | 12.7 | 15.57 | 38 % | met |
+| Static current with the card's body temperature coefficient on the VP current | at most 25 uA | 12.06 | 7.947 | 19.58 | 10.92 | 19.58 | 22 % | met |
+| Largest difference of INL or DNL between the dc sweep on the RC extraction and the tool's prediction with the drawn wiring (project) | at most 0.1 LSB | 0.007829 | 0.01206 | 0.01098 | 0.01531 | 0.01531 | 85 % | met |
+
+The specification's crossings that its table has no corner for are held with VP at 1.8 V and VDD at 1.62 V by the run `signoff run signoff/dac6_crossings.toml` within the same .ci/run (signoff/dac6_crossings.toml), as given in the following table.
+
+| Row | Limit | tt_lowvdd | ff_hot_lowvdd | ff_hot_lowvdd_hires | ss_cold_typres | Worst | Margin | Status |
+|---|---|---:|---:|---:|---:|---:|---:|---|
+| Largest \|DNL\| over the 63 code steps, VP at 1.8 V (project) | at most 0.25 LSB | 0.02256 | 0.02599 | 0.02636 | 0.02207 | 0.02636 | 89 % | met |
+| Code steps below 0.1 LSB or negative, VP at 1.8 V (project) | at most 0  | 0 | 0 | 0 | 0 | 0 |  | met |
+| Largest \|INL\| against VN + code (VP - VN) / 64, VP at 1.8 V (project) | at most 0.5 LSB | 0.0417 | 0.04374 | 0.04378 | 0.04238 | 0.04378 | 91 % | met |
 
 ## 4. Linearity
 
-INL and DNL of every code at each corner are plotted below.
+INL and DNL of every code at each corner are plotted below, first with VP equal to VDD and then with VP at 1.8 V.
 
 ![INL and DNL per code](datasheet/linearity.png)
 
+![INL and DNL per code, VP at 1.8 V](datasheet/linearity_vp18.png)
+
 ## 5. Settling
 
-The slowest code, 43 at ss_cold, settles in 678 ns into 1 pF. Its hold is plotted below with the 0.5 LSB band about its final value.
+The slowest code, 43 at ss_cold, settles in 678 ns into 1 pF as simulated, and in 801 ns with the card's resistance factor at that corner (row settling_tc of the same run). Its hold is plotted below with the 0.5 LSB band about its final value, as simulated.
 
 ![Slowest settling](datasheet/settling.png)
 
 ## 6. Output resistance
 
-The Verilog-A model holds a table for each corner, chosen by its parameter corner. The output resistance of every code peaks as given in the following table. The thesis on an analog vector-quantization system, Section 3.5, puts the largest output resistance of its own case, about 5 kohm, at code 100000, which is marked in the plot for comparison ("DAC6 equations", Section 5). This section comes from views/dac6.va, not from the run; the model bench holds the table's resistance at codes 0, the peak and 63 against the extracted block (row model_rout).
+The Verilog-A model holds a table for each corner, chosen by its parameter corner. The output resistance of every code peaks as given in the following table. The thesis on an analog vector-quantization system, Section 3.5, puts the largest output resistance of its own case, about 5 kohm, at code 100000, which is marked in the plot for comparison ("DAC6 equations", Section 5). This section comes from views/dac6.va, not from the run; the model bench holds the table's resistance at codes 0, the peak and 63 against the extracted block (row model_rout). The tables, and so the model's output resistance, leave out the xhigh_po body temperature coefficient, which scales the string's resistance by the card's factor at the corner's temperature, the factor of the rows idd_tc and settling_tc.
 
 | Corner | Parameter corner | Peak output resistance (kohm) | Code of the peak |
 |---|---:|---:|---:|
@@ -113,7 +130,7 @@ The loading-window study (doc/loading_window.py, outside CI) gives DNL, current 
 
 ## 8. Layout
 
-The layout is drawn by doc/dac6_layout_plot.py from build/gds/dac6.gds, at commit 4b7c611.
+The layout is drawn by doc/dac6_layout_plot.py from build/gds/dac6.gds, at commit e4f7de5.
 
 ![dac6 layout](dac6_layout.png)
 
