@@ -9,7 +9,7 @@ Every switch of DAC6 is a bulk-switched transmission gate of nfet_01v8 and pfet_
 | A | inout | Fixed side (a coarse tap, a fine tap, or X for the output switch) |
 | B | inout | Shared node (FB, FT, X or OUT) |
 | EN, ENB | input | Switch on while EN is high, ENB its complement |
-| VDD, VSS | supply | Well ties while off |
+| VDD, VSS | supply | Well ties while off; in dac6 the cell's VDD is joined to VP ("DAC6 top level", Section 1) |
 
 XTNS and XTPD sit outside the wells that they tie. XTNS is drawn in the p-substrate between the switched n-well and the deep n-well, with its body at VSS, and XTPD in an n-well band at VDD that extends the deep n-well ring. Drawn inside the switched wells, as in the first layout, their rail diffusions were forward-biased into a body that follows A while the switch is on (Section 5).
 
@@ -24,7 +24,7 @@ The sizes are written by `sickle-tap size` into designs/dac6/design.toml and ref
 
 Sections 3 and 4 measured the first block's single cells of 24 um (bottom) and 52 um with 104 um (top), which hold the main gates of four bottom and eight top units.
 
-The top switches have their pfet at L = 0.35 um because in segment 7 node FT sits near VP, so every off top switch then has its pfet source near VDD. With the bottom switch cell (pfet L = 0.15 um) in that place, the characterised off currents injected into the divider equations gave 0.15 LSB INL at ff and 85 C and 0.71 LSB at 125 C (`sickle-tap characterise` at commit 30d7a46, bottom cell at 24 um). The bottom switches keep L = 0.15 um, because FB never rises above C7 and an off bottom pfet then has its gate at least VP / 8 above its source.
+The top switches have their pfet at L = 0.35 um because in segment 7 node FT sits near VP, so every off top switch then has its pfet source near its gate's off level, VP. With the bottom switch cell (pfet L = 0.15 um) in that place, the characterised off currents injected into the divider equations gave 0.15 LSB INL at ff and 85 C and 0.71 LSB at 125 C (`sickle-tap characterise` at commit 30d7a46, bottom cell at 24 um). The bottom switches keep L = 0.15 um, because FB never rises above C7 and an off bottom pfet then has its gate at least VP / 8 above its source.
 
 Sizing gives each tap the fewest units that hold the switch's worst resistance at that tap, over the corners, within a budget, and searches the budgets of the bottom and top switches. The bottom switch at its widest tap must also hold the Rb budget of 3 kohm over the whole tap sweep at every corner. The record of that step is the [first_cut] table of the design file, and the refine step's is the [refine] table.
 
