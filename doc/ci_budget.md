@@ -9,29 +9,31 @@ The stage times below were printed by .ci/run on a clean clone of main at commit
 
 so that it ran on 2 cores with an empty HOME, while other work held some of the other cores for part of the signoff stage. It ended with exit code 0 after 3,501 s (58.4 min) of stage time, with SIGNOFF OPEN for signoff/dac6.toml (only the fault entry off_current open, as signoff/pending lists), SIGNOFF PASS for signoff/dac6_rc.toml and signoff/dac6_crossings.toml, and SIGNOFF OPEN for signoff/bod.toml (only the detector's six rows open, as signoff/pending lists).
 
+The same code was run again the same way at commit 65a3b11, which changes only documents after 154dc66, with the other cores idle for most of the signoff stage. It ended with exit code 0 and the same verdicts after 4,109 s (68.5 min), over the 60 min limit: the dc bench's runs took a median of 16.9 s on one core against 14.9 s in the run of commit 154dc66, on the same netlists and decks.
+
 The earlier runs of the table were made the same way: commit cf47df5 (45.2 min, the BOD comparator's stages added), commit 664c9a5 (53.7 min, the model at every corner), commit 8cc2e52 (52.2 min) and commit 71f9609 (65.5 min, over the limit, because the dc run at tt on the RC extraction spent 839 s in the ramp, "DAC6 top level", Section 6.5).
 
 ## 2. Stages against the plan
 
 The measured times and the budget of the sickle-tap architecture, Sections 5.5 and 8.6, are given in the following table.
 
-| Stage of .ci/run | 154dc66 (2 cores) | cf47df5 (2 cores) | 664c9a5 (2 cores) | Plan's stage | Budget (2 cores) |
-|---|---:|---:|---:|---|---:|
-| tools | 0 s | 0 s | 0 s | | |
-| venv | 22 s | 23 s | 24 s | (with the tests) | |
-| tests | 176 s | 165 s | 263 s | Virtual environment, packages and unit tests; the refine step's reproducibility test | 2 min; 2 min |
-| build, bod_build and variant | 20 s | 22 s | 10 s | Generation of every view, DRC, LVS and extraction | 1 min |
-| model (characterise step and `sickle-tap model`) | 18 s | 19 s | 21 s | (with the build) | |
-| netlists and model (committed equal to rebuilt) | 0 s | 0 s | 0 s | | |
-| signoff (whole, faults included) | 2,814 s | 2,221 s | 2,697 s | | |
-| signoff_rc | 332 s | 171 s | 205 s | RC sign-off of the dc rows | 7 min |
-| signoff_cross | 37 s | | | | |
-| signoff_bod | 82 s | 92 s | | BOD stage, estimated at about 7 min | |
-| total | 3,501 s | 2,713 s | 3,220 s | | 60 min |
+| Stage of .ci/run | 154dc66 (2 cores) | 65a3b11 (2 cores) | cf47df5 (2 cores) | 664c9a5 (2 cores) | Plan's stage | Budget (2 cores) |
+|---|---:|---:|---:|---:|---|---:|
+| tools | 0 s | 0 s | 0 s | 0 s | | |
+| venv | 22 s | 20 s | 23 s | 24 s | (with the tests) | |
+| tests | 176 s | 182 s | 165 s | 263 s | Virtual environment, packages and unit tests; the refine step's reproducibility test | 2 min; 2 min |
+| build, bod_build and variant | 20 s | 20 s | 22 s | 10 s | Generation of every view, DRC, LVS and extraction | 1 min |
+| model (characterise step and `sickle-tap model`) | 18 s | 24 s | 19 s | 21 s | (with the build) | |
+| netlists and model (committed equal to rebuilt) | 0 s | 0 s | 0 s | 0 s | | |
+| signoff (whole, faults included) | 2,814 s | 3,288 s | 2,221 s | 2,697 s | | |
+| signoff_rc | 332 s | 440 s | 171 s | 205 s | RC sign-off of the dc rows | 7 min |
+| signoff_cross | 37 s | 50 s | | | | |
+| signoff_bod | 82 s | 85 s | 92 s | | BOD stage, estimated at about 7 min | |
+| total | 3,501 s | 4,109 s | 2,713 s | 3,220 s | | 60 min |
 
-The run leaves 1.6 min under the 60 min limit. Against commit cf47df5 the signoff stage took 593 s more: its spec check took 2,533 s and its faults 280 s. In its run folders the tran bench's eight runs took 105 s to 127 s each on one core (950 s of core time, half of it the four runs at VP 1.8 V), and the dc bench's 238 runs 12 s to 28 s each (3,832 s, median 15 s, against 12.9 s a run in the benchmark of Section 4.2). The RC stage doubled with its four runs at VP 1.8 V. signoff_cross runs DRC, LVS and the extraction of the fifteen cells again and the dc bench at four corners.
+The run of commit 154dc66 left 1.6 min under the 60 min limit, and the run of the same code at commit 65a3b11 ended 8.5 min over it. Against commit cf47df5 the signoff stage took 593 s more: its spec check took 2,533 s and its faults 280 s. In its run folders the tran bench's eight runs took 105 s to 127 s each on one core (950 s of core time, half of it the four runs at VP 1.8 V), and the dc bench's 238 runs 12 s to 28 s each (3,832 s, median 15 s, against 12.9 s a run in the benchmark of Section 4.2). The RC stage doubled with its four runs at VP 1.8 V. signoff_cross runs DRC, LVS and the extraction of the fifteen cells again and the dc bench at four corners.
 
-No stage can be added without a saving first. The samples at ss_cold and ff_hot (plan:mc_corners, about 6.5 min), the BOD detector's benches and any further corner need a cheaper dc or tran bench, or fewer runs of them, before they enter CI.
+In the run of commit 65a3b11 the 170 samples at tt that only the stretch row inl_mc200 of the specification asks for (samples 31 to 200) took 3,118 s of core time, about 26 min of the 2 cores; the dc bench's 30 samples at tt serve dnl_mc and inl_mc. A dc run spends about 3.5 s setting up the extracted netlist's 473 transistors and about 0.13 s on each of its 64 operating points; KLU with a 1 pS shunt at every node (about 5 % faster, on six runs of commit 154dc66), a first gmin factor of 100 (no faster) and plain Newton before gmin stepping (false solutions at most codes), the last two on ten runs of commit 65a3b11, gave no saving; KLU made a tran run 7 % faster. No stage can be added without a saving first, and the limit is met or missed by the speed of the machine. The samples at ss_cold and ff_hot (plan:mc_corners, about 6.5 min), the BOD detector's benches and any further corner need a cheaper dc or tran bench, or fewer runs of them, before they enter CI.
 
 ## 3. Benches
 
