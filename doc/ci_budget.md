@@ -9,7 +9,7 @@ The stage times below were printed by .ci/run on a clean clone of main at commit
 
 so that it ran on 2 cores with an empty HOME, while other work held some of the other cores for part of the signoff stage. It ended with exit code 0 after 3,501 s (58.4 min) of stage time, with SIGNOFF OPEN for signoff/dac6.toml (only the fault entry off_current open, as signoff/pending lists), SIGNOFF PASS for signoff/dac6_rc.toml and signoff/dac6_crossings.toml, and SIGNOFF OPEN for signoff/bod.toml (only the detector's six rows open, as signoff/pending lists).
 
-The same code was run again the same way at commit 65a3b11, which changes only documents after 154dc66, with the other cores idle for most of the signoff stage. It ended with exit code 0 and the same verdicts after 4,109 s (68.5 min), over the 60 min limit: the dc bench's runs took a median of 16.9 s on one core against 14.9 s in the run of commit 154dc66, on the same netlists and decks.
+The same code was run again the same way at commit 65a3b11, which changes only documents after 154dc66, with the other cores idle for most of the signoff stage. It ended with exit code 0 and the same verdicts after 4,109 s (68.5 min), over the 60 min limit: the dc bench's runs took a median of 16.9 s on one core against 14.9 s in the run of commit 154dc66, on the same netlists and decks. A third run at commit 6437f87 (documents and signoff/pending only after 65a3b11) took 4,481 s (74.7 min), with the tests at 277 s, signoff at 3,616 s, signoff_rc at 389 s, signoff_cross at 37 s and signoff_bod at 82 s, and the same verdicts.
 
 The earlier runs of the table were made the same way: commit cf47df5 (45.2 min, the BOD comparator's stages added), commit 664c9a5 (53.7 min, the model at every corner), commit 8cc2e52 (52.2 min) and commit 71f9609 (65.5 min, over the limit, because the dc run at tt on the RC extraction spent 839 s in the ramp, "DAC6 top level", Section 6.5).
 
